@@ -1,0 +1,51 @@
+# ==============================================================================
+# Makefile : build rules for mikrosar
+# ==============================================================================
+
+BUILD_DIR := build
+COSIM_DIR := $(BUILD_DIR)/cosim
+COSIM_LIB := $(COSIM_DIR)/sar_cosim.so
+RTL       := rtl/sar_cosim.sv rtl/sar_sequencer.sv
+
+.PHONY: all cosim convert test signoff clean
+
+all: cosim
+
+# ------------------------------------------------------------------ cosim library
+
+# vlnggen names its output after the first *.v argument and ignores *.sv, so
+# the wrapper is linked in under a .v name. Verilator reads either as
+# SystemVerilog. vlnggen exits 0 even when Verilator fails, so the rule checks
+# that the library was written.
+cosim: $(COSIM_LIB)
+
+$(COSIM_LIB): $(RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	ln -s ../../rtl/sar_cosim.sv $(COSIM_DIR)/sar_cosim.v
+	cd $(COSIM_DIR) && ngspice vlnggen -- --build-jobs 2 \
+	    --top-module sar_cosim sar_cosim.v ../../rtl/sar_sequencer.sv \
+	    > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	@test -f $@ || (cat $(COSIM_DIR)/vlnggen.log; echo "no $@ was built"; exit 1)
+
+# ------------------------------------------------------------------ runs
+
+# One conversion run of the eight DC inputs at the typical corner, on the
+# schematics, through the sign-off command's own simulation set-up.
+convert: $(COSIM_LIB)
+	signoff sim signoff/mikrosar.toml converter --corner tt --samples 0
+
+# The measurement code's tests and the sequencer's logic tests.
+test: $(COSIM_LIB)
+	python3 -m pytest --version > /dev/null 2>&1 || \
+	    python3 -m pip install -q --no-cache-dir --disable-pip-version-check pytest
+	python3 -m pytest -q tests
+
+# The whole sign-off, as CI runs it.
+signoff: $(COSIM_LIB)
+	signoff run signoff/mikrosar.toml
+
+# ------------------------------------------------------------------ housekeeping
+
+clean:
+	rm -rf $(COSIM_DIR)

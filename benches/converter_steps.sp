@@ -1,0 +1,60 @@
+mikrosar converter, eight DC inputs either side of the second decision's thresholds
+* ==============================================================================
+* converter_steps.sp : conversions across the second decision's thresholds
+* ==============================================================================
+
+.include benches/converter_fixture.sp
+.model sequencer d_cosim simulation="$ROOT/build/cosim/sar_cosim.so" delay=20p
+
+* ------------------------------------------------------------------ inputs
+* After the first decision the higher side's largest capacitor steps down by
+* a quarter of full scale, so the second decision compares the input with
+* about +/-0.25 V less the top-plate parasitic's share. Four levels a side,
+* 8 mV apart, span that threshold for a parasitic of 5 to 14 %. A plate that
+* has not settled when the comparator fires bends the codes near it away
+* from a straight line. Signs alternate so each conversion tracks from the
+* far side of the range, and each input moves while the samplers are open.
+.param d0 =  0.214
+.param d1 = -0.214
+.param d2 =  0.222
+.param d3 = -0.222
+.param d4 =  0.230
+.param d5 = -0.230
+.param d6 =  0.238
+.param d7 = -0.238
+.param edge = 1n
+.param move0 = {11.3*period}
+.param move1 = {25.3*period}
+.param move2 = {39.3*period}
+.param move3 = {53.3*period}
+.param move4 = {67.3*period}
+.param move5 = {81.3*period}
+.param move6 = {95.3*period}
+
+vinp  src_p  0  pwl(0 {vcm+d0/2}
++  {move0} {vcm+d0/2} {move0+edge} {vcm+d1/2}  {move1} {vcm+d1/2} {move1+edge} {vcm+d2/2}
++  {move2} {vcm+d2/2} {move2+edge} {vcm+d3/2}  {move3} {vcm+d3/2} {move3+edge} {vcm+d4/2}
++  {move4} {vcm+d4/2} {move4+edge} {vcm+d5/2}  {move5} {vcm+d5/2} {move5+edge} {vcm+d6/2}
++  {move6} {vcm+d6/2} {move6+edge} {vcm+d7/2})
+vinn  src_n  0  pwl(0 {vcm-d0/2}
++  {move0} {vcm-d0/2} {move0+edge} {vcm-d1/2}  {move1} {vcm-d1/2} {move1+edge} {vcm-d2/2}
++  {move2} {vcm-d2/2} {move2+edge} {vcm-d3/2}  {move3} {vcm-d3/2} {move3+edge} {vcm-d4/2}
++  {move4} {vcm-d4/2} {move4+edge} {vcm-d5/2}  {move5} {vcm-d5/2} {move5+edge} {vcm-d6/2}
++  {move6} {vcm-d6/2} {move6+edge} {vcm-d7/2})
+
+* Eight conversions; the run stops after the last code, before a ninth sample.
+.tran 20p {115*period} uic
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(src_p) v(src_n) v(xdut.smp) v(valid)
++    v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++    v(vdd) i(vvdd) v(vref_src) i(vvref)
+run
+wrdata converter.txt v(src_p) v(src_n) v(xdut.smp) v(valid)
++    v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++    v(vdd) i(vvdd) v(vref_src) i(vvref)
+.endc
+
+.end

@@ -1,0 +1,104 @@
+* ==============================================================================
+* comparator.sp : double-tail dynamic comparator with SR latch
+* ==============================================================================
+* clk low: both first-stage nodes precharged to vdd, the latch held at ground
+* by the reset nMOS, the SR latch keeps the last decision. clk high: the input
+* pair discharges stage1_p/n at rates set by inp/inn; the second stage
+* regenerates on the difference. The control pMOS and switching nMOS (the
+* added transistors of the specification's double tail) let the faster node
+* pull its twin back to vdd and cut the first stage's current once decided.
+* Sizes are the schematic's; offset and delay figures are in the README.
+
+.subckt comparator inp inn clk outp outn vdd vss
+
+* ------------------------------------------------------------------ clock buffers
+* ckb is the clock complement for the second-stage tail, ck the internal clock.
+* Two stages present one small gate to the sequencer's clock cell; the second
+* drives the 4 um tail and precharge gates within about 100 ps.
+xclk_an  ckb  clk  vss  vss  sg13_lv_nmos  w=0.6u  l=0.13u
+xclk_ap  ckb  clk  vdd  vdd  sg13_lv_pmos  w=1.4u  l=0.13u
+xclk_bn  ck   ckb  vss  vss  sg13_lv_nmos  w=0.8u  l=0.13u
+xclk_bp  ck   ckb  vdd  vdd  sg13_lv_pmos  w=1.8u  l=0.13u
+
+* ------------------------------------------------------------------ first stage
+* tail: minimum length for speed; 4 um feeds the enlarged input pair and
+* switching devices, and its current flows only until the decision
+xtail1   tail1     ck        vss  vss  sg13_lv_nmos  w=4u    l=0.13u
+
+* switching transistors, each gated by the opposite first-stage node: they
+* open the loser's path once the winner falls. In series with the input pair
+* their mismatch adds directly to the offset (2.35 mV alone at 3u/0.13u),
+* hence 3 um2 of gate. Longer channels lower their threshold, and at 0.6 um
+* both first-stage nodes hung near 0.4 V at ss_hot and 0.75 V common mode
+* before resolving, which tripled the weight of this pair's mismatch.
+xsw_p    src_p     stage1_n  tail1  vss  sg13_lv_nmos  w=10u  l=0.3u
+xsw_n    src_n     stage1_p  tail1  vss  sg13_lv_nmos  w=10u  l=0.3u
+
+* input pair: 0.5 um channels lower the threshold in this kit, which keeps
+* headroom at 0.5 V common mode. The gate area is held to 4 um2 because the
+* channel charge that forms when the tail turns on is drawn from the
+* floating top plates. At 12 um2 that kick shifted the second decision of
+* the converter by about 6 LSB at ss_cold.
+xin_p    stage1_p  inp       src_p  vss  sg13_lv_nmos  w=8u  l=0.5u
+xin_n    stage1_n  inn       src_n  vss  sg13_lv_nmos  w=8u  l=0.5u
+
+* precharge: only has to lift two nodes of a few fF to vdd in half a period
+xpre_p   stage1_p  ck        vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.13u
+xpre_n   stage1_n  ck        vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.13u
+
+* control pair: pulls the loser back to vdd. Weaker than 6u/0.4u, both nodes
+* stall near 0.37 V at ss_cold and 0.75 V common mode and the latch's kickback
+* can flip the decision (doc/failures/comparator_kickback_flip.md); 2.4 um2 of
+* pMOS gate keeps each device's threshold sigma near 1.4 mV.
+xctl_p   stage1_p  stage1_n  vdd  vdd  sg13_lv_pmos  w=6u    l=0.4u
+xctl_n   stage1_n  stage1_p  vdd  vdd  sg13_lv_pmos  w=6u    l=0.4u
+
+* ------------------------------------------------------------------ second stage
+* tail: switched by ckb, sized with the latch pMOS it feeds
+xtail2   tail2     ckb       vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u
+
+* reset to ground while the first-stage nodes are high; their imbalance is
+* the second stage's input, so they are drawn at 0.9 um2 against mismatch
+xrst_p   latch_p   stage1_p  vss  vss  sg13_lv_nmos  w=3u  l=0.3u
+xrst_n   latch_n   stage1_n  vss  vss  sg13_lv_nmos  w=3u  l=0.3u
+
+* kickback neutralisers: each carries the overlap capacitance of one reset
+* device (drain and source tied, half its width) from the opposite latch
+* node, so a second-stage decision no longer pushes the first stage apart
+xkick_p  latch_p   stage1_n  latch_p  vss  sg13_lv_nmos  w=1.5u  l=0.13u
+xkick_n  latch_n   stage1_p  latch_n  vss  sg13_lv_nmos  w=1.5u  l=0.13u
+
+* cross-coupled latch: 0.6 um2 each against mismatch (1.3 mV of offset at
+* minimum size); regeneration stays within the delay budget at this size
+xlat_pp  latch_p   latch_n   tail2  vdd  sg13_lv_pmos  w=2u  l=0.3u
+xlat_pn  latch_n   latch_p   tail2  vdd  sg13_lv_pmos  w=2u  l=0.3u
+xlat_np  latch_p   latch_n   vss    vss  sg13_lv_nmos  w=2u  l=0.3u
+xlat_nn  latch_n   latch_p   vss    vss  sg13_lv_nmos  w=2u  l=0.3u
+
+* ------------------------------------------------------------------ SR latch
+* Holds the decision while the second stage resets; minimum-length NORs with
+* pMOS 2.4x the nMOS for balanced edges into one standard-cell input.
+* outp = nor(latch_n, outn)
+xsrp_p1  srp_mid   latch_n   vdd      vdd  sg13_lv_pmos  w=1.2u  l=0.13u
+xsrp_p2  outp      outn      srp_mid  vdd  sg13_lv_pmos  w=1.2u  l=0.13u
+xsrp_n1  outp      latch_n   vss      vss  sg13_lv_nmos  w=0.5u  l=0.13u
+xsrp_n2  outp      outn      vss      vss  sg13_lv_nmos  w=0.5u  l=0.13u
+
+* outn = nor(latch_p, outp)
+xsrn_p1  srn_mid   latch_p   vdd      vdd  sg13_lv_pmos  w=1.2u  l=0.13u
+xsrn_p2  outn      outp      srn_mid  vdd  sg13_lv_pmos  w=1.2u  l=0.13u
+xsrn_n1  outn      latch_p   vss      vss  sg13_lv_nmos  w=0.5u  l=0.13u
+xsrn_n2  outn      outp      vss      vss  sg13_lv_nmos  w=0.5u  l=0.13u
+
+* ------------------------------------------------------------------ wire loads
+* Estimated wiring of the drawn core, removed once the layout is extracted
+cw_ck     ck        vss  2f
+cw_ckb    ckb       vss  2f
+cw_s1p    stage1_p  vss  1f
+cw_s1n    stage1_n  vss  1f
+cw_latp   latch_p   vss  1f
+cw_latn   latch_n   vss  1f
+cw_outp   outp      vss  1f
+cw_outn   outn      vss  1f
+
+.ends comparator

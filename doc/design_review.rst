@@ -1,0 +1,201 @@
+.. ==============================================================================
+.. design_review.rst : review findings, fixes and the runs that cover them
+.. ==============================================================================
+
+=================================
+mikrosar design review
+=================================
+
+1 Scope
+=======
+
+The plan of the converter was reviewed before design work by reading and hand
+calculation, and the cases found are kept below with the fix that the design
+carries. Findings 10 to 12 and 15 were found later in this project's own
+simulations, and findings 13 and 14 come from a second reading of the plan. The
+figures in findings 1 to 9, 13 and 14 are hand estimates made from the plan,
+with nothing simulated; the figures in findings 10 to 12 and 15 are from the
+schematic runs named in each row, since no layout is drawn. Severity follows
+the first review: fatal stops a binding row at some corner, serious gives a
+false figure or a wrong code, moderate costs rule compliance or CI time.
+
+2 Findings
+==========
+
+The table gives each failing case, its severity, the fix or the reason for
+none, the run or test that covers it, and where it stands now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 16 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 1
+     - At ss_cold and 1.08 V a transmission gate small enough for the 5 %
+       top-plate parasitic has its nMOS off near mid-range and its pMOS off
+       near 0.5 V. The even part of its time constant moves by about 0.8 ns
+       over the input, HD3 lands near -50 dBc and the model's SNDR near 49 dB
+       against the 56 dB row.
+     - fatal
+     - None inside the specification, which fixes a plain transmission gate
+       and leaves the bootstrapped sampler to later work. Three attempts on
+       the gate are to be recorded (longer channels, n-well tied to the
+       input, a width ratio that flattens the even part). The sampler now
+       uses 0.5 um channels.
+     - Sampler characterisation at ss_cold, model row sndr
+     - open, listed
+   * - 2
+     - Model agreement with mismatch samples. ngspice draws mismatch in
+       netlist order, so block decks and the converter deck get unrelated
+       draws under one seed and the agreement row could never pass.
+     - fatal
+     - The agreement row runs without mismatch at each corner, with the
+       model's noise off.
+     - Row model_agreement
+     - not built yet, listed
+   * - 3
+     - A test tone at -0.5 dBFS of the nominal 1.0 V range with a 5 %
+       parasitic leaves 3 mV of headroom, so a sample with 8 mV of offset
+       clips.
+     - serious
+     - The tone is set against the converter's own range at that corner,
+       the parasitic is held to 5 %, and the outer DC inputs are at
+       +/-0.448 V.
+     - Model bench, converter bench
+     - inputs done, tone not built yet
+   * - 4
+     - At the fast corner, 125 C and 1.08 V, the sampler pMOS leaks in hold
+       near the top of the range, about 2.4 LSB over a conversion on one
+       side only.
+     - serious
+     - Each top plate carries an equal always-off gate from the other side's
+       input, so leakage and feedthrough appear on both plates.
+     - cells/sampler.sp, crossing run at fast, 125 C, 1.08 V
+     - fixed in the circuit, crossing run listed
+   * - 5
+     - A delay bench started from the DC operating point finds the NOR SR
+       latch at its metastable point. The first crossing comes early and a
+       constant input never flips the latch again.
+     - serious
+     - Each timed decision follows a large opposite input that presets the
+       latch. Only flipping decisions are timed, from the comparator's clk
+       port, the worse polarity is printed and a missing edge fails.
+     - Bench comparator_delay, tests/test_delay.py
+     - fixed
+   * - 6
+     - A coherent tone in bin 511 of 1024 folds HD2 and HD3 next to DC and
+       the tone, where a routine that drops neighbouring bins discards them.
+     - serious
+     - 4096 samples, tone in bin 1993, rectangular window, only DC and the
+       tone bin left out.
+     - SNDR measurement test with a planted -50 dBc HD3
+     - not built yet, listed
+   * - 7
+     - A drawn comparator judged only in the configuration of kind models
+       gets no DRC or LVS, and its delay row passes on the schematic.
+     - serious
+     - The comparator cell takes a layout key naming the GDS that a
+       configuration of kind analog holds to DRC, LVS and one delay row.
+       Until then the extracted delay is listed as open.
+     - signoff/comparator.toml, pending list
+     - not built yet, listed
+   * - 8
+     - A unit capacitor of 1.14 um square (1.2996 um2) breaks MIM.f.
+     - moderate
+     - 1.15 um square, 2.17 fF, 1.11 pF a side.
+     - cells/dac_array.py, DRC of the drawn array
+     - fixed in the netlist, DRC listed
+   * - 9
+     - An offset ramp of 400 decisions costs about 80 CPU minutes in CI,
+       and planted faults rerun their rows at every corner.
+     - moderate
+     - Offset by bisection in a .control loop (14 decisions). The circuit
+       fault aims at the comparator delay.
+     - CI run time in the closing record
+     - fixed
+   * - 10
+     - With the input pair at 2.4 um2 and the other comparator devices near
+       minimum size, the offset sigma was 6.81 mV at ss_cold and 0.5 V. The
+       switching transistors, control pair, reset devices and latch each
+       added as much as the input pair (comparator_offset bench, 20
+       samples, schematic).
+     - fatal
+     - Every device that carries the decision was enlarged
+       (doc/failures/comparator_offset_small_devices.md).
+     - Row comparator_offset_sigma, 20 samples at every corner and common
+       mode
+     - fixed
+   * - 11
+     - At 0.75 V common mode both first-stage nodes stall near 0.4 V, the
+       second stage decides first, and its kickback through the reset
+       devices drives the first stage the other way. The decision reverses
+       late, and at ss_hot the offset sigma read 8.39 mV (comparator_offset
+       bench, 0.75 V, 20 samples, schematic).
+     - fatal
+     - A stronger control pair, a pair of kickback neutralisers and
+       shorter switching transistors, which cut off before the stall
+       (doc/failures/comparator_kickback_flip.md).
+     - Row comparator_offset_sigma at ss_hot and 0.75 V
+     - fixed
+   * - 12
+     - The top-plate parasitic is above the plan's 5 %. A hand AC run at tt
+       on the schematics, with the comparator's first input pair of
+       12 um2, gave 25 fF for each of the two sampler gates on a plate,
+       26 fF (clock low) to 49 fF (clock high, 0.75 V) for the comparator
+       input and 15 fF of estimated wiring, 8 to 10 % of the 1.11 pF array.
+       The converter bench with that input pair (schematic) gave a gain
+       error of 10.6 % at tt and 12.5 % at ff_cold, where the +/-0.448 V
+       inputs reached the ends of the code range in every mismatch sample.
+     - serious
+     - The input pair was cut to 4 um2 (finding 15), which brought the gain
+       error to 7.6 to 10.2 % over the corners (whole sign-off run named in
+       the README, schematic). The samplers' share was not changed,
+       because narrower gates track worse at ss_cold (finding 1).
+     - Converter bench, gain error at every corner
+     - still open, listed
+   * - 13
+     - No row saw DAC settling at the large steps. A driver pMOS slewing at
+       20 uA at ss_cold would leave the top plate 35 LSB short when the
+       second decision fires, while all eight DC inputs stay far from that
+       threshold.
+     - serious
+     - The dac_settling bench drives one side's array with the real drivers
+       and a 10 ohm reference and reads every bit step 6 ns after its
+       driver edge, at every corner. The converter_steps bench converts
+       eight inputs either side of the second decision's thresholds. The
+       model is to take the measured step errors when it is built.
+     - Rows dac_settle_error, dac_reset_error and converter_steps_inl
+     - fixed for the drivers; the steps bench found finding 15; model part
+       not built yet, listed
+   * - 14
+     - The DAC switches after a rising clk edge and the comparator fires
+       after the next falling edge, 7.14 ns later. The sequencer's
+       clk-to-dac delay less its comp_clk delay is unconstrained, and the
+       converter bench uses d_cosim delays of tens of picoseconds, so a slow
+       routed sequencer could eat the drivers' 6 ns unseen.
+     - serious
+     - The sequencer flow must constrain every dac output against comp_clk
+       so that 6 ns remain for settling, and time cmp from the falling
+       edge with the comparator's delay. d_cosim is then to carry the
+       routed netlist's delays at each corner.
+     - Sequencer flow rows, converter bench with routed delays
+     - not built yet, listed
+   * - 15
+     - At ss_cold the comparator's input pair, turning on at the start of a
+       decision, draws about 30 fC from each floating top plate. The side
+       whose plates are held at vref by weak driver pMOS falls further, so
+       the second decision saw -8.8 mV as +3.8 mV (hand run of the
+       converter_steps deck at ss_cold) and the codes across its threshold
+       were 4.6 LSB off a straight line (converter_steps row in the first
+       whole sign-off run); both on the schematic.
+     - serious
+     - Input pair cut from 12 um2 to 4 um2 at a higher W/L, so the delay
+       still holds, and the driver pMOS widened to 4 um a finger
+       (doc/failures/converter_threshold_kickback.md).
+     - Row converter_steps_inl at every corner
+     - fixed

@@ -1,0 +1,90 @@
+# ==============================================================================
+# converter.py : codes, linearity and power from the converter bench
+# ==============================================================================
+
+import os
+import sys
+
+import numpy as np
+
+from measure.codes import BITS, best_fit, code_from_bits
+from measure.waveform import (MeasurementError, column, crossings, mean_over,
+                              print_figure, read_table, value_at)
+
+DATA_FILE   = "converter.txt"
+CONVERSIONS = 8                         # the plan's eight DC inputs
+CODE_DELAY  = 3e-9                      # s after valid rises, well inside the cycle
+
+
+def logic_level(value, supply):
+    if value > 0.8 * supply:
+        return 1
+    if value < 0.2 * supply:
+        return 0
+    raise MeasurementError(f"a code or valid bit sits at {value:.3f} V, between logic levels")
+
+
+# ------------------------------------------------------------------ conversions
+
+def conversions(table):
+    """Pairs of (differential input at the sampling instant, code) in time order."""
+    time = column(table, "time")
+    supply = float(np.median(column(table, "v(vdd)")))
+    half = 0.5 * supply
+
+    sampling = crossings(time, column(table, "v(xdut.smp)"), half, -1)
+    valid = crossings(time, column(table, "v(valid)"), half, +1)
+    source_p = column(table, "v(src_p)")
+    source_n = column(table, "v(src_n)")
+    bits = [column(table, f"v(code{bit})") for bit in reversed(range(BITS))]
+
+    if len(sampling) != CONVERSIONS:
+        raise MeasurementError(f"{len(sampling)} sampling instants, expected {CONVERSIONS}")
+
+    results = []
+    for index, instant in enumerate(sampling):
+        limit = sampling[index + 1] if index + 1 < len(sampling) else time[-1]
+        after = valid[(valid > instant) & (valid < limit)]
+        if len(after) != 1:
+            raise MeasurementError(f"conversion {index + 1}: {len(after)} valid edges after its sampling instant")
+        read = after[0] + CODE_DELAY
+        code = code_from_bits([logic_level(value_at(time, bit, read), supply) for bit in bits])
+        differential = value_at(time, source_p, instant) - value_at(time, source_n, instant)
+        results.append((differential, code))
+    return results, sampling
+
+
+def analog_power(table, start, stop):
+    """Mean power drawn from vdd and vref over whole conversions."""
+    time = column(table, "time")
+    power = 0.0
+    for node, source in (("v(vdd)", "i(vvdd)"), ("v(vref_src)", "i(vvref)")):
+        # ngspice gives a source's current into its positive node, so a
+        # source that delivers power reads negative.
+        power += mean_over(time, -column(table, node) * column(table, source), start, stop)
+    return power
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        table = read_table(os.path.join(folder, DATA_FILE))
+        results, sampling = conversions(table)
+        inputs = [differential for differential, _ in results]
+        codes = [code for _, code in results]
+        fit = best_fit(inputs, codes)
+        power = analog_power(table, sampling[0], sampling[-1])
+    except MeasurementError as error:
+        print(f"converter measurement failed: {error}", file=sys.stderr)
+        return 1
+
+    for number, (differential, code) in enumerate(results, start=1):
+        print(f"conversion {number}: input {differential:+.4f} V, code {code}")
+    for name, value in fit.items():
+        print_figure(name, value)
+    print_figure("analog_power_uw", power * 1e6)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,97 @@
+# ==============================================================================
+# test_converter.py : converter bench post-processing
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from measure import converter
+from measurement_run import run_main
+from measure.codes import LSB
+
+PERIOD    = 200e-9
+STEP      = 0.1e-9
+SUPPLY    = 1.2
+INPUTS    = [-0.448, -0.320, -0.192, -0.064, 0.064, 0.192, 0.320, 0.448]
+NAMES     = (["time", "v(src_p)", "v(src_n)", "v(xdut.smp)", "v(valid)"]
+             + [f"v(code{bit})" for bit in reversed(range(10))]
+             + ["v(vdd)", "i(vvdd)", "v(vref_src)", "i(vvref)"])
+
+
+def write_table(path, codes, inputs=INPUTS, drop_valid=None, vdd_current=-10e-6, vref_current=-4e-6,
+                mid_bit=None):
+    time = np.arange(0, len(codes) * PERIOD + 20e-9, STEP)
+    slot = np.minimum((time // PERIOD).astype(int), len(codes) - 1)
+    phase = time - slot * PERIOD
+    sample = np.where(phase < 57e-9, SUPPLY, 0.0)
+    valid = np.where((phase > 190e-9) & (phase < 199e-9), SUPPLY, 0.0)
+    if drop_valid is not None:
+        valid[slot == drop_valid] = 0.0
+    differential = np.array(inputs)[slot]
+    columns = [time, 0.75 + differential / 2, 0.75 - differential / 2, sample, valid]
+    code_now = np.array(codes)[slot]
+    for bit in reversed(range(10)):
+        level = ((code_now >> bit) & 1) * SUPPLY
+        if mid_bit is not None and bit == mid_bit:
+            level = np.full_like(time, SUPPLY / 2)
+        columns.append(level)
+    columns += [np.full_like(time, SUPPLY), np.full_like(time, vdd_current),
+                np.full_like(time, 0.5), np.full_like(time, vref_current)]
+    with open(path, "w") as handle:
+        handle.write(" ".join(NAMES) + "\n")
+        for row in np.array(columns).T:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def run(tmp_path, monkeypatch, capsys):
+    return run_main(converter, tmp_path, monkeypatch, capsys)
+
+
+def ideal_codes(offset=0):
+    return [int(np.floor(x / LSB + 512)) + offset for x in INPUTS]
+
+
+def test_ideal_codes_and_power(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "converter.txt", ideal_codes())
+    status, found = run(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert found["inl_lsb"] < 0.5
+    assert abs(found["offset_lsb"]) < 0.5
+    assert abs(found["gain_error_pct"]) < 0.1
+    assert found["analog_power_uw"] == pytest.approx(14.0, rel=1e-3)
+
+
+def test_offset_sign_and_one_bad_code(tmp_path, monkeypatch, capsys):
+    codes = ideal_codes(offset=-3)
+    codes[5] += 4
+    write_table(tmp_path / "converter.txt", codes)
+    status, found = run(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert found["offset_lsb"] == pytest.approx(-3 + 0.5 + 4 / 8, abs=0.6)
+    assert found["inl_lsb"] > 3
+
+
+def test_power_counts_both_supplies(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "converter.txt", ideal_codes(), vdd_current=-20e-6, vref_current=-1e-6)
+    status, found = run(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert found["analog_power_uw"] == pytest.approx(24.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["missing_valid", "mid_bit", "garbled", "absent", "short"])
+def test_damaged_data_fails_without_figures(tmp_path, monkeypatch, capsys, damage):
+    path = tmp_path / "converter.txt"
+    if damage == "missing_valid":
+        write_table(path, ideal_codes(), drop_valid=3)
+    elif damage == "mid_bit":
+        write_table(path, ideal_codes(), mid_bit=4)
+    elif damage == "garbled":
+        write_table(path, ideal_codes())
+        lines = path.read_text().splitlines()
+        lines[100] = lines[100].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    elif damage == "short":
+        write_table(path, ideal_codes()[:7], inputs=INPUTS[:7])
+    status, found = run(tmp_path, monkeypatch, capsys)
+    assert status != 0
+    assert found == {}

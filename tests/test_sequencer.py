@@ -1,0 +1,75 @@
+# ==============================================================================
+# test_sequencer.py : Icarus testbench of the SAR sequencer
+# ==============================================================================
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl" / "sar_sequencer.sv"
+BENCH = ROOT / "tests" / "cases" / "sequencer_tb.sv"
+
+INPUTS = 18
+INTERRUPTED = 1
+FIGURES = ("conversions", "code_errors", "unknown_checks", "failures")
+
+
+def simulate(folder, rtl=RTL, plusargs=()):
+    binary = folder / "sequencer_tb.vvp"
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-o", str(binary), str(BENCH), str(rtl)],
+        capture_output=True, text=True, timeout=60,
+    )
+    assert compiled.returncode == 0, compiled.stderr
+
+    result = subprocess.run(
+        ["vvp", "-n", str(binary), *plusargs],
+        cwd=folder, capture_output=True, text=True, timeout=60,
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+    return figures(result.stdout)
+
+
+def figures(log):
+    found = dict(re.findall(r"^(\w+) = (\d+)$", log, re.MULTILINE))
+    missing = [name for name in FIGURES if name not in found]
+    if missing:
+        raise ValueError(f"no {', '.join(missing)} in the bench output:\n{log}")
+    return {name: int(found[name]) for name in FIGURES}
+
+
+def test_codes_timing_and_reset(tmp_path):
+    result = simulate(tmp_path)
+    assert result == {
+        "conversions": INPUTS - INTERRUPTED,
+        "code_errors": 0,
+        "unknown_checks": 0,
+        "failures": 0,
+    }
+
+
+def test_inverted_comparator_is_caught(tmp_path):
+    result = simulate(tmp_path, plusargs=["+invert_cmp"])
+    assert result["code_errors"] >= INPUTS - INTERRUPTED - 2
+    assert result["failures"] > result["code_errors"]
+
+
+def test_unreset_code_is_caught(tmp_path):
+    # Drop the reset of the code register, so it starts unknown.
+    source = RTL.read_text()
+    planted = source.replace("            code  <= '0;\n", "", 1)
+    assert planted != source
+    rtl = tmp_path / "sar_sequencer.sv"
+    rtl.write_text(planted)
+
+    result = simulate(tmp_path, rtl=rtl)
+    assert result["unknown_checks"] > 0
+    assert result["failures"] > 0
+
+
+def test_missing_figure_fails():
+    with pytest.raises(ValueError):
+        figures("conversions = 17\nfailures = 0\n")
