@@ -7,7 +7,7 @@ COSIM_DIR := $(BUILD_DIR)/cosim
 COSIM_LIB := $(COSIM_DIR)/sar_cosim.so
 RTL       := rtl/sar_cosim.sv rtl/sar_sequencer.sv
 
-.PHONY: all cosim convert test signoff clean
+.PHONY: all cosim convert test signoff crossings clean
 
 all: cosim
 
@@ -44,6 +44,25 @@ test: $(COSIM_LIB)
 # The whole sign-off, as CI runs it.
 signoff: $(COSIM_LIB)
 	signoff run signoff/mikrosar.toml
+
+# Each block's shortest bench at the corners inside the operating range that
+# the specification's corners leave out, outside CI. One log per run goes to
+# build/crossings/, and the figures are recorded in doc/crossings.md.
+CROSSING_CORNERS := ss_cold ff_hot_low sf_cold_low fs_cold_low ss_hot_bcs ff_cold_wcs
+CROSSING_BENCHES := comparator_delay:0 comparator_offset:5 dac_settling:0 sampler:0
+
+crossings: $(COSIM_LIB)
+	mkdir -p $(BUILD_DIR)/crossings
+	status=0; \
+	for corner in $(CROSSING_CORNERS); do \
+	    for entry in $(CROSSING_BENCHES); do \
+	        bench=$${entry%%:*}; samples=$${entry##*:}; \
+	        log=$(BUILD_DIR)/crossings/$$corner.$$bench.log; \
+	        signoff sim benches/crossings.toml $$bench --corner $$corner \
+	            --samples $$samples > $$log 2>&1 || status=1; \
+	        echo "=== $$corner $$bench"; grep -E "^(row|$$bench) " $$log; \
+	    done; \
+	done; exit $$status
 
 # ------------------------------------------------------------------ housekeeping
 

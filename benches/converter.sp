@@ -39,18 +39,22 @@ vinn  src_n  0  pwl(0 {vcm-d0/2}
 +  {move6} {vcm-d6/2} {move6+edge} {vcm-d7/2})
 
 * Eight conversions; the run stops after the last code, before a ninth sample.
-.tran 20p {115*period} uic
+.tran 100p {115*period} 0 1n uic
 
+* ngspice drops trtol to 1 whenever an XSPICE device is present, which cut
+* the step to a quarter. xtrtol restores the default, because every bridge
+* carries explicit delays; the eight codes at tt were unchanged by it.
 .control
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(src_p) v(src_n) v(xdut.smp) v(valid)
 +    v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+    v(vdd) i(vvdd) v(vref_src) i(vvref)
++    v(vdd) i(vvdd) v(vref_src) i(vvref) i(vvddd)
 run
 wrdata converter.txt v(src_p) v(src_n) v(xdut.smp) v(valid)
 +    v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+    v(vdd) i(vvdd) v(vref_src) i(vvref)
++    v(vdd) i(vvdd) v(vref_src) i(vvref) i(vvddd)
 .endc
 
 .end

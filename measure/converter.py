@@ -54,15 +54,25 @@ def conversions(table):
     return results, sampling
 
 
-def analog_power(table, start, stop):
-    """Mean power drawn from vdd and vref over whole conversions."""
+def supply_power(table, node, source, start, stop):
+    """Mean power that one bench source delivers over whole conversions."""
     time = column(table, "time")
-    power = 0.0
-    for node, source in (("v(vdd)", "i(vvdd)"), ("v(vref_src)", "i(vvref)")):
-        # ngspice gives a source's current into its positive node, so a
-        # source that delivers power reads negative.
-        power += mean_over(time, -column(table, node) * column(table, source), start, stop)
-    return power
+    # ngspice gives a source's current into its positive node, so a source
+    # that delivers power reads negative.
+    return mean_over(time, -column(table, node) * column(table, source), start, stop)
+
+
+def analog_power(table, start, stop):
+    """Mean power from vdd, vref and vddd over whole conversions.
+
+    vddd feeds only the kit cells at the sequencer's boundary, because the
+    sequencer itself runs in d_cosim and draws nothing. Those cells charge
+    the gates of the DAC drivers, the comparator clock and the samplers, so
+    their power is counted whole, input buffers included.
+    """
+    return sum(supply_power(table, node, source, start, stop)
+               for node, source in (("v(vdd)", "i(vvdd)"), ("v(vref_src)", "i(vvref)"),
+                                    ("v(vdd)", "i(vvddd)")))
 
 
 def main():
@@ -74,6 +84,7 @@ def main():
         codes = [code for _, code in results]
         fit = best_fit(inputs, codes)
         power = analog_power(table, sampling[0], sampling[-1])
+        interface = supply_power(table, "v(vdd)", "i(vvddd)", sampling[0], sampling[-1])
     except MeasurementError as error:
         print(f"converter measurement failed: {error}", file=sys.stderr)
         return 1
@@ -83,6 +94,7 @@ def main():
     for name, value in fit.items():
         print_figure(name, value)
     print_figure("analog_power_uw", power * 1e6)
+    print_figure("interface_power_uw", interface * 1e6)
     return 0
 
 

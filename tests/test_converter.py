@@ -15,11 +15,11 @@ SUPPLY    = 1.2
 INPUTS    = [-0.448, -0.320, -0.192, -0.064, 0.064, 0.192, 0.320, 0.448]
 NAMES     = (["time", "v(src_p)", "v(src_n)", "v(xdut.smp)", "v(valid)"]
              + [f"v(code{bit})" for bit in reversed(range(10))]
-             + ["v(vdd)", "i(vvdd)", "v(vref_src)", "i(vvref)"])
+             + ["v(vdd)", "i(vvdd)", "v(vref_src)", "i(vvref)", "i(vvddd)"])
 
 
 def write_table(path, codes, inputs=INPUTS, drop_valid=None, vdd_current=-10e-6, vref_current=-4e-6,
-                mid_bit=None):
+                mid_bit=None, vddd_current=-5e-6):
     time = np.arange(0, len(codes) * PERIOD + 20e-9, STEP)
     slot = np.minimum((time // PERIOD).astype(int), len(codes) - 1)
     phase = time - slot * PERIOD
@@ -36,7 +36,8 @@ def write_table(path, codes, inputs=INPUTS, drop_valid=None, vdd_current=-10e-6,
             level = np.full_like(time, SUPPLY / 2)
         columns.append(level)
     columns += [np.full_like(time, SUPPLY), np.full_like(time, vdd_current),
-                np.full_like(time, 0.5), np.full_like(time, vref_current)]
+                np.full_like(time, 0.5), np.full_like(time, vref_current),
+                np.full_like(time, vddd_current)]
     with open(path, "w") as handle:
         handle.write(" ".join(NAMES) + "\n")
         for row in np.array(columns).T:
@@ -58,7 +59,8 @@ def test_ideal_codes_and_power(tmp_path, monkeypatch, capsys):
     assert found["inl_lsb"] < 0.5
     assert abs(found["offset_lsb"]) < 0.5
     assert abs(found["gain_error_pct"]) < 0.1
-    assert found["analog_power_uw"] == pytest.approx(14.0, rel=1e-3)
+    assert found["analog_power_uw"] == pytest.approx(20.0, rel=1e-3)
+    assert found["interface_power_uw"] == pytest.approx(6.0, rel=1e-3)
 
 
 def test_offset_sign_and_one_bad_code(tmp_path, monkeypatch, capsys):
@@ -71,11 +73,18 @@ def test_offset_sign_and_one_bad_code(tmp_path, monkeypatch, capsys):
     assert found["inl_lsb"] > 3
 
 
-def test_power_counts_both_supplies(tmp_path, monkeypatch, capsys):
-    write_table(tmp_path / "converter.txt", ideal_codes(), vdd_current=-20e-6, vref_current=-1e-6)
+def test_power_counts_every_supply(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "converter.txt", ideal_codes(), vdd_current=-20e-6, vref_current=-1e-6,
+                vddd_current=-3e-6)
     status, found = run(tmp_path, monkeypatch, capsys)
     assert status == 0
-    assert found["analog_power_uw"] == pytest.approx(24.5, rel=1e-3)
+    assert found["analog_power_uw"] == pytest.approx(28.1, rel=1e-3)
+    write_table(tmp_path / "converter.txt", ideal_codes(), vdd_current=-3e-6, vref_current=-1e-6,
+                vddd_current=-20e-6)
+    status, found = run(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert found["analog_power_uw"] == pytest.approx(28.1, rel=1e-3)
+    assert found["interface_power_uw"] == pytest.approx(24.0, rel=1e-3)
 
 
 @pytest.mark.parametrize("damage", ["missing_valid", "mid_bit", "garbled", "absent", "short"])
