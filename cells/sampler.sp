@@ -1,27 +1,56 @@
 * ==============================================================================
-* sampler.sp : top-plate transmission gate with off-state replica
+* sampler.sp : top-plate transmission gate with switched bodies
 * ==============================================================================
 
 .subckt sampler in out xin smp vdd vss
 
 * ------------------------------------------------------------------ gate drive
-xinv_n   smpb  smp   vss  vss  sg13_lv_nmos  w=1u    l=0.13u
-xinv_p   smpb  smp   vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u
+* A strong inverter sharpens the pMOS turn-off. 3 um read 0.2 to 0.4 dB
+* less THD than 1 um at tt and ss_hot.
+xinv_n   smpb  smp   vss  vss  sg13_lv_nmos  w=3u    l=0.13u
+xinv_p   smpb  smp   vdd  vdd  sg13_lv_pmos  w=6u    l=0.13u
+
+* smpd falls after smpb has risen, so the well's hold switch never overlaps
+* its track switches
+xdel_n   smpd  smpb  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u
+xdel_p   smpd  smpb  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u
 
 * ------------------------------------------------------------------ transmission gate
-* Half-micron channels lower both thresholds in this kit, which narrows the
-* dead zone near 0.55 V at ss_cold. Widths hold the worst on-resistance
-* near 3 kohm there while two gates stay near 26 fF on the top plate.
-xtg_n    out   smp   in   vss  sg13_lv_nmos  w=4u    l=0.5u
-xtg_p    out   smpb  in   vdd  sg13_lv_pmos  w=12u   l=0.5u
+* Both bodies follow the input while tracking, so neither threshold rises
+* with body effect. The nMOS sits in an isolated p-well (isolbox), because
+* its channel charge with body effect set the cubic term of the pedestal.
+* With no body effect, 1 um raises the nMOS's conductance near mid-range at
+* ss_cold and balances the pMOS, whose charge is linear in the input. The
+* nMOS gate area stays at 4 um2, because the pedestal's cubic term grows with
+* it (6/1 um read -61 dBc at tt against -64 dBc at 4/1 um).
+xtg_n    out   smp   in   pwell  sg13_lv_nmos  w=4u    l=1u
+xtg_p    out   smpb  in   well   sg13_lv_pmos  w=12u   l=0.5u
+
+* ------------------------------------------------------------------ body switches
+* n-well: to the input while tracking, to vdd in hold, so the drain junction
+* never forward-biases while the plate sits above the moving input
+xwell_n  well   smp   in   vss    sg13_lv_nmos  w=0.5u  l=0.13u
+xwell_p  well   smpb  in   well   sg13_lv_pmos  w=1u    l=0.13u
+xwell_h  well   smpd  vdd  vdd    sg13_lv_pmos  w=1u    l=0.13u
+
+* p-well: to the input while tracking, to vss in hold
+xpw_n    pwell  smp   in   pwell  sg13_lv_nmos  w=0.5u  l=0.13u
+xpw_p    pwell  smpb  in   well   sg13_lv_pmos  w=1u    l=0.13u
+xpw_h    pwell  smpb  vss  vss    sg13_lv_nmos  w=0.5u  l=0.13u
+xiso     pwell  vdd   vss  isolbox  w=10u  l=6u
 
 * ------------------------------------------------------------------ off-state replica
 * Same devices, always off, from the other side's input, so that hold
-* leakage and clock feedthrough appear on both top plates alike.
-xoff_n   out   vss   xin  vss  sg13_lv_nmos  w=4u    l=0.5u
+* leakage and clock feedthrough appear on both top plates alike. Their bodies
+* sit at the rails, as the main gate's do in hold. A body at the other side's
+* input would forward-bias the junction on this plate while tracking.
+xoff_n   out   vss   xin  vss  sg13_lv_nmos  w=4u    l=1u
 xoff_p   out   vdd   xin  vdd  sg13_lv_pmos  w=12u   l=0.5u
 
 * ------------------------------------------------------------------ wire loads
+* The n-well to substrate capacitance has no model in the kit's library and
+* is estimated.
 cw_smpb  smpb  vss  2f
+cw_well  well  vss  20f
 
 .ends sampler

@@ -41,11 +41,11 @@ def instants(table):
     if np.any(sampling <= drive) or np.any(sampling >= reading):
         raise MeasurementError("smp does not fall between the drive's edge and the first decision")
 
-    sampling, reading = sampling[-RECORD:], reading[-RECORD:]
+    sampling, drive, reading = sampling[-RECORD:], drive[-RECORD:], reading[-RECORD:]
     spacing = np.diff(sampling)
     if np.any(np.abs(spacing - FRAME) > SPACING_TOL * FRAME):
         raise MeasurementError("the sampling edges are not one conversion apart")
-    return sampling, reading
+    return sampling, drive, reading
 
 
 def differential(table, positive, negative, times):
@@ -57,9 +57,9 @@ def differential(table, positive, negative, times):
 # ------------------------------------------------------------------ figures
 
 def measure(table):
-    sampling, reading = instants(table)
+    sampling, drive, reading = instants(table)
     source = differential(table, "v(src_p)", "v(src_n)", sampling)
-    tracked = differential(table, "v(top_p)", "v(top_n)", sampling)
+    tracked = differential(table, "v(top_p)", "v(top_n)", drive)
     held = differential(table, "v(top_p)", "v(top_n)", reading)
 
     result = analyse(held, CYCLES)
@@ -78,7 +78,7 @@ def main():
         held, tracked = figures["held"], figures["tracked"]
         for order, level in held.harmonics_dbc.items():
             print(f"held HD{order}: {level:.1f} dBc", file=sys.stderr)
-        print(f"plate at the sampling instant: THD {tracked.thd_dbc:.1f} dBc", file=sys.stderr)
+        print(f"plate while tracking, at the drive's edge: THD {tracked.thd_dbc:.1f} dBc", file=sys.stderr)
         print(f"held tone amplitude: {held.tone_amplitude:.4f} V", file=sys.stderr)
         print_figure("thd_dbc", held.thd_dbc)
         print_figure("sndr_db", held.sndr_db)
