@@ -19,11 +19,12 @@ xdel_p   smpd  smpb  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u
 * Both bodies follow the input while tracking, so neither threshold rises
 * with body effect. The nMOS sits in an isolated p-well (isolbox), because
 * its channel charge with body effect set the cubic term of the pedestal.
-* With no body effect, 1 um raises the nMOS's conductance near mid-range at
-* ss_cold and balances the pMOS, whose charge is linear in the input. The
-* nMOS gate area stays at 4 um2, because the pedestal's cubic term grows with
-* it (6/1 um read -61 dBc at tt against -64 dBc at 4/1 um).
-xtg_n    out   smp   in   pwell  sg13_lv_nmos  w=4u    l=1u
+* The nMOS is small because the pedestal's cubic term grows with its gate
+* area and length (at tt, 6/1 um read -61 dBc, 4/1 um -65 and 3/0.7 um -68).
+* 0.7 um lowers its threshold enough to meet the pMOS near mid-range at
+* ss_cold. The balance is narrow there: 2.5/0.7 um read -65.7 dBc, 4/0.7 um
+* -58.9 and 3/0.6 um -66.1, against -72.2 at 3/0.7 um.
+xtg_n    out   smp   in   pwell  sg13_lv_nmos  w=3u    l=0.7u
 xtg_p    out   smpb  in   well   sg13_lv_pmos  w=12u   l=0.5u
 
 * ------------------------------------------------------------------ body switches
@@ -44,7 +45,7 @@ xiso     pwell  vdd   vss  isolbox  w=10u  l=6u
 * leakage and clock feedthrough appear on both top plates alike. Their bodies
 * sit at the rails, as the main gate's do in hold. A body at the other side's
 * input would forward-bias the junction on this plate while tracking.
-xoff_n   out   vss   xin  vss  sg13_lv_nmos  w=4u    l=1u
+xoff_n   out   vss   xin  vss  sg13_lv_nmos  w=3u    l=0.7u
 xoff_p   out   vdd   xin  vdd  sg13_lv_pmos  w=12u   l=0.5u
 
 * ------------------------------------------------------------------ wire loads
