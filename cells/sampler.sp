@@ -5,8 +5,8 @@
 .subckt sampler in out xin smp vdd vss
 
 * ------------------------------------------------------------------ gate drive
-* A strong inverter sharpens the pMOS turn-off. 3 um read 0.2 to 0.4 dB
-* less THD than 1 um at tt and ss_hot.
+* A strong inverter sharpens the pMOS turn-off. 3 um read 0.2 to 0.8 dB
+* less THD than 1 um over the four corners.
 xinv_n   smpb  smp   vss  vss  sg13_lv_nmos  w=3u    l=0.13u
 xinv_p   smpb  smp   vdd  vdd  sg13_lv_pmos  w=6u    l=0.13u
 
@@ -20,7 +20,8 @@ xdel_p   smpd  smpb  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u
 * with body effect. The nMOS sits in an isolated p-well (isolbox), because
 * its channel charge with body effect set the cubic term of the pedestal.
 * The nMOS is small because the pedestal's cubic term grows with its gate
-* area and length (at tt, 6/1 um read -61 dBc, 4/1 um -65 and 3/0.7 um -68).
+* area and length (at tt, 6/1 um read -61 dBc beside a 16 um pMOS, 4/1 um
+* -65 and 3/0.7 um -68).
 * 0.7 um lowers its threshold enough to meet the pMOS near mid-range at
 * ss_cold. The balance is narrow there: 2.5/0.7 um read -65.7 dBc, 4/0.7 um
 * -58.9 and 3/0.6 um -66.1, against -72.2 at 3/0.7 um.
