@@ -16,17 +16,16 @@ xdel_n   smpd  smpb  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u
 xdel_p   smpd  smpb  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u
 
 * ------------------------------------------------------------------ transmission gate
-* Both bodies follow the input while tracking, so neither threshold rises
+* Both bodies follow the input while tracking, so neither threshold moves
 * with body effect. The nMOS sits in an isolated p-well (isolbox), because
-* its channel charge with body effect set the cubic term of the pedestal.
-* The nMOS is small because the pedestal's cubic term grows with its gate
-* area and length (at tt, 6/1 um read -61 dBc beside a 16 um pMOS, 4/1 um
-* -65 and 3/0.7 um -68).
-* 0.7 um lowers its threshold enough to meet the pMOS near mid-range at
-* ss_cold. The balance is narrow there: 2.5/0.7 um read -65.7 dBc, 4/0.7 um
-* -58.9 and 3/0.6 um -66.1, against -72.2 at 3/0.7 um.
+* its channel charge with body effect set the pedestal's cubic term. The
+* pedestal also grows with the nMOS gate area (at tt, 4/1 um read -65 dBc
+* and 3/0.7 um -68). 0.7 um lowers its threshold to meet the pMOS near
+* mid-range at ss_cold, where 0.5 um of width moves THD by about 6 dB.
+* The pMOS width trades ss_hot against fs at 1.08 V and -40 C (12 um read
+* -68.7 and -63.2 dBc there, 13 um -67.0 and -65.2, 14 um -65.5 and -66.9).
 xtg_n    out   smp   in   pwell  sg13_lv_nmos  w=3u    l=0.7u
-xtg_p    out   smpb  in   well   sg13_lv_pmos  w=12u   l=0.5u
+xtg_p    out   smpb  in   well   sg13_lv_pmos  w=13u   l=0.5u
 
 * ------------------------------------------------------------------ body switches
 * n-well: to the input while tracking, to vdd in hold, so the drain junction
@@ -35,7 +34,8 @@ xwell_n  well   smp   in   vss    sg13_lv_nmos  w=0.5u  l=0.13u
 xwell_p  well   smpb  in   well   sg13_lv_pmos  w=1u    l=0.13u
 xwell_h  well   smpd  vdd  vdd    sg13_lv_pmos  w=1u    l=0.13u
 
-* p-well: to the input while tracking, to vss in hold
+* p-well: to the input while tracking, to vss in hold. Its hold switch shares
+* smpb with xpw_p, so both conduct briefly as smpb rises, and both are small.
 xpw_n    pwell  smp   in   pwell  sg13_lv_nmos  w=0.5u  l=0.13u
 xpw_p    pwell  smpb  in   well   sg13_lv_pmos  w=1u    l=0.13u
 xpw_h    pwell  smpb  vss  vss    sg13_lv_nmos  w=0.5u  l=0.13u
@@ -47,7 +47,7 @@ xiso     pwell  vdd   vss  isolbox  w=10u  l=6u
 * sit at the rails, as the main gate's do in hold. A body at the other side's
 * input would forward-bias the junction on this plate while tracking.
 xoff_n   out   vss   xin  vss  sg13_lv_nmos  w=3u    l=0.7u
-xoff_p   out   vdd   xin  vdd  sg13_lv_pmos  w=12u   l=0.5u
+xoff_p   out   vdd   xin  vdd  sg13_lv_pmos  w=13u   l=0.5u
 
 * ------------------------------------------------------------------ wire loads
 * The n-well to substrate capacitance has no model in the kit's library and

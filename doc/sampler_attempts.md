@@ -9,8 +9,8 @@ Both bodies follow the input while tracking and return to the rails in hold. The
 | Device | Size (um) | Body | Gate | Role |
 |---|---|---|---|---|
 | xtg_n | 3 / 0.7 | pwell | smp | signal nMOS |
-| xtg_p | 12 / 0.5 | well | smpb | signal pMOS |
-| xoff_n, xoff_p | 3 / 0.7, 12 / 0.5 | vss, vdd | vss, vdd | off replica from xin |
+| xtg_p | 13 / 0.5 | well | smpb | signal pMOS |
+| xoff_n, xoff_p | 3 / 0.7, 13 / 0.5 | vss, vdd | vss, vdd | off replica from xin |
 | xinv_n, xinv_p | 3 / 0.13, 6 / 0.13 | rails | smp | smpb inverter |
 | xdel_n, xdel_p | 0.5 / 0.13, 1 / 0.13 | rails | smpb | smpd, late copy of smp |
 | xwell_n, xwell_p | 0.5 / 0.13, 1 / 0.13 | vss, well | smp, smpb | n-well to the input while tracking |
@@ -25,10 +25,10 @@ The gate meets the row at the four locked corners. The figures are given in the 
 
 | Corner | THD (dBc) | SNDR (dB) | Pedestal gain (%) | Plate load (fF) | Share of 1.11 pF |
 |---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | -68.1 | 68.1 | +2.98 | 23.3 | 2.1 % |
-| ss_hot, 1.08 V, 125 C | -68.7 | 68.7 | +2.22 | 24.7 | 2.2 % |
-| ss_cold, 1.08 V, -40 C | -72.2 | 72.2 | +2.19 | 24.1 | 2.2 % |
-| ff_cold, 1.32 V, -40 C | -71.6 | 71.6 | +3.86 | 22.2 | 2.0 % |
+| tt, 1.2 V, 27 C | -67.9 | 67.9 | +3.18 | 24.8 | 2.2 % |
+| ss_hot, 1.08 V, 125 C | -67.0 | 67.0 | +2.38 | 26.3 | 2.4 % |
+| ss_cold, 1.08 V, -40 C | -74.4 | 74.4 | +2.36 | 25.7 | 2.3 % |
+| ff_cold, 1.32 V, -40 C | -71.1 | 71.1 | +4.10 | 23.7 | 2.1 % |
 
 The pedestal gain is a gain error that the converter reads. It is harmless to THD, and only its nonlinear part counts in the row.
 
@@ -36,7 +36,7 @@ The pedestal gain is a gain error that the converter reads. It is harmless to TH
 
 The testbench (benches/sampler.sp) holds both samplers on the real arrays, with every bottom plate at vref through the real drivers, whose inputs are held low by the converter's own interface cells. The comparator loads both plates, with its clock held high so that it stays in reset. smp comes from an sg13g2_buf_4 on vddd behind 50 ohm with 100 ps edges, high for four of every 14 periods of 70 MHz. The input is a 2.4219 MHz differential sine of 1.0 V peak-to-peak at 0.75 V common mode through 100 ohm a side, which puts 31 cycles in 64 samples at 5 MS/s. Three conversions settle first.
 
-Each held sample is read half a clock after the sample drive falls, where the first decision would fire, so the tracking error and the pedestal both count. measure/sampler.py takes THD (harmonics 2 to 9, folded about Nyquist) and SNDR of the 64 held differential samples with measure/spectrum.py, and fits the held samples against the source's differential at the sampling instant for the pedestal gain. It also prints the THD of the plate just before the sampling edge, which is the tracking error alone and is quoted below as "tracking". A run takes 46 to 56 CPU seconds. A 2 ns step limit reads THD within 0.01 dB of a 0.2 ns limit at tt.
+Each held sample is read half a clock after the sample drive falls, where the first decision would fire, so the tracking error and the pedestal both count. measure/sampler.py takes THD (harmonics 2 to 9, folded about Nyquist) and SNDR of the 64 held differential samples with measure/spectrum.py, and fits the held samples against the source's differential at the sampling instant for the pedestal gain. It also prints the THD of the plate just before the sampling edge, which is the tracking error alone and is quoted below as "tracking". A run takes 46 to 56 CPU seconds. A 2 ns step limit read THD within 0.01 dB of a 0.2 ns limit (first cut, tt).
 
 The plate load (benches/sampler_load.sp) is the capacitance that one sampler in hold adds to its plate at 0.75 V, from an AC run at 1 MHz. It contains the junctions and overlaps of the signal gate and the replica.
 
@@ -53,7 +53,7 @@ The first cut (nMOS 4/0.5 um, pMOS 12/0.5 um, n-well on vdd, body of the nMOS on
 | B, A with nMOS 6/1 um, pMOS 16/0.5 um | -58.7 | -69.8 | -61.6 | -60.4 | 5.11, 3.63, 3.32, 7.05 | 34.6 fF, 3.1 % |
 | C1, A with half-size dummies | -59.6 | -58.8 | -59.4 | -73.5 | -0.82, -1.02, -0.89, -0.68 | 80.1 fF, 7.2 % |
 | C2, A with the nMOS in an isolated p-well | -65.4 | -60.7 | -55.5 | -70.7 | 2.84, 2.09, 2.07, 3.71 | 25.1 fF, 2.3 % |
-| Kept, C2 with nMOS 3/0.7 um | -68.1 | -68.7 | -72.2 | -71.6 | 2.98, 2.22, 2.19, 3.86 | 23.3 fF, 2.1 % |
+| Kept, C2 with nMOS 3/0.7 um, pMOS 13/0.5 um | -67.9 | -67.0 | -74.4 | -71.1 | 3.18, 2.38, 2.36, 4.10 | 24.8 fF, 2.2 % |
 
 THD is in dBc of held samples.
 
@@ -84,19 +84,25 @@ Half-size dummies on the opposite phase (C1: nMOS 2/0.5 um on smpb and pMOS 6/0.
 
 The nMOS in an isolated p-well (C2) removes its body effect, so its channel charge, and the part of it that lands on the plate, becomes linear in the input. With the nMOS body tied to the input and nothing else changed, ff_cold went from -66.5 to -70.6 dBc. The switched p-well of C2 gave -70.7 dBc there, and -65.4 at tt. Without body effect the nMOS conducts more at the top of the range, so the gate's balance moved and ss_cold fell to -55.5 dBc.
 
-The gate kept is C2 resized. A sweep on C2 with the stronger smpb inverter is given in the following table (held THD in dBc, blank where not run).
+The gate kept is C2 resized. A sweep on C2 with the stronger smpb inverter is given in the following table (held THD in dBc, blank where not run). The last column is the crossing at fs, 1.08 V and -40 C (section 4).
 
-| nMOS (um) | pMOS (um) | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| 4 / 1 | 12 / 0.5 | -64.8 | -64.8 | -67.6 | -69.1 |
-| 3 / 1 | 12 / 0.5 | -65.3 | | -64.4 | |
-| 4 / 1 | 10 / 0.5 | -65.1 | | -59.2 | |
-| 4 / 0.7 | 12 / 0.5 | -66.0 | | -58.9 | |
-| 5 / 0.7 | 12 / 0.5 | -64.9 | | -55.1 | |
-| 3 / 0.7 | 14 / 0.5 | -67.5 | | -69.6 | |
-| 2.5 / 0.7 | 12 / 0.5 | | | -65.7 | |
-| 3 / 0.6 | 12 / 0.5 | | | -66.1 | |
-| 3 / 0.7 | 12 / 0.5 | -68.1 | -68.7 | -72.2 | -71.6 |
+| nMOS (um) | pMOS (um) | tt | ss_hot | ss_cold | ff_cold | fs, 1.08 V, -40 C |
+|---|---|---|---|---|---|---|
+| 4 / 1 | 12 / 0.5 | -64.8 | -64.8 | -67.6 | -69.1 | |
+| 3 / 1 | 12 / 0.5 | -65.3 | | -64.4 | | |
+| 4 / 1 | 10 / 0.5 | -65.1 | | -59.2 | | |
+| 4 / 0.7 | 12 / 0.5 | -66.0 | | -58.9 | | |
+| 5 / 0.7 | 12 / 0.5 | -64.9 | | -55.1 | | |
+| 2.5 / 0.7 | 12 / 0.5 | | | -65.7 | | |
+| 3 / 0.6 | 12 / 0.5 | | | -66.1 | | |
+| 2.75 / 0.7 | 12 / 0.5 | | | -72.8 | | -65.2 |
+| 2.75 / 0.7 | 13 / 0.5 | | -65.0 | | | -67.4 |
+| 2.75 / 0.7 | 14 / 0.5 | | -63.8 | | | -68.7 |
+| 3 / 0.7 | 12 / 0.5 | -68.1 | -68.7 | -72.2 | -71.6 | -63.2 |
+| 3 / 0.7 | 14 / 0.5 | -67.5 | -65.5 | -69.6 | -70.6 | -66.9 |
+| 3 / 0.7 | 13 / 0.5 | -67.9 | -67.0 | -74.4 | -71.1 | -65.2 |
+
+A wider pMOS helps the crossing at fs and costs ss_hot, so no size met -66 dBc at both. The 13 um pMOS keeps 1 dB of margin at ss_hot and misses fs by 0.8 dB.
 
 The smpb inverter at 3/6 um read 0.2 to 0.8 dB better than at 1/2 um with nMOS 4/1 um, over the four corners. A local two-inverter driver for the nMOS gate gained another 0.2 dB at tt and was left out. A resistor in the nMOS gate, which slows and delays its edge, lost 0.7 dB (1 kohm) and 1.2 dB (3 kohm). At 11 cycles in 64 samples (0.85 MHz) the 4/1 um gate read the same -64.8 dBc at tt as at 2.42 MHz, so the remaining distortion at tt is a static function of the input, the pedestal, not an aperture error.
 
@@ -106,26 +112,26 @@ The kept gate was run once at three crossings that the operating range allows, t
 
 | Crossing | THD (dBc) | Pedestal gain (%) |
 |---|---|---|
-| fs, 1.08 V, -40 C | -63.2 | +2.68 |
-| sf, 1.08 V, -40 C | -70.8 | +2.73 |
-| ff, 1.08 V, 125 C | -68.7 | +3.25 |
+| fs, 1.08 V, -40 C | -65.2 | +2.87 |
+| sf, 1.08 V, -40 C | -76.0 | +2.93 |
+| ff, 1.08 V, 125 C | -68.1 | +3.47 |
 
-At fs, 1.08 V and -40 C the row is missed by 2.8 dB. The fast nMOS outweighs the slow pMOS near mid-range there, as a wider nMOS does at ss_cold (4/0.7 um read -58.9 dBc). The gate's linearity rests on the balance of its two devices at low supply and low temperature, and no fixed ratio holds that balance across the process corners.
+At fs, 1.08 V and -40 C the row is missed by 0.8 dB. The fast nMOS outweighs the slow pMOS near mid-range there, as a wider nMOS does at ss_cold (4/0.7 um read -58.9 dBc). The gate's linearity rests on the balance of its two devices at low supply and low temperature, and no fixed ratio holds that balance across the process corners.
 
-Hold droop was measured at ff, 1.08 V and 125 C with DC inputs, each plate read from the first decision to 140 ns after the sampling instant, by a hand run of the sampler deck with its sine sources set to DC. In this run each input equals its plate, so the signal gates carry no current and the droop is that of the replicas and the junctions. The figures are given in the following table, in LSB of 0.98 mV.
+Hold droop was measured at ff, 1.08 V and 125 C with DC inputs, as the slope of each plate from the first decision to 140 ns after the sampling instant, times 140 ns. The runs were made by hand with ngspice 45 on the deck that `signoff sim` wrote for ff_cold, with the temperature, the supply and the two sources changed. Each input stays at the level it was sampled at, so the signal gates see only the pedestal across them. The figures are given in the following table, in LSB of 0.98 mV.
 
 | Inputs (V) | Gate | top_p | top_n | Differential |
 |---|---|---|---|---|
-| 1.0 and 0.5 | kept | -1.25 | +0.37 | -1.62 |
-| 1.05 and 0.45 | kept | -3.02 | +0.94 | -3.97 |
+| 1.0 and 0.5 | kept | -1.34 | +0.40 | -1.74 |
+| 1.05 and 0.45 | kept | -3.36 | +1.02 | -4.37 |
 | 1.0 and 0.5 | first cut | -0.56 | +0.33 | -0.89 |
 | 1.05 and 0.45 | first cut | -3.01 | +0.94 | -3.95 |
 
-With both replicas removed, the kept gate still drooped by -1.03 LSB at 1.0 V (top_p -0.96 LSB), so most of the extra droop at 1.0 V comes from the signal gate's side of the plate. Its source was not isolated. Every figure here is above the 0.25 LSB that the budget allows each error when the comparator fires.
+With both replicas removed, the gate with a 12 um pMOS still drooped by -1.03 LSB at 1.0 V (top_p -0.96 LSB), against -0.28 LSB for the first cut without replicas, and read the same with the nMOS body on vss. A probe of that run showed the plate 25 mV above its 1.0 V input after the pedestal, with the n-well at vdd. The signal pMOS is then only 55 mV short of conduction, with the plate as its source, and its subthreshold current drains the plate back towards the input. In the converter the first bit step moves the higher plate down by 0.25 V, which this static run does not show. Every figure here is above the 0.25 LSB that the budget allows each error when the comparator fires.
 
 ## 5 Open items
 
-- THD at fs, 1.08 V, -40 C is -63.2 dBc against -66 dBc.
-- Hold droop at ff, 1.08 V, 125 C is 1.6 LSB at 1.0 V and 4.0 LSB at 1.05 V over 140 ns. The share of the kept gate's signal side is not yet found. The droop must go into the model.
+- THD at fs, 1.08 V, -40 C is -65.2 dBc against -66 dBc.
+- Hold droop at ff, 1.08 V, 125 C is 1.7 LSB at 1.0 V and 4.4 LSB at 1.05 V over 140 ns with DC inputs, against 0.9 and 4.0 LSB for the first cut. It needs a run with the converter's bit steps, and it must go into the model.
 - The isolbox size (10 x 6 um) and the n-well capacitance are estimates until the gate is drawn.
 - Mismatch was not run. The balance at ss_cold moves by 6 dB for 0.5 um of nMOS width, so a mismatch run of the sampler row is needed.

@@ -10,4 +10,4 @@ The nMOS channel charge is drawn from a body at ground, so its threshold and its
 
 ## Fix
 
-The nMOS is placed in an isolated p-well (the kit's isolbox) whose body follows the input while tracking and goes to ground in hold, as the pMOS n-well does with vdd. Its gate is cut to 3/0.7 um (2.1 um2), where it still balances the pMOS at ss_cold. Held THD is then -68.1 dBc at tt and -71.6 at ff_cold. Half-size dummy switches on the opposite phase were also tried on nMOS 4/0.5 um and pMOS 12/0.5 um. They cut the pedestal's gain from +2.9 % to -0.8 % and its cubic term at ff_cold (-73.5 dBc), but tracking still limited tt, ss_hot and ss_cold to about -59 dBc, they added 55 fF to each top plate, and each run took six CPU minutes instead of 45 seconds. They were not kept. The records are in doc/sampler_attempts.md.
+The nMOS is placed in an isolated p-well (the kit's isolbox) whose body follows the input while tracking and goes to ground in hold, as the pMOS n-well does with vdd. Its gate is cut to 3/0.7 um (2.1 um2), where it still balances a 13/0.5 um pMOS at ss_cold. Held THD is then -67.9 dBc at tt and -71.1 at ff_cold. Half-size dummy switches on the opposite phase were also tried on nMOS 4/0.5 um and pMOS 12/0.5 um. They cut the pedestal's gain from +2.9 % to -0.8 % and its cubic term at ff_cold (-73.5 dBc), but tracking still limited tt, ss_hot and ss_cold to about -59 dBc, they added 55 fF to each top plate, and each run took six CPU minutes instead of 45 seconds. They were not kept. The records are in doc/sampler_attempts.md.
