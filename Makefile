@@ -7,9 +7,13 @@ COSIM_DIR := $(BUILD_DIR)/cosim
 COSIM_LIB := $(COSIM_DIR)/sar_cosim.so
 RTL       := rtl/sar_cosim.sv rtl/sar_sequencer.sv
 
-.PHONY: all cosim convert test signoff clean
+GDS_DIR   := $(BUILD_DIR)/gds
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-all: cosim
+.PHONY: all cosim layout convert test signoff clean
+
+all: cosim layout
 
 # ------------------------------------------------------------------ cosim library
 
@@ -27,6 +31,15 @@ $(COSIM_LIB): $(RTL)
 	    --top-module sar_cosim sar_cosim.v ../../rtl/sar_sequencer.sv \
 	    > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	@test -f $@ || (cat $(COSIM_DIR)/vlnggen.log; echo "no $@ was built"; exit 1)
+
+# ------------------------------------------------------------------ layout
+
+# The drawn comparator, from the kit's PCells in KLayout
+layout: $(GDS_DIR)/comparator.gds
+
+$(GDS_DIR)/comparator.gds: layout/comparator.py
+	mkdir -p $(GDS_DIR)
+	COMPARATOR_GDS=$@ klayout -zz -r layout/comparator.py
 
 # ------------------------------------------------------------------ runs
 
@@ -48,4 +61,4 @@ signoff: $(COSIM_LIB)
 # ------------------------------------------------------------------ housekeeping
 
 clean:
-	rm -rf $(COSIM_DIR)
+	rm -rf $(COSIM_DIR) $(GDS_DIR)

@@ -90,15 +90,4 @@ xsrn_p2  outn      outp      srn_mid  vdd  sg13_lv_pmos  w=1.2u  l=0.13u
 xsrn_n1  outn      latch_p   vss      vss  sg13_lv_nmos  w=0.5u  l=0.13u
 xsrn_n2  outn      outp      vss      vss  sg13_lv_nmos  w=0.5u  l=0.13u
 
-* ------------------------------------------------------------------ wire loads
-* Estimated wiring of the drawn core, removed once the layout is extracted
-cw_ck     ck        vss  2f
-cw_ckb    ckb       vss  2f
-cw_s1p    stage1_p  vss  1f
-cw_s1n    stage1_n  vss  1f
-cw_latp   latch_p   vss  1f
-cw_latn   latch_n   vss  1f
-cw_outp   outp      vss  1f
-cw_outn   outn      vss  1f
-
 .ends comparator
