@@ -31,14 +31,14 @@ DEVICES = {
 
     # second stage
     "tail2":   ("pmos", 2.0,  0.13, 2, "tail2",    "ckb",      "vdd"),
-    "rst_p":   ("nmos", 3.0,  0.3,  2, "latch_p",  "stage1_p", "vss"),
-    "rst_n":   ("nmos", 3.0,  0.3,  2, "latch_n",  "stage1_n", "vss"),
+    "rst_p":   ("nmos", 3.0,  0.3,  4, "latch_p",  "stage1_p", "vss"),
+    "rst_n":   ("nmos", 3.0,  0.3,  4, "latch_n",  "stage1_n", "vss"),
     "kick_p":  ("nmos", 1.5,  0.13, 1, "latch_p",  "stage1_n", "latch_p"),
     "kick_n":  ("nmos", 1.5,  0.13, 1, "latch_n",  "stage1_p", "latch_n"),
-    "lat_pp":  ("pmos", 2.0,  0.3,  2, "latch_p",  "latch_n",  "tail2"),
-    "lat_pn":  ("pmos", 2.0,  0.3,  2, "latch_n",  "latch_p",  "tail2"),
-    "lat_np":  ("nmos", 2.0,  0.3,  2, "latch_p",  "latch_n",  "vss"),
-    "lat_nn":  ("nmos", 2.0,  0.3,  2, "latch_n",  "latch_p",  "vss"),
+    "lat_pp":  ("pmos", 2.0,  0.3,  4, "latch_p",  "latch_n",  "tail2"),
+    "lat_pn":  ("pmos", 2.0,  0.3,  4, "latch_n",  "latch_p",  "tail2"),
+    "lat_np":  ("nmos", 2.0,  0.3,  4, "latch_p",  "latch_n",  "vss"),
+    "lat_nn":  ("nmos", 2.0,  0.3,  4, "latch_n",  "latch_p",  "vss"),
 
     # SR latch
     "srp_p1":  ("pmos", 1.2,  0.13, 1, "srp_mid",  "latch_n",  "vdd"),
@@ -64,15 +64,21 @@ DEVICES = {
 ROWS = [
     [("split", "tail1"), ("centroid", "sw_p", "sw_n"), ("split", "tail1")],
     [("dummies", "in_p", "in_n")],
-    [("centroid", "rst_p", "rst_n"), ("pair", "kick_p", "kick_n"),
-     ("centroid", "lat_np", "lat_nn")],
-    [("single", "clk_an", "clk_bn"),
-     ("single", "srp_n1", "srp_n2", "srn_n2", "srn_n1")],
-    [("pair", "pre_p", "pre_n"), ("centroid", "ctl_p", "ctl_n"),
-     ("single", "tail2"), ("centroid", "lat_pp", "lat_pn")],
-    [("single", "clk_ap", "clk_bp"),
-     ("single", "srp_p1", "srp_p2", "srn_p2", "srn_p1")],
+    [("single", "kick_p"), ("centroid", "rst_p", "rst_n"), ("single", "kick_n")],
+    [("single", "pre_p"), ("centroid", "ctl_p", "ctl_n"), ("single", "pre_n")],
+    [("single", "clk_ap", "srp_p1", "srp_p2"), ("split", "tail2"),
+     ("centroid", "lat_pp", "lat_pn"), ("split", "tail2"),
+     ("single", "srn_p2", "srn_p1", "clk_bp")],
+    [("single", "clk_an", "srp_n1", "srp_n2"), ("centroid", "lat_np", "lat_nn"),
+     ("single", "srn_n2", "srn_n1", "clk_bn")],
 ]
+
+# Nets routed as mirror images about the cell's centre line. Their trunks
+# sit at equal distances either side of the clock trunk, innermost first.
+PAIRS = [("stage1_p", "stage1_n"), ("latch_p", "latch_n"), ("src_p", "src_n"),
+         ("inp", "inn"), ("outp", "outn"), ("srp_mid", "srn_mid")]
+CENTRE = "ck"
+PAIRED = [net for pair in PAIRS for net in pair]
 
 PORTS = ["inp", "inn", "clk", "outp", "outn", "vdd", "vss"]
 LABELLED = PORTS + ["stage1_p", "stage1_n", "latch_p", "latch_n"]
@@ -312,8 +318,7 @@ def row_width(row):
 
 def channel_nets(row, side):
     nets = []
-    units = row["units"] + row["ties"]
-    for unit in units:
+    for unit in row["units"] + row["ties"]:
         if unit.kind in ("ptap1", "ntap1"):
             candidates = [(unit.nets[0], "up")]
         else:
@@ -321,7 +326,16 @@ def channel_nets(row, side):
         for net, where in candidates:
             if where == side and net not in nets:
                 nets.append(net)
-    return nets
+
+    # pair members mirror each other, and supply tracks fence the pairs
+    # off from the unpaired nets
+    supply = "vss" if row["kind"] == "nmos" else "vdd"
+    firsts = [a for a, b in PAIRS if a in nets]
+    seconds = [b for a, b in PAIRS if b in nets]
+    others = [n for n in nets if n not in firsts + seconds + [supply]]
+    if not firsts:
+        return others + [supply]
+    return [supply] + firsts + seconds[::-1] + [supply] + others
 
 
 cell_width = max(row_width(r) for r in rows)
@@ -330,92 +344,130 @@ cell_width = max(row_width(r) for r in rows)
 # Each row has its own gate channel below and source-drain channel above,
 # so stubs from two rows never share a channel.
 
-pins = []
-tracks = {}           # (net) -> list of [y, xmin, xmax, width]
+tracks = {}           # (y, net): pin x positions
+channels = []         # {net: y} for each channel
 y = 0.0
-for index, row in enumerate(rows):
+for row in rows:
     below = channel_nets(row, "down")
     above = channel_nets(row, "up")
-    gate_tracks = len(below)
-    y_active = y + gate_tracks * PITCH + 0.9
+    y_active = y + len(below) * PITCH + 0.9
     x = (cell_width - row_width(row)) / 2
 
-    pins_row = []
-    row["ties"][0].place_x = x
-    pins_row += row["ties"][0].place(x, y_active)
+    pins_row = row["ties"][0].place(x, y_active)
     x += TIE_WIDTH + TIE_GAP
     first = x
     for unit in row["units"]:
         pins_row += unit.place(x, y_active)
         x += unit.width() + UNIT_GAP
     last = x - UNIT_GAP
-    pins_row += row["ties"][1].place(x - UNIT_GAP + TIE_GAP, y_active)
+    pins_row += row["ties"][1].place(last + TIE_GAP, y_active)
 
     height = max(u.height() for u in row["units"] + row["ties"])
     # one pSD over the whole row, because the PCells' own pSD leave
     # notches narrower than pSD.b between fingers
     if row["kind"] == "pmos":
         box("pSD", first - 0.18, y_active - 0.30, last + 0.18, y_active + height + 0.30)
-        box("NWell", first - TIE_GAP - TIE_WIDTH - 0.5, y_active - 0.62,
-            last + TIE_GAP + TIE_WIDTH + 0.5, y_active + height + 0.62)
+        row["well"] = (first - TIE_GAP - TIE_WIDTH - 0.5, y_active - 0.62,
+                       last + TIE_GAP + TIE_WIDTH + 0.5, y_active + height + 0.62)
+        box("NWell", *row["well"])
 
-    track_y = {}
-    for k, net in enumerate(below):
-        track_y[("down", net)] = y_active - 0.9 - k * PITCH
-    for k, net in enumerate(above):
-        track_y[("up", net)] = y_active + height + 0.6 + k * PITCH
+    lanes = {}
+    for side, nets, start, step in (("down", below, y_active - 0.9, -PITCH),
+                                    ("up", above, y_active + height + 0.6, PITCH)):
+        channel = {}
+        for k, net in enumerate(nets):
+            ty = start + k * step
+            tracks.setdefault((ty, net), [])
+            channel.setdefault(net, ty)
+        channels.append(channel)
+        lanes[side] = (channel, start + (len(nets) - 1) * step)
 
+    # A paired net's stub runs the full depth of its channel, so that both
+    # nets of the pair cross the same tracks.
     for px, py, net, side in pins_row:
-        ty = track_y[(side, net)]
-        box("Metal2", px - WIRE / 2, min(py, ty) - 0.145, px + WIRE / 2, max(py, ty) + 0.145)
+        channel, far = lanes[side]
+        ty = channel[net]
+        if net not in PAIRED:
+            far = ty
+        box("Metal2", px - WIRE / 2, min(py, far) - 0.145, px + WIRE / 2, max(py, far) + 0.145)
         square("Via2", px, ty, VIA)
-        tracks.setdefault((ty, net), []).append(px)
+        tracks[(ty, net)].append(px)
 
-    row["bottom"], row["top"] = y, y_active + height + 0.6 + (len(above) - 1) * PITCH + 0.3
-    y = row["top"] + ROW_GAP
+    y = lanes["up"][1] + 0.3 + ROW_GAP
 
 cell_height = y - ROW_GAP
 
+# wells of neighbouring pMOS rows are joined, to avoid a gap under NW.b
+for lower, upper in zip(rows, rows[1:]):
+    if "well" in lower and "well" in upper:
+        box("NWell", max(lower["well"][0], upper["well"][0]), lower["well"][3],
+            min(lower["well"][2], upper["well"][2]), upper["well"][1])
+
 # ------------------------------------------------------------------ trunks
-# Nets on more than one track rise on Metal4. Supplies get a trunk at each
-# side of the cell; the others take the free slot nearest their pins.
+# Nets on more than one track rise on Metal4. Supplies have a trunk at each
+# side of the cell, paired nets sit mirrored about the clock trunk in the
+# middle, and the rest beyond them.
 
 by_net = {}
 for (ty, net), xs in tracks.items():
-    by_net.setdefault(net, []).append((ty, xs))
+    by_net.setdefault(net, []).append(ty)
 
-slots = [round(PITCH * k, 3) for k in range(1, int(cell_width / PITCH))]
-trunks = {}
-trunks["vss"] = [-PITCH]
-trunks["vdd"] = [cell_width + PITCH]
-used = set()
-for net in sorted(by_net, key=lambda n: (-len(by_net[n]), n)):
-    if net in SUPPLIES or len(by_net[net]) < 2:
-        continue
-    xs = [x for ty, pxs in by_net[net] for x in pxs]
-    want = sum(xs) / len(xs)
-    free = [s for s in slots if s not in used]
-    if not free:
-        raise SystemExit("no trunk slot left for %s" % net)
-    slot = min(free, key=lambda s: abs(s - want))
-    used.add(slot)
-    trunks[net] = [slot]
+TRUNK_STEP = 2 * PITCH
+centre = grid(cell_width / 2) * ly.dbu
+trunks = {"vss": [-PITCH, cell_width + PITCH],
+          "vdd": [-2 * PITCH, cell_width + 2 * PITCH]}
+routed = [n for n in by_net if n not in SUPPLIES and len(by_net[n]) > 1]
+if CENTRE in routed:
+    trunks[CENTRE] = [centre]
+step = 1
+for a, b in PAIRS:
+    if a in routed or b in routed:
+        trunks[a] = [centre - step * TRUNK_STEP]
+        trunks[b] = [centre + step * TRUNK_STEP]
+        step += 1
+side = -1
+step += 1
+for net in sorted(n for n in routed if n not in trunks):
+    trunks[net] = [centre + side * step * TRUNK_STEP]
+    side = -side
+    step += side < 0
+for net, xs in trunks.items():
+    if net not in SUPPLIES and not 0 < xs[0] < cell_width:
+        raise SystemExit("trunk of %s falls outside the cell" % net)
 
-for net, lines in by_net.items():
+# ------------------------------------------------------------------ tracks
+# Supply tracks run from trunk to trunk. The two nets of a pair share one
+# extent in each channel, so that they are equally long.
+
+extent = {}
+for (ty, net), xs in tracks.items():
+    ends = xs + trunks.get(net, [])
+    if net in SUPPLIES:
+        ends = trunks[net]
+    extent[(ty, net)] = [min(ends) - 0.15, max(ends) + 0.15]
+for channel in channels:
+    for a, b in PAIRS:
+        if a in channel and b in channel:
+            left = min(extent[(channel[a], a)][0], extent[(channel[b], b)][0])
+            right = max(extent[(channel[a], a)][1], extent[(channel[b], b)][1])
+            extent[(channel[a], a)] = extent[(channel[b], b)] = [left, right]
+
+for (ty, net), (left, right) in extent.items():
     width = SUPPLY_WIRE if net in SUPPLIES else WIRE
-    for ty, xs in lines:
-        ends = xs + trunks.get(net, [])
-        left, right = min(ends) - 0.15, max(ends) + 0.15
-        if right - left < 0.8:
-            middle = (left + right) / 2
-            left, right = middle - 0.4, middle + 0.4
-        box("Metal3", left, ty - width / 2, right, ty + width / 2)
-        for tx in trunks.get(net, []):
-            square("Via3", tx, ty, VIA)
+    if right - left < 0.8:
+        middle = (left + right) / 2
+        left, right = middle - 0.4, middle + 0.4
+    box("Metal3", left, ty - width / 2, right, ty + width / 2)
     for tx in trunks.get(net, []):
-        ys = [ty for ty, xs in lines]
-        width_trunk = SUPPLY_WIRE if net in SUPPLIES else WIRE
-        box("Metal4", tx - width_trunk / 2, min(ys) - 0.15, tx + width_trunk / 2, max(ys) + 0.15)
+        square("Via3", tx, ty, VIA)
+
+for net, xs in trunks.items():
+    ys = by_net.get(net, [])
+    if len(ys) < 2 and net not in SUPPLIES:
+        continue
+    width = SUPPLY_WIRE if net in SUPPLIES else WIRE
+    for tx in xs:
+        box("Metal4", tx - width / 2, min(ys) - 0.15, tx + width / 2, max(ys) + 0.15)
 
 # ------------------------------------------------------------------ labels
 # Every port and the probed inner nets, on their lowest Metal3 track
@@ -423,8 +475,9 @@ for net, lines in by_net.items():
 for net in LABELLED:
     if net not in by_net:
         raise SystemExit("net %s is not drawn" % net)
-    ty, xs = min(by_net[net])
-    lx = sorted(xs)[len(xs) // 2]
+    ty = min(t for t, n in tracks if n == net and tracks[(t, n)])
+    xs = sorted(tracks[(ty, net)])
+    lx = xs[len(xs) // 2]
     width = SUPPLY_WIRE if net in SUPPLIES else WIRE
     box("Metal3.pin", lx - 0.1, ty - width / 2, lx + 0.1, ty + width / 2)
     top.shapes(L["Metal3.text"]).insert(pya.Text(net, pya.Trans(pya.Point(dbu(lx), dbu(ty)))))
