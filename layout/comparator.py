@@ -55,9 +55,8 @@ DEVICES = {
 # Rows from bottom to top, each a list of groups placed left to right:
 #   ("centroid", a, b)  fingers of a and b as ABBA BAAB ...
 #   ("dummies", a, b)   the same, with a dummy of a's finger at each end
-#   ("pair", a, b)      ABAB ..., interleaved
 #   ("split", a)        half of a's fingers here, the other half at the
-#                       matching ("split", a) later in the row
+#                       next ("split", a) of the row
 #   ("single", a ...)   every finger of each device in turn
 # A substrate or well tie closes both ends of every row.
 
@@ -65,39 +64,43 @@ ROWS = [
     [("split", "tail1"), ("centroid", "sw_p", "sw_n"), ("split", "tail1")],
     [("dummies", "in_p", "in_n")],
     [("single", "kick_p"), ("centroid", "rst_p", "rst_n"), ("single", "kick_n")],
+    [("single", "clk_an", "clk_bn")],
+    [("single", "clk_ap", "clk_bp")],
     [("single", "pre_p"), ("centroid", "ctl_p", "ctl_n"), ("single", "pre_n")],
-    [("single", "clk_ap", "srp_p1", "srp_p2"), ("split", "tail2"),
-     ("centroid", "lat_pp", "lat_pn"), ("split", "tail2"),
-     ("single", "srn_p2", "srn_p1", "clk_bp")],
-    [("single", "clk_an", "srp_n1", "srp_n2"), ("centroid", "lat_np", "lat_nn"),
-     ("single", "srn_n2", "srn_n1", "clk_bn")],
+    [("split", "tail2"), ("centroid", "lat_pp", "lat_pn"), ("split", "tail2")],
+    [("centroid", "lat_np", "lat_nn")],
+    [("single", "srp_n1", "srp_n2", "srn_n2", "srn_n1")],
+    [("single", "srp_p1", "srp_p2", "srn_p2", "srn_p1")],
 ]
 
-# Nets routed as mirror images about the cell's centre line. Their trunks
-# sit at equal distances either side of the clock trunk, innermost first.
+# Nets drawn as mirror images about the cell's centre line, innermost
+# first. Their trunks sit either side of the clock trunk in the middle.
 PAIRS = [("stage1_p", "stage1_n"), ("latch_p", "latch_n"), ("src_p", "src_n"),
          ("inp", "inn"), ("outp", "outn"), ("srp_mid", "srn_mid")]
-CENTRE = "ck"
 PAIRED = [net for pair in PAIRS for net in pair]
+CENTRE = "ck"
 
 PORTS = ["inp", "inn", "clk", "outp", "outn", "vdd", "vss"]
 LABELLED = PORTS + ["stage1_p", "stage1_n", "latch_p", "latch_n"]
 SUPPLIES = ["vss", "vdd"]
 
 # ------------------------------------------------------------------ rules
-# Dimensions in um. Signal wires are minimum width on a 0.6 um pitch; supply
-# wires stay below 0.39 um so that no wide-metal spacing rule applies.
+# Dimensions in um. Signal wires are minimum width; supply wires stay below
+# 0.39 um so that no wide-metal spacing rule applies.
 
 UNIT_GAP    = 0.40      # active to active between fingers
 TIE_GAP     = 1.00      # tie to device, clear of the tie's buried layer
 TIE_WIDTH   = 1.00      # NBL.a asks 1 um for an ntap1
-PITCH       = 0.60      # channel tracks and trunks
+STRAP_PITCH = float(os.environ.get("SP", "0.5"))     # Metal2 straps over a row
+LINE_PITCH  = float(os.environ.get("LP", "0.6"))     # Metal1 gate lines under a row
+TRUNK_PITCH = 0.60      # Metal3 trunks
+TRUNK_STEP  = 1.20      # between signal trunks
 WIRE        = 0.20
 SUPPLY_WIRE = 0.38
 VIA         = 0.19
 CONT        = 0.16
-GATE_DROP   = 0.18      # gate head starts where the PCell's poly ends
-ROW_GAP     = 0.60      # between one row's channels and the next
+ROW_GAP     = 0.60
+GAP         = 0.60      # extra space between paired and unpaired wires
 
 OUTPUT = os.environ.get("COMPARATOR_GDS", "build/gds/comparator.gds")
 
@@ -111,7 +114,9 @@ top = ly.create_cell("comparator")
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
     "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "NWell": (31, 0), "pSD": (14, 0),
+    "NWell": (31, 0), "pSD": (14, 0), "nBuLay": (32, 0),
+    "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
+    "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
     "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
 }
 L = {name: ly.layer(*spec) for name, spec in LAYERS.items()}
@@ -151,8 +156,6 @@ def pcell(name, **params):
 
 def shapes_of(cell, layer):
     index = ly.find_layer(*LAYERS[layer])
-    if index is None:
-        return []
     found = {}
     for shape in cell.shapes(index).each():
         b = shape.bbox()
@@ -164,11 +167,8 @@ def um(b):
     return (b.left * ly.dbu, b.bottom * ly.dbu, b.right * ly.dbu, b.top * ly.dbu)
 
 
-def region_box(cell, layer):
-    region = pya.Region()
-    for b in shapes_of(cell, layer):
-        region.insert(b)
-    return um(region.bbox())
+def bbox_of(cell, layer):
+    return um(pya.Region(shapes_of(cell, layer)).bbox())
 
 
 def finger_width(name):
@@ -179,20 +179,28 @@ def finger_width(name):
     return each
 
 
-# ------------------------------------------------------------------ row units
-# A unit is one finger or one tie. Its pins are (x, y, net, side): side
-# "up" pins go to the channel above the row, "down" pins to the one below.
+# ------------------------------------------------------------------ units
+# A unit is one finger or one tie, placed by the lower left corner of its
+# active area. It reports its pins: ("strip", x, bottom, top, net) for a
+# source, drain or tie, ("gate", x, y, half width, net) for a gate, where y
+# is the lower end of the PCell's poly.
 
 class Unit:
     def __init__(self, kind, width, length, nets):
         self.kind = kind
-        if kind in ("ptap1", "ntap1"):
-            self.cell = pcell(kind, w="%gu" % TIE_WIDTH, l="%gu" % width)
-        else:
-            self.cell = pcell(kind, w="%gu" % width, l="%gu" % length, ng="1")
-        self.length = length
         self.nets = nets
-        self.active = region_box(self.cell, "Activ")
+        self.length = length
+        self.fin = width
+        if kind in ("nmos", "pmos"):
+            self.cell = pcell(kind, w="%gu" % width, l="%gu" % length, ng="1")
+            self.active = bbox_of(self.cell, "Activ")
+
+    def tie(self):
+        return self.kind in ("ptap1", "ntap1")
+
+    def size_tie(self, height):
+        self.cell = pcell(self.kind, w="%gu" % TIE_WIDTH, l="%gu" % height)
+        self.active = bbox_of(self.cell, "Activ")
 
     def width(self):
         return self.active[2] - self.active[0]
@@ -201,43 +209,22 @@ class Unit:
         return self.active[3] - self.active[1]
 
     def place(self, x, y):
-        # x, y: where the lower left corner of the active area goes
         dx, dy = x - self.active[0], y - self.active[1]
         top.insert(pya.CellInstArray(self.cell.cell_index(),
                                      pya.Trans(pya.Point(dbu(dx), dbu(dy)))))
-        pins = []
-        if self.kind in ("ptap1", "ntap1"):
-            metal = um(pya.Region([b for b in shapes_of(self.cell, "Metal1")]).bbox())
-            cx = (metal[0] + metal[2]) / 2 + dx
-            ytop = metal[3] + dy
-            via_y = ytop - 0.15
-            square("Via1", cx, via_y, VIA)
-            pins.append((cx, via_y, self.nets[0], "up"))
-            return pins
-
+        if self.tie():
+            metal = bbox_of(self.cell, "Metal1")
+            return [("strip", (metal[0] + metal[2]) / 2 + dx, metal[1] + dy,
+                     metal[3] + dy, self.nets[0])]
         strips = shapes_of(self.cell, "Metal1")
         source, drain = um(strips[0]), um(strips[-1])
-        poly = um(pya.Region(shapes_of(self.cell, "GatPoly")).bbox())
-
-        # source and drain: Via1 on a pad at the top of each strip
-        for strip, net in ((drain, self.nets[0]), (source, self.nets[2])):
-            cx = (strip[0] + strip[2]) / 2 + dx
-            ytop = strip[3] + dy
-            box("Metal1", cx - 0.145, ytop - 0.30, cx + 0.145, ytop)
-            square("Via1", cx, ytop - 0.15, VIA)
-            pins.append((cx, ytop - 0.15, net, "up"))
-
-        # gate: poly head below the finger with a contact and Via1 on it
-        gx = (poly[0] + poly[2]) / 2 + dx
-        half = max(0.15, (poly[2] - poly[0]) / 2)
-        head_top = poly[1] + dy
-        head_bottom = self.active[1] + dy - 0.51
-        box("GatPoly", gx - half, head_bottom, gx + half, head_top)
-        cy = head_bottom + 0.15
-        square("Cont", gx, cy, CONT)
-        box("Metal1", gx - 0.17, head_bottom, gx + 0.17, head_bottom + 0.30)
-        square("Via1", gx, cy, VIA)
-        pins.append((gx, cy, self.nets[1], "down"))
+        poly = bbox_of(self.cell, "GatPoly")
+        pins = []
+        for strip, net in ((source, self.nets[2]), (drain, self.nets[0])):
+            pins.append(("strip", (strip[0] + strip[2]) / 2 + dx, strip[1] + dy,
+                         strip[3] + dy, net))
+        pins.append(("gate", (poly[0] + poly[2]) / 2 + dx, poly[1] + dy,
+                     (poly[2] - poly[0]) / 2, self.nets[1]))
         return pins
 
 
@@ -252,7 +239,6 @@ def centroid_order(a, b, count):
 
 def expand(group, taken):
     kind, names = group[0], group[1:]
-    order = []
     if kind in ("centroid", "dummies"):
         a, b = names
         if DEVICES[a][3] != DEVICES[b][3]:
@@ -260,31 +246,40 @@ def expand(group, taken):
         order = centroid_order(a, b, DEVICES[a][3])
         if kind == "dummies":
             order = ["dummy:" + a] + order + ["dummy:" + a]
-    elif kind == "pair":
-        a, b = names
-        order = [x for k in range(DEVICES[a][3]) for x in (a, b)]
-    elif kind == "split":
+        return order
+    if kind == "split":
         fingers = DEVICES[names[0]][3]
         share = fingers // 2 if names[0] not in taken else fingers - fingers // 2
         taken.add(names[0])
-        order = [names[0]] * share
-    elif kind == "single":
-        order = [n for n in names for k in range(DEVICES[n][3])]
-    else:
-        raise SystemExit("unknown group %s" % kind)
-    return order
+        return [names[0]] * share
+    if kind == "single":
+        return [n for n in names for k in range(DEVICES[n][3])]
+    raise SystemExit("unknown group %s" % kind)
 
 
 def make_unit(token):
     if token.startswith("dummy:"):
-        kind, width, length, fingers = DEVICES[token[6:]][:4]
+        kind, width, length = DEVICES[token[6:]][:3]
         tied = "vss" if kind == "nmos" else "vdd"
         return Unit(kind, finger_width(token[6:]), length, (tied, tied, tied))
     kind, width, length, fingers, drain, gate, source = DEVICES[token]
     return Unit(kind, finger_width(token), length, (drain, gate, source))
 
 
-# ------------------------------------------------------------------ placement
+def ordered(nets, supply):
+    # Pair members mirror each other about the supply wire, and the
+    # unpaired nets sit in the middle between two supply wires, so that
+    # both nets of a pair see the same neighbours.
+    firsts = [a for a, b in PAIRS if a in nets]
+    seconds = [b for a, b in PAIRS if b in nets]
+    others = [n for n in nets if n not in firsts + seconds + [supply]]
+    if not firsts:
+        return others + ([supply] if supply in nets else [])
+    middle = [supply] + others + [supply] if others else [supply]
+    return firsts + middle + seconds[::-1]
+
+
+# ------------------------------------------------------------------ rows
 
 rows = []
 placed = {name: 0 for name in DEVICES}
@@ -299,12 +294,18 @@ for groups in ROWS:
     if len(kinds) != 1:
         raise SystemExit("row mixes %s" % sorted(kinds))
     kind = kinds.pop()
-    tie = "ptap1" if kind == "nmos" else "ntap1"
-    height = max(u.height() for u in units)
-    tie_height = max(1.0, height)
-    rows.append({"kind": kind, "units": units,
-                 "ties": [Unit(tie, tie_height, 0, ("vss" if kind == "nmos" else "vdd",))
-                          for k in range(2)]})
+    supply = "vss" if kind == "nmos" else "vdd"
+    drains = [n for u in units for n in (u.nets[2], u.nets[0])] + [supply]
+    gates = [u.nets[1] for u in units]
+    straps = ordered(list(dict.fromkeys(drains)), supply)
+    lines = ordered(list(dict.fromkeys(gates)), supply)
+    depth = sum(GAP if n is None else STRAP_PITCH for n in straps)
+    zone = max(max(u.height() for u in units), depth)
+    ties = [Unit("ptap1" if kind == "nmos" else "ntap1", 0, 0, (supply,)) for k in range(2)]
+    for t in ties:
+        t.size_tie(zone)
+    rows.append({"kind": kind, "units": units, "ties": ties, "supply": supply,
+                 "straps": straps, "lines": lines, "zone": zone})
 
 for name, count in placed.items():
     if count != DEVICES[name][3]:
@@ -316,106 +317,108 @@ def row_width(row):
     return inner + 2 * (TIE_WIDTH + TIE_GAP)
 
 
-def channel_nets(row, side):
-    nets = []
-    for unit in row["units"] + row["ties"]:
-        if unit.kind in ("ptap1", "ntap1"):
-            candidates = [(unit.nets[0], "up")]
-        else:
-            candidates = [(unit.nets[0], "up"), (unit.nets[2], "up"), (unit.nets[1], "down")]
-        for net, where in candidates:
-            if where == side and net not in nets:
-                nets.append(net)
-
-    # pair members mirror each other, and supply tracks fence the pairs
-    # off from the unpaired nets
-    supply = "vss" if row["kind"] == "nmos" else "vdd"
-    firsts = [a for a, b in PAIRS if a in nets]
-    seconds = [b for a, b in PAIRS if b in nets]
-    others = [n for n in nets if n not in firsts + seconds + [supply]]
-    if not firsts:
-        return others + [supply]
-    return [supply] + firsts + seconds[::-1] + [supply] + others
-
-
 cell_width = max(row_width(r) for r in rows)
+centre = grid(cell_width / 2) * ly.dbu
 
-# ------------------------------------------------------------------ rows and channels
-# Each row has its own gate channel below and source-drain channel above,
-# so stubs from two rows never share a channel.
+# ------------------------------------------------------------------ placement
+# Sources, drains and ties reach Metal2 straps laid over the row; gates run
+# down in poly to Metal1 lines under it. Paired nets' strips and gates run
+# the full depth, so that both nets of a pair cross the same wires.
 
-tracks = {}           # (y, net): pin x positions
-channels = []         # {net: y} for each channel
+wires = []            # [layer, y, net, xs]
 y = 0.0
 for row in rows:
-    below = channel_nets(row, "down")
-    above = channel_nets(row, "up")
-    y_active = y + len(below) * PITCH + 0.9
+    lines, straps = row["lines"], row["straps"]
+    base = y + 0.25 + sum(GAP if n is None else LINE_PITCH for n in lines)
     x = (cell_width - row_width(row)) / 2
 
-    pins_row = row["ties"][0].place(x, y_active)
+    pins = row["ties"][0].place(x, base)
     x += TIE_WIDTH + TIE_GAP
     first = x
     for unit in row["units"]:
-        pins_row += unit.place(x, y_active)
+        pins += unit.place(x, base)
         x += unit.width() + UNIT_GAP
     last = x - UNIT_GAP
-    pins_row += row["ties"][1].place(last + TIE_GAP, y_active)
+    pins += row["ties"][1].place(last + TIE_GAP, base)
+    row["tie_x"] = (first - TIE_GAP - TIE_WIDTH, last + TIE_GAP)
+    row["base"] = base
 
-    height = max(u.height() for u in row["units"] + row["ties"])
-    # one pSD over the whole row, because the PCells' own pSD leave
-    # notches narrower than pSD.b between fingers
+    strap_y, line_y = {}, {}
+    offset = 0.0
+    for net in straps:
+        if net is None:
+            offset += GAP
+            continue
+        sy = base + 0.25 + offset
+        strap_y.setdefault(net, sy)
+        wires.append(["Metal2", sy, net, []])
+        offset += STRAP_PITCH
+    offset = 0.0
+    for net in lines:
+        if net is None:
+            offset += GAP
+            continue
+        gy = base - 0.55 - offset
+        line_y.setdefault(net, gy)
+        wires.append(["Metal1", gy, net, []])
+        offset += LINE_PITCH
+    strap_top = max([strap_y[n] for n in strap_y if n in PAIRED], default=None)
+    line_bottom = min([line_y[n] for n in line_y if n in PAIRED], default=None)
+    index = {(w[0], w[1]): w for w in wires}
+
+    for pin in pins:
+        if pin[0] == "strip":
+            kind, px, bottom, top_, net = pin
+            sy = strap_y[net]
+            reach = strap_top if net in PAIRED else sy
+            if reach + 0.105 > top_:
+                box("Metal1", px - 0.08, top_ - 0.1, px + 0.08, reach + 0.105)
+            box("Metal1", px - 0.145, sy - 0.105, px + 0.145, sy + 0.105)
+            square("Via1", px, sy, VIA)
+            index[("Metal2", sy)][3].append(px)
+        else:
+            kind, px, py, half, net = pin
+            ly_ = line_y[net]
+            reach = line_bottom if net in PAIRED else ly_
+            box("GatPoly", px - half, reach - 0.15, px + half, py + 0.01)
+            square("GatPoly", px, ly_, 0.30)
+            square("Cont", px, ly_, CONT)
+            index[("Metal1", ly_)][3].append(px)
+
     if row["kind"] == "pmos":
-        box("pSD", first - 0.18, y_active - 0.30, last + 0.18, y_active + height + 0.30)
-        row["well"] = (first - TIE_GAP - TIE_WIDTH - 0.5, y_active - 0.62,
-                       last + TIE_GAP + TIE_WIDTH + 0.5, y_active + height + 0.62)
+        # one pSD over the row: the PCells' own leave notches under pSD.b
+        box("pSD", first - 0.18, base - 0.30, last + 0.18, base + max(u.height() for u in row["units"]) + 0.30)
+        row["well"] = (first - TIE_GAP - TIE_WIDTH - 0.5, base - 0.62,
+                       last + TIE_GAP + TIE_WIDTH + 0.5, base + row["zone"] + 0.62)
         box("NWell", *row["well"])
-
-    lanes = {}
-    for side, nets, start, step in (("down", below, y_active - 0.9, -PITCH),
-                                    ("up", above, y_active + height + 0.6, PITCH)):
-        channel = {}
-        for k, net in enumerate(nets):
-            ty = start + k * step
-            tracks.setdefault((ty, net), [])
-            channel.setdefault(net, ty)
-        channels.append(channel)
-        lanes[side] = (channel, start + (len(nets) - 1) * step)
-
-    # A paired net's stub runs the full depth of its channel, so that both
-    # nets of the pair cross the same tracks.
-    for px, py, net, side in pins_row:
-        channel, far = lanes[side]
-        ty = channel[net]
-        if net not in PAIRED:
-            far = ty
-        box("Metal2", px - WIRE / 2, min(py, far) - 0.145, px + WIRE / 2, max(py, far) + 0.145)
-        square("Via2", px, ty, VIA)
-        tracks[(ty, net)].append(px)
-
-    y = lanes["up"][1] + 0.3 + ROW_GAP
+    row["wires"] = [w for w in wires if w[1] in strap_y.values() or w[1] in line_y.values()]
+    y = base + row["zone"] + ROW_GAP
 
 cell_height = y - ROW_GAP
 
-# wells of neighbouring pMOS rows are joined, to avoid a gap under NW.b
+# Wells of neighbouring pMOS rows are joined, to avoid a gap under NW.b,
+# and so are the buried layers that the ntap1 PCell draws under its ties,
+# which would otherwise break NBL.b.
 for lower, upper in zip(rows, rows[1:]):
     if "well" in lower and "well" in upper:
         box("NWell", max(lower["well"][0], upper["well"][0]), lower["well"][3],
             min(lower["well"][2], upper["well"][2]), upper["well"][1])
+        for x_lower, x_upper in zip(lower["tie_x"], upper["tie_x"]):
+            if abs(x_lower - x_upper) < 1e-6:
+                box("nBuLay", x_lower - 0.24, lower["base"] + lower["zone"],
+                    x_lower + TIE_WIDTH + 0.24, upper["base"])
 
 # ------------------------------------------------------------------ trunks
-# Nets on more than one track rise on Metal4. Supplies have a trunk at each
-# side of the cell, paired nets sit mirrored about the clock trunk in the
-# middle, and the rest beyond them.
+# Nets on more than one wire rise on Metal3. Supplies have a trunk at each
+# side of the cell and paired nets sit mirrored about the clock trunk in
+# the middle, with the rest beyond them.
 
 by_net = {}
-for (ty, net), xs in tracks.items():
-    by_net.setdefault(net, []).append(ty)
+for w in wires:
+    by_net.setdefault(w[2], []).append(w)
 
-TRUNK_STEP = 2 * PITCH
-centre = grid(cell_width / 2) * ly.dbu
-trunks = {"vss": [-PITCH, cell_width + PITCH],
-          "vdd": [-2 * PITCH, cell_width + 2 * PITCH]}
+trunks = {"vss": [-TRUNK_PITCH, cell_width + TRUNK_PITCH],
+          "vdd": [-2 * TRUNK_PITCH, cell_width + 2 * TRUNK_PITCH]}
 routed = [n for n in by_net if n not in SUPPLIES and len(by_net[n]) > 1]
 if CENTRE in routed:
     trunks[CENTRE] = [centre]
@@ -425,65 +428,75 @@ for a, b in PAIRS:
         trunks[a] = [centre - step * TRUNK_STEP]
         trunks[b] = [centre + step * TRUNK_STEP]
         step += 1
-side = -1
+# an unpaired net gets two trunks, mirrored, to load both sides alike
 step += 1
 for net in sorted(n for n in routed if n not in trunks):
-    trunks[net] = [centre + side * step * TRUNK_STEP]
-    side = -side
-    step += side < 0
+    trunks[net] = [centre - step * TRUNK_STEP, centre + step * TRUNK_STEP]
+    step += 1
 for net, xs in trunks.items():
-    if net not in SUPPLIES and not 0 < xs[0] < cell_width:
+    if net not in SUPPLIES and not 0 < min(xs) <= max(xs) < cell_width:
         raise SystemExit("trunk of %s falls outside the cell" % net)
 
-# ------------------------------------------------------------------ tracks
-# Supply tracks run from trunk to trunk. The two nets of a pair share one
-# extent in each channel, so that they are equally long.
+# ------------------------------------------------------------------ wires
+# Supply wires run from trunk to trunk. The two nets of a pair share one
+# extent in each row, so that they are equally long.
 
-extent = {}
-for (ty, net), xs in tracks.items():
-    ends = xs + trunks.get(net, [])
-    if net in SUPPLIES:
-        ends = trunks[net]
-    extent[(ty, net)] = [min(ends) - 0.15, max(ends) + 0.15]
-for channel in channels:
+for w in wires:
+    ends = w[3] + trunks.get(w[2], [])
+    if w[2] in SUPPLIES:
+        ends = trunks[w[2]]
+    w.append([min(ends) - 0.2, max(ends) + 0.2])
+for row in rows:
     for a, b in PAIRS:
-        if a in channel and b in channel:
-            left = min(extent[(channel[a], a)][0], extent[(channel[b], b)][0])
-            right = max(extent[(channel[a], a)][1], extent[(channel[b], b)][1])
-            extent[(channel[a], a)] = extent[(channel[b], b)] = [left, right]
+        for layer in ("Metal1", "Metal2"):
+            found = [w for w in row["wires"] if w[0] == layer and w[2] in (a, b)]
+            if len(found) == 2:
+                left = min(w[4][0] for w in found)
+                right = max(w[4][1] for w in found)
+                for w in found:
+                    w[4] = [left, right]
 
-for (ty, net), (left, right) in extent.items():
+for layer, wy, net, xs, (left, right) in wires:
     width = SUPPLY_WIRE if net in SUPPLIES else WIRE
+    if layer == "Metal1":
+        width = max(width, 0.26)
     if right - left < 0.8:
         middle = (left + right) / 2
         left, right = middle - 0.4, middle + 0.4
-    box("Metal3", left, ty - width / 2, right, ty + width / 2)
+    box(layer, left, wy - width / 2, right, wy + width / 2)
     for tx in trunks.get(net, []):
-        square("Via3", tx, ty, VIA)
+        if net not in routed and net not in SUPPLIES:
+            continue
+        if layer == "Metal1":
+            square("Via1", tx, wy, VIA)
+            box("Metal2", tx - 0.145, wy - 0.25, tx + 0.145, wy + 0.25)
+        square("Via2", tx, wy, VIA)
 
 for net, xs in trunks.items():
-    ys = by_net.get(net, [])
-    if len(ys) < 2 and net not in SUPPLIES:
+    if net not in routed and net not in SUPPLIES:
         continue
+    ys = [w[1] for w in by_net[net]]
     width = SUPPLY_WIRE if net in SUPPLIES else WIRE
     for tx in xs:
-        box("Metal4", tx - width / 2, min(ys) - 0.15, tx + width / 2, max(ys) + 0.15)
+        box("Metal3", tx - width / 2, min(ys) - 0.15, tx + width / 2, max(ys) + 0.15)
 
 # ------------------------------------------------------------------ labels
-# Every port and the probed inner nets, on their lowest Metal3 track
+# Every port and the probed inner nets, on their trunk or else on the
+# lowest wire that carries them
 
 for net in LABELLED:
     if net not in by_net:
         raise SystemExit("net %s is not drawn" % net)
-    ty = min(t for t, n in tracks if n == net and tracks[(t, n)])
-    xs = sorted(tracks[(ty, net)])
-    lx = xs[len(xs) // 2]
-    width = SUPPLY_WIRE if net in SUPPLIES else WIRE
-    box("Metal3.pin", lx - 0.1, ty - width / 2, lx + 0.1, ty + width / 2)
-    top.shapes(L["Metal3.text"]).insert(pya.Text(net, pya.Trans(pya.Point(dbu(lx), dbu(ty)))))
+    wire = min(by_net[net], key=lambda w: w[1])
+    if net in trunks and (net in routed or net in SUPPLIES):
+        layer, lx, ly_ = "Metal3", trunks[net][0], wire[1]
+    else:
+        layer, lx, ly_ = wire[0], sorted(wire[3])[len(wire[3]) // 2], wire[1]
+    box(layer + ".pin", lx - 0.1, ly_ - 0.1, lx + 0.1, ly_ + 0.1)
+    top.shapes(L[layer + ".text"]).insert(pya.Text(net, pya.Trans(pya.Point(dbu(lx), dbu(ly_)))))
 
 # ------------------------------------------------------------------ output
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 ly.write(OUTPUT)
-print("comparator: %.2f um x %.2f um, %s" % (cell_width + 2 * PITCH, cell_height, OUTPUT))
+print("comparator: %.2f um x %.2f um, %s" % (cell_width + 4 * TRUNK_PITCH, cell_height, OUTPUT))
