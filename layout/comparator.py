@@ -26,19 +26,19 @@ DEVICES = {
     "in_n":    ("nmos", 8.0,  0.5,  4, "stage1_n", "inn",      "src_n"),
     "pre_p":   ("pmos", 0.5,  0.13, 1, "stage1_p", "ck",       "vdd"),
     "pre_n":   ("pmos", 0.5,  0.13, 1, "stage1_n", "ck",       "vdd"),
-    "ctl_p":   ("pmos", 6.0,  0.4,  4, "stage1_p", "stage1_n", "vdd"),
-    "ctl_n":   ("pmos", 6.0,  0.4,  4, "stage1_n", "stage1_p", "vdd"),
+    "ctl_p":   ("pmos", 6.0,  0.4,  2, "stage1_p", "stage1_n", "vdd"),
+    "ctl_n":   ("pmos", 6.0,  0.4,  2, "stage1_n", "stage1_p", "vdd"),
 
     # second stage
     "tail2":   ("pmos", 2.0,  0.13, 2, "tail2",    "ckb",      "vdd"),
-    "rst_p":   ("nmos", 3.0,  0.3,  4, "latch_p",  "stage1_p", "vss"),
-    "rst_n":   ("nmos", 3.0,  0.3,  4, "latch_n",  "stage1_n", "vss"),
+    "rst_p":   ("nmos", 3.0,  0.3,  2, "latch_p",  "stage1_p", "vss"),
+    "rst_n":   ("nmos", 3.0,  0.3,  2, "latch_n",  "stage1_n", "vss"),
     "kick_p":  ("nmos", 1.5,  0.13, 1, "latch_p",  "stage1_n", "latch_p"),
     "kick_n":  ("nmos", 1.5,  0.13, 1, "latch_n",  "stage1_p", "latch_n"),
-    "lat_pp":  ("pmos", 2.0,  0.3,  4, "latch_p",  "latch_n",  "tail2"),
-    "lat_pn":  ("pmos", 2.0,  0.3,  4, "latch_n",  "latch_p",  "tail2"),
-    "lat_np":  ("nmos", 2.0,  0.3,  4, "latch_p",  "latch_n",  "vss"),
-    "lat_nn":  ("nmos", 2.0,  0.3,  4, "latch_n",  "latch_p",  "vss"),
+    "lat_pp":  ("pmos", 2.0,  0.3,  2, "latch_p",  "latch_n",  "tail2"),
+    "lat_pn":  ("pmos", 2.0,  0.3,  2, "latch_n",  "latch_p",  "tail2"),
+    "lat_np":  ("nmos", 2.0,  0.3,  2, "latch_p",  "latch_n",  "vss"),
+    "lat_nn":  ("nmos", 2.0,  0.3,  2, "latch_n",  "latch_p",  "vss"),
 
     # SR latch
     "srp_p1":  ("pmos", 1.2,  0.13, 1, "srp_mid",  "latch_n",  "vdd"),
@@ -53,32 +53,41 @@ DEVICES = {
 
 # ------------------------------------------------------------------ floorplan
 # Rows from bottom to top, each a list of groups placed left to right:
-#   ("centroid", a, b)  fingers of a and b as ABBA BAAB ...
-#   ("dummies", a, b)   the same, with a dummy of a's finger at each end
-#   ("split", a)        half of a's fingers here, the other half at the
-#                       next ("split", a) of the row
-#   ("single", a ...)   every finger of each device in turn
+#   ("centroid", a, b)     fingers of a and b as ABBA BAAB ...
+#   ("pair", a, b)         ABAB ..., interdigitated
+#   ("centroid", a, b, 1)  the first half of that sequence, 2 the second,
+#                          so that other devices can sit at its centre
+#   ("dummies", a, b)      a centroid with a dummy of a's finger at each end
+#   ("split", a)           half of a's fingers here, the rest at the next
+#                          ("split", a) of the row
+#   ("single", a ...)      every finger of each device in turn
 # A substrate or well tie closes both ends of every row.
 
 ROWS = [
-    [("split", "tail1"), ("centroid", "sw_p", "sw_n"), ("split", "tail1")],
+    [("centroid", "sw_p", "sw_n", 1), ("single", "tail1"), ("centroid", "sw_p", "sw_n", 2)],
     [("dummies", "in_p", "in_n")],
-    [("single", "kick_p"), ("centroid", "rst_p", "rst_n"), ("single", "kick_n")],
+    [("pair", "rst_p", "rst_n", 1), ("single", "kick_p", "kick_n"),
+     ("pair", "rst_p", "rst_n", 2)],
     [("single", "clk_an", "clk_bn")],
     [("single", "clk_ap", "clk_bp")],
-    [("single", "pre_p"), ("centroid", "ctl_p", "ctl_n"), ("single", "pre_n")],
-    [("split", "tail2"), ("centroid", "lat_pp", "lat_pn"), ("split", "tail2")],
-    [("centroid", "lat_np", "lat_nn")],
+    [("pair", "ctl_p", "ctl_n", 1), ("single", "pre_p", "pre_n"), ("pair", "ctl_p", "ctl_n", 2)],
+    [("pair", "lat_pp", "lat_pn", 1), ("single", "tail2"), ("pair", "lat_pp", "lat_pn", 2)],
+    [("pair", "lat_np", "lat_nn")],
     [("single", "srp_n1", "srp_n2", "srn_n2", "srn_n1")],
     [("single", "srp_p1", "srp_p2", "srn_p2", "srn_p1")],
 ]
 
-# Nets drawn as mirror images about the cell's centre line, innermost
-# first. Their trunks sit either side of the clock trunk in the middle.
+# Nets drawn as mirror images about the cell's centre line
 PAIRS = [("stage1_p", "stage1_n"), ("latch_p", "latch_n"), ("src_p", "src_n"),
          ("inp", "inn"), ("outp", "outn"), ("srp_mid", "srn_mid")]
 PAIRED = [net for pair in PAIRS for net in pair]
-CENTRE = "ck"
+
+# Metal3 trunks from the middle outwards: the first net on the centre line,
+# then pairs mirrored about it, each as near the middle as the trunks
+# already placed allow. An unpaired net named twice gets two mirrored
+# trunks, so that it loads both halves alike.
+TRUNKS = ["ck", ("stage1_p", "stage1_n"), ("latch_p", "latch_n"), ("ckb", "ckb"),
+          ("src_p", "src_n"), ("outp", "outn"), ("clk", "clk")]
 
 PORTS = ["inp", "inn", "clk", "outp", "outn", "vdd", "vss"]
 LABELLED = PORTS + ["stage1_p", "stage1_n", "latch_p", "latch_n"]
@@ -88,11 +97,11 @@ SUPPLIES = ["vss", "vdd"]
 # Dimensions in um. Signal wires are minimum width; supply wires stay below
 # 0.39 um so that no wide-metal spacing rule applies.
 
-UNIT_GAP    = 0.40      # active to active between fingers
+UNIT_GAP    = 0.30      # active to active between fingers
 TIE_GAP     = 1.00      # tie to device, clear of the tie's buried layer
 TIE_WIDTH   = 1.00      # NBL.a asks 1 um for an ntap1
-STRAP_PITCH = float(os.environ.get("SP", "0.5"))     # Metal2 straps over a row
-LINE_PITCH  = float(os.environ.get("LP", "0.6"))     # Metal1 gate lines under a row
+STRAP_PITCH = 0.50      # Metal2 straps over a row
+LINE_PITCH  = 0.60      # Metal1 gate lines under a row
 TRUNK_PITCH = 0.60      # Metal3 trunks
 TRUNK_STEP  = 1.20      # between signal trunks
 WIRE        = 0.20
@@ -239,11 +248,18 @@ def centroid_order(a, b, count):
 
 def expand(group, taken):
     kind, names = group[0], group[1:]
-    if kind in ("centroid", "dummies"):
-        a, b = names
+    if kind in ("centroid", "pair", "dummies"):
+        a, b = names[:2]
         if DEVICES[a][3] != DEVICES[b][3]:
             raise SystemExit("%s and %s differ in fingers" % (a, b))
-        order = centroid_order(a, b, DEVICES[a][3])
+        count = DEVICES[a][3]
+        if kind == "pair":
+            order = [x for k in range(count) for x in (a, b)]
+        else:
+            order = centroid_order(a, b, count)
+        if len(names) == 3:
+            half = len(order) // 2
+            order = order[:half] if names[2] == 1 else order[half:]
         if kind == "dummies":
             order = ["dummy:" + a] + order + ["dummy:" + a]
         return order
@@ -420,19 +436,30 @@ for w in wires:
 trunks = {"vss": [-TRUNK_PITCH, cell_width + TRUNK_PITCH],
           "vdd": [-2 * TRUNK_PITCH, cell_width + 2 * TRUNK_PITCH]}
 routed = [n for n in by_net if n not in SUPPLIES and len(by_net[n]) > 1]
-if CENTRE in routed:
-    trunks[CENTRE] = [centre]
-step = 1
-for a, b in PAIRS:
-    if a in routed or b in routed:
-        trunks[a] = [centre - step * TRUNK_STEP]
-        trunks[b] = [centre + step * TRUNK_STEP]
+# A trunk takes the innermost step that is free over its height.
+spans = {}
+for net, found in by_net.items():
+    spans[net] = (min(w[1] for w in found) - 1.0, max(w[1] for w in found) + 1.0)
+busy = {}
+for entry in TRUNKS:
+    names = entry if isinstance(entry, tuple) else (entry,)
+    names = [n for n in names if n in routed]
+    if not names:
+        continue
+    low = min(spans[n][0] for n in names)
+    high = max(spans[n][1] for n in names)
+    step = 0 if not isinstance(entry, tuple) else 1
+    while any(low < b and a < high for a, b in busy.get(step, [])):
         step += 1
-# an unpaired net gets two trunks, mirrored, to load both sides alike
-step += 1
-for net in sorted(n for n in routed if n not in trunks):
-    trunks[net] = [centre - step * TRUNK_STEP, centre + step * TRUNK_STEP]
-    step += 1
+    busy.setdefault(step, []).append((low, high))
+    if not isinstance(entry, tuple):
+        trunks[entry] = [centre + step * TRUNK_STEP]
+        continue
+    trunks.setdefault(entry[0], []).append(centre - step * TRUNK_STEP)
+    trunks.setdefault(entry[1], []).append(centre + step * TRUNK_STEP)
+missing = [n for n in routed if n not in trunks]
+if missing:
+    raise SystemExit("no trunk for %s" % ", ".join(missing))
 for net, xs in trunks.items():
     if net not in SUPPLIES and not 0 < min(xs) <= max(xs) < cell_width:
         raise SystemExit("trunk of %s falls outside the cell" % net)
