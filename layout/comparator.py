@@ -346,17 +346,16 @@ y = 0.0
 for row in rows:
     lines, straps = row["lines"], row["straps"]
     base = y + 0.25 + sum(GAP if n is None else LINE_PITCH for n in lines)
-    x = (cell_width - row_width(row)) / 2
-
-    pins = row["ties"][0].place(x, base)
-    x += TIE_WIDTH + TIE_GAP
+    # ties stand in two columns at the cell's edges, devices centred
+    row["tie_x"] = (0.0, cell_width - TIE_WIDTH)
+    pins = row["ties"][0].place(row["tie_x"][0], base)
+    pins += row["ties"][1].place(row["tie_x"][1], base)
+    x = (cell_width - row_width(row)) / 2 + TIE_WIDTH + TIE_GAP
     first = x
     for unit in row["units"]:
         pins += unit.place(x, base)
         x += unit.width() + UNIT_GAP
     last = x - UNIT_GAP
-    pins += row["ties"][1].place(last + TIE_GAP, base)
-    row["tie_x"] = (first - TIE_GAP - TIE_WIDTH, last + TIE_GAP)
     row["base"] = base
 
     strap_y, line_y = {}, {}
@@ -404,8 +403,7 @@ for row in rows:
     if row["kind"] == "pmos":
         # one pSD over the row: the PCells' own leave notches under pSD.b
         box("pSD", first - 0.18, base - 0.30, last + 0.18, base + max(u.height() for u in row["units"]) + 0.30)
-        row["well"] = (first - TIE_GAP - TIE_WIDTH - 0.5, base - 0.62,
-                       last + TIE_GAP + TIE_WIDTH + 0.5, base + row["zone"] + 0.62)
+        row["well"] = (-0.5, base - 0.62, cell_width + 0.5, base + row["zone"] + 0.62)
         box("NWell", *row["well"])
     row["wires"] = [w for w in wires if w[1] in strap_y.values() or w[1] in line_y.values()]
     y = base + row["zone"] + ROW_GAP
@@ -419,10 +417,9 @@ for lower, upper in zip(rows, rows[1:]):
     if "well" in lower and "well" in upper:
         box("NWell", max(lower["well"][0], upper["well"][0]), lower["well"][3],
             min(lower["well"][2], upper["well"][2]), upper["well"][1])
-        for x_lower, x_upper in zip(lower["tie_x"], upper["tie_x"]):
-            if abs(x_lower - x_upper) < 1e-6:
-                box("nBuLay", x_lower - 0.24, lower["base"] + lower["zone"],
-                    x_lower + TIE_WIDTH + 0.24, upper["base"])
+        for x_tie in lower["tie_x"]:
+            box("nBuLay", x_tie - 0.24, lower["base"] + lower["zone"],
+                x_tie + TIE_WIDTH + 0.24, upper["base"])
 
 # ------------------------------------------------------------------ trunks
 # Nets on more than one wire rise on Metal3. Supplies have a trunk at each
