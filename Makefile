@@ -38,6 +38,7 @@ $(COSIM_LIB): $(RTL)
 layout: $(GDS_DIR)/comparator.gds
 
 $(GDS_DIR)/comparator.gds: layout/comparator.py
+	rm -f $@
 	mkdir -p $(GDS_DIR)
 	COMPARATOR_GDS=$@ klayout -zz -r layout/comparator.py
 

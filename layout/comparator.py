@@ -217,22 +217,31 @@ class Unit:
     def height(self):
         return self.active[3] - self.active[1]
 
-    def place(self, x, y):
-        dx, dy = x - self.active[0], y - self.active[1]
-        top.insert(pya.CellInstArray(self.cell.cell_index(),
-                                     pya.Trans(pya.Point(dbu(dx), dbu(dy)))))
+    def place(self, x, y, mirror=False):
+        # a mirrored unit is flipped about its vertical axis
+        dy = y - self.active[1]
+        if mirror:
+            dx = x + self.active[2]
+            trans = pya.Trans(pya.Trans.M90, dbu(dx), dbu(dy))
+        else:
+            dx = x - self.active[0]
+            trans = pya.Trans(pya.Point(dbu(dx), dbu(dy)))
+        top.insert(pya.CellInstArray(self.cell.cell_index(), trans))
+
+        def at(left, right):
+            return dx - (left + right) / 2 if mirror else dx + (left + right) / 2
+
         if self.tie():
             metal = bbox_of(self.cell, "Metal1")
-            return [("strip", (metal[0] + metal[2]) / 2 + dx, metal[1] + dy,
-                     metal[3] + dy, self.nets[0])]
+            return [("strip", at(metal[0], metal[2]), metal[1] + dy, metal[3] + dy,
+                     self.nets[0])]
         strips = shapes_of(self.cell, "Metal1")
         source, drain = um(strips[0]), um(strips[-1])
         poly = bbox_of(self.cell, "GatPoly")
         pins = []
         for strip, net in ((source, self.nets[2]), (drain, self.nets[0])):
-            pins.append(("strip", (strip[0] + strip[2]) / 2 + dx, strip[1] + dy,
-                         strip[3] + dy, net))
-        pins.append(("gate", (poly[0] + poly[2]) / 2 + dx, poly[1] + dy,
+            pins.append(("strip", at(strip[0], strip[2]), strip[1] + dy, strip[3] + dy, net))
+        pins.append(("gate", at(poly[0], poly[2]), poly[1] + dy,
                      (poly[2] - poly[0]) / 2, self.nets[1]))
         return pins
 
@@ -283,15 +292,19 @@ def make_unit(token):
 
 
 def ordered(nets, supply):
-    # Pair members mirror each other about the supply wire, and the
-    # unpaired nets sit in the middle between two supply wires, so that
-    # both nets of a pair see the same neighbours.
+    # Pair members mirror each other about the middle of the stack, so that
+    # both nets of a pair see the same neighbours. The middle holds one
+    # unpaired net, or else the unpaired nets between two supply wires, or
+    # else the supply.
     firsts = [a for a, b in PAIRS if a in nets]
     seconds = [b for a, b in PAIRS if b in nets]
     others = [n for n in nets if n not in firsts + seconds + [supply]]
     if not firsts:
         return others + ([supply] if supply in nets else [])
-    middle = [supply] + others + [supply] if others else [supply]
+    if len(others) == 1 and supply not in nets:
+        middle = others
+    else:
+        middle = [supply] + others + [supply] if others else [supply]
     return firsts + middle + seconds[::-1]
 
 
@@ -338,8 +351,11 @@ centre = grid(cell_width / 2) * ly.dbu
 
 # ------------------------------------------------------------------ placement
 # Sources, drains and ties reach Metal2 straps laid over the row; gates run
-# down in poly to Metal1 lines under it. Paired nets' strips and gates run
-# the full depth, so that both nets of a pair cross the same wires.
+# down in poly to Metal1 lines under it. Fingers right of the centre line
+# are mirrored, so that the right half of the cell is the mirror image of
+# the left and each device of a pair has half its fingers each way. Paired
+# nets' strips and gates run the full depth, so that both nets of a pair
+# cross the same wires.
 
 wires = []            # [layer, y, net, xs]
 y = 0.0
@@ -353,7 +369,7 @@ for row in rows:
     x = (cell_width - row_width(row)) / 2 + TIE_WIDTH + TIE_GAP
     first = x
     for unit in row["units"]:
-        pins += unit.place(x, base)
+        pins += unit.place(x, base, mirror=x + unit.width() / 2 > centre + 0.01)
         x += unit.width() + UNIT_GAP
     last = x - UNIT_GAP
     row["base"] = base
