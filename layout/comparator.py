@@ -109,7 +109,6 @@ SUPPLY_WIRE = 0.38
 VIA         = 0.19
 CONT        = 0.16
 ROW_GAP     = 0.60
-GAP         = 0.60      # extra space between paired and unpaired wires
 
 OUTPUT = os.environ.get("COMPARATOR_GDS", "build/gds/comparator.gds")
 
@@ -328,12 +327,15 @@ for groups in ROWS:
     gates = [u.nets[1] for u in units]
     straps = ordered(list(dict.fromkeys(drains)), supply)
     lines = ordered(list(dict.fromkeys(gates)), supply)
-    depth = sum(GAP if n is None else STRAP_PITCH for n in straps)
-    zone = max(max(u.height() for u in units), depth)
+    # the straps are centred on the tallest finger, so that the nets of a
+    # pair lie alike over the devices
+    tallest = max(u.height() for u in units)
+    first = max(0.05, (tallest - (len(straps) - 1) * STRAP_PITCH) / 2)
+    zone = max(tallest, first + (len(straps) - 1) * STRAP_PITCH + 0.25)
     ties = [Unit("ptap1" if kind == "nmos" else "ntap1", 0, 0, (supply,)) for k in range(2)]
     for t in ties:
         t.size_tie(zone)
-    rows.append({"kind": kind, "units": units, "ties": ties, "supply": supply,
+    rows.append({"kind": kind, "units": units, "ties": ties, "supply": supply, "first": first,
                  "straps": straps, "lines": lines, "zone": zone})
 
 for name, count in placed.items():
@@ -361,7 +363,7 @@ wires = []            # [layer, y, net, xs]
 y = 0.0
 for row in rows:
     lines, straps = row["lines"], row["straps"]
-    base = y + 0.25 + sum(GAP if n is None else LINE_PITCH for n in lines)
+    base = y + 0.25 + len(lines) * LINE_PITCH
     # ties stand in two columns at the cell's edges, devices centred
     row["tie_x"] = (0.0, cell_width - TIE_WIDTH)
     pins = row["ties"][0].place(row["tie_x"][0], base)
@@ -375,24 +377,14 @@ for row in rows:
     row["base"] = base
 
     strap_y, line_y = {}, {}
-    offset = 0.0
-    for net in straps:
-        if net is None:
-            offset += GAP
-            continue
-        sy = base + 0.25 + offset
+    for k, net in enumerate(straps):
+        sy = base + row["first"] + k * STRAP_PITCH
         strap_y.setdefault(net, sy)
         wires.append(["Metal2", sy, net, []])
-        offset += STRAP_PITCH
-    offset = 0.0
-    for net in lines:
-        if net is None:
-            offset += GAP
-            continue
-        gy = base - 0.55 - offset
+    for k, net in enumerate(lines):
+        gy = base - 0.55 - k * LINE_PITCH
         line_y.setdefault(net, gy)
         wires.append(["Metal1", gy, net, []])
-        offset += LINE_PITCH
     strap_top = max([strap_y[n] for n in strap_y if n in PAIRED], default=None)
     line_bottom = min([line_y[n] for n in line_y if n in PAIRED], default=None)
     index = {(w[0], w[1]): w for w in wires}
