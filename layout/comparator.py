@@ -97,7 +97,7 @@ SUPPLIES = ["vss", "vdd"]
 # Dimensions in um. Signal wires are minimum width; supply wires stay below
 # 0.39 um so that no wide-metal spacing rule applies.
 
-UNIT_GAP    = 0.30      # active to active between fingers
+UNIT_GAP    = 0.25      # active to active between fingers
 TIE_GAP     = 1.00      # tie to device, clear of the tie's buried layer
 TIE_WIDTH   = 1.00      # NBL.a asks 1 um for an ntap1
 STRAP_PITCH = 0.50      # Metal2 straps over a row
