@@ -11,7 +11,7 @@ GDS_DIR   := $(BUILD_DIR)/gds
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all cosim layout convert test signoff clean
+.PHONY: all cosim layout layout-plot convert test signoff clean
 
 all: cosim layout
 
@@ -42,11 +42,16 @@ $(GDS_DIR)/comparator.gds: layout/comparator.py
 	mkdir -p $(GDS_DIR)
 	COMPARATOR_GDS=$@ klayout -zz -r layout/comparator.py
 
+# The picture of the layout under doc/, committed with its script
+layout-plot: $(GDS_DIR)/comparator.gds
+	COMPARATOR_GDS=$< COMPARATOR_PNG=doc/comparator_layout.png klayout -zz -r layout/plot.py
+
 # ------------------------------------------------------------------ runs
 
 # One conversion run of the eight DC inputs at the typical corner, on the
-# schematics, through the sign-off command's own simulation set-up.
-convert: $(COSIM_LIB)
+# schematics and the extracted comparator, through the sign-off command's
+# own simulation set-up.
+convert: $(COSIM_LIB) layout
 	signoff sim signoff/mikrosar.toml converter --corner tt --samples 0
 
 # The measurement code's tests and the sequencer's logic tests.
@@ -56,7 +61,7 @@ test: $(COSIM_LIB)
 	python3 -m pytest -q tests
 
 # The whole sign-off, as CI runs it.
-signoff: $(COSIM_LIB)
+signoff: $(COSIM_LIB) layout
 	signoff run signoff/mikrosar.toml
 
 # ------------------------------------------------------------------ housekeeping
