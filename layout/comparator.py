@@ -311,7 +311,7 @@ def ordered(nets, supply):
 
 rows = []
 placed = {name: 0 for name in DEVICES}
-for groups in ROWS:
+for number, groups in enumerate(ROWS):
     taken = set()
     tokens = [t for g in groups for t in expand(g, taken)]
     for t in tokens:
@@ -327,6 +327,10 @@ for groups in ROWS:
     gates = [u.nets[1] for u in units]
     straps = ordered(list(dict.fromkeys(drains)), supply)
     lines = ordered(list(dict.fromkeys(gates)), supply)
+    # The net of a pair that lies nearer the fingers is loaded differently
+    # from the one farther off, so the stacks turn over from row to row.
+    if number % 2 == 0:
+        straps, lines = straps[::-1], lines[::-1]
     # the straps are centred on the tallest finger, so that the nets of a
     # pair lie alike over the devices
     tallest = max(u.height() for u in units)
