@@ -61,17 +61,20 @@ DEVICES = {
 #   ("split", a)           half of a's fingers here, the rest at the next
 #                          ("split", a) of the row
 #   ("single", a ...)      every finger of each device in turn
-# A substrate or well tie closes both ends of every row.
+# A substrate or well tie closes both ends of every row, at the cell's edges.
 
 ROWS = [
-    [("centroid", "sw_p", "sw_n", 1), ("single", "tail1"), ("centroid", "sw_p", "sw_n", 2)],
+    [("centroid", "sw_p", "sw_n", 1), ("single", "tail1"),
+     ("centroid", "sw_p", "sw_n", 2)],
     [("dummies", "in_p", "in_n")],
     [("pair", "rst_p", "rst_n", 1), ("single", "kick_p", "kick_n"),
      ("pair", "rst_p", "rst_n", 2)],
     [("single", "clk_an", "clk_bn")],
     [("single", "clk_ap", "clk_bp")],
-    [("pair", "ctl_p", "ctl_n", 1), ("single", "pre_p", "pre_n"), ("pair", "ctl_p", "ctl_n", 2)],
-    [("pair", "lat_pp", "lat_pn", 1), ("single", "tail2"), ("pair", "lat_pp", "lat_pn", 2)],
+    [("pair", "ctl_p", "ctl_n", 1), ("single", "pre_p", "pre_n"),
+     ("pair", "ctl_p", "ctl_n", 2)],
+    [("pair", "lat_pp", "lat_pn", 1), ("single", "tail2"),
+     ("pair", "lat_pp", "lat_pn", 2)],
     [("pair", "lat_np", "lat_nn")],
     [("single", "srp_n1", "srp_n2", "srn_n2", "srn_n1")],
     [("single", "srp_p1", "srp_p2", "srn_p2", "srn_p1")],
@@ -197,8 +200,6 @@ class Unit:
     def __init__(self, kind, width, length, nets):
         self.kind = kind
         self.nets = nets
-        self.length = length
-        self.fin = width
         if kind in ("nmos", "pmos"):
             self.cell = pcell(kind, w="%gu" % width, l="%gu" % length, ng="1")
             self.active = bbox_of(self.cell, "Activ")
@@ -292,9 +293,9 @@ def make_unit(token):
 
 def ordered(nets, supply):
     # Pair members mirror each other about the middle of the stack, so that
-    # both nets of a pair see the same neighbours. The middle holds one
-    # unpaired net, or else the unpaired nets between two supply wires, or
-    # else the supply.
+    # both nets of a pair see the same neighbours. The middle holds a lone
+    # unpaired net where the supply has no pin in the row, else the
+    # unpaired nets between two supply wires, or the supply alone.
     firsts = [a for a, b in PAIRS if a in nets]
     seconds = [b for a, b in PAIRS if b in nets]
     others = [n for n in nets if n not in firsts + seconds + [supply]]
@@ -380,18 +381,19 @@ for row in rows:
     last = x - UNIT_GAP
     row["base"] = base
 
-    strap_y, line_y = {}, {}
+    strap_y, line_y, row["wires"] = {}, {}, []
     for k, net in enumerate(straps):
         sy = base + row["first"] + k * STRAP_PITCH
         strap_y.setdefault(net, sy)
-        wires.append(["Metal2", sy, net, []])
+        row["wires"].append(["Metal2", sy, net, []])
     for k, net in enumerate(lines):
         gy = base - 0.55 - k * LINE_PITCH
         line_y.setdefault(net, gy)
-        wires.append(["Metal1", gy, net, []])
+        row["wires"].append(["Metal1", gy, net, []])
+    wires += row["wires"]
     strap_top = max([strap_y[n] for n in strap_y if n in PAIRED], default=None)
     line_bottom = min([line_y[n] for n in line_y if n in PAIRED], default=None)
-    index = {(w[0], w[1]): w for w in wires}
+    index = {(w[0], w[1]): w for w in row["wires"]}
 
     for pin in pins:
         if pin[0] == "strip":
@@ -414,10 +416,10 @@ for row in rows:
 
     if row["kind"] == "pmos":
         # one pSD over the row: the PCells' own leave notches under pSD.b
-        box("pSD", first - 0.18, base - 0.30, last + 0.18, base + max(u.height() for u in row["units"]) + 0.30)
+        tallest = max(u.height() for u in row["units"])
+        box("pSD", first - 0.18, base - 0.30, last + 0.18, base + tallest + 0.30)
         row["well"] = (-0.5, base - 0.62, cell_width + 0.5, base + row["zone"] + 0.62)
         box("NWell", *row["well"])
-    row["wires"] = [w for w in wires if w[1] in strap_y.values() or w[1] in line_y.values()]
     y = base + row["zone"] + ROW_GAP
 
 cell_height = y - ROW_GAP
@@ -434,9 +436,8 @@ for lower, upper in zip(rows, rows[1:]):
                 x_tie + TIE_WIDTH + 0.24, upper["base"])
 
 # ------------------------------------------------------------------ trunks
-# Nets on more than one wire rise on Metal3. Supplies have a trunk at each
-# side of the cell and paired nets sit mirrored about the clock trunk in
-# the middle, with the rest beyond them.
+# Nets on more than one wire rise on Metal3, in the order of TRUNKS.
+# Supplies have a trunk at each side of the cell.
 
 by_net = {}
 for w in wires:
@@ -535,4 +536,5 @@ for net in LABELLED:
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 ly.write(OUTPUT)
-print("comparator: %.2f um x %.2f um, %s" % (cell_width + 4 * TRUNK_PITCH, cell_height, OUTPUT))
+size = top.dbbox()
+print("comparator: %.2f um x %.2f um, %s" % (size.width(), size.height(), OUTPUT))
