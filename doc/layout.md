@@ -27,7 +27,7 @@ Sources and drains reach Metal2 straps that run along the row over the fingers. 
 
 The input pair is a common-centroid quad (ABBA BAAB) of four 2 um fingers a side, with a dummy finger at each end whose gate, source and drain are tied to vss. The switching pair is a common-centroid quad of four 2.5 um fingers, split at the centre line by the tail. The control, reset and latch pairs are interdigitated (ABAB), two fingers a side.
 
-Every finger right of the centre line is mirrored, so the right half of the cell is the mirror image of the left with the two sides of the circuit exchanged. Each device of a pair therefore has half of its fingers in each orientation. The wires of a pair run the same length in every row and are stacked as mirror images about the middle of the row's stack, with a supply wire or a single unpaired net between them. The strips and gates of a paired net cross the whole stack, so both nets of a pair cross the same wires. The single-finger precharge and kickback devices are mirrored about the centre line.
+Every finger right of the centre line is mirrored, so the right half of the cell is the mirror image of the left with the two sides of the circuit exchanged. Each device of a pair therefore has half of its fingers in each orientation, and the single-finger precharge and kickback devices are mirror images of each other. The wires of a pair run the same length in every row and are stacked as mirror images about the middle of the row's stack, with a supply wire or a single unpaired net between them. The strips and gates of a paired net cross the whole stack, so both nets of a pair cross the same wires. The net of a pair that lies nearer the fingers picks up more capacitance than its twin, so the stacks turn over from one row to the next. The straps are centred on the tallest finger of their row.
 
 ## 3 Ties
 
@@ -45,12 +45,12 @@ Every port is labelled on metal in the top cell, and so are the inner nets stage
 
 ## 5 Results
 
-The checks and figures below come from `signoff run signoff/comparator.toml` and `signoff sim signoff/mikrosar.toml comparator_delay --corner CORNER --samples 0` on 2026-12-25, on the extracted layout (capacitance only). DRC found no error and LVS matched. The extracted delay at each corner is given in the following table.
+The checks and figures below come from `signoff run signoff/comparator.toml` and from `signoff sim signoff/mikrosar.toml comparator_delay --corner CORNER --samples 0`, run on 2026-12-25 on the extracted layout (capacitance only), with and without `--schematic`. DRC found no error, LVS matched and the planted layout fault was caught. The delay at each corner is given in the following table.
 
-| Corner | Delay, extracted (ns) | Delay, schematic (ns) | Limit (ns) |
+| Corner | Delay, extracted (ns) | Delay, schematic without wire loads (ns) | Limit (ns) |
 |---|---|---|---|
-| tt | 1.75 | 1.25 | 1.2 (stretch) |
-| ss_hot | 2.49 | 1.76 | 2.5 |
-| ss_cold | 2.41 | 1.58 | 2.5 |
+| tt | 1.64 | 1.16 | 1.2 (stretch) |
+| ss_hot | 2.29 | 1.57 | 2.5 |
+| ss_cold | 2.25 | 1.42 | 2.5 |
 
-The schematic figures are those of the README. The wiring adds about 17 fF to each first-stage node and 16 fF to each latch node, against the 1 fF that the schematic estimated.
+The wiring adds about 17 fF to each first-stage node, 16 fF to each latch node and 6 fF to each output, against the 1 fF that the schematic estimated before the layout. With the mismatch-free models, `signoff sim signoff/mikrosar.toml comparator_offset --samples 0 --at vcm=0.5,0.75` gives a systematic offset of the extracted layout of 0.17 mV and 1.04 mV at ss_hot (0.5 V and 0.75 V common mode) and 0.17 mV and 0.60 mV at tt. Over 20 mismatch samples (`--samples 20`) the extracted offset sigma at 0.75 V is 4.91 mV at ss_hot and 4.56 mV at ss_cold, against the limit of 5 mV.
