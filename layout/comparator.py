@@ -26,8 +26,8 @@ DEVICES = {
     "in_n":    ("nmos", 8.0,  0.5,  4, "stage1_n", "inn",      "src_n"),
     "pre_p":   ("pmos", 0.5,  0.13, 1, "stage1_p", "ck",       "vdd"),
     "pre_n":   ("pmos", 0.5,  0.13, 1, "stage1_n", "ck",       "vdd"),
-    "ctl_p":   ("pmos", 6.0,  0.2,  2, "stage1_p", "stage1_n", "vdd"),
-    "ctl_n":   ("pmos", 6.0,  0.2,  2, "stage1_n", "stage1_p", "vdd"),
+    "ctl_p":   ("pmos", 6.0,  0.3,  2, "stage1_p", "stage1_n", "vdd"),
+    "ctl_n":   ("pmos", 6.0,  0.3,  2, "stage1_n", "stage1_p", "vdd"),
 
     # second stage
     "tail2":   ("pmos", 2.0,  0.13, 2, "tail2",    "ckb",      "vdd"),
