@@ -45,12 +45,19 @@ Every port is labelled on metal in the top cell, and so are the inner nets stage
 
 ## 5 Results
 
-The checks and figures below come from `signoff run signoff/comparator.toml` and from `signoff sim signoff/mikrosar.toml comparator_delay --corner CORNER --samples 0`, run on 2026-12-25 on the extracted layout (capacitance only), with and without `--schematic`. DRC found no error, LVS matched and the planted layout fault was caught. The delay at each corner is given in the following table.
+The checks and figures below come from `signoff run signoff/comparator.toml` and from `signoff sim signoff/mikrosar.toml comparator_delay --corner CORNER --samples 0`, run on 2026-12-25 on the extracted layout (capacitance only), and with `--schematic` on the schematic, which no longer carries estimated wire loads. DRC found no error, LVS matched and the planted layout fault was caught. The delay at each corner is given in the following table.
 
-| Corner | Delay, extracted (ns) | Delay, schematic without wire loads (ns) | Limit (ns) |
+| Corner | Delay, extracted (ns) | Delay, schematic (ns) | Limit (ns) |
 |---|---|---|---|
-| tt | 1.64 | 1.16 | 1.2 (stretch) |
-| ss_hot | 2.29 | 1.57 | 2.5 |
-| ss_cold | 2.25 | 1.42 | 2.5 |
+| tt | 1.72 | 1.19 | 1.2 (stretch) |
+| ss_hot | 2.42 | 1.63 | 2.5 |
+| ss_cold | 2.34 | 1.46 | 2.5 |
 
-The wiring adds about 17 fF to each first-stage node, 16 fF to each latch node and 6 fF to each output, against the 1 fF that the schematic estimated before the layout. With the mismatch-free models, `signoff sim signoff/mikrosar.toml comparator_offset --samples 0 --at vcm=0.5,0.75` gives a systematic offset of the extracted layout of 0.17 mV and 1.04 mV at ss_hot (0.5 V and 0.75 V common mode) and 0.17 mV and 0.60 mV at tt. Over 20 mismatch samples (`--samples 20`) the extracted offset sigma at 0.75 V is 4.91 mV at ss_hot and 4.56 mV at ss_cold, against the limit of 5 mV.
+The wiring adds about 17 fF to each first-stage node, 16 fF to each latch node and 6 fF to each output, against the 1 fF that the schematic estimated before the layout. The offset of the extracted layout is given in the following table, from `signoff sim signoff/mikrosar.toml comparator_offset --corner CORNER --at vcm=0.5,0.75`, with the mismatch-free models (`--samples 0`) for the systematic part and over 20 mismatch samples (`--samples 20`) for the sigma.
+
+| Corner | Systematic at 0.5 V (mV) | Systematic at 0.75 V (mV) | Sigma at 0.5 V (mV) | Sigma at 0.75 V (mV) |
+|---|---|---|---|---|
+| tt | 0.11 | 0.46 | not run | not run |
+| ss_hot | 0.07 | 0.87 | 3.44 | 4.12 |
+
+At tt, `signoff sim signoff/mikrosar.toml converter --corner tt --samples 0` on the extracted comparator gives 0.42 LSB of INL over the eight DC codes, 9.0 % gain error and 27.8 uW of analog power. No other corner of the converter was run on the extracted comparator.

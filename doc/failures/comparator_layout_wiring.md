@@ -13,4 +13,4 @@ The channels made every net run the width of each row it touched, twice for a ro
 
 ## Fix
 
-The channels were replaced by Metal2 straps over each row and Metal1 gate lines under it, so a net has one wire a row and no stubs. The clocked devices sit at the centre of their rows, the right half of the cell mirrors the left, the wires of a pair are equally long and stacked as mirror images about a supply wire or a single unpaired net, and the straps are centred on the fingers. The control, reset and latch pairs went from four fingers a side in common centroid to two interdigitated, which shortens their rows. The first-stage wiring fell to about 17 fF a node and the delay at ss_hot to 2.49 ns, with both input signs within 20 ps of each other.
+The channels were replaced by Metal2 straps over each row and Metal1 gate lines under it, so a net has one wire a row and no stubs. The clocked devices sit at the centre of their rows, the right half of the cell mirrors the left, the wires of a pair are equally long and stacked as mirror images about a supply wire or a single unpaired net, and the straps are centred on the fingers. The control, reset and latch pairs went from four fingers a side in common centroid to two interdigitated, which shortens their rows. With the 0.4 um control pair of that time, the first-stage wiring fell to about 17 fF a node and the delay at ss_hot to 2.49 ns, with both input signs within 20 ps of each other. The stacks of wires now turn over from row to row, because the net of a pair that lies nearer the fingers picks up more capacitance, and the systematic offset at ss_hot and 0.75 V common mode fell from 2.7 mV to 1.0 mV (comparator_offset bench, mismatch-free models). The figures of the finished layout are in the layout description.
