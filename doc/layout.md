@@ -31,7 +31,7 @@ Every finger right of the centre line is mirrored, so the right half of the cell
 
 ## 3 Ties
 
-Each row ends in a ptap1 (nMOS rows) or a 1 um ntap1 (pMOS rows) at both edges of the cell, tied to the supply strap of the row. The furthest N+ area of an nMOS row is about 9 um from a tie, well inside the 20 um of LU.b. The pMOS rows share one n-well per group of neighbouring rows, and the buried layer that the ntap1 PCell draws is joined between neighbouring ties (NBL.b).
+Each row ends in a ptap1 (nMOS rows) or a 1 um ntap1 (pMOS rows) at both edges of the cell, tied to the supply strap of the row. The furthest N+ area of an nMOS row is about 9.4 um from a tie, well inside the 20 um of LU.b. The pMOS rows share one n-well per group of neighbouring rows, and the buried layer that the ntap1 PCell draws is joined between neighbouring ties (NBL.b).
 
 ## 4 Ports
 
