@@ -7,9 +7,13 @@ COSIM_DIR := $(BUILD_DIR)/cosim
 COSIM_LIB := $(COSIM_DIR)/sar_cosim.so
 RTL       := rtl/sar_cosim.sv rtl/sar_sequencer.sv
 
-.PHONY: all cosim convert test signoff crossings clean
+GDS_DIR   := $(BUILD_DIR)/gds
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-all: cosim
+.PHONY: all cosim layout layout-plot rules convert test signoff crossings clean
+
+all: cosim layout
 
 # ------------------------------------------------------------------ cosim library
 
@@ -28,11 +32,31 @@ $(COSIM_LIB): $(RTL)
 	    > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	@test -f $@ || (cat $(COSIM_DIR)/vlnggen.log; echo "no $@ was built"; exit 1)
 
+# ------------------------------------------------------------------ layout
+
+# The drawn comparator, from the kit's PCells in KLayout
+layout: $(GDS_DIR)/comparator.gds
+
+$(GDS_DIR)/comparator.gds: layout/comparator.py
+	rm -f $@
+	mkdir -p $(GDS_DIR)
+	COMPARATOR_GDS=$@ klayout -zz -r layout/comparator.py
+	@test -f $@ || (echo "no $@ was drawn"; exit 1)
+
+# The project's own measurement of LU.b and the wide-metal spacing rules
+rules: $(GDS_DIR)/comparator.gds
+	python3 layout/kit_rules.py $<
+
+# The picture of the layout under doc/, committed with its script
+layout-plot: $(GDS_DIR)/comparator.gds
+	COMPARATOR_GDS=$< COMPARATOR_PNG=doc/comparator_layout.png klayout -zz -r layout/plot.py
+
 # ------------------------------------------------------------------ runs
 
 # One conversion run of the eight DC inputs at the typical corner, on the
-# schematics, through the sign-off command's own simulation set-up.
-convert: $(COSIM_LIB)
+# schematics and the extracted comparator, through the sign-off command's
+# own simulation set-up.
+convert: $(COSIM_LIB) layout
 	signoff sim signoff/mikrosar.toml converter --corner tt --samples 0
 
 # The measurement code's tests and the sequencer's logic tests.
@@ -42,7 +66,7 @@ test: $(COSIM_LIB)
 	python3 -m pytest -q tests
 
 # The whole sign-off, as CI runs it.
-signoff: $(COSIM_LIB)
+signoff: $(COSIM_LIB) layout
 	signoff run signoff/mikrosar.toml
 
 # Each block's shortest bench at the corners inside the operating range that
@@ -51,7 +75,7 @@ signoff: $(COSIM_LIB)
 CROSSING_CORNERS := ss_cold ff_hot_low sf_cold_low fs_cold_low ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := comparator_delay:0 comparator_offset:5 dac_settling:0 sampler:0
 
-crossings: $(COSIM_LIB)
+crossings: $(COSIM_LIB) layout
 	mkdir -p $(BUILD_DIR)/crossings
 	status=0; \
 	for corner in $(CROSSING_CORNERS); do \
@@ -67,4 +91,4 @@ crossings: $(COSIM_LIB)
 # ------------------------------------------------------------------ housekeeping
 
 clean:
-	rm -rf $(COSIM_DIR)
+	rm -rf $(COSIM_DIR) $(GDS_DIR)

@@ -46,12 +46,13 @@ xin_n    stage1_n  inn       src_n  vss  sg13_lv_nmos  w=8u  l=0.5u
 xpre_p   stage1_p  ck        vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.13u
 xpre_n   stage1_n  ck        vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.13u
 
-* control pair: pulls the loser back to vdd. Weaker than 6u/0.4u, both nodes
-* stall near 0.37 V at ss_cold and 0.75 V common mode and the latch's kickback
-* can flip the decision (doc/failures/comparator_kickback_flip.md); 2.4 um2 of
-* pMOS gate keeps each device's threshold sigma near 1.4 mV.
-xctl_p   stage1_p  stage1_n  vdd  vdd  sg13_lv_pmos  w=6u    l=0.4u
-xctl_n   stage1_n  stage1_p  vdd  vdd  sg13_lv_pmos  w=6u    l=0.4u
+* control pair: pulls the loser back to vdd. At 6u/0.4u (low threshold) both
+* pMOS turned on with both nodes near 0.45 V and held them there for about
+* 0.8 ns with 130 uA through both sides (doc/failures/comparator_control_stall.md).
+* 0.3 um raises the threshold and shortens the stall. 0.2 um was faster still
+* but gave 4.8 mV of offset sigma at ff_hot_low and 0.75 V, against 4.2 mV here.
+xctl_p   stage1_p  stage1_n  vdd  vdd  sg13_lv_pmos  w=6u    l=0.3u
+xctl_n   stage1_n  stage1_p  vdd  vdd  sg13_lv_pmos  w=6u    l=0.3u
 
 * ------------------------------------------------------------------ second stage
 * tail: switched by ckb, sized with the latch pMOS it feeds
@@ -89,16 +90,5 @@ xsrn_p1  srn_mid   latch_p   vdd      vdd  sg13_lv_pmos  w=1.2u  l=0.13u
 xsrn_p2  outn      outp      srn_mid  vdd  sg13_lv_pmos  w=1.2u  l=0.13u
 xsrn_n1  outn      latch_p   vss      vss  sg13_lv_nmos  w=0.5u  l=0.13u
 xsrn_n2  outn      outp      vss      vss  sg13_lv_nmos  w=0.5u  l=0.13u
-
-* ------------------------------------------------------------------ wire loads
-* Estimated wiring of the drawn core, removed once the layout is extracted
-cw_ck     ck        vss  2f
-cw_ckb    ckb       vss  2f
-cw_s1p    stage1_p  vss  1f
-cw_s1n    stage1_n  vss  1f
-cw_latp   latch_p   vss  1f
-cw_latn   latch_n   vss  1f
-cw_outp   outp      vss  1f
-cw_outn   outn      vss  1f
 
 .ends comparator
