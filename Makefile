@@ -83,7 +83,8 @@ crossings: $(COSIM_LIB) layout
 	        bench=$${entry%%:*}; samples=$${entry##*:}; \
 	        log=$(BUILD_DIR)/crossings/$$corner.$$bench.log; \
 	        signoff sim benches/crossings.toml $$bench --corner $$corner \
-	            --samples $$samples > $$log 2>&1 || status=1; \
+	            --samples $$samples --out $(BUILD_DIR)/crossings/$$corner.$$bench \
+	            > $$log 2>&1 || status=1; \
 	        echo "=== $$corner $$bench"; grep -E "^(row|$$bench) " $$log; \
 	    done; \
 	done; exit $$status
