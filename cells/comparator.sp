@@ -46,12 +46,13 @@ xin_n    stage1_n  inn       src_n  vss  sg13_lv_nmos  w=8u  l=0.5u
 xpre_p   stage1_p  ck        vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.13u
 xpre_n   stage1_n  ck        vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.13u
 
-* control pair: pulls the loser back to vdd. Weaker than 6u/0.4u, both nodes
-* stall near 0.37 V at ss_cold and 0.75 V common mode and the latch's kickback
-* can flip the decision (doc/failures/comparator_kickback_flip.md); 2.4 um2 of
-* pMOS gate keeps each device's threshold sigma near 1.4 mV.
-xctl_p   stage1_p  stage1_n  vdd  vdd  sg13_lv_pmos  w=6u    l=0.4u
-xctl_n   stage1_n  stage1_p  vdd  vdd  sg13_lv_pmos  w=6u    l=0.4u
+* control pair: pulls the loser back to vdd. At 6u/0.4u (low threshold) both
+* pMOS turned on with both nodes near 0.45 V and held them there for about
+* 0.8 ns with 130 uA through both sides (doc/failures/comparator_control_stall.md).
+* 0.2 um raises the threshold so the stall is short; 1.2 um2 of gate keeps
+* the offset at 0.75 V within the row, where 0.13 um cost about 0.8 mV more.
+xctl_p   stage1_p  stage1_n  vdd  vdd  sg13_lv_pmos  w=6u    l=0.2u
+xctl_n   stage1_n  stage1_p  vdd  vdd  sg13_lv_pmos  w=6u    l=0.2u
 
 * ------------------------------------------------------------------ second stage
 * tail: switched by ckb, sized with the latch pMOS it feeds
