@@ -111,8 +111,8 @@ xtwin_load_p  twin_cmp_p  twin_outp  vddd  0  sg13g2_buf_1
 xtwin_load_n  twin_cmp_n  twin_outn  vddd  0  sg13g2_buf_1
 
 * ------------------------------------------------------------------ run
-* The run ends after a fifth clock edge, so the energy is taken over four
-* whole cycles from the first edge.
+* The run ends after a fifth clock edge, so the energy is taken over the
+* three whole cycles from the second edge.
 .control
 set num_threads=1
 set wr_singlescale

@@ -18,7 +18,9 @@ PRODUCT = ""
 TWIN    = "twin_"
 
 # The run carries one clock edge past the timed decisions, so the energy
-# covers whole cycles, each with one decision and one precharge.
+# covers whole cycles, each with one decision and one precharge. The first
+# cycle is left out because the SR latch starts from its operating point,
+# which differs from run to run.
 EDGES = len(DECISIONS) + 1
 
 
@@ -60,8 +62,8 @@ def measure(table):
     kept = time < stop
     delays = decision_delays({name: signal[kept] for name, signal in table.items()})
 
-    energy = energy_per_decision(time, table["v(vdd)"], table["current"], edges[0], edges[-1],
-                                 EDGES - 1)
+    energy = energy_per_decision(time, table["v(vdd)"], table["current"], edges[1], edges[-1],
+                                 EDGES - 2)
     return max(delays.values()), energy
 
 
