@@ -44,14 +44,22 @@ xsrn_p2  outn      outp      srn_mid  vdd  sg13_lv_pmos  w=1.2u  l=0.13u
 xsrn_n1  outn      latch_p   vss      vss  sg13_lv_nmos  w=0.5u  l=0.13u
 xsrn_n2  outn      outp      vss      vss  sg13_lv_nmos  w=0.5u  l=0.13u
 
-cw_ck     ck        vss  2f
-cw_ckb    ckb       vss  2f
-cw_s1p    stage1_p  vss  1f
-cw_s1n    stage1_n  vss  1f
-cw_latp   latch_p   vss  1f
-cw_latn   latch_n   vss  1f
-cw_outp   outp      vss  1f
-cw_outn   outn      vss  1f
+* The twin is not drawn. It carries the wiring that extraction finds on the
+* drawn comparator's nets of the same names, lumped to ground and averaged
+* over each pair, so that both are compared with their wires. Its first tail takes the drawn source nets'
+* share too, which its own layout would not need.
+cw_inp    inp       vss  4.5f
+cw_inn    inn       vss  4.5f
+cw_ck     ck        vss  5.4f
+cw_ckb    ckb       vss  10.4f
+cw_tail1  tail1     vss  10.2f
+cw_tail2  tail2     vss  4.6f
+cw_s1p    stage1_p  vss  16.9f
+cw_s1n    stage1_n  vss  16.9f
+cw_latp   latch_p   vss  15.8f
+cw_latn   latch_n   vss  15.8f
+cw_outp   outp      vss  5.6f
+cw_outn   outn      vss  5.6f
 .ends comparator_twin
 
 * ------------------------------------------------------------------ supplies
