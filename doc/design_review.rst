@@ -12,12 +12,17 @@ mikrosar design review
 The plan of the converter was reviewed before design work by reading and hand
 calculation, and the cases found are kept below with the fix that the design
 carries. Findings 10 to 12 and 15 were found later in this project's own
-simulations, and findings 13 and 14 come from a second reading of the plan. The
+simulations, findings 13 and 14 come from a second reading of the plan, and
+findings 16 to 22 from a review of the first cut on transistors, which read
+its netlists, benches and sign-off results and ran short simulations where a
+case needed showing. The
 figures in findings 1 to 9, 13 and 14 are hand estimates made from the plan,
 with nothing simulated; the figures in findings 10 to 12 and 15 are from the
 schematic runs named in each row, since no layout is drawn. Severity follows
 the first review: fatal stops a binding row at some corner, serious gives a
 false figure or a wrong code, moderate costs rule compliance or CI time.
+Figures in findings 16 to 22 name their runs, and those marked extracted
+were simulated with the drawn comparator's capacitance.
 
 2 Findings
 ==========
@@ -45,10 +50,10 @@ none, the run or test that covers it, and where it stands now.
      - None inside the specification, which fixes a plain transmission gate
        and leaves the bootstrapped sampler to later work. Three attempts on
        the gate are to be recorded (longer channels, n-well tied to the
-       input, a width ratio that flattens the even part). The sampler now
-       uses 0.5 um channels.
-     - Sampler characterisation at ss_cold, model row sndr
-     - open, listed
+       input, a width ratio that flattens the even part) are recorded in
+       doc/sampler_attempts.md, and the gate kept is finding 16's.
+     - Row sampler_thd at every corner, model row sndr
+     - met at the locked corners, missed at one crossing, listed
    * - 2
      - Model agreement with mismatch samples. ngspice draws mismatch in
        netlist order, so block decks and the converter deck get unrelated
@@ -93,8 +98,10 @@ none, the run or test that covers it, and where it stands now.
      - serious
      - 4096 samples, tone in bin 1993, rectangular window, only DC and the
        tone bin left out.
-     - SNDR measurement test with a planted -50 dBc HD3
-     - not built yet, listed
+     - Spectrum tests with a planted -50 dBc HD3 and a harmonic folded past
+       Nyquist (tests/test_spectrum.py)
+     - spectrum code built and used by the sampler row, model not built
+       yet, listed
    * - 7
      - A drawn comparator judged only in the configuration of kind models
        gets no DRC or LVS, and its delay row passes on the schematic.
@@ -102,8 +109,9 @@ none, the run or test that covers it, and where it stands now.
      - The comparator cell takes a layout key naming the GDS that a
        configuration of kind analog holds to DRC, LVS and one delay row.
        Until then the extracted delay is listed as open.
-     - signoff/comparator.toml, pending list
-     - not built yet, listed
+     - signoff/comparator.toml (DRC, LVS, delay row and a planted layout
+       fault), the comparator's layout key in signoff/mikrosar.toml
+     - fixed
    * - 8
      - A unit capacitor of 1.14 um square (1.2996 um2) breaks MIM.f.
      - moderate
@@ -169,7 +177,7 @@ none, the run or test that covers it, and where it stands now.
        driver edge, at every corner. The converter_steps bench converts
        eight inputs either side of the second decision's thresholds. The
        model is to take the measured step errors when it is built.
-     - Rows dac_settle_error, dac_reset_error and converter_steps_inl
+     - Rows dac_settle_error, dac_reset_error and converter_steps_jump
      - fixed for the drivers; the steps bench found finding 15; model part
        not built yet, listed
    * - 14
@@ -197,5 +205,93 @@ none, the run or test that covers it, and where it stands now.
      - Input pair cut from 12 um2 to 4 um2 at a higher W/L, so the delay
        still holds, and the driver pMOS widened to 4 um a finger
        (doc/failures/converter_threshold_kickback.md).
-     - Row converter_steps_inl at every corner
+     - Row converter_steps_jump at every corner
+     - fixed
+   * - 16
+     - The first cut's sampler tracking a full-scale 2.433 MHz sine read
+       -54.7 dBc THD at tt and -50.9 dBc at ss_cold against the budget's
+       -66 dBc, so the SNDR row would sit near 50 dB at ss_cold. No row
+       looked at the sampler.
+     - fatal
+     - The sampler bench judges held samples of both samplers on their
+       arrays, read when the first decision fires. Both bodies of the gate
+       follow the input while tracking (the pMOS n-well, and the nMOS in
+       the kit's isolated p-well) and return to the rails in hold, with
+       the nMOS at 3/0.7 um and the pMOS at 13/0.5 um. The three attempts
+       are in doc/sampler_attempts.md.
+     - Row sampler_thd at every corner, crossing runs
+     - met at the four corners, missed at fs, 1.08 V, -40 C, listed
+   * - 17
+     - Decision 0 is taken near 0.75 V common mode and the later ones near
+       0.5 V, and per sample the offset moved by 1.35 to 1.85 mV sigma
+       between the two, which opens and closes codes at mid-scale. No row
+       saw it.
+     - serious
+     - The comparator_offset_shift bench bisects both levels on one
+       sample's draws. Mismatch on one group of devices at a time put the
+       shift on the switching pair, which saturates at 0.75 V (2.41 mV
+       alone at ss_cold). Larger switching pairs brought it only to
+       1.60 mV and cost up to 0.24 ns, so it is not mended
+       (doc/failures/comparator_offset_shift.md).
+     - Row comparator_offset_shift, 20 samples at every corner
+     - missed, listed
+   * - 18
+     - The converter's gain error of 7.6 to 10.2 % was put down to the
+       top-plate parasitic alone, but the MSB step on the plate gives 4.4
+       to 5.2 % and the sampler's charge-injection pedestal the rest, with
+       a cubic term near -64.5 dBc at ff_cold.
+     - serious
+     - The sampler row reads held samples, so the pedestal's cubic term
+       counts in its THD, and its gain is printed (pedestal_gain_pct). The
+       isolated p-well makes the nMOS channel charge linear in the input.
+       The pending list and the README carry the split.
+     - Row sampler_thd, figure sampler.pedestal_gain_pct
+     - cubic term within the row, gain reported
+   * - 19
+     - converter_steps fitted one line through two mirror-image clusters,
+       so a jump of e LSB at the second decision's threshold read about
+       e/2 and a 1.9 LSB jump passed its 1 LSB row.
+     - moderate
+     - measure/steps.py fits one slope with a level of its own in each
+       segment that the first two decisions leave, and reads each jump as
+       the difference of the levels across its threshold. With four codes
+       a side, quantisation alone can move the reading by up to about
+       1 LSB (1.0 LSB at ss_hot with steps of 8, 9 and 9 codes).
+     - tests/test_steps.py (a planted 1 LSB jump reads 1 LSB), row
+       converter_steps_jump
+     - fixed
+   * - 20
+     - Fast, 1.08 V, 125 C is inside the operating range but not a locked
+       corner, and 20 samples there gave an offset sigma of 4.04 mV at
+       0.75 V, the worst of any corner.
+     - moderate
+     - The corner ff_hot_low is the project's own in
+       signoff/mikrosar.toml, and the offset row runs there with 20
+       samples. The other blocks ran there as crossings
+       (doc/crossings.md).
+     - Row comparator_offset_sigma_ff_hot_low
+     - fixed
+   * - 21
+     - The comparator against the same cell without its control and
+       switching transistors: 1.25 against 0.95 ns at tt, 1.76 against
+       1.53 ns at ss_hot, and about 420 against 240 fJ a decision. The
+       technique cost delay, energy and offset as sized.
+     - serious
+     - Six sizes of the control and switching pairs were tried
+       (doc/comparator_attempts.md). Those faster than the twin miss the
+       5 mV offset row at 0.75 V or stand within a few tenths of a
+       millivolt of it, so the control pair was only shortened to
+       0.3 um. The comparator_twin bench keeps the twin in the deck, with
+       the drawn comparator's wiring on its nets.
+     - Row comparator_twin_margin at ss_hot and ss_cold
+     - missed, listed
+   * - 22
+     - analog_power left out vddd, which feeds the kit cells that charge
+       the gates of the 18 DAC drivers, the comparator clock and the
+       samplers (11.8 uW at fast, 1.08 V, 125 C).
+     - moderate
+     - The converter's post adds the power of vddd, which feeds only the
+       interface cells, to analog_power and prints it apart as
+       interface_power_uw.
+     - tests/test_converter.py, row analog_power
      - fixed

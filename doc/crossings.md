@@ -1,0 +1,50 @@
+# mikrosar crossing runs
+
+## 1 Corners
+
+The specification's corners hold slow devices at 1.08 V at both ends of the temperature range and fast devices at 1.32 V and -40 C. Each block's shortest bench was run once more at the crossings that the operating range allows, outside CI, by `make crossings` (benches/crossings.toml, which adds these corners to the converter's own configuration). The corners are listed in the following table.
+
+| Corner | MOS | Supply (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.08 | -40 | wcs (a locked corner, slow and cold) |
+| ff_hot_low | ff | 1.08 | 125 | bcs (the project's own corner in signoff/mikrosar.toml) |
+| sf_cold_low | sf | 1.08 | -40 | wcs |
+| fs_cold_low | fs | 1.08 | -40 | wcs |
+| ss_hot_bcs | ss | 1.08 | 125 | bcs, passives against transistors |
+| ff_cold_wcs | ff | 1.32 | -40 | wcs, passives against transistors |
+
+## 2 Results
+
+Every figure below comes from one `signoff sim benches/crossings.toml BENCH --corner CORNER` run on 2026-12-25, with the comparator extracted from its drawn layout (capacitance only) and every other block from its schematic. The delay and offset benches are those of the comparator rows, the settling bench drives one side's array through the real drivers, and the sampler bench reads held samples of a full-scale 2.42 MHz sine.
+
+The comparator's delay (1 mV at 0.5 V common mode) and offset sigma are given in the following table. The offsets come from five mismatch samples (seeds 1 to 5), so they show that the bench works at each corner, not the sigma that a row would read.
+
+| Corner | Delay (ns) | Offset sigma at 0.5 V (mV) | Offset sigma at 0.75 V (mV) |
+|---|---|---|---|
+| ss_cold | 2.34 | 5.46 | 6.54 |
+| ff_hot_low | 1.74 | 5.95 | 7.63 |
+| sf_cold_low | 1.87 | 5.51 | 6.57 |
+| fs_cold_low | 1.65 | 5.61 | 6.63 |
+| ss_hot_bcs | 2.42 | 5.78 | 7.03 |
+| ff_cold_wcs | 1.37 | 5.69 | 6.27 |
+
+Every delay is within the 2.5 ns row. The five-sample sigmas are above 5 mV at every corner, the locked ss_cold included, because seeds 1 to 5 hold two samples near -8 mV. Over 20 samples the same bench reads 3.52 mV at 0.5 V and 4.47 mV at 0.75 V at ff_hot_low (`signoff sim signoff/mikrosar.toml comparator_offset --corner ff_hot_low --samples 20`, same date, extracted comparator), within the row that the project keeps at that corner.
+
+The DAC settling and sampler figures are given in the following table.
+
+| Corner | Settling error 6 ns after a step (LSB) | Plate return error (LSB) | Sampler THD (dBc) | Pedestal gain (%) |
+|---|---|---|---|---|
+| ss_cold | 0.014 | 0.007 | -74.5 | 2.36 |
+| ff_hot_low | 0.013 | 0.008 | -68.1 | 3.46 |
+| sf_cold_low | 0.002 | 0.007 | -75.3 | 2.69 |
+| fs_cold_low | 0.003 | 0.002 | -64.8 | 2.63 |
+| ss_hot_bcs | 0.022 | 0.003 | -66.9 | 2.84 |
+| ff_cold_wcs | 0.002 | 0.035 | -72.1 | 3.45 |
+
+The settling rows hold with a margin of ten at every crossing.
+
+## 3 Misses
+
+The sampler misses its -66 dBc line at fs, 1.08 V, -40 C by 1.2 dB. The fast nMOS outweighs the slow pMOS near mid-range there, and a wider pMOS that restores the balance costs the same margin at ss_hot (doc/sampler_attempts.md, section 4). It is listed in signoff/pending rather than kept as a row, because no gate size of the plain transmission gate met both.
+
+The sampler's hold droop at ff, 1.08 V, 125 C was measured by a hand run of the sampler deck with DC inputs (doc/sampler_attempts.md, section 4): 1.7 LSB at 1.0 V and 4.4 LSB at 1.05 V over 140 ns, far above the 0.25 LSB that the budget allows each error when the comparator fires. It is listed, and the model must carry it.
