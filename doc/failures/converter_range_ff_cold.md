@@ -1,0 +1,13 @@
+# Outer input past full scale at ff_cold
+
+## Failure
+
+The first whole sign-off run with the drawn comparator (`signoff run signoff/mikrosar.toml` on a clean clone, 2026-12-25, extracted comparator, every other block on its schematic) could not fit a line at ff_cold in mismatch sample 5. The input of +0.448 V gave code 1023, the end of the range, and the converter_inl_corners row had no value there. The codes of that sample were 13, 158, 302, 446, 590, 735, 879 and 1023 for the eight inputs from -0.448 V to +0.448 V. The other four samples at ff_cold read a gain error of 10.0 to 10.1 % and offsets from -5.6 to +2.0 LSB, with their outer codes between 1 and 13 codes from the ends.
+
+## Cause
+
+The converter's range is smaller than the plan's. The top plate's parasitic takes 4.4 to 5.2 % of the DAC's steps, and the sampler's charge-injection pedestal adds 2.2 to 4.1 % of gain (4.1 % at ff_cold, sampler row), so at ff_cold the input of +/-0.448 V reaches about +/-505 LSB of the ideal code line. The plan's margin of 27 mV for the comparator's offset assumed a gain error of 5 % at most. With 10 % only about 7 LSB remain, and sample 5's offset of about +6.5 LSB took its top input past code 1023. The first cut passed the same row because its draw for that sample had a smaller offset.
+
+## Fix
+
+Not mended yet. The pedestal gain is set by the channel charge of the gate, which follows the input one for one now that both bodies track it, and half-size dummies that cancel it add their own channel to the plate in hold (doc/sampler_attempts.md, attempt C1), so the gain error stays. The input pair's gate, the other large share of the plate's parasitic, is held by the offset row. The row is listed in signoff/pending with the top-plate parasitic, and the range must be recovered before the model's test tone is set.
