@@ -54,6 +54,16 @@ def conversions(table):
     return results, sampling
 
 
+def split(results):
+    """Inputs and codes of the conversions, as two lists."""
+    return [differential for differential, _ in results], [code for _, code in results]
+
+
+def print_conversions(results):
+    for number, (differential, code) in enumerate(results, start=1):
+        print(f"conversion {number}: input {differential:+.4f} V, code {code}")
+
+
 def supply_power(table, node, source, start, stop):
     """Mean power that one bench source delivers over whole conversions."""
     time = column(table, "time")
@@ -80,17 +90,14 @@ def main():
     try:
         table = read_table(os.path.join(folder, DATA_FILE))
         results, sampling = conversions(table)
-        inputs = [differential for differential, _ in results]
-        codes = [code for _, code in results]
-        fit = best_fit(inputs, codes)
+        fit = best_fit(*split(results))
         power = analog_power(table, sampling[0], sampling[-1])
         interface = supply_power(table, "v(vdd)", "i(vvddd)", sampling[0], sampling[-1])
     except MeasurementError as error:
         print(f"converter measurement failed: {error}", file=sys.stderr)
         return 1
 
-    for number, (differential, code) in enumerate(results, start=1):
-        print(f"conversion {number}: input {differential:+.4f} V, code {code}")
+    print_conversions(results)
     for name, value in fit.items():
         print_figure(name, value)
     print_figure("analog_power_uw", power * 1e6)

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from measure.codes import BITS, LSB
-from measure.converter import DATA_FILE, conversions
+from measure.converter import DATA_FILE, conversions, print_conversions, split
 from measure.waveform import MeasurementError, print_figure, read_table
 
 SEGMENT = 2**(BITS - 2)                 # codes between second-decision thresholds
@@ -65,15 +65,12 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         results, _ = conversions(read_table(os.path.join(folder, DATA_FILE)))
-        inputs = [differential for differential, _ in results]
-        codes = [code for _, code in results]
-        jumps = threshold_jumps(inputs, codes)
+        jumps = threshold_jumps(*split(results))
     except MeasurementError as error:
         print(f"threshold step measurement failed: {error}", file=sys.stderr)
         return 1
 
-    for number, (differential, code) in enumerate(results, start=1):
-        print(f"conversion {number}: input {differential:+.4f} V, code {code}")
+    print_conversions(results)
     for side, jump in jumps.items():
         print(f"{side} threshold: jump {jump:+.3f} LSB")
     print_figure("step_error_lsb", max(abs(jump) for jump in jumps.values()))

@@ -21,14 +21,12 @@ def ramp(time, start, low, high):
     return low + (high - low) * share
 
 
-def write_bench(path, positive=1.0e-9, negative=1.6e-9, results=(-1, +1, +1, -1), skew=0.1e-9,
-                clock_edges=4):
-    """Clock and latch outputs as the bench gives them.
+def latch_waveforms(time, positive, negative, results, skew=0.1e-9, clock_edges=4):
+    """Clock and latch outputs as a delay bench gives them.
 
     results holds the sign of outp - outn after each decision. The later of
     the two outputs crosses half supply exactly at the given delay.
     """
-    time = np.arange(0, FIRST + 4 * PERIOD, STEP)
     clock = np.zeros_like(time)
     for index in range(clock_edges):
         rise = FIRST + index * PERIOD
@@ -52,6 +50,13 @@ def write_bench(path, positive=1.0e-9, negative=1.6e-9, results=(-1, +1, +1, -1)
         high_after[moving_up] = ramp(time[moving_up], rise_cross - EDGE / 2, high_after[moving_up][0], SUPPLY)
         low_after[moving_down] = ramp(time[moving_down], fall_cross - EDGE / 2, low_after[moving_down][0], 0.0)
         state = result
+    return clock, outp, outn
+
+
+def write_bench(path, positive=1.0e-9, negative=1.6e-9, results=(-1, +1, +1, -1), skew=0.1e-9,
+                clock_edges=4):
+    time = np.arange(0, FIRST + 4 * PERIOD, STEP)
+    clock, outp, outn = latch_waveforms(time, positive, negative, results, skew, clock_edges)
 
     with open(path / delay.DATA_FILE, "w") as handle:
         handle.write("time v(clk) v(outp) v(outn) v(vdd)\n")

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from measure import sampler
-from measurement_run import run_main
+from measurement_run import run_main, write_columns
 
 SUPPLY    = 1.2
 VCM       = 0.75
@@ -63,11 +63,7 @@ def write_record(path, gain=1.03, cubic=0.0, frames=None, drop=None, skew=0.0):
     if drop:
         del columns[drop]
 
-    names = ["time"] + list(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in np.column_stack([time] + list(columns.values())):
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    write_columns(path, {"time": time, **columns}, digits=12)
 
 
 def expected_thd(gain, cubic):

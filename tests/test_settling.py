@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from measure import settling
-from measurement_run import run_main
+from measurement_run import run_main, write_columns
 
 PERIOD   = 14.2857e-9
 SPACED   = 100e-9
@@ -82,11 +82,7 @@ def write_table(path, spacing, taus, droop=0.0, offsets=None, swap=False, fallin
     if drop:
         del columns[drop]
 
-    names = ["time"] + list(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in np.column_stack([time] + list(columns.values())):
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    write_columns(path, {"time": time, **columns})
 
 
 def write_pair(folder, taus, **options):

@@ -6,46 +6,8 @@ import numpy as np
 import pytest
 
 from measure import twin
-from measurement_run import run_main
-
-PERIOD = 14.29e-9
-FIRST  = 5e-9
-STEP   = 10e-12
-SUPPLY = 1.08
-EDGE   = 50e-12
-
-
-def ramp(time, start, low, high):
-    share = np.clip((time - start) / EDGE, 0.0, 1.0)
-    return low + (high - low) * share
-
-
-def comparator(time, positive, negative, results, clock_edges):
-    """Clock and latch outputs of one comparator; the later output crosses at the delay."""
-    clock = np.zeros_like(time)
-    for index in range(clock_edges):
-        rise = FIRST + index * PERIOD
-        clock = np.maximum(clock, ramp(time, rise - EDGE / 2, 0, SUPPLY) - ramp(time, rise + PERIOD / 2, 0, SUPPLY))
-
-    outp = np.full_like(time, SUPPLY / 2)
-    outn = np.full_like(time, SUPPLY / 2)
-    state = 0
-    delays = {1: positive, 3: negative}
-    for index, result in enumerate(results):
-        edge = FIRST + index * PERIOD
-        settle = delays.get(index, 0.5e-9)
-        if result == state:
-            continue
-        high_after = outp if result > 0 else outn
-        low_after = outn if result > 0 else outp
-        moving_up = time >= edge + settle - EDGE / 2
-        moving_down = time >= edge + settle - 0.1e-9 - EDGE / 2
-        high_after[moving_up] = ramp(time[moving_up], edge + settle - EDGE / 2, high_after[moving_up][0], SUPPLY)
-        low_after[moving_down] = ramp(time[moving_down], edge + settle - 0.1e-9 - EDGE / 2,
-                                      low_after[moving_down][0], 0.0)
-        state = result
-    return clock, outp, outn
-
+from measurement_run import run_main, write_columns
+from test_delay import FIRST, PERIOD, STEP, SUPPLY, latch_waveforms
 
 def write_bench(path, product=(1.0e-9, 1.4e-9), other=(1.3e-9, 1.1e-9), current=20e-6,
                 twin_current=10e-6, results=(-1, +1, +1, -1), clock_edges=5, drop=None):
@@ -54,7 +16,7 @@ def write_bench(path, product=(1.0e-9, 1.4e-9), other=(1.3e-9, 1.1e-9), current=
     columns = {"time": time}
     for prefix, delays, draw, supply in (("", product, current, "vdd"),
                                          ("twin_", other, twin_current, "vdd_twin")):
-        clock, outp, outn = comparator(time, *delays, results, clock_edges)
+        clock, outp, outn = latch_waveforms(time, *delays, results, clock_edges=clock_edges)
         columns[f"v({prefix}clk)"] = clock
         columns[f"v({prefix}outp)"] = outp
         columns[f"v({prefix}outn)"] = outn
@@ -63,11 +25,7 @@ def write_bench(path, product=(1.0e-9, 1.4e-9), other=(1.3e-9, 1.1e-9), current=
     if drop:
         del columns[drop]
 
-    names = list(columns)
-    with open(path / twin.DATA_FILE, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*(columns[name] for name in names)):
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    write_columns(path / twin.DATA_FILE, columns)
 
 
 def run(tmp_path, monkeypatch, capsys):
