@@ -11,7 +11,7 @@ GDS_DIR   := $(BUILD_DIR)/gds
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all cosim layout layout-plot rules convert test signoff crossings clean
+.PHONY: all cosim layout layout-plot rules convert test signoff crossings flow clean
 
 all: cosim layout
 
@@ -88,6 +88,14 @@ crossings: $(COSIM_LIB) layout
 	        echo "=== $$corner $$bench"; grep -E "^(row|$$bench) " $$log; \
 	    done; \
 	done; exit $$status
+
+# ------------------------------------------------------------------ sequencer flow
+
+# The sequencer through the kit's stock OpenROAD flow, timed at the slow and
+# fast corners, which also writes the routed slow-corner output delays into
+# the converter's include. CI runs the same script without the include.
+flow:
+	python3 flow/run.py --spice cells/sequencer_timing.sp
 
 # ------------------------------------------------------------------ housekeeping
 

@@ -23,9 +23,13 @@ xbuf_cmpn  cmpn_nc  outn     vddd  vss  sg13g2_buf_1
 ain  [cmp_i rst_i clk_i] [cmp_d rst_d clk_d] to_digital
 aseq [cmp_d rst_d clk_d]
 +    [valid_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
-+     dacn8_d dacn7_d dacn6_d dacn5_d dacn4_d dacn3_d dacn2_d dacn1_d dacn0_d
-+     dacp8_d dacp7_d dacp6_d dacp5_d dacp4_d dacp3_d dacp2_d dacp1_d dacp0_d
-+     comp_clk_d sample_d] sequencer
++     dacn8_r dacn7_r dacn6_r dacn5_r dacn4_r dacn3_r dacn2_r dacn1_r dacn0_r
++     dacp8_r dacp7_r dacp6_r dacp5_r dacp4_r dacp3_r dacp2_r dacp1_r dacp0_r
++     comp_clk_r sample_r] sequencer
+
+* The outputs that reach the analog blocks carry the routed sequencer's own
+* clock-to-output delays at the slow corner, from *_r to *_d.
+.include cells/sequencer_timing.sp
 aout [valid_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
 +     dacn8_d dacn7_d dacn6_d dacn5_d dacn4_d dacn3_d dacn2_d dacn1_d dacn0_d
 +     dacp8_d dacp7_d dacp6_d dacp5_d dacp4_d dacp3_d dacp2_d dacp1_d dacp0_d
