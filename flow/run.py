@@ -108,12 +108,17 @@ def parse_sta(text):
     delays = {}
     for line in text.splitlines():
         fields = line.split()
-        if len(fields) == 3 and fields[0] == "figure":
-            figures[fields[1]] = float(fields[2])
-        elif len(fields) == 4 and fields[0] == "delay":
-            if fields[2] not in ("rise", "fall"):
-                raise FlowError(f"unreadable delay line: {line}")
-            delays.setdefault(fields[1], {})[fields[2]] = float(fields[3])
+        if not fields or fields[0] not in ("figure", "delay"):
+            continue
+        try:
+            if fields[0] == "figure" and len(fields) == 3:
+                figures[fields[1]] = float(fields[2])
+            elif fields[0] == "delay" and len(fields) == 4 and fields[2] in ("rise", "fall"):
+                delays.setdefault(fields[1], {})[fields[2]] = float(fields[3])
+            else:
+                raise ValueError
+        except ValueError:
+            raise FlowError(f"unreadable timing line: {line}") from None
 
     needed = ("period_ns", "setup_slack_ns", "hold_slack_ns",
               "gate_setup_slack_ns", "gate_hold_slack_ns", "untimed_endpoints")
@@ -121,6 +126,18 @@ def parse_sta(text):
     if missing:
         raise FlowError("timing printed no " + ", ".join(missing))
     return figures, delays
+
+
+def worst_figures(corner_figures):
+    """The longest period and the least setup and hold slack over the corners."""
+    if not corner_figures:
+        raise FlowError("no corner was timed")
+    figures = list(corner_figures.values())
+    return {
+        "period_ns": max(corner["period_ns"] for corner in figures),
+        "setup_slack_ns": min(corner["setup_slack_ns"] for corner in figures),
+        "hold_slack_ns": min(corner["hold_slack_ns"] for corner in figures),
+    }
 
 
 def time_corner(environment, odb, corner, with_delays):
@@ -206,11 +223,9 @@ def main():
         for name in ("setup_slack_ns", "hold_slack_ns",
                      "gate_setup_slack_ns", "gate_hold_slack_ns"):
             print(f"{corner}_{name} = {figures[name]:.4f}")
-
-    periods = {figures["period_ns"] for figures, _ in results.values()}
-    print(f"period_ns = {max(periods):.4f}")
-    print(f"setup_slack_ns = {min(f['setup_slack_ns'] for f, _ in results.values()):.4f}")
-    print(f"hold_slack_ns = {min(f['hold_slack_ns'] for f, _ in results.values()):.4f}")
+    for name, value in worst_figures({corner: figures
+                                      for corner, (figures, _) in results.items()}).items():
+        print(f"{name} = {value:.4f}")
     print(f"route_violations = {violations}")
 
     if arguments.spice:

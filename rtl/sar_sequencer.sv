@@ -46,6 +46,9 @@ module sar_sequencer (
             enable <= (cycle >= FirstDecide - 4'd1) && (cycle < LastDecide);
     end
 
+    // A plain gate, not the kit's clock-gating cell. The flow's constraints
+    // hold its enable input to the high phase of clk with a setup and hold
+    // check on the gate itself, timed at the slow and the fast corner.
     assign comp_clk = ~clk & enable;
     assign sample   = ~enable;
 
