@@ -130,7 +130,9 @@ if {[llength $gate_clock] != 1 || [llength $gate_enable] != 1} {
 
 # A data check is a zero-cycle check by default, so these multicycles pair the
 # enable's launch on a rising edge of clk with the falling edge after it
-# (setup) and with that same rising edge (hold).
+# (setup) and with that same rising edge (hold). OpenSTA warns that the
+# enable input is not a valid endpoint (STA-1551), yet applies both, as the
+# gate's setup and hold reports in build/flow/sta_*.log show.
 set_data_check -fall_from $gate_clock -to $gate_enable -setup 0.0
 set_data_check -rise_from $gate_clock -to $gate_enable -hold 0.0
 set_multicycle_path -setup 1  -to $gate_enable
