@@ -207,7 +207,7 @@ module model_tb;
     // instant, ten cycles before valid.
     always @(negedge clk) begin
         if (valid === 1'b1) begin
-            if ($isunknown(code))
+            if ((^code) === 1'bx)
                 $fatal(1, "model_tb: unknown code at %t", $realtime);
             if (finished >= Skipped) begin
                 $fdisplay(out_file, "%0d %.9e", code, (kind == Dc) ? levels[kept]
