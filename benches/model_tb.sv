@@ -13,7 +13,6 @@ module model_tb;
     localparam realtime Conversion = 14.0 * Period;
     localparam realtime SineGrid   = Period / 8.0;
     localparam realtime RampGrid   = Period / 2.0;
-    localparam real     Seconds    = 1.0e-12;
     localparam real     CommonMode = 0.75;
     localparam real     Pi         = 3.14159265358979323846;
     localparam int      Skipped    = 2;
@@ -48,22 +47,65 @@ module model_tb;
     real     found [$];
     realtime first_sample;
 
+    // Letters are compared as ASCII codes, because Icarus 13 misreads some
+    // comparisons of a byte with a one-letter string such as " "
+    function automatic int words(input string text);
+        int  count;
+        bit  in_word;
+        byte letter;
+        count   = 0;
+        in_word = 1'b0;
+        for (int k = 0; k < text.len(); k++) begin
+            letter = text[k];
+            if (letter == 8'd32 || letter == 8'd9 || letter == 8'd10 || letter == 8'd13) begin
+                in_word = 1'b0;
+            end else begin
+                if (!in_word)
+                    count++;
+                in_word = 1'b1;
+            end
+        end
+        return count;
+    endfunction
+
+    // Digits, one point, a sign and an exponent only, so that a value such
+    // as 1.5x or nan is refused where %g would read part of it
+    function automatic bit plain_number(input string text);
+        int  points;
+        int  exponents;
+        byte letter;
+        points    = 0;
+        exponents = 0;
+        for (int k = 0; k < text.len(); k++) begin
+            letter = text[k];
+            if (letter == 8'd46)
+                points++;
+            else if (letter == 8'd101 || letter == 8'd69)
+                exponents++;
+            else if (!(letter >= 8'd48 && letter <= 8'd57) && letter != 8'd43 && letter != 8'd45)
+                return 1'b0;
+        end
+        return points <= 1 && exponents <= 1;
+    endfunction
+
     task automatic read_levels(input string path);
         int    file;
-        int    count;
         int    fields;
         real   value;
         string line;
-        string extra;
+        string text;
 
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "model_tb: cannot open the level file %s", path);
         while ($fgets(line, file) != 0) begin
-            fields = $sscanf(line, "%g %s", value, extra);
-            if (fields <= 0)
+            fields = words(line);
+            if (fields == 0)
                 continue;
-            if (fields != 1 || value != value)
+            text = "";
+            if (fields == 1)
+                void'($sscanf(line, "%s", text));
+            if (!plain_number(text) || $sscanf(text, "%g", value) != 1)
                 $fatal(1, "model_tb: %s: not one number a line: %s", path, line);
             found.push_back(value);
         end

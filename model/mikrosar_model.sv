@@ -105,6 +105,47 @@ module mikrosar_model #(
         return values[name_index(name)];
     endfunction
 
+    // Letters are compared as ASCII codes, because Icarus 13 misreads some
+    // comparisons of a byte with a one-letter string such as " "
+    function automatic int words(input string text);
+        int  count;
+        bit  in_word;
+        byte letter;
+        count   = 0;
+        in_word = 1'b0;
+        for (int k = 0; k < text.len(); k++) begin
+            letter = text[k];
+            if (letter == 8'd32 || letter == 8'd9 || letter == 8'd10 || letter == 8'd13) begin
+                in_word = 1'b0;
+            end else begin
+                if (!in_word)
+                    count++;
+                in_word = 1'b1;
+            end
+        end
+        return count;
+    endfunction
+
+    // Digits, one point, a sign and an exponent only, so that a value such
+    // as 1.5x or nan is refused where %g would read part of it
+    function automatic bit plain_number(input string text);
+        int  points;
+        int  exponents;
+        byte letter;
+        points    = 0;
+        exponents = 0;
+        for (int k = 0; k < text.len(); k++) begin
+            letter = text[k];
+            if (letter == 8'd46)
+                points++;
+            else if (letter == 8'd101 || letter == 8'd69)
+                exponents++;
+            else if (!(letter >= 8'd48 && letter <= 8'd57) && letter != 8'd43 && letter != 8'd45)
+                return 1'b0;
+        end
+        return points <= 1 && exponents <= 1;
+    endfunction
+
     // One name and one value a line; anything else stops the run, because a
     // model that ran on a half-read file would give figures that look valid.
     task automatic read_parameters(input string path);
@@ -114,7 +155,7 @@ module mikrosar_model #(
         int    index;
         string line;
         string name;
-        string extra;
+        string text;
         real   value;
 
         file = $fopen(path, "r");
@@ -124,11 +165,16 @@ module mikrosar_model #(
         line_number = 0;
         while ($fgets(line, file) != 0) begin
             line_number++;
-            name   = "";
-            fields = $sscanf(line, "%s %g %s", name, value, extra);
-            if (fields <= 0 || name.len() == 0 || name.substr(0, 0) == "#")
+            fields = words(line);
+            if (fields == 0)
                 continue;
-            if (fields != 2)
+            void'($sscanf(line, "%s", name));
+            if (name.substr(0, 0) == "#")
+                continue;
+            text = "";
+            if (fields == 2)
+                void'($sscanf(line, "%s %s", name, text));
+            if (!plain_number(text) || $sscanf(text, "%g", value) != 1)
                 $fatal(1, "mikrosar_model: %s:%0d: not one name and one number: %s",
                        path, line_number, line);
             if (value != value || value > 1.0e300 || value < -1.0e300)
@@ -252,7 +298,7 @@ module mikrosar_model #(
                 $fatal(1, "mikrosar_model: +params=PATH is required unless +ideal is given");
             read_parameters(path);
             take_parameters();
-            noisy = noise_option;
+            noisy = (noise_option == 1);
         end
         tabulate_drops();
     end
