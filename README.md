@@ -4,7 +4,7 @@ mikrosar is a 10-bit, 5 MS/s fully differential SAR ADC for the I/Q baseband of 
 
 The comparator is the part that sets the design apart. Its first stage has cross-coupled pMOS control transistors and nMOS switching transistors under the input pair, so the node that discharges faster pulls its twin back to the supply and the first stage stops drawing current once it has decided. A second-stage latch, reset to ground, an SR output latch and inverter clock buffers follow it.
 
-Every analog block is a hand-written schematic simulated with the kit's models, and the sequencer runs in ngspice through d_cosim and Verilator. The comparator with its SR latch and clock buffers is drawn (layout/comparator.py, doc/layout.md), and every bench simulates its extracted layout. The real-number model, the sequencer's own benches and its flow are still to come (section 5).
+Every analog block is a hand-written schematic simulated with the kit's models, and the sequencer runs in ngspice through d_cosim and Verilator. The comparator with its SR latch and clock buffers is drawn (layout/comparator.py, doc/layout.md), and every bench simulates its extracted layout. The real-number model and the sequencer's own bench and reset test are described in doc/model.md. The model's block characterisations and the sequencer's flow are still to come (section 5).
 
 ```
 make convert    # converts the eight DC inputs at the typical corner
@@ -65,7 +65,9 @@ The rows of the specification are summarised in the following table.
 | Analog power at 5 MS/s | at most 120 uW | 40.4 uW | tt | schematic, extracted comparator |
 | SNDR of the model, and its stretch row | at least 56 dB (58 dB) | not built | | model |
 | Model against transistors | at most 1 LSB | not built | | model |
-| Sequencer bench, reset test and flow | | not built | | |
+| Sequencer bench around the model | no failure, at least 1024 conversions | 0 failures in 1220 conversions (signoff sim, 2026-12-25) | | model, logic |
+| Sequencer reset test, Icarus | no unknown output | 0 of 126821 output bits (signoff sim, 2026-12-25) | | logic |
+| Sequencer flow | | not built | | |
 
 The INL row at every corner is missed at ff_cold in mismatch sample 5, where the +0.448 V input converts to code 1023 and no line can be fitted. The untrimmed gain error of 10 % at ff_cold leaves about 7 LSB of range for the comparator's offset, and that sample's offset is +6.5 LSB (doc/failures/converter_range_ff_cold.md). The gain error is half top-plate parasitic (4.4 to 5.2 % from the MSB step on the plate) and half the sampler's charge-injection pedestal (2.2 to 4.1 % of gain), against the 5 % in all that the error budget allows.
 
@@ -106,7 +108,7 @@ The drawn comparator measures 20.85 um by 47.27 um. signoff/comparator.toml hold
 
 The project needs the `signoff` command that is installed on the build machine. It judges every row of the specification from the project's benches, at the corners that the specification locks, and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints after the run.
 
-signoff/mikrosar.toml, of kind models, includes signoff/mikrosar.limits.toml, the specification's corners and rows, unedited. It adds the corner ff_hot_low (ff, 1.08 V, 125 C), the project's own rows above, and the planted fault tests/faults/comparator_tail_length.patch, which lengthens the first tail in the schematic and the layout and must fail the delay row. signoff/comparator.toml, of kind analog, judges the drawn comparator with its own limits file (signoff/comparator.limits.toml) and the planted fault tests/faults/comparator_layout_source.patch.
+signoff/mikrosar.toml, of kind models, includes signoff/mikrosar.limits.toml, the specification's corners and rows, unedited. It adds the corner ff_hot_low (ff, 1.08 V, 125 C), the project's own rows above, the planted fault tests/faults/comparator_tail_length.patch, which lengthens the first tail in the schematic and the layout and must fail the delay row, and the planted fault tests/faults/sequencer_late_decision.patch, which stores each decision a cycle late and must fail the sequencer bench. signoff/comparator.toml, of kind analog, judges the drawn comparator with its own limits file (signoff/comparator.limits.toml) and the planted fault tests/faults/comparator_layout_source.patch.
 
 The benches are listed in the following table.
 
@@ -121,9 +123,11 @@ The benches are listed in the following table.
 | dac_settling | benches/dac_settling.sp | measure/settling.py |
 | sampler | benches/sampler.sp | measure/sampler.py, measure/spectrum.py |
 | sampler_load | benches/sampler_load.sp | AC run in the deck |
+| sequencer_bench | benches/sequencer_bench.sv with model/mikrosar_model.sv | measure/logic_bench.py |
+| sequencer_reset | benches/sequencer_reset.sv | measure/logic_bench.py |
 
 CI (.ci/run) installs what it uses, builds the cosim library and the comparator's GDS, runs `make test` and `make rules`, then `signoff run` on each configuration in signoff/, checks that the converter's run used the extracted comparator, and prints signoff/pending. It needs ngspice 45, Verilator, Icarus Verilog, KLayout, the signoff command and the IHP SG13G2 kit under PDK_ROOT, which come with the machine. The crossings run outside CI with `make crossings`.
 
 ## 5 Open items
 
-signoff/pending lists every row that is not met and every part that is not built, with its reason. The binding rows still open are the INL row at ff_cold (range lost to the gain error), the model's SNDR and agreement rows and the eight sequencer rows. The project's own rows on the twin comparison and on the offset shift are missed, and the sampler misses its line at one crossing. The real-number model, the sequencer's bench, reset test and flow, and the planted faults of those parts are not built. Design failures met so far are described under doc/failures/, and doc/design_review.rst keeps the review table.
+signoff/pending lists every row that is not met and every part that is not built, with its reason. The binding rows still open are the INL row at ff_cold (range lost to the gain error), the model's SNDR and agreement rows and the four rows of the sequencer's flow. The project's own rows on the twin comparison and on the offset shift are missed, and the sampler misses its line at one crossing. The model's block characterisations, the sequencer's flow and the planted circuit fault that must move a figure of the model are not built. Design failures met so far are described under doc/failures/, and doc/design_review.rst keeps the review table.
