@@ -16,17 +16,18 @@ module mikrosar_model #(
     output logic       valid
 );
 
-    localparam real Seconds      = 1.0e-12;      // one time unit
-    localparam real CommonMode   = 0.75;
-    localparam real IdealVref    = 0.5;
-    localparam real IdealDelay   = 100.0e-12;
+    localparam real Seconds       = 1.0e-12;     // one time unit
+    localparam real CommonMode    = 0.75;
+    localparam real IdealVref     = 0.5;
+    localparam real IdealDelay    = 100.0e-12;
     localparam real SmallestDrive = 1.0e-15;
-    localparam int  Names        = 72;
-    localparam int  P            = 0;
-    localparam int  N            = 1;
+    localparam int  Names         = 72;
+    localparam int  P             = 0;
+    localparam int  N             = 1;
 
     // ------------------------------------------------------------------ sequencer
 
+    // the SR latch powers up low
     logic       cmp = 1'b0;
     logic       sample;
     logic       comp_clk;
@@ -323,7 +324,6 @@ module mikrosar_model #(
     real prior_value [2];
     real prior_time  [2] = '{-1.0, -1.0};
 
-
     // ------------------------------------------------------------------ sampler
 
     real sampled_at;
@@ -383,7 +383,7 @@ module mikrosar_model #(
         prior_time[P]  = last_time[P];
         last_value[P]  = inp;
         last_time[P]   = $realtime * Seconds;
-        if (hold_open[P] && last_time[P] > sampled_at)
+        if (hold_open[P] && last_time[P] >= sampled_at)
             hold_from_update(P);
     end
 
@@ -392,7 +392,7 @@ module mikrosar_model #(
         prior_time[N]  = last_time[N];
         last_value[N]  = inn;
         last_time[N]   = $realtime * Seconds;
-        if (hold_open[N] && last_time[N] > sampled_at)
+        if (hold_open[N] && last_time[N] >= sampled_at)
             hold_from_update(N);
     end
 
