@@ -143,7 +143,9 @@ module sequencer_tb;
         logic [8:0] plates_p;
         logic [8:0] plates_n;
 
-        if ($isunknown({sample, comp_clk, dac_p, dac_n, code, valid})) begin
+        // Icarus 13 misreads $isunknown of some concatenations, so a
+        // reduction XOR, which is x when any bit is x or z, stands in.
+        if ((^{sample, comp_clk, dac_p, dac_n, code, valid}) === 1'bx) begin
             unknown_checks++;
             fail("unknown output");
             return;
