@@ -1,0 +1,454 @@
+# ==============================================================================
+# characterise.py : block runs and fits for the model's parameter file
+# ==============================================================================
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from measure.delay import flip_delay
+from measure.waveform import (MeasurementError, column, crossings, read_table,
+                              value_at)
+
+BOLTZMANN   = 1.380649e-23              # J/K
+CELSIUS     = 273.15                    # K
+CLOCK       = 14.2857e-9                # s, 70 MHz
+CM_HIGH     = 0.75                      # V, common mode of decision 0
+CM_LOW      = 0.5                       # V, common mode of the late decisions
+SIDE_LEVEL  = 0.75                      # V, the input common mode
+RUN_LIMIT   = 900                       # s of wall time for one ngspice run
+
+COMPARATOR_DECK = "benches/characterise_comparator.sp"
+NOISE_DECK      = "benches/characterise_noise.sp"
+PLATES_DECK     = "benches/characterise_plates.sp"
+PARAMETER_FILE  = "model_parameters.txt"
+
+# Timed decisions of the comparator deck after its preset, overdrive in V
+DELAY_INPUTS = (0.001, -0.001, 0.003, -0.003, 0.01, -0.01, 0.03, -0.03)
+
+# Plates deck: frame 0 settles, 1 to 13 hold DC levels and ramps, 14 and
+# 15 step the p and n bits.
+FRAMES       = 16
+HELD_FRAMES  = range(1, 14)
+STEP_FRAMES  = {"p": 14, "n": 15}
+BITS         = range(8, -1, -1)         # in the order they step
+RAMP_SLOPE   = 1e6                      # V/s, slower counts as DC
+DC_SLOPE     = 1e3                      # V/s
+SLOPE_SPAN   = 0.5e-9                   # s either side of the sampling edge
+HOLD_START   = 0.5 * CLOCK              # s after the sampling edge, decision 0
+HOLD_STOP    = 9.5 * CLOCK              # s after the sampling edge, decision 9
+SETTLED_FROM = 8e-9                     # s after a step
+STEP_GUARD   = 0.6e-9                   # s before the next edge
+DECISION     = 6e-9                     # s from a driver edge to the decision
+FIT_POINTS   = 8
+
+PEDESTAL_DEGREE = 3
+TAU_DEGREE      = 2
+DROOP_DEGREE    = 2
+
+PARAMETER_NAMES = (
+    ["vref"]
+    + [f"step_{side}_{bit}" for side in "pn" for bit in range(9)]
+    + [f"settle_{side}_{bit}" for side in "pn" for bit in range(9)]
+    + [f"held_{side}_{order}" for side in "pn" for order in range(PEDESTAL_DEGREE + 1)]
+    + [f"tau_{side}_{order}" for side in "pn" for order in range(TAU_DEGREE + 1)]
+    + [f"droop_{side}_{order}" for side in "pn" for order in range(DROOP_DEGREE + 1)]
+    + ["ktc_p", "ktc_n", "cm_high", "offset_high", "cm_low", "offset_low", "noise_rms"]
+    + [f"delay_input_{index}" for index in range(4)]
+    + [f"delay_{index}" for index in range(4)]
+)
+
+
+# ------------------------------------------------------------------ fitting
+
+def fit_polynomial(x, y, degree):
+    """Least-squares polynomial, coefficients from the constant term up."""
+    try:
+        x = np.asarray(x, dtype=float)
+        y = np.asarray(y, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError("a fit was given values that are not numbers") from None
+    if x.ndim != 1 or x.shape != y.shape:
+        raise MeasurementError("a fit needs two lists of the same length")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasurementError("a fit was given a value that is not finite")
+    if len(np.unique(x)) <= degree:
+        raise MeasurementError(f"a degree-{degree} fit needs {degree + 1} distinct points, "
+                               f"got {len(np.unique(x))}")
+    return [float(value) for value in np.polynomial.polynomial.polyfit(x, y, degree)]
+
+
+def fit_tracking_delay(x, slope, error, degree=TAU_DEGREE):
+    """Delay polynomial t(x) such that error = -t(x) * slope, least squares."""
+    x = np.asarray(x, dtype=float)
+    slope = np.asarray(slope, dtype=float)
+    error = np.asarray(error, dtype=float)
+    if not (x.shape == slope.shape == error.shape) or x.ndim != 1:
+        raise MeasurementError("the tracking fit needs equal lists of level, slope and error")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(slope)) and np.all(np.isfinite(error))):
+        raise MeasurementError("the tracking fit was given a value that is not finite")
+    if np.any(np.abs(slope) < RAMP_SLOPE):
+        raise MeasurementError("a ramp for the tracking fit is too slow")
+    if len(np.unique(x)) <= degree:
+        raise MeasurementError(f"the tracking fit needs {degree + 1} distinct levels")
+    design = np.column_stack([-slope * x ** order for order in range(degree + 1)])
+    coefficients, _, _, _ = np.linalg.lstsq(design, error, rcond=None)
+    return [float(value) for value in coefficients]
+
+
+def evaluate(coefficients, x):
+    return float(np.polynomial.polynomial.polyval(x, coefficients))
+
+
+def line_through(time, signal, first, last):
+    """Straight line (slope, value at zero) through the samples in a window."""
+    inside = (time >= first) & (time <= last)
+    if np.count_nonzero(inside) < FIT_POINTS:
+        raise MeasurementError(f"too few points between {first * 1e9:.2f} and {last * 1e9:.2f} ns")
+    slope, offset = np.polyfit(time[inside], signal[inside], 1)
+    return float(slope), float(offset)
+
+
+# ------------------------------------------------------------------ decks
+
+def set_parameters(text, values):
+    """Replace the value of each `.param NAME = ...` line named in values."""
+    for name, value in values.items():
+        pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=.*$", re.MULTILINE)
+        if len(pattern.findall(text)) != 1:
+            raise MeasurementError(f"the deck has no single .param {name} to set")
+        text = pattern.sub(f".param {name} = {value:.9g}", text)
+    return text
+
+
+def render(bench_text, header, netlist, values=None):
+    """A run deck: the bench's title, the corner's header and netlist, the bench."""
+    title, _, body = bench_text.partition("\n")
+    if not title.strip() or title.startswith((".", "*")):
+        raise MeasurementError("the bench has no title line")
+    if values:
+        body = set_parameters(body, values)
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def run_deck(folder, name, text):
+    """Run one deck in batch mode in folder and return its output."""
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    try:
+        finished = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, text=True,
+                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                  timeout=RUN_LIMIT)
+    except subprocess.TimeoutExpired:
+        raise MeasurementError(f"{name}: ngspice ran longer than {RUN_LIMIT} s") from None
+    except OSError as error:
+        raise MeasurementError(f"{name}: ngspice could not be started ({error})") from None
+    output = finished.stdout
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(output)
+    if finished.returncode != 0:
+        raise MeasurementError(f"{name}: ngspice exited with status {finished.returncode}")
+    for line in output.splitlines():
+        if re.match(r"\s*error", line, re.IGNORECASE):
+            raise MeasurementError(f"{name}: {line.strip()}")
+    return output
+
+
+def echoed(output, name):
+    """The single value that a deck printed as `name = value`."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S*)\s*$", output, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasurementError(f"{name} was printed {len(found)} times, expected once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasurementError(f"{name} = {found[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} is not finite")
+    return value
+
+
+# ------------------------------------------------------------------ comparator
+
+def comparator_delays(table):
+    """Delay at each overdrive magnitude, the slower polarity, and the integration window."""
+    time = column(table, "time")
+    clock = column(table, "v(clk)")
+    outp = column(table, "v(outp)")
+    outn = column(table, "v(outn)")
+    half = 0.5 * float(np.median(column(table, "v(vdd)")))
+
+    edges = crossings(time, clock, half, +1)
+    if len(edges) != len(DELAY_INPUTS) + 1:
+        raise MeasurementError(f"{len(edges)} clock edges, expected {len(DELAY_INPUTS) + 1}")
+
+    delays = {}
+    for index, overdrive in enumerate(DELAY_INPUTS, start=1):
+        stop = edges[index + 1] if index + 1 < len(edges) else time[-1]
+        delay = flip_delay(time, clock, outp, outn, edges[index], stop,
+                           1 if overdrive > 0 else -1, half)
+        magnitude = abs(overdrive)
+        delays[magnitude] = max(delays.get(magnitude, 0.0), delay)
+    return delays, integration_window(table, edges[1], half)
+
+
+def integration_window(table, edge, half):
+    """First-stage integration of the 1 mV decision after a clock edge.
+
+    It starts when the internal clock turns the first-stage tail on and ends
+    when the second stage's common mode has left ground by a tenth of the
+    supply, which is where regeneration takes over. The held level for the
+    noise run is the first-stage common mode halfway through.
+    """
+    time = column(table, "time")
+    clock = column(table, "v(xdut.ck)")
+    stage = 0.5 * (column(table, "v(xdut.stage1_p)") + column(table, "v(xdut.stage1_n)"))
+    latch = 0.5 * (column(table, "v(xdut.latch_p)") + column(table, "v(xdut.latch_n)"))
+
+    starts = crossings(time, clock, half, +1)
+    starts = starts[starts > edge]
+    if len(starts) == 0:
+        raise MeasurementError("the internal clock never rises after the timed edge")
+    start = float(starts[0])
+    ends = crossings(time, latch, 0.2 * half, +1)
+    ends = ends[ends > start]
+    if len(ends) == 0:
+        raise MeasurementError("the second stage never leaves ground")
+    end = float(ends[0])
+    if not 0 < end - start < CLOCK / 2:
+        raise MeasurementError(f"integration time {1e9 * (end - start):.3f} ns is out of range")
+    return end - start, value_at(time, stage, 0.5 * (start + end))
+
+
+# ------------------------------------------------------------------ sampler and arrays
+
+def frame_edges(table):
+    """Falling edges of the sample drive, one a frame."""
+    half = 0.5 * float(np.median(column(table, "v(vdd)")))
+    edges = crossings(column(table, "time"), column(table, "v(sample_in)"), half, -1)
+    if len(edges) != FRAMES:
+        raise MeasurementError(f"{len(edges)} sampling edges, expected {FRAMES}")
+    if np.any(np.abs(np.diff(edges) - 14 * CLOCK) > 0.01 * CLOCK):
+        raise MeasurementError("the sampling edges are not one conversion apart")
+    return edges
+
+
+def held_samples(table, side):
+    """Level, slope, held error and droop rate of each sampler frame on one side."""
+    time = column(table, "time")
+    source = column(table, f"v(src_{side})")
+    plate = column(table, f"v(top_{side})")
+    edges = frame_edges(table)
+    samples = []
+    for frame in HELD_FRAMES:
+        edge = edges[frame]
+        level = value_at(time, source, edge)
+        slope = (value_at(time, source, edge + SLOPE_SPAN)
+                 - value_at(time, source, edge - SLOPE_SPAN)) / (2 * SLOPE_SPAN)
+        rate, offset = line_through(time, plate, edge + HOLD_START, edge + HOLD_STOP)
+        held = offset + rate * edge
+        samples.append({"x": level - SIDE_LEVEL, "slope": slope,
+                        "error": held - level, "droop": rate})
+    return samples
+
+
+def sampler_fits(samples):
+    """Pedestal, tracking delay and droop polynomials of one side."""
+    steady = [sample for sample in samples if abs(sample["slope"]) < DC_SLOPE]
+    ramps = [sample for sample in samples if abs(sample["slope"]) > RAMP_SLOPE]
+    if len(steady) + len(ramps) != len(samples):
+        raise MeasurementError("a sampler frame is neither DC nor a ramp")
+    held = fit_polynomial([s["x"] for s in steady], [s["error"] for s in steady], PEDESTAL_DEGREE)
+    droop = fit_polynomial([s["x"] for s in steady], [s["droop"] for s in steady], DROOP_DEGREE)
+    tracking = [s["error"] - evaluate(held, s["x"]) for s in ramps]
+    tau = fit_tracking_delay([s["x"] for s in ramps], [s["slope"] for s in ramps], tracking)
+    return held, tau, droop
+
+
+def bit_steps(table, side):
+    """Settled fall of each bit's step and its part left at the decision, b8 first."""
+    time = column(table, "time")
+    plate = column(table, f"v(top_{side})")
+    half = 0.5 * float(np.median(column(table, "v(vdd)")))
+    begin = frame_edges(table)[STEP_FRAMES[side]]
+    finish = begin + 10 * CLOCK
+
+    edges = []
+    for bit in BITS:
+        rising = crossings(time, column(table, f"v(dac{side}{bit})"), half, +1)
+        rising = rising[(rising > begin) & (rising < finish)]
+        if len(rising) != 1:
+            raise MeasurementError(f"dac{side}{bit}: {len(rising)} rising edges in its frame, expected 1")
+        edges.append(float(rising[0]))
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError(f"the {side} bits do not step in order from b8 to b0")
+
+    steps, settles = {}, {}
+    bounds = [begin] + edges + [finish]
+    for index, bit in enumerate(BITS):
+        previous, edge, following = bounds[index], bounds[index + 1], bounds[index + 2]
+        before = line_through(time, plate, max(previous + SETTLED_FROM, edge - CLOCK + SETTLED_FROM),
+                              edge - STEP_GUARD)
+        after = line_through(time, plate, edge + SETTLED_FROM, following - STEP_GUARD)
+        steps[bit] = (before[1] + before[0] * edge) - (after[1] + after[0] * edge)
+        instant = edge + DECISION
+        settles[bit] = value_at(time, plate, instant) - (after[1] + after[0] * instant)
+    return steps, settles
+
+
+# ------------------------------------------------------------------ parameter file
+
+def write_parameters(path, values, comment):
+    missing = [name for name in PARAMETER_NAMES if name not in values]
+    unknown = [name for name in values if name not in PARAMETER_NAMES]
+    if missing or unknown:
+        raise MeasurementError(f"parameters missing {missing}, unknown {unknown}")
+    for name in PARAMETER_NAMES:
+        if not math.isfinite(values[name]):
+            raise MeasurementError(f"parameter {name} is not finite")
+    with open(path, "w") as handle:
+        handle.write(f"# {comment}\n")
+        handle.write("# noise_rms is an estimate from .noise of the comparator's first stage, "
+                     "not a transient noise run\n")
+        for name in PARAMETER_NAMES:
+            handle.write(f"{name:<16} {values[name]:.9g}\n")
+
+
+def read_parameters(path):
+    """The parameter file as a dict, with every name checked."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: no parameter file")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            if not line.strip() or line.startswith("#"):
+                continue
+            fields = line.split()
+            if len(fields) != 2:
+                raise MeasurementError(f"{path}:{number}: not a name and a value")
+            name, text = fields
+            if name not in PARAMETER_NAMES:
+                raise MeasurementError(f"{path}:{number}: unknown parameter {name}")
+            if name in values:
+                raise MeasurementError(f"{path}:{number}: {name} given twice")
+            try:
+                values[name] = float(text)
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: {text!r} is not a number") from None
+            if not math.isfinite(values[name]):
+                raise MeasurementError(f"{path}:{number}: {name} is not finite")
+    missing = [name for name in PARAMETER_NAMES if name not in values]
+    if missing:
+        raise MeasurementError(f"{path}: missing {', '.join(missing)}")
+    return values
+
+
+# ------------------------------------------------------------------ the run
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VREF", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasurementError(f"not set: {', '.join(missing)}")
+    try:
+        vref = float(os.environ["SIGNOFF_VREF"])
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except ValueError:
+        raise MeasurementError("SIGNOFF_VREF or SIGNOFF_TEMP is not a number") from None
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "vref": vref,
+        "temperature": temperature,
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "seed": os.environ.get("SIGNOFF_SEED") or "none",
+    }
+
+
+def read_bench(root, path):
+    full = os.path.join(root, path)
+    if not os.path.isfile(full):
+        raise MeasurementError(f"{path}: no such bench")
+    with open(full) as handle:
+        return handle.read()
+
+
+def characterise(folder, root="."):
+    """Run every characterisation deck in folder and write the parameter file there."""
+    setting = environment()
+    header, netlist = setting["header"], setting["netlist"]
+    values = {"vref": setting["vref"], "cm_high": CM_HIGH, "cm_low": CM_LOW}
+
+    # comparator offset and delay
+    output = run_deck(folder, "characterise_comparator",
+                      render(read_bench(root, COMPARATOR_DECK), header, netlist))
+    values["offset_high"] = echoed(output, "offset_high")
+    values["offset_low"] = echoed(output, "offset_low")
+    delays, (integration, hold) = comparator_delays(
+        read_table(os.path.join(folder, "characterise_comparator.txt")))
+    for index, magnitude in enumerate(sorted(delays)):
+        values[f"delay_input_{index}"] = magnitude
+        values[f"delay_{index}"] = delays[magnitude]
+
+    # first-stage noise, an estimate
+    output = run_deck(folder, "characterise_noise",
+                      render(read_bench(root, NOISE_DECK), header, netlist,
+                             {"vdiff": values["offset_low"], "hold": hold,
+                              "fstop": 1.0 / (2.0 * integration)}))
+    values["noise_rms"] = echoed(output, "noise_total")
+
+    # sampler, arrays and plate capacitance
+    output = run_deck(folder, "characterise_plates",
+                      render(read_bench(root, PLATES_DECK), header, netlist))
+    table = read_table(os.path.join(folder, "characterise_plates.txt"))
+    kelvin = setting["temperature"] + CELSIUS
+    for side in "pn":
+        capacitance = echoed(output, f"plate_capacitance_{side}")
+        if capacitance <= 0:
+            raise MeasurementError(f"plate capacitance of side {side} is not positive")
+        values[f"ktc_{side}"] = math.sqrt(BOLTZMANN * kelvin / capacitance)
+
+        held, tau, droop = sampler_fits(held_samples(table, side))
+        for order, value in enumerate(held):
+            values[f"held_{side}_{order}"] = value
+        for order, value in enumerate(tau):
+            values[f"tau_{side}_{order}"] = value
+        for order, value in enumerate(droop):
+            values[f"droop_{side}_{order}"] = value
+
+        steps, settles = bit_steps(table, side)
+        for bit in BITS:
+            if steps[bit] <= 0:
+                raise MeasurementError(f"bit {bit} of side {side} does not pull its plate down")
+            values[f"step_{side}_{bit}"] = steps[bit]
+            values[f"settle_{side}_{bit}"] = settles[bit]
+
+    details = {"integration_s": integration, "hold_v": hold,
+               "plate_capacitance_p": echoed(output, "plate_capacitance_p"),
+               "plate_capacitance_n": echoed(output, "plate_capacitance_n")}
+    path = os.path.join(folder, PARAMETER_FILE)
+    write_parameters(path, values, f"measure/characterise.py, corner {setting['corner']}, "
+                                   f"seed {setting['seed']}")
+    return path, values, details
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        path, values, details = characterise(folder)
+    except MeasurementError as error:
+        print(f"characterisation failed: {error}", file=sys.stderr)
+        return 1
+    print(f"parameters written to {path}", file=sys.stderr)
+    print(f"integration time {details['integration_s'] * 1e9:.3f} ns, "
+          f"first stage held at {details['hold_v']:.3f} V", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
