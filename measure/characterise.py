@@ -366,7 +366,7 @@ def environment():
         "vref": vref,
         "temperature": temperature,
         "corner": os.environ["SIGNOFF_CORNER"],
-        "seed": os.environ.get("SIGNOFF_SEED") or "none",
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
     }
 
 
@@ -432,8 +432,8 @@ def characterise(folder, root="."):
                "plate_capacitance_p": echoed(output, "plate_capacitance_p"),
                "plate_capacitance_n": echoed(output, "plate_capacitance_n")}
     path = os.path.join(folder, PARAMETER_FILE)
-    write_parameters(path, values, f"measure/characterise.py, corner {setting['corner']}, "
-                                   f"seed {setting['seed']}")
+    sample = f"mismatch seed {setting['seed']}" if setting["seed"] else "nominal devices"
+    write_parameters(path, values, f"measure/characterise.py, corner {setting['corner']}, {sample}")
     return path, values, details
 
 
