@@ -164,8 +164,18 @@ alterparam vdiff = $offsets[2]
 alterparam timed = 1
 reset
 save v(clk) v(outp) v(outn) v(vdd) v(xdut.ck) v(xdut.stage1_p) v(xdut.stage1_n) v(xdut.latch_p) v(xdut.latch_n)
-* the last timed decision starts at tfirst + 8 periods (115.3 ns)
+* The last timed decision starts at tfirst + 8 periods (115.3 ns). At
+* ss_cold a 10 ps step limit once stopped on 'timestep too small' while
+* 8 ps and 5 ps ran through, so a run that stops short is repeated once
+* with each of those limits.
 tran 10p 121.5n
+foreach limit 8p 5p
+  if time[length(time) - 1] < 121e-9
+    echo "note: the delay run stopped short, repeated with a $limit step limit"
+    destroy
+    tran $limit 121.5n
+  end
+end
 wrdata characterise_comparator.txt v(clk) v(outp) v(outn) v(vdd) v(xdut.ck) v(xdut.stage1_p) v(xdut.stage1_n) v(xdut.latch_p) v(xdut.latch_n)
 quit
 .endc

@@ -1,0 +1,302 @@
+# ==============================================================================
+# test_characterise.py : fits and files of the model's characterisation
+# ==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from measure import characterise as ch
+from measure.waveform import MeasurementError, read_table
+from measurement_run import write_columns
+
+CLOCK  = ch.CLOCK
+SUPPLY = 1.2
+EDGE   = 50e-12
+
+PEDESTAL = [0.0145, 0.0339, -0.0037, -0.0288]
+TAU      = [1.13e-9, -0.82e-9, -0.13e-9]
+DROOP    = [-430.0, -1440.0, 14900.0]
+STEPS    = {bit: 0.2379 * 2.0 ** (bit - 8) * (1 + 0.003 * bit) for bit in range(9)}
+SETTLING = 0.8e-9
+
+
+def edge(time, start, low, high):
+    return low + (high - low) * np.clip((time - start) / EDGE, 0.0, 1.0)
+
+
+# ------------------------------------------------------------------ polynomial fits
+
+def test_cubic_recovered():
+    x = np.linspace(-0.24, 0.24, 7)
+    y = np.polynomial.polynomial.polyval(x, PEDESTAL)
+    assert ch.fit_polynomial(x, y, 3) == pytest.approx(PEDESTAL, rel=1e-6, abs=1e-12)
+
+
+def test_tracking_delay_recovered_and_signed():
+    x = np.repeat([-0.16, 0.0, 0.16], 2)
+    slope = np.tile([3.5e6, -3.5e6], 3)
+    error = -np.polynomial.polynomial.polyval(x, TAU) * slope
+    assert ch.fit_tracking_delay(x, slope, error) == pytest.approx(TAU, rel=1e-6)
+
+    # a plate that leads its input gives a negative delay
+    assert ch.fit_tracking_delay(x, slope, -error)[0] == pytest.approx(-TAU[0], rel=1e-6)
+
+
+def test_fit_needs_enough_levels():
+    with pytest.raises(MeasurementError):
+        ch.fit_polynomial([0.1, 0.1, 0.2, 0.2], [1, 2, 3, 4], 3)
+    with pytest.raises(MeasurementError):
+        ch.fit_tracking_delay([0.0, 0.0], [3.5e6, -3.5e6], [1e-3, -1e-3])
+
+
+def test_fit_refuses_garbled_values():
+    with pytest.raises(MeasurementError):
+        ch.fit_polynomial([0.0, 0.1, 0.2, 0.3], [1.0, float("nan"), 3.0, 4.0], 2)
+    with pytest.raises(MeasurementError):
+        ch.fit_polynomial(["a", "b", "c"], [1, 2, 3], 1)
+    with pytest.raises(MeasurementError):
+        ch.fit_polynomial([0.0, 0.1, 0.2], [1.0, 2.0], 1)
+    with pytest.raises(MeasurementError):
+        ch.fit_tracking_delay([-0.1, 0.0, 0.1], [3.5e6, 10.0, -3.5e6], [1e-3, 0.0, -1e-3])
+
+
+# ------------------------------------------------------------------ decks and printed figures
+
+DECK = "a bench\n.param hold = 0.8\n.param fstop = 1g\nvsrc a 0 {hold}\n"
+
+
+def test_render_sets_parameters_and_includes():
+    text = ch.render(DECK, "/run/header.spice", "/run/cells.spice", {"hold": 0.777})
+    lines = text.splitlines()
+    assert lines[:3] == ["a bench", ".include /run/header.spice", ".include /run/cells.spice"]
+    assert ".param hold = 0.777" in lines
+    assert ".param fstop = 1g" in lines
+
+
+def test_render_refuses_missing_parameter_and_title():
+    with pytest.raises(MeasurementError):
+        ch.render(DECK, "h", "n", {"vdiff": 0.001})
+    with pytest.raises(MeasurementError):
+        ch.render("* no title\n.param hold = 1\n", "h", "n")
+
+
+def test_echoed_figures():
+    output = "noise\noffset_high = 4.49219E-04\nplate_capacitance_p = 1.16566E-12\n"
+    assert ch.echoed(output, "offset_high") == pytest.approx(4.49219e-4)
+    with pytest.raises(MeasurementError):
+        ch.echoed(output, "offset_low")
+    with pytest.raises(MeasurementError):
+        ch.echoed("offset_high = \n", "offset_high")
+    with pytest.raises(MeasurementError):
+        ch.echoed("offset_high = 1e-3\noffset_high = 2e-3\n", "offset_high")
+
+
+# ------------------------------------------------------------------ parameter file
+
+def full_parameters():
+    values = {name: 1e-3 * (index + 1) for index, name in enumerate(ch.PARAMETER_NAMES)}
+    for index in range(4):
+        values[f"delay_input_{index}"] = 10.0 ** (index - 3)
+    return values
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "parameters.txt"
+    values = full_parameters()
+    ch.write_parameters(path, values, "measure/characterise.py, corner tt, nominal devices")
+    assert path.read_text().startswith("# measure/characterise.py, corner tt")
+    assert ch.read_parameters(path) == pytest.approx(values)
+
+
+def test_parameter_file_missing_name_fails(tmp_path):
+    values = full_parameters()
+    del values["settle_n_4"]
+    with pytest.raises(MeasurementError):
+        ch.write_parameters(tmp_path / "parameters.txt", values, "test")
+
+    path = tmp_path / "read.txt"
+    ch.write_parameters(path, full_parameters(), "test")
+    path.write_text("".join(line for line in path.read_text().splitlines(True)
+                            if not line.startswith("noise_rms")))
+    with pytest.raises(MeasurementError):
+        ch.read_parameters(path)
+
+
+@pytest.mark.parametrize("line", ["offset_low 1e-3 2e-3\n", "offset_low one\n",
+                                  "offset_lowe 1e-3\n", "vref 0.5\n", "noise_rms nan\n"])
+def test_parameter_file_garbled_fails(tmp_path, line):
+    path = tmp_path / "parameters.txt"
+    ch.write_parameters(path, full_parameters(), "test")
+    path.write_text(path.read_text() + line)
+    with pytest.raises(MeasurementError):
+        ch.read_parameters(path)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        ch.read_parameters(tmp_path / "none.txt")
+
+
+# ------------------------------------------------------------------ comparator waveforms
+
+FIRST = 1e-9
+
+
+def comparator_table(path, slower_positive):
+    """Nine clock edges, a preset and eight timed flips with known delays."""
+    time = np.arange(0, FIRST + 8 * CLOCK + 6e-9, 10e-12)
+    clock = np.zeros_like(time)
+    for index in range(9):
+        rise = FIRST + index * CLOCK
+        clock += edge(time, rise - EDGE / 2, 0, SUPPLY) - edge(time, rise + CLOCK / 2, 0, SUPPLY)
+
+    delays = {}
+    for index, overdrive in enumerate(ch.DELAY_INPUTS, start=1):
+        base = 1.7e-9 - 0.15e-9 * math.log(abs(overdrive) / 1e-3)
+        extra = 0.1e-9 if (overdrive > 0) == slower_positive else 0.0
+        delays[index] = base + extra
+
+    outp = np.zeros_like(time)
+    outn = np.full_like(time, SUPPLY)
+    state = -1
+    for index in range(1, 9):
+        result = 1 if ch.DELAY_INPUTS[index - 1] > 0 else -1
+        cross = FIRST + index * CLOCK + delays[index]
+        rising, falling = (outp, outn) if result > 0 else (outn, outp)
+        after = time >= cross - EDGE / 2
+        rising[after] = edge(time[after], cross - EDGE / 2, 0.0, SUPPLY)
+        falling[after] = edge(time[after], cross - EDGE / 2 - 0.1e-9, SUPPLY, 0.0)
+        state = result
+
+    # first-stage integration of the first timed decision: tail on at +0.15 ns,
+    # the second stage leaves ground (0.12 V) at +0.75 ns
+    start = FIRST + CLOCK
+    ck = edge(time, start + 0.15e-9 - EDGE / 2, 0, SUPPLY) * (time < start + CLOCK / 2)
+    stage = SUPPLY - np.clip((time - start - 0.15e-9) / 0.6e-9, 0, 1) * 0.6
+    latch = np.clip((time - start - 0.15e-9) / 0.6e-9, 0, None) * 0.12
+    write_columns(path, {"time": time, "v(clk)": clock, "v(outp)": outp, "v(outn)": outn,
+                         "v(vdd)": np.full_like(time, SUPPLY), "v(xdut.ck)": ck,
+                         "v(xdut.stage1_p)": stage, "v(xdut.stage1_n)": stage,
+                         "v(xdut.latch_p)": latch, "v(xdut.latch_n)": latch})
+    return delays
+
+
+@pytest.mark.parametrize("slower_positive", [True, False])
+def test_comparator_delay_takes_slower_polarity(tmp_path, slower_positive):
+    path = tmp_path / "comparator.txt"
+    delays = comparator_table(path, slower_positive)
+    found, (integration, hold) = ch.comparator_delays(read_table(str(path)))
+    assert sorted(found) == [0.001, 0.003, 0.01, 0.03]
+    for index, magnitude in enumerate(sorted(found)):
+        slower = max(delays[2 * index + 1], delays[2 * index + 2])
+        assert found[magnitude] == pytest.approx(slower, abs=5e-12)
+    assert found[0.001] > found[0.03]
+    assert integration == pytest.approx(0.6e-9, abs=20e-12)
+    assert hold == pytest.approx(SUPPLY - 0.3, abs=0.02)
+
+
+def test_comparator_missing_edge_fails(tmp_path):
+    path = tmp_path / "comparator.txt"
+    comparator_table(path, True)
+    table = read_table(str(path))
+    table["v(clk)"] = np.where(table["time"] > FIRST + 7.5 * CLOCK, 0.0, table["v(clk)"])
+    with pytest.raises(MeasurementError):
+        ch.comparator_delays(table)
+
+
+# ------------------------------------------------------------------ plates waveforms
+
+START = 2e-9
+FRAME = 14 * CLOCK
+LEVELS = [0, -0.24, 0.24, -0.16, 0.16, -0.08, 0.08, 0, -0.16, -0.16, 0, 0, 0.16, 0.16]
+SLOPES = [0] * 8 + [3.5e6, -3.5e6] * 3
+
+
+def plates_table(path, leave_out=None):
+    """Sampler frames and bit steps with known pedestal, delay, droop and steps."""
+    time = np.arange(0, START + 15 * FRAME + 14 * CLOCK, 0.1e-9)
+    drive = np.zeros_like(time)
+    columns = {"time": time}
+    instants = [START + frame * FRAME + 4 * CLOCK for frame in range(16)]
+    for frame in range(16):
+        rise = START + frame * FRAME
+        drive += edge(time, rise, 0, SUPPLY) - edge(time, instants[frame] - EDGE / 2, 0, SUPPLY)
+    columns["v(sample_in)"] = drive
+    columns["v(smp)"] = drive
+    columns["v(vdd)"] = np.full_like(time, SUPPLY)
+
+    for side, sign in (("p", 1), ("n", -1)):
+        source = np.full_like(time, 0.75)
+        plate = np.full_like(time, 0.75)
+        for frame in range(16):
+            begin, instant = START + frame * FRAME, instants[frame]
+            inside = (time >= begin) & (time < begin + FRAME)
+            if frame < 14:
+                level, slope = 0.75 + sign * LEVELS[frame], sign * SLOPES[frame]
+            else:
+                level, slope = 1.0, 0.0
+            source[inside] = level + slope * (time[inside] - instant)
+            x = level - 0.75
+            held = (level + np.polynomial.polynomial.polyval(x, PEDESTAL)
+                    - np.polynomial.polynomial.polyval(x, TAU) * slope)
+            hold = inside & (time >= instant)
+            plate[inside] = source[inside]
+            plate[hold] = held + np.polynomial.polynomial.polyval(x, DROOP) * (time[hold] - instant)
+            if frame == ch.STEP_FRAMES[side]:
+                for bit in ch.BITS:
+                    switched = instant + (9 - bit) * CLOCK
+                    after = hold & (time >= switched)
+                    plate[after] -= STEPS[bit] * (1 - np.exp(-(time[after] - switched) / SETTLING))
+        columns[f"v(src_{side})"] = source
+        columns[f"v(top_{side})"] = plate
+        for bit in range(9):
+            frame = ch.STEP_FRAMES[side]
+            switched = instants[frame] + (9 - bit) * CLOCK
+            columns[f"v(dac{side}{bit})"] = (edge(time, switched - EDGE / 2, 0, SUPPLY)
+                                             - edge(time, instants[frame] + 10 * CLOCK, 0, SUPPLY))
+    if leave_out:
+        del columns[leave_out]
+    write_columns(path, columns)
+
+
+@pytest.fixture(scope="module")
+def plates(tmp_path_factory):
+    path = tmp_path_factory.mktemp("plates") / "plates.txt"
+    plates_table(path)
+    return read_table(str(path))
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_sampler_terms_recovered(plates, side):
+    held, tau, droop = ch.sampler_fits(ch.held_samples(plates, side))
+    assert held == pytest.approx(PEDESTAL, rel=0.02, abs=2e-5)
+    assert tau == pytest.approx(TAU, rel=0.05, abs=2e-12)
+    assert droop == pytest.approx(DROOP, rel=0.02, abs=5.0)
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_bit_steps_and_residuals_recovered(plates, side):
+    steps, settles = ch.bit_steps(plates, side)
+    for bit in ch.BITS:
+        assert steps[bit] == pytest.approx(STEPS[bit], rel=1e-3)
+    left = STEPS[8] * math.exp(-(ch.DECISION - EDGE / 2) / SETTLING)
+    assert settles[8] == pytest.approx(left, rel=0.15)
+    assert settles[8] > settles[4] > 0
+
+
+def test_plates_missing_vector_fails(tmp_path):
+    path = tmp_path / "plates.txt"
+    plates_table(path, leave_out="v(dacn3)")
+    table = read_table(str(path))
+    ch.bit_steps(table, "p")
+    with pytest.raises(MeasurementError):
+        ch.bit_steps(table, "n")
+
+
+def test_plates_missing_frame_fails(plates):
+    table = dict(plates)
+    table["v(sample_in)"] = np.where(table["time"] > START + 15 * FRAME, SUPPLY, table["v(sample_in)"])
+    with pytest.raises(MeasurementError):
+        ch.held_samples(table, "p")
