@@ -42,7 +42,7 @@ def expand(path, root, depth=0):
     lines = []
     for line in full.read_text().splitlines():
         match = INCLUDE.match(line)
-        if match and not os.path.isabs(match.group(1)) and (root / match.group(1)).is_file():
+        if match and not os.path.isabs(match.group(1)):
             lines.append(expand(match.group(1), root, depth + 1))
         else:
             lines.append(line.replace("$ROOT", str(root)))
