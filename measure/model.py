@@ -105,6 +105,8 @@ def main():
         print_figure("thd_dbc", spectrum.thd_dbc)
         print_figure("dnl_lsb", linearity.dnl_lsb)
         print_figure("inl_lsb", linearity.inl_lsb)
+        print_figure("worst_dnl_code", linearity.worst_dnl_code)
+        print_figure("worst_inl_edge", linearity.worst_inl_edge)
         print_figure("gain_error_pct", gain_error_pct(low, high))
         print_figure("range_low_mv", low * 1e3)
         print_figure("range_high_mv", high * 1e3)
