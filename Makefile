@@ -11,7 +11,7 @@ GDS_DIR   := $(BUILD_DIR)/gds
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all cosim layout layout-plot rules convert test signoff crossings flow clean
+.PHONY: all cosim layout layout-plot plots rules convert test signoff crossings flow clean
 
 all: cosim layout
 
@@ -50,6 +50,16 @@ rules: $(GDS_DIR)/comparator.gds
 # The picture of the layout under doc/, committed with its script
 layout-plot: $(GDS_DIR)/comparator.gds
 	COMPARATOR_GDS=$< COMPARATOR_PNG=doc/comparator_layout.png klayout -zz -r layout/plot.py
+
+# The datasheet's plots from a whole sign-off run's outputs (RUN), named in
+# each plot by RUN_LABEL. matplotlib is needed here alone.
+RUN       ?= $(BUILD_DIR)/signoff/mikrosar
+RUN_LABEL ?= $(RUN)
+
+plots: layout-plot
+	python3 -c "import matplotlib" 2>/dev/null || \
+	    python3 -m pip install -q --no-cache-dir --disable-pip-version-check matplotlib
+	python3 doc/plots.py --run $(RUN) --label "$(RUN_LABEL)" --out doc
 
 # ------------------------------------------------------------------ runs
 
