@@ -10,10 +10,11 @@ sampler and array characterisation, held error, droop, bit steps and plate capac
 .param start  = 2n
 .param vcm    = 0.75
 .param high   = 1.0
+.param low    = 0.5
 .param slope  = 3.5e6
 .param lead   = 20n
 .param tail   = 1n
-.param stop   = {start + 15*frame + track + 10*period}
+.param stop   = {start + 17*frame + track + 10*period}
 
 * ------------------------------------------------------------------ supplies
 vvdd   vdd       0  {vdd}
@@ -28,6 +29,9 @@ rvref  vref_src  vref  10
 *                    lead before the sampling edge and tail after it
 *   frames 14, 15    both inputs at high, then the p bits step (frame 14)
 *                    and the n bits (frame 15) one clock apart
+*   frames 16, 17    one input at high and the other at low, and the high
+*                    side's bits step with the comparator deciding between
+*                    them, so that its plate stays the higher one throughout
 * The input only moves in the first ns of tracking, or along a ramp, so the
 * hold is free of input feedthrough.
 vsrc_p  src_p  0  pwl(
@@ -72,6 +76,8 @@ vsrc_p  src_p  0  pwl(
 + {start + 13*frame + track + tail} {vcm + 0.16 - slope*tail}
 + {start + 14*frame + 2n}           {vcm + 0.16 - slope*tail}
 + {start + 14*frame + 2n + 0.5n}    {high}
++ {start + 17*frame + 2n}           {high}
++ {start + 17*frame + 2n + 0.5n}    {low}
 + )
 vsrc_n  src_n  0  pwl(
 + {0}                               {vcm}
@@ -115,6 +121,10 @@ vsrc_n  src_n  0  pwl(
 + {start + 13*frame + track + tail} {vcm - 0.16 + slope*tail}
 + {start + 14*frame + 2n}           {vcm - 0.16 + slope*tail}
 + {start + 14*frame + 2n + 0.5n}    {high}
++ {start + 16*frame + 2n}           {high}
++ {start + 16*frame + 2n + 0.5n}    {low}
++ {start + 17*frame + 2n}           {low}
++ {start + 17*frame + 2n + 0.5n}    {high}
 + )
 
 rsrc_p  src_p  inp  100
@@ -138,29 +148,68 @@ xarr_n  top_n  botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0  vref  dac_
 * ------------------------------------------------------------------ bit steps
 * Bit k of a side goes to ground 9 - k clock periods after that frame's
 * sampling edge, as after decisions 0 to 8, and every plate returns to vref
-* when tracking starts again.
+* when tracking starts again. The p bits step in frames 14 and 16, the n
+* bits in frames 15 and 17.
 .param stepp = {start + 14*frame + track}
 .param stepn = {start + 15*frame + track}
+.param leadp = {start + 16*frame + track}
+.param leadn = {start + 17*frame + track}
 
-vdp8  dp8_src  0  pwl(0 0 {stepp + 1*period} 0 {stepp + 1*period + edge} {vdd} {stepp + 10*period} {vdd} {stepp + 10*period + edge} 0)
-vdp7  dp7_src  0  pwl(0 0 {stepp + 2*period} 0 {stepp + 2*period + edge} {vdd} {stepp + 10*period} {vdd} {stepp + 10*period + edge} 0)
-vdp6  dp6_src  0  pwl(0 0 {stepp + 3*period} 0 {stepp + 3*period + edge} {vdd} {stepp + 10*period} {vdd} {stepp + 10*period + edge} 0)
-vdp5  dp5_src  0  pwl(0 0 {stepp + 4*period} 0 {stepp + 4*period + edge} {vdd} {stepp + 10*period} {vdd} {stepp + 10*period + edge} 0)
-vdp4  dp4_src  0  pwl(0 0 {stepp + 5*period} 0 {stepp + 5*period + edge} {vdd} {stepp + 10*period} {vdd} {stepp + 10*period + edge} 0)
-vdp3  dp3_src  0  pwl(0 0 {stepp + 6*period} 0 {stepp + 6*period + edge} {vdd} {stepp + 10*period} {vdd} {stepp + 10*period + edge} 0)
-vdp2  dp2_src  0  pwl(0 0 {stepp + 7*period} 0 {stepp + 7*period + edge} {vdd} {stepp + 10*period} {vdd} {stepp + 10*period + edge} 0)
-vdp1  dp1_src  0  pwl(0 0 {stepp + 8*period} 0 {stepp + 8*period + edge} {vdd} {stepp + 10*period} {vdd} {stepp + 10*period + edge} 0)
-vdp0  dp0_src  0  pwl(0 0 {stepp + 9*period} 0 {stepp + 9*period + edge} {vdd} {stepp + 10*period} {vdd} {stepp + 10*period + edge} 0)
+vdp8  dp8_src  0  pwl(0 0
++ {stepp + 1*period} 0 {stepp + 1*period + edge} {vdd} {stepp + 10*period} {vdd} {stepp + 10*period + edge} 0
++ {leadp + 1*period} 0 {leadp + 1*period + edge} {vdd} {leadp + 10*period} {vdd} {leadp + 10*period + edge} 0)
+vdp7  dp7_src  0  pwl(0 0
++ {stepp + 2*period} 0 {stepp + 2*period + edge} {vdd} {stepp + 10*period} {vdd} {stepp + 10*period + edge} 0
++ {leadp + 2*period} 0 {leadp + 2*period + edge} {vdd} {leadp + 10*period} {vdd} {leadp + 10*period + edge} 0)
+vdp6  dp6_src  0  pwl(0 0
++ {stepp + 3*period} 0 {stepp + 3*period + edge} {vdd} {stepp + 10*period} {vdd} {stepp + 10*period + edge} 0
++ {leadp + 3*period} 0 {leadp + 3*period + edge} {vdd} {leadp + 10*period} {vdd} {leadp + 10*period + edge} 0)
+vdp5  dp5_src  0  pwl(0 0
++ {stepp + 4*period} 0 {stepp + 4*period + edge} {vdd} {stepp + 10*period} {vdd} {stepp + 10*period + edge} 0
++ {leadp + 4*period} 0 {leadp + 4*period + edge} {vdd} {leadp + 10*period} {vdd} {leadp + 10*period + edge} 0)
+vdp4  dp4_src  0  pwl(0 0
++ {stepp + 5*period} 0 {stepp + 5*period + edge} {vdd} {stepp + 10*period} {vdd} {stepp + 10*period + edge} 0
++ {leadp + 5*period} 0 {leadp + 5*period + edge} {vdd} {leadp + 10*period} {vdd} {leadp + 10*period + edge} 0)
+vdp3  dp3_src  0  pwl(0 0
++ {stepp + 6*period} 0 {stepp + 6*period + edge} {vdd} {stepp + 10*period} {vdd} {stepp + 10*period + edge} 0
++ {leadp + 6*period} 0 {leadp + 6*period + edge} {vdd} {leadp + 10*period} {vdd} {leadp + 10*period + edge} 0)
+vdp2  dp2_src  0  pwl(0 0
++ {stepp + 7*period} 0 {stepp + 7*period + edge} {vdd} {stepp + 10*period} {vdd} {stepp + 10*period + edge} 0
++ {leadp + 7*period} 0 {leadp + 7*period + edge} {vdd} {leadp + 10*period} {vdd} {leadp + 10*period + edge} 0)
+vdp1  dp1_src  0  pwl(0 0
++ {stepp + 8*period} 0 {stepp + 8*period + edge} {vdd} {stepp + 10*period} {vdd} {stepp + 10*period + edge} 0
++ {leadp + 8*period} 0 {leadp + 8*period + edge} {vdd} {leadp + 10*period} {vdd} {leadp + 10*period + edge} 0)
+vdp0  dp0_src  0  pwl(0 0
++ {stepp + 9*period} 0 {stepp + 9*period + edge} {vdd} {stepp + 10*period} {vdd} {stepp + 10*period + edge} 0
++ {leadp + 9*period} 0 {leadp + 9*period + edge} {vdd} {leadp + 10*period} {vdd} {leadp + 10*period + edge} 0)
 
-vdn8  dn8_src  0  pwl(0 0 {stepn + 1*period} 0 {stepn + 1*period + edge} {vdd} {stepn + 10*period} {vdd} {stepn + 10*period + edge} 0)
-vdn7  dn7_src  0  pwl(0 0 {stepn + 2*period} 0 {stepn + 2*period + edge} {vdd} {stepn + 10*period} {vdd} {stepn + 10*period + edge} 0)
-vdn6  dn6_src  0  pwl(0 0 {stepn + 3*period} 0 {stepn + 3*period + edge} {vdd} {stepn + 10*period} {vdd} {stepn + 10*period + edge} 0)
-vdn5  dn5_src  0  pwl(0 0 {stepn + 4*period} 0 {stepn + 4*period + edge} {vdd} {stepn + 10*period} {vdd} {stepn + 10*period + edge} 0)
-vdn4  dn4_src  0  pwl(0 0 {stepn + 5*period} 0 {stepn + 5*period + edge} {vdd} {stepn + 10*period} {vdd} {stepn + 10*period + edge} 0)
-vdn3  dn3_src  0  pwl(0 0 {stepn + 6*period} 0 {stepn + 6*period + edge} {vdd} {stepn + 10*period} {vdd} {stepn + 10*period + edge} 0)
-vdn2  dn2_src  0  pwl(0 0 {stepn + 7*period} 0 {stepn + 7*period + edge} {vdd} {stepn + 10*period} {vdd} {stepn + 10*period + edge} 0)
-vdn1  dn1_src  0  pwl(0 0 {stepn + 8*period} 0 {stepn + 8*period + edge} {vdd} {stepn + 10*period} {vdd} {stepn + 10*period + edge} 0)
-vdn0  dn0_src  0  pwl(0 0 {stepn + 9*period} 0 {stepn + 9*period + edge} {vdd} {stepn + 10*period} {vdd} {stepn + 10*period + edge} 0)
+vdn8  dn8_src  0  pwl(0 0
++ {stepn + 1*period} 0 {stepn + 1*period + edge} {vdd} {stepn + 10*period} {vdd} {stepn + 10*period + edge} 0
++ {leadn + 1*period} 0 {leadn + 1*period + edge} {vdd} {leadn + 10*period} {vdd} {leadn + 10*period + edge} 0)
+vdn7  dn7_src  0  pwl(0 0
++ {stepn + 2*period} 0 {stepn + 2*period + edge} {vdd} {stepn + 10*period} {vdd} {stepn + 10*period + edge} 0
++ {leadn + 2*period} 0 {leadn + 2*period + edge} {vdd} {leadn + 10*period} {vdd} {leadn + 10*period + edge} 0)
+vdn6  dn6_src  0  pwl(0 0
++ {stepn + 3*period} 0 {stepn + 3*period + edge} {vdd} {stepn + 10*period} {vdd} {stepn + 10*period + edge} 0
++ {leadn + 3*period} 0 {leadn + 3*period + edge} {vdd} {leadn + 10*period} {vdd} {leadn + 10*period + edge} 0)
+vdn5  dn5_src  0  pwl(0 0
++ {stepn + 4*period} 0 {stepn + 4*period + edge} {vdd} {stepn + 10*period} {vdd} {stepn + 10*period + edge} 0
++ {leadn + 4*period} 0 {leadn + 4*period + edge} {vdd} {leadn + 10*period} {vdd} {leadn + 10*period + edge} 0)
+vdn4  dn4_src  0  pwl(0 0
++ {stepn + 5*period} 0 {stepn + 5*period + edge} {vdd} {stepn + 10*period} {vdd} {stepn + 10*period + edge} 0
++ {leadn + 5*period} 0 {leadn + 5*period + edge} {vdd} {leadn + 10*period} {vdd} {leadn + 10*period + edge} 0)
+vdn3  dn3_src  0  pwl(0 0
++ {stepn + 6*period} 0 {stepn + 6*period + edge} {vdd} {stepn + 10*period} {vdd} {stepn + 10*period + edge} 0
++ {leadn + 6*period} 0 {leadn + 6*period + edge} {vdd} {leadn + 10*period} {vdd} {leadn + 10*period + edge} 0)
+vdn2  dn2_src  0  pwl(0 0
++ {stepn + 7*period} 0 {stepn + 7*period + edge} {vdd} {stepn + 10*period} {vdd} {stepn + 10*period + edge} 0
++ {leadn + 7*period} 0 {leadn + 7*period + edge} {vdd} {leadn + 10*period} {vdd} {leadn + 10*period + edge} 0)
+vdn1  dn1_src  0  pwl(0 0
++ {stepn + 8*period} 0 {stepn + 8*period + edge} {vdd} {stepn + 10*period} {vdd} {stepn + 10*period + edge} 0
++ {leadn + 8*period} 0 {leadn + 8*period + edge} {vdd} {leadn + 10*period} {vdd} {leadn + 10*period + edge} 0)
+vdn0  dn0_src  0  pwl(0 0
++ {stepn + 9*period} 0 {stepn + 9*period + edge} {vdd} {stepn + 10*period} {vdd} {stepn + 10*period + edge} 0
++ {leadn + 9*period} 0 {leadn + 9*period + edge} {vdd} {leadn + 10*period} {vdd} {leadn + 10*period + edge} 0)
 
 rdp8  dp8_src  dp8_in  50
 rdp7  dp7_src  dp7_in  50
@@ -225,9 +274,13 @@ xdrv_n1  dacn1  botn1  vref  0  dac_driver  fingers=1
 xdrv_n0  dacn0  botn0  vref  0  dac_driver  fingers=1
 
 * ------------------------------------------------------------------ comparator
-* Clock held low, so the comparator stays in reset and loads the plates as
-* it does between decisions
-xbuf_cclk  comp_clk  0  vddd  0  sg13g2_buf_4
+* Held in reset up to frame 16, so that it loads the plates as it does
+* between decisions. From frame 16 on it decides in the low half of every
+* clock period, as in a conversion, so that the charge its input pair takes
+* from the plates as they step is in the readings of frames 16 and 17.
+vcclk      cclk_src  0  pulse(0 {vdd} {leadp + 0.5*period} {edge} {edge} {period/2 - edge} {period})
+rcclk      cclk_src  cclk_in  50
+xbuf_cclk  comp_clk  cclk_in  vddd  0  sg13g2_buf_4
 xcmp       top_p  top_n  comp_clk  outp  outn  vdd  0  comparator
 xbuf_cmp   cmp_p  outp  vddd  0  sg13g2_buf_1
 xbuf_cmpn  cmp_n  outn  vddd  0  sg13g2_buf_1
@@ -262,11 +315,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(src_p) v(src_n) v(top_p) v(top_n) v(sample_in) v(smp) v(vdd)
+save v(src_p) v(src_n) v(top_p) v(top_n) v(sample_in) v(smp) v(vdd) v(comp_clk)
 +    v(dacp8) v(dacp7) v(dacp6) v(dacp5) v(dacp4) v(dacp3) v(dacp2) v(dacp1) v(dacp0)
 +    v(dacn8) v(dacn7) v(dacn6) v(dacn5) v(dacn4) v(dacn3) v(dacn2) v(dacn1) v(dacn0)
 run
-wrdata characterise_plates.txt v(src_p) v(src_n) v(top_p) v(top_n) v(sample_in) v(smp) v(vdd)
+wrdata characterise_plates.txt v(src_p) v(src_n) v(top_p) v(top_n) v(sample_in) v(smp) v(vdd) v(comp_clk)
 +    v(dacp8) v(dacp7) v(dacp6) v(dacp5) v(dacp4) v(dacp3) v(dacp2) v(dacp1) v(dacp0)
 +    v(dacn8) v(dacn7) v(dacn6) v(dacn5) v(dacn4) v(dacn3) v(dacn2) v(dacn1) v(dacn0)
 

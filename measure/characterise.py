@@ -31,10 +31,12 @@ PARAMETER_FILE  = "model_parameters.txt"
 DELAY_INPUTS = (0.001, -0.001, 0.003, -0.003, 0.01, -0.01, 0.03, -0.03)
 
 # Plates deck: frame 0 settles, 1 to 13 hold DC levels and ramps, 14 and
-# 15 step the p and n bits.
-FRAMES       = 16
+# 15 step the p and n bits, 16 and 17 step them again from the higher plate
+# with the comparator deciding.
+FRAMES       = 18
 HELD_FRAMES  = range(1, 14)
 STEP_FRAMES  = {"p": 14, "n": 15}
+KICK_FRAMES  = {"p": 16, "n": 17}
 BITS         = range(8, -1, -1)         # in the order they step
 RAMP_SLOPE   = 1e6                      # V/s, slower counts as DC
 DC_SLOPE     = 1e3                      # V/s
@@ -44,6 +46,7 @@ HOLD_STOP    = 9.5 * CLOCK              # s after the sampling edge, decision 9
 SETTLED_FROM = 8e-9                     # s after a step
 STEP_GUARD   = 0.6e-9                   # s before the next edge
 DECISION     = 6e-9                     # s from a driver edge to the decision
+READ_AHEAD   = 50e-12                   # s before a comparator clock edge
 FIT_POINTS   = 8
 
 PEDESTAL_DEGREE = 3
@@ -58,6 +61,7 @@ PARAMETER_NAMES = (
     + [f"tau_{side}_{order}" for side in "pn" for order in range(TAU_DEGREE + 1)]
     + [f"droop_{side}_{order}" for side in "pn" for order in range(DROOP_DEGREE + 1)]
     + ["ktc_p", "ktc_n", "cm_high", "offset_high", "cm_low", "offset_low", "noise_rms"]
+    + [f"kick_{role}_{side}" for role in ("lead", "lag") for side in "pn"]
     + [f"delay_input_{index}" for index in range(4)]
     + [f"delay_{index}" for index in range(4)]
 )
@@ -301,6 +305,54 @@ def bit_steps(table, side):
     return steps, settles
 
 
+def kickback(table, side, steps, droop):
+    """Charge the comparator takes from both plates as the higher one steps.
+
+    In the side's kick frame its plate stays the higher one while its bits
+    step and the comparator decides between them. Each plate is read just
+    before every decision. The stepping plate's fall beyond its bit step and
+    the other plate's fall are fitted against the fall of the higher plate,
+    over decisions 1 to 9, because decision 0 also carries the charge of the
+    first evaluation after tracking. The deck's decisions come 7.1 ns after
+    the driver edges, where a step has settled to a few uV, so no settling
+    residue is taken off. Returns (lead of this side, lag of the other side),
+    each a fall per volt of the higher plate's fall.
+    """
+    other = "n" if side == "p" else "p"
+    time = column(table, "time")
+    half = 0.5 * float(np.median(column(table, "v(vdd)")))
+    own_plate = column(table, f"v(top_{side})")
+    other_plate = column(table, f"v(top_{other})")
+    begin = frame_edges(table)[KICK_FRAMES[side]]
+    decisions = crossings(time, column(table, "v(comp_clk)"), half, +1)
+    decisions = decisions[(decisions > begin) & (decisions < begin + 10 * CLOCK)]
+    if len(decisions) != 10:
+        raise MeasurementError(f"{len(decisions)} decisions in the {side} kick frame, expected 10")
+
+    levels = {name: value_at(time, column(table, f"v(src_{name})"), begin) - SIDE_LEVEL
+              for name in (side, other)}
+    own = np.array([value_at(time, own_plate, at - READ_AHEAD) for at in decisions])
+    theirs = np.array([value_at(time, other_plate, at - READ_AHEAD) for at in decisions])
+    if np.any(own <= theirs):
+        raise MeasurementError(f"the {side} plate fell below the other in its kick frame")
+
+    falls, own_excess, other_excess = [], [], []
+    for index in range(1, 9):
+        bit = 8 - index
+        span = decisions[index + 1] - decisions[index]
+        own_fall = own[index] - own[index + 1] + evaluate(droop[side], levels[side]) * span
+        other_fall = theirs[index] - theirs[index + 1] + evaluate(droop[other], levels[other]) * span
+        falls.append(own[index] - own[index + 1])
+        own_excess.append(own_fall - steps[side][bit])
+        other_excess.append(other_fall)
+    falls = np.array(falls)
+    if np.any(falls <= 0):
+        raise MeasurementError(f"the {side} plate does not fall at every step of its kick frame")
+    weight = float(np.dot(falls, falls))
+    return (float(np.dot(falls, own_excess)) / weight,
+            float(np.dot(falls, other_excess)) / weight)
+
+
 # ------------------------------------------------------------------ parameter file
 
 def write_parameters(path, values, comment):
@@ -407,6 +459,7 @@ def characterise(folder, root="."):
                       render(read_bench(root, PLATES_DECK), header, netlist))
     table = read_table(os.path.join(folder, "characterise_plates.txt"))
     kelvin = setting["temperature"] + CELSIUS
+    steps, settles, droops = {}, {}, {}
     for side in "pn":
         capacitance = echoed(output, f"plate_capacitance_{side}")
         if capacitance <= 0:
@@ -420,13 +473,19 @@ def characterise(folder, root="."):
             values[f"tau_{side}_{order}"] = value
         for order, value in enumerate(droop):
             values[f"droop_{side}_{order}"] = value
+        droops[side] = droop
 
-        steps, settles = bit_steps(table, side)
+        steps[side], settles[side] = bit_steps(table, side)
         for bit in BITS:
-            if steps[bit] <= 0:
+            if steps[side][bit] <= 0:
                 raise MeasurementError(f"bit {bit} of side {side} does not pull its plate down")
-            values[f"step_{side}_{bit}"] = steps[bit]
-            values[f"settle_{side}_{bit}"] = settles[bit]
+            values[f"step_{side}_{bit}"] = steps[side][bit]
+            values[f"settle_{side}_{bit}"] = settles[side][bit]
+
+    for side, other in (("p", "n"), ("n", "p")):
+        lead, lag = kickback(table, side, steps, droops)
+        values[f"kick_lead_{side}"] = lead
+        values[f"kick_lag_{other}"] = lag
 
     details = {"integration_s": integration, "hold_v": hold,
                "plate_capacitance_p": echoed(output, "plate_capacitance_p"),

@@ -21,7 +21,7 @@ module mikrosar_model #(
     localparam real IdealVref     = 0.5;
     localparam real IdealDelay    = 100.0e-12;
     localparam real SmallestDrive = 1.0e-15;
-    localparam int  Names         = 72;
+    localparam int  Names         = 76;
     localparam int  P             = 0;
     localparam int  N             = 1;
 
@@ -55,6 +55,8 @@ module mikrosar_model #(
     real tau         [2][3];
     real droop       [2][3];
     real ktc         [2];
+    real kick_lead   [2];
+    real kick_lag    [2];
     real cm_high,  offset_high;
     real cm_low,   offset_low;
     real noise_rms;
@@ -83,6 +85,8 @@ module mikrosar_model #(
             for (int k = 0; k < 3; k++) names[index++] = $sformatf("tau_%s_%0d", sides[side], k);
             for (int k = 0; k < 3; k++) names[index++] = $sformatf("droop_%s_%0d", sides[side], k);
             names[index++] = $sformatf("ktc_%s", sides[side]);
+            names[index++] = $sformatf("kick_lead_%s", sides[side]);
+            names[index++] = $sformatf("kick_lag_%s", sides[side]);
         end
         names[index++] = "cm_high";
         names[index++] = "offset_high";
@@ -207,7 +211,9 @@ module mikrosar_model #(
             for (int k = 0; k < 4; k++) held_error[side][k] = value_of($sformatf("held_%s_%0d", sides[side], k));
             for (int k = 0; k < 3; k++) tau[side][k]        = value_of($sformatf("tau_%s_%0d", sides[side], k));
             for (int k = 0; k < 3; k++) droop[side][k]      = value_of($sformatf("droop_%s_%0d", sides[side], k));
-            ktc[side] = value_of($sformatf("ktc_%s", sides[side]));
+            ktc[side]       = value_of($sformatf("ktc_%s", sides[side]));
+            kick_lead[side] = value_of($sformatf("kick_lead_%s", sides[side]));
+            kick_lag[side]  = value_of($sformatf("kick_lag_%s", sides[side]));
         end
         cm_high     = value_of("cm_high");
         offset_high = value_of("offset_high");
@@ -245,6 +251,8 @@ module mikrosar_model #(
         foreach (droop[side, k])      droop[side][k]      = 0.0;
         ktc[P]      = 0.0;
         ktc[N]      = 0.0;
+        kick_lead   = '{0.0, 0.0};
+        kick_lag    = '{0.0, 0.0};
         cm_high     = 0.75;
         offset_high = 0.0;
         cm_low      = 0.5;
@@ -333,6 +341,12 @@ module mikrosar_model #(
     real held        [2];
     real level       [2];
 
+    // kickback state, cleared at every sampling instant
+    bit  first_decision;
+    int  leader;
+    real kicked      [2];
+    real highest_plate;
+
     function automatic real polynomial3(input real c0, input real c1, input real c2, input real x);
         return c0 + x * (c1 + x * c2);
     endfunction
@@ -398,6 +412,8 @@ module mikrosar_model #(
 
     always @(negedge sample) begin
         sampled_at     = now_seconds();
+        first_decision = 1'b1;
+        kicked         = '{0.0, 0.0};
         start_value[P] = inp;
         start_value[N] = inn;
         start_time[P]  = last_time[P];
@@ -462,6 +478,33 @@ module mikrosar_model #(
                         / ($ln(delay_input[k + 1]) - $ln(delay_input[k]));
     endfunction
 
+    // ------------------------------------------------------------------ kickback
+
+    // In reset the comparator's shared source node follows the higher top
+    // plate and cannot follow it down between decisions. The next evaluation
+    // and reset take charge from both plates, in proportion to how far the
+    // higher plate fell, with one coefficient for the plate that led and
+    // one for the other.
+    task automatic take_kickback(inout real plate_p, inout real plate_n);
+        real fall;
+        plate_p -= kicked[P];
+        plate_n -= kicked[N];
+        if (!first_decision) begin
+            fall = highest_plate - (plate_p > plate_n ? plate_p : plate_n);
+            if (fall > 0.0) begin
+                kicked[leader]     += kick_lead[leader] * fall;
+                kicked[1 - leader] += kick_lag[1 - leader] * fall;
+                plate_p -= (leader == P ? kick_lead[P] : kick_lag[P]) * fall;
+                plate_n -= (leader == N ? kick_lead[N] : kick_lag[N]) * fall;
+            end
+        end
+        first_decision = 1'b0;
+        leader         = plate_p > plate_n ? P : N;
+        highest_plate  = plate_p > plate_n ? plate_p : plate_n;
+    endtask
+
+    // ------------------------------------------------------------------ decisions
+
     int           decision_number = 0;
     logic [32:0]  decision_done;
     real          top_p;
@@ -481,6 +524,7 @@ module mikrosar_model #(
         top_p   = top_plate(P, dac_p, elapsed);
         top_n   = top_plate(N, dac_n, elapsed);
         step_waiting = 1'b0;
+        take_kickback(top_p, top_n);
 
         overdrive = top_p - top_n - offset_at(0.5 * (top_p + top_n));
         if (noisy)

@@ -20,6 +20,8 @@ TAU      = [1.13e-9, -0.82e-9, -0.13e-9]
 DROOP    = [-430.0, -1440.0, 14900.0]
 STEPS    = {bit: 0.2379 * 2.0 ** (bit - 8) * (1 + 0.003 * bit) for bit in range(9)}
 SETTLING = 0.8e-9
+LEAD     = {"p": 0.0014, "n": 0.0019}
+LAG      = {"p": 0.0021, "n": 0.0025}
 
 
 def edge(time, start, low, high):
@@ -214,13 +216,24 @@ LEVELS = [0, -0.24, 0.24, -0.16, 0.16, -0.08, 0.08, 0, -0.16, -0.16, 0, 0, 0.16,
 SLOPES = [0] * 8 + [3.5e6, -3.5e6] * 3
 
 
-def plates_table(path, leave_out=None):
-    """Sampler frames and bit steps with known pedestal, delay, droop and steps."""
-    time = np.arange(0, START + 15 * FRAME + 14 * CLOCK, 0.1e-9)
+def kick_level(side, frame):
+    stepping = [name for name, number in ch.KICK_FRAMES.items() if number == frame][0]
+    return 1.0 if side == stepping else 0.5
+
+
+def plates_table(path, leave_out=None, overstep=0.0):
+    """Sampler frames and bit steps with known pedestal, delay, droop, steps and kickback."""
+    time = np.arange(0, START + 17 * FRAME + 14 * CLOCK, 0.1e-9)
     drive = np.zeros_like(time)
+    clock = np.zeros_like(time)
     columns = {"time": time}
-    instants = [START + frame * FRAME + 4 * CLOCK for frame in range(16)]
-    for frame in range(16):
+    instants = [START + frame * FRAME + 4 * CLOCK for frame in range(18)]
+    for frame in ch.KICK_FRAMES.values():
+        for decision in range(10):
+            rise = instants[frame] + (decision + 0.5) * CLOCK
+            clock += edge(time, rise - EDGE / 2, 0, SUPPLY) - edge(time, rise + CLOCK / 2, 0, SUPPLY)
+    columns["v(comp_clk)"] = clock
+    for frame in range(18):
         rise = START + frame * FRAME
         drive += edge(time, rise, 0, SUPPLY) - edge(time, instants[frame] - EDGE / 2, 0, SUPPLY)
     columns["v(sample_in)"] = drive
@@ -230,13 +243,15 @@ def plates_table(path, leave_out=None):
     for side, sign in (("p", 1), ("n", -1)):
         source = np.full_like(time, 0.75)
         plate = np.full_like(time, 0.75)
-        for frame in range(16):
+        for frame in range(18):
             begin, instant = START + frame * FRAME, instants[frame]
             inside = (time >= begin) & (time < begin + FRAME)
             if frame < 14:
                 level, slope = 0.75 + sign * LEVELS[frame], sign * SLOPES[frame]
-            else:
+            elif frame < 16:
                 level, slope = 1.0, 0.0
+            else:
+                level, slope = kick_level(side, frame), 0.0
             source[inside] = level + slope * (time[inside] - instant)
             x = level - 0.75
             held = (level + np.polynomial.polynomial.polyval(x, PEDESTAL)
@@ -249,13 +264,26 @@ def plates_table(path, leave_out=None):
                     switched = instant + (9 - bit) * CLOCK
                     after = hold & (time >= switched)
                     plate[after] -= STEPS[bit] * (1 - np.exp(-(time[after] - switched) / SETTLING))
+            # the stepping plate falls by its step and its lead share of
+            # that fall, the other plate by its lag share, both settled by
+            # the next decision as in the deck
+            for stepping, number in ch.KICK_FRAMES.items():
+                if frame != number:
+                    continue
+                for bit in ch.BITS:
+                    switched = instant + (9 - bit) * CLOCK
+                    after = hold & (time >= switched)
+                    fall = STEPS[bit] / (1 - LEAD[stepping])
+                    share = (1 + overstep) * fall if side == stepping else LAG[side] * fall
+                    plate[after] -= share * (1 - np.exp(-(time[after] - switched) / (SETTLING / 4)))
         columns[f"v(src_{side})"] = source
         columns[f"v(top_{side})"] = plate
         for bit in range(9):
-            frame = ch.STEP_FRAMES[side]
-            switched = instants[frame] + (9 - bit) * CLOCK
-            columns[f"v(dac{side}{bit})"] = (edge(time, switched - EDGE / 2, 0, SUPPLY)
-                                             - edge(time, instants[frame] + 10 * CLOCK, 0, SUPPLY))
+            columns[f"v(dac{side}{bit})"] = np.zeros_like(time)
+            for frame in (ch.STEP_FRAMES[side], ch.KICK_FRAMES[side]):
+                switched = instants[frame] + (9 - bit) * CLOCK
+                columns[f"v(dac{side}{bit})"] += (edge(time, switched - EDGE / 2, 0, SUPPLY)
+                                                  - edge(time, instants[frame] + 10 * CLOCK, 0, SUPPLY))
     if leave_out:
         del columns[leave_out]
     write_columns(path, columns)
@@ -284,6 +312,37 @@ def test_bit_steps_and_residuals_recovered(plates, side):
     left = STEPS[8] * math.exp(-(ch.DECISION - EDGE / 2) / SETTLING)
     assert settles[8] == pytest.approx(left, rel=0.15)
     assert settles[8] > settles[4] > 0
+
+
+def kickback_terms(table):
+    steps, droops = {}, {}
+    for side in "pn":
+        droops[side] = ch.sampler_fits(ch.held_samples(table, side))[2]
+        steps[side] = ch.bit_steps(table, side)[0]
+    return {side: ch.kickback(table, side, steps, droops) for side in "pn"}
+
+
+def test_kickback_recovered(plates):
+    # The lead carries the bit steps' own error, which is 8e-5 of a step
+    # with this slow settling, hence the looser bound.
+    terms = kickback_terms(plates)
+    assert terms["p"][0] == pytest.approx(LEAD["p"], abs=1e-4)
+    assert terms["p"][1] == pytest.approx(LAG["n"], rel=0.01)
+    assert terms["n"][0] == pytest.approx(LEAD["n"], abs=1e-4)
+    assert terms["n"][1] == pytest.approx(LAG["p"], rel=0.01)
+
+
+def test_kickback_needs_higher_plate_and_clock(tmp_path):
+    # steps 2.6 times too large take the stepping plate below the other
+    path = tmp_path / "overstep.txt"
+    plates_table(path, overstep=1.6)
+    with pytest.raises(MeasurementError):
+        kickback_terms(read_table(str(path)))
+
+    path = tmp_path / "unclocked.txt"
+    plates_table(path, leave_out="v(comp_clk)")
+    with pytest.raises(MeasurementError):
+        kickback_terms(read_table(str(path)))
 
 
 def test_plates_missing_vector_fails(tmp_path):

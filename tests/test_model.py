@@ -99,6 +99,57 @@ def test_small_msb_step_opens_missing_codes(binary, tmp_path):
     assert result.dnl_lsb == pytest.approx(1.0)
 
 
+def kick_reference(level, lead, lag):
+    """Monotonic SAR whose plates lose charge as the higher plate falls."""
+    plates = [0.75 + level / 2, 0.75 - level / 2]
+    kicked = [0.0, 0.0]
+    highest, leader = None, 0
+    bits = []
+    for decision in range(10):
+        if highest is not None:
+            fall = highest - max(plates)
+            if fall > 0:
+                for side in (0, 1):
+                    share = (lead if side == leader else lag)[side] * fall
+                    kicked[side] += share
+                    plates[side] -= share
+        leader = 0 if plates[0] > plates[1] else 1
+        highest = max(plates)
+        difference = plates[0] - plates[1]
+        assert abs(difference) > 1e-5, "a level too close to a threshold"
+        bits.append(int(difference > 0))
+        if decision < 9:
+            plates[1 - bits[-1]] -= 0.5 * 2 ** (8 - decision) / 512
+    return int("".join(map(str, bits)), 2)
+
+
+KICK_LEVELS = [0.4512, -0.4512, 0.2071, -0.0903, 0.0257, -0.3313]
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_kickback_moves_codes(binary, tmp_path, side):
+    # A lag term on one side only lowers that plate whenever the other one
+    # leads, so the codes move away from that side's input: up for the n
+    # plate, down for the p plate.
+    lead = {"p": 0.0, "n": 0.0}
+    lag = {"p": 0.0, "n": 0.0}
+    lead[side] = 0.004
+    lag[side] = 0.01
+    params = edited(tmp_path, {"kick_lead_p": lead["p"], "kick_lead_n": lead["n"],
+                               "kick_lag_p": lag["p"], "kick_lag_n": lag["n"]})
+    codes = model_sim.run_dc(binary, tmp_path, params, KICK_LEVELS)
+    expected = [kick_reference(level, (lead["p"], lead["n"]), (lag["p"], lag["n"]))
+                for level in KICK_LEVELS]
+    assert codes == expected
+
+    # the trailing plate at 0.4512 V of input loses about 4.5 mV
+    sign = 1 if side == "n" else -1
+    level = sign * 0.4512
+    moved = codes[KICK_LEVELS.index(level)] - ideal_code(level)
+    assert sign * moved >= 4
+    assert abs(moved) <= 6
+
+
 SLOW = {"delay_input_0": 0.01, "delay_input_1": 0.02, "delay_input_2": 0.1, "delay_input_3": 0.2,
         "delay_0": 20e-9, "delay_1": 10e-9, "delay_2": 1e-9, "delay_3": 0.5e-9}
 HALF_PERIOD = 7142.856e-12

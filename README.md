@@ -128,7 +128,7 @@ The benches are listed in the following table.
 | sequencer_bench | benches/sequencer_bench.sv with model/mikrosar_model.sv | measure/logic_bench.py |
 | sequencer_reset | benches/sequencer_reset.sv | measure/logic_bench.py |
 
-The model's benches characterise the blocks at the corner and mismatch sample of the run, through the same header and netlist as every other bench, and write the parameter file that model/mikrosar_model.sv reads. characterise_comparator.sp bisects the offset at 0.75 V and 0.5 V common mode and times decisions at 1, 3, 10 and 30 mV of overdrive past the offset at 0.5 V. characterise_noise.sp runs .noise on the comparator with its clock high and both first-stage nodes held at their level halfway through the integration of a 1 mV decision, and integrates the input-referred density from 1 kHz to 1/(2 T_int), with T_int taken from the delay run. The comparator noise is therefore an estimate from .noise, not a transient figure. characterise_plates.sp holds both samplers, arrays, drivers and the comparator (in reset) as in the converter, and reads the held error against DC level and against ramp slope, the hold droop, each bit's settled step and its residual 6 ns after its driver edge, and each plate's capacitance for kT/C at the corner's temperature. The model bench then finds the model's own range, converts a 4096-sample sine in bin 1993 at -0.5 dBFS of that range with noise on (SNDR by measure/spectrum.py, only DC and the tone bin left out), and a slow ramp with about 20 hits a code (DNL and INL by code density). Attempts on the agreement row are recorded in doc/model_attempts.md.
+The model's benches characterise the blocks at the corner and mismatch sample of the run, through the same header and netlist as every other bench, and write the parameter file that model/mikrosar_model.sv reads. characterise_comparator.sp bisects the offset at 0.75 V and 0.5 V common mode and times decisions at 1, 3, 10 and 30 mV of overdrive past the offset at 0.5 V. characterise_noise.sp runs .noise on the comparator with its clock high and both first-stage nodes held at their level halfway through the integration of a 1 mV decision, and integrates the input-referred density from 1 kHz to 1/(2 T_int), with T_int taken from the delay run. The comparator noise is therefore an estimate from .noise, not a transient figure. characterise_plates.sp holds both samplers, arrays, drivers and the comparator as in the converter, and reads the held error against DC level and against ramp slope, the hold droop, each bit's settled step and its residual 6 ns after its driver edge, and each plate's capacitance for kT/C at the corner's temperature, with the comparator in reset. In its last two frames the comparator decides as in a conversion while one side's bits step from the higher plate, and both plates are read just before each decision for the kickback coefficients. The model bench then finds the model's own range, converts a 4096-sample sine in bin 1993 at -0.5 dBFS of that range with noise on (SNDR by measure/spectrum.py, only DC and the tone bin left out), and a slow ramp with about 20 hits a code (DNL and INL by code density). Attempts on the agreement row are recorded in doc/model_attempts.md.
 
 CI (.ci/run) installs what it uses, builds the cosim library and the comparator's GDS, runs `make test` and `make rules`, then `signoff run` on each configuration in signoff/, checks that the converter's run used the extracted comparator, and prints signoff/pending. It needs ngspice 45, Verilator, Icarus Verilog, KLayout, the signoff command and the IHP SG13G2 kit under PDK_ROOT, which come with the machine. The crossings run outside CI with `make crossings`.
 

@@ -9,10 +9,12 @@ The model follows the converter's cycle. The sequencer's `sample`, `comp_clk`, `
 1. At the falling edge of `sample`, each side holds its input plus the sampler's held error. The error is the pedestal polynomial of the input level, less the tracking delay polynomial times the input's slope at that instant, plus a kT/C draw.
 2. The held plates droop at a rate that is a polynomial of the input level, applied over the time since sampling.
 3. Each top plate falls by its side's measured step as a `dac_p` or `dac_n` bit rises, and returns when the bit falls.
-4. At each rising edge of `comp_clk` (a falling edge of clk), the settling residue of the most recent step is added on the side that stepped. The comparator compares the top plates' difference against its offset, interpolated linearly in their common mode between 0.5 and 0.75 V, with a seeded Gaussian noise draw.
+4. At each rising edge of `comp_clk` (a falling edge of clk), the settling residue of the most recent step is added on the side that stepped, and both plates lose the charge that the comparator's input pair took from them since the last decision (the kickback, below). The comparator compares the top plates' difference against its offset, interpolated linearly in their common mode between 0.5 and 0.75 V, with a seeded Gaussian noise draw.
 5. The result reaches `cmp` after the comparator's delay at that overdrive, interpolated in ln(input). A decision that is not ready before `comp_clk` falls is lost, and `cmp` keeps the value that the SR latch held, which the sequencer then captures.
 
 The comparator noise is an estimate from .noise of the first stage over its integration time, because ngspice gives no device noise in a transient.
+
+The kickback term follows the comparator's shared source node. In reset that node follows the higher top plate but cannot follow it down, so after every fall of the higher plate the next evaluation and reset take charge from both plates. The model keeps the highest plate of the previous decision and, at each decision, takes from each plate its coefficient times the fall of the highest plate since then. The plate that was the higher one at the previous decision uses its kick_lead coefficient and the other plate its kick_lag coefficient. The losses add up over a conversion and are cleared at the sampling instant. At ss_cold the characterisation gives about 2.3e-3 for the lag and 1.5e-3 for the lead coefficients (`signoff sim` of model_agreement, 2026-12-25), so an input of 0.45 V leaves the trailing plate about 0.35 mV lower than the leading one by the last decision.
 
 The input is taken as piecewise linear between its updates, as a real-number source on a time grid gives it. The held level is interpolated in the segment that holds the sampling instant, and the slope is that segment's. Updates further apart than the parameter SlopeWindow (10 ns) are steps, so a DC level has no slope. A source on a coarser grid must be resampled before it reaches the model.
 
@@ -33,7 +35,7 @@ The plusargs are listed in the following table.
 | Plusarg | Default | Meaning |
 |---|---|---|
 | +params=PATH | none | parameter file, required unless +ideal is given |
-| +ideal | off | every error off: steps of vref 2^K/512 from vref = 0.5 V, no offset, noise, droop, settling or sampler error, 100 ps comparator delay |
+| +ideal | off | every error off: steps of vref 2^K/512 from vref = 0.5 V, no offset, noise, droop, settling, kickback or sampler error, 100 ps comparator delay |
 | +noise=0 or 1 | 1 | draw the comparator noise and kT/C |
 | +seed=N | 1 | seed of the noise draws |
 
@@ -54,6 +56,8 @@ The names are listed in the following table.
 | tau_p_0 to tau_p_2, tau_n_0 to tau_n_2 | tracking delay t0 + t1 x + t2 x^2 (s); the held error adds minus the delay times the input's slope |
 | droop_p_0 to droop_p_2, droop_n_0 to droop_n_2 | droop rate of the held plate against x (V/s) |
 | ktc_p, ktc_n | rms sampled noise of each side (V) |
+| kick_lead_p, kick_lead_n | fall of that side's plate per volt of fall of the higher plate while that side was the higher one at the previous decision (V/V) |
+| kick_lag_p, kick_lag_n | fall of that side's plate per volt of fall of the higher plate while the other side was the higher one (V/V) |
 | cm_high, offset_high | comparator offset (V) at common mode cm_high |
 | cm_low, offset_low | comparator offset (V) at common mode cm_low |
 | noise_rms | comparator input-referred rms noise (V), an estimate from .noise |
