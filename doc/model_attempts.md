@@ -32,3 +32,43 @@ The missing term is the charge that the comparator's input pair exchanges with t
 The plates deck was changed to clock the comparator in every sampler frame as in a conversion (comp_clk from the inverted clock gated by a sequencer-like enable, through the kit's and2 and buf_4 cells) and to read the held level and droop from a line through decisions 3 to 9, carried back to the sampling edge. With static plates the first decision cost only 0.1 to 0.4 mV and later ones about 4 uV each, against 0.6 to 0.8 mV in the converter. The pedestal gain moved from 3.389 to 3.371 % at tt, and the codes did not change: code_error_lsb stayed 1 at tt and 2 at ss_cold. The run took about 90 CPU seconds more, so the change was taken out again.
 
 The loss therefore needs the plates to move between decisions as they do in a conversion. A third attempt would drive the bits of each DC frame with the pattern that the converter gives for that level, so that the plates follow a conversion's path while the comparator decides, and read the held level from the late decisions. It has not been run.
+
+## 3 Kickback from the fall of the higher plate
+
+The mechanism was first checked on a waveform. The converter deck of the ss_cold run of attempt 1 was rerun by hand with the top plates, comp_clk, the dac drives and the comparator's two input-pair sources saved. In reset the two sources sit within 0.3 mV of each other, because the switching pair joins them to the tail node, and stay 0.20 to 0.33 V below the higher top plate. After every fall of the higher plate they follow it down by the next decision. When the plate that stepped ends below the other, they stop at the other plate's level.
+
+Each plate's loss between two decisions, beyond the bit steps measured in reset, was then fitted over the 72 intervals of the eight conversions. The fits are compared in the following table.
+
+| Loss taken proportional to | Coefficients | Residual rms (uV) | Worst residual (uV) |
+|---|---|---|---|
+| fall of the higher plate, one coefficient for the plate that was higher and one for the other | 1.73e-3, 2.31e-3 | 49 | 166 |
+| the steps switched, one coefficient for the own plate and one for the other plate | 1.42e-3, 1.89e-3 | 70 | 308 |
+| both of the above | | 49 | 169 |
+
+Each fit also carries a loss common to both plates at the first decision (0.13 to 0.15 mV), which is the first evaluation after tracking seen in attempt 2. The loss therefore follows the fall of the higher plate, not the bit that switched, so the model takes it that way instead of a cross term for each bit. The first decision's loss is common to both plates and was left out of the model.
+
+The model keeps the highest plate of the previous decision. At each decision both plates lose a coefficient times the fall of the highest plate since then, kick_lead for the plate that was the higher one and kick_lag for the other (doc/model.md, section 3). The plates deck gained two frames. In frame 16 the p input is at 1.0 V and the n input at 0.5 V, and the p bits step as after decisions 0 to 8 while the comparator is clocked as in a conversion through the kit's buf_4, so the p plate stays the higher one throughout. Frame 17 is the mirror image for the n side. Both plates are read 50 ps before each rising edge of comp_clk. The stepping plate's fall beyond its step (from frames 14 and 15, in reset) and the other plate's fall, each corrected for droop, are fitted against the stepping plate's fall over decisions 1 to 9. The step, settle, held error and droop values are unchanged, because frames 1 to 15 are.
+
+The coefficients found are given in the following table (`signoff sim signoff/mikrosar.toml model_agreement --corner CORNER --samples 0`, 2026-12-25).
+
+| Corner | kick_lead_p | kick_lead_n | kick_lag_p | kick_lag_n |
+|---|---|---|---|---|
+| ss_cold | 1.40e-3 | 1.50e-3 | 2.35e-3 | 2.27e-3 |
+| tt | 1.99e-3 | 2.09e-3 | 2.79e-3 | 2.70e-3 |
+
+The codes of the agreement runs are given in the following table.
+
+| Input (V) | tt, transistors | tt, model | ss_cold, transistors | ss_cold, model |
+|---|---|---|---|---|
+| +0.064 | 583 | 583 | 582 | 582 |
+| -0.448 | 13 | 14 | 19 | 19 |
+| +0.320 | 868 | 867 | 864 | 863 |
+| -0.192 | 298 | 298 | 300 | 300 |
+| +0.448 | 1010 | 1009 | 1005 | 1004 |
+| -0.064 | 440 | 440 | 441 | 441 |
+| +0.192 | 725 | 725 | 723 | 722 |
+| -0.320 | 155 | 155 | 159 | 160 |
+
+code_error_lsb was 1 at tt and 1 at ss_cold, so the row is met at both. The model's codes still sit up to 1 LSB closer to mid-scale than the transistors' at five of the sixteen inputs, so a small part of the gain (under 0.1 %) is still missing.
+
+The plates deck took 48.7 CPU s at ss_cold against 30.6 s before (hand runs of the rendered deck), and one agreement run took 185 CPU s at ss_cold and 177 s at tt, against 161 s at ss_cold before. The model bench at ss_cold took 98.6 CPU s with another run on the machine and gave sndr_db = 59.52 (`signoff sim signoff/mikrosar.toml model --corner ss_cold --samples 0`, 2026-12-25, model).
