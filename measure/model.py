@@ -72,6 +72,8 @@ def parameter_figures(values):
         figures[f"tau_{side}_ps"]             = values[f"tau_{side}_0"] * 1e12
         figures[f"tau_linear_{side}_ps"]      = values[f"tau_{side}_1"] * EDGE_X * 1e12
         figures[f"tau_square_{side}_ps"]      = values[f"tau_{side}_2"] * EDGE_X ** 2 * 1e12
+        figures[f"kick_lead_{side}_pct"]      = values[f"kick_lead_{side}"] * 1e2
+        figures[f"kick_lag_{side}_pct"]       = values[f"kick_lag_{side}"] * 1e2
     return figures
 
 

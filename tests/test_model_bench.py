@@ -37,3 +37,15 @@ def test_seed(monkeypatch):
     monkeypatch.setenv("SIGNOFF_SEED", "four")
     with pytest.raises(MeasurementError):
         model.seed()
+
+
+def test_kickback_figures_per_side():
+    from measure.characterise import PARAMETER_NAMES
+    values = {name: 0.0 for name in PARAMETER_NAMES}
+    values.update({"kick_lead_p": 0.0014, "kick_lead_n": 0.0015,
+                   "kick_lag_p": 0.0023, "kick_lag_n": 0.0027})
+    figures = model.parameter_figures(values)
+    assert figures["kick_lead_p_pct"] == pytest.approx(0.14)
+    assert figures["kick_lead_n_pct"] == pytest.approx(0.15)
+    assert figures["kick_lag_p_pct"] == pytest.approx(0.23)
+    assert figures["kick_lag_n_pct"] == pytest.approx(0.27)
