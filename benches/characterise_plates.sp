@@ -274,12 +274,13 @@ xdrv_n1  dacn1  botn1  vref  0  dac_driver  fingers=1
 xdrv_n0  dacn0  botn0  vref  0  dac_driver  fingers=1
 
 * ------------------------------------------------------------------ comparator
-* Held in reset up to frame 16, so that it loads the plates as it does
-* between decisions. From frame 16 on it decides in the low half of every
-* clock period, as in a conversion, so that the charge its input pair takes
-* from the plates as they step is in the readings of frames 16 and 17.
-vcclk      cclk_src  0  pulse(0 {vdd} {leadp + 0.5*period} {edge} {edge} {period/2 - edge} {period})
-rcclk      cclk_src  cclk_in  50
+* Held in reset outside frames 16 and 17, so that it loads the plates as it
+* does between decisions. In those two frames it decides ten times in the
+* low half of the clock, as in a conversion, so that the charge its input
+* pair takes from the plates as they step is in their readings.
+vcclk_p    cclk_src  cclk_mid  pulse(0 {vdd} {leadp + 0.5*period} {edge} {edge} {period/2 - edge} {period} 10)
+vcclk_n    cclk_mid  0         pulse(0 {vdd} {leadn + 0.5*period} {edge} {edge} {period/2 - edge} {period} 10)
+rcclk      cclk_src  cclk_in   50
 xbuf_cclk  comp_clk  cclk_in  vddd  0  sg13g2_buf_4
 xcmp       top_p  top_n  comp_clk  outp  outn  vdd  0  comparator
 xbuf_cmp   cmp_p  outp  vddd  0  sg13g2_buf_1
