@@ -14,7 +14,7 @@ The model follows the converter's cycle. The sequencer's `sample`, `comp_clk`, `
 
 The comparator noise is an estimate from .noise of the first stage over its integration time, because ngspice gives no device noise in a transient.
 
-The kickback term follows the comparator's shared source node. In reset that node follows the higher top plate but cannot follow it down, so after every fall of the higher plate the next evaluation and reset take charge from both plates. The model keeps the highest plate of the previous decision and, at each decision, takes from each plate its coefficient times the fall of the highest plate since then. The plate that was the higher one at the previous decision uses its kick_lead coefficient and the other plate its kick_lag coefficient. The losses add up over a conversion and are cleared at the sampling instant. At ss_cold the characterisation gives about 2.3e-3 for the lag and 1.5e-3 for the lead coefficients (`signoff sim` of model_agreement, 2026-12-25), so an input of 0.45 V leaves the trailing plate about 0.35 mV lower than the leading one by the last decision.
+The kickback term follows the comparator's shared source node. In reset that node follows the higher top plate but cannot follow it down, so after every fall of the higher plate the next evaluation and reset take charge from both plates. The model keeps the highest plate of the previous decision and, at each decision, takes from each plate its coefficient times the fall of the highest plate since then. The plate that was the higher one at the previous decision uses its kick_lead coefficient and the other plate its kick_lag coefficient. The losses add up over a conversion and are cleared at the sampling instant. At ss_cold the characterisation gives about 2.3e-3 for the lag and 1.5e-3 for the lead coefficients (`signoff sim` of model_agreement, 2026-12-25, doc/model_attempts.md), so an input of 0.45 V leaves the trailing plate about 0.35 mV lower than the leading one by the last decision.
 
 The input is taken as piecewise linear between its updates, as a real-number source on a time grid gives it. The held level is interpolated in the segment that holds the sampling instant, and the slope is that segment's. Updates further apart than the parameter SlopeWindow (10 ns) are steps, so a DC level has no slope. A source on a coarser grid must be resampled before it reaches the model.
 

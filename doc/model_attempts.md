@@ -35,7 +35,7 @@ The loss therefore needs the plates to move between decisions as they do in a co
 
 ## 3 Kickback from the fall of the higher plate
 
-The mechanism was first checked on a waveform. The converter deck of the ss_cold run of attempt 1 was rerun by hand with the top plates, comp_clk, the dac drives and the comparator's two input-pair sources saved. In reset the two sources sit within 0.3 mV of each other, because the switching pair joins them to the tail node, and stay 0.20 to 0.33 V below the higher top plate. After every fall of the higher plate they follow it down by the next decision. When the plate that stepped ends below the other, they stop at the other plate's level.
+The mechanism was first checked on a waveform. The converter deck of the ss_cold run of attempt 1 was rerun by hand with the top plates, comp_clk, the dac drives and the comparator's two input-pair sources saved. In reset the two sources sit within 0.3 mV of each other, because the switching pair joins them to the tail node, and stay 0.20 to 0.33 V below the higher top plate. Every evaluation pulls them to ground, and the reset that follows lifts them only as far as the higher plate then allows, so after every fall of the higher plate they sit lower at the next decision. When the plate that stepped ends below the other, they stop at the other plate's level.
 
 Each plate's loss between two decisions, beyond the bit steps measured in reset, was then fitted over the 72 intervals of the eight conversions. The fits are compared in the following table.
 
@@ -47,28 +47,32 @@ Each plate's loss between two decisions, beyond the bit steps measured in reset,
 
 Each fit also carries a loss common to both plates at the first decision (0.13 to 0.15 mV), which is the first evaluation after tracking seen in attempt 2. The loss therefore follows the fall of the higher plate, not the bit that switched, so the model takes it that way instead of a cross term for each bit. The first decision's loss is common to both plates and was left out of the model.
 
-The model keeps the highest plate of the previous decision. At each decision both plates lose a coefficient times the fall of the highest plate since then, kick_lead for the plate that was the higher one and kick_lag for the other (doc/model.md, section 3). The plates deck gained two frames. In frame 16 the p input is at 1.0 V and the n input at 0.5 V, and the p bits step as after decisions 0 to 8 while the comparator is clocked as in a conversion through the kit's buf_4, so the p plate stays the higher one throughout. Frame 17 is the mirror image for the n side. Both plates are read 50 ps before each rising edge of comp_clk. The stepping plate's fall beyond its step (from frames 14 and 15, in reset) and the other plate's fall, each corrected for droop, are fitted against the stepping plate's fall over decisions 1 to 9. The step, settle, held error and droop values are unchanged, because frames 1 to 15 are.
+The model keeps the highest plate of the previous decision. At each decision both plates lose a coefficient times the fall of the highest plate since then, kick_lead for the plate that was the higher one and kick_lag for the other (doc/model.md, section 3). The plates deck gained two frames. In frame 16 the p input is at 1.0 V and the n input at 0.5 V, and the p bits step as after decisions 0 to 8 while the comparator, clocked through the kit's buf_4, takes the ten decisions of a conversion, so the p plate stays the higher one throughout. Frame 17 is the mirror image for the n side, and the comparator stays in reset in every other frame. Both plates are read 50 ps before each rising edge of comp_clk. The stepping plate's fall beyond its step (from frames 14 and 15, in reset) and the other plate's fall, each corrected for droop, are fitted against the stepping plate's fall over decisions 1 to 9. The step, settle, held error and droop values are unchanged, because frames 1 to 15 are.
 
 The coefficients found are given in the following table (`signoff sim signoff/mikrosar.toml model_agreement --corner CORNER --samples 0`, 2026-12-25).
 
 | Corner | kick_lead_p | kick_lead_n | kick_lag_p | kick_lag_n |
 |---|---|---|---|---|
-| ss_cold | 1.40e-3 | 1.50e-3 | 2.35e-3 | 2.27e-3 |
-| tt | 1.99e-3 | 2.09e-3 | 2.79e-3 | 2.70e-3 |
+| tt | 1.99e-3 | 2.11e-3 | 2.74e-3 | 2.70e-3 |
+| ss_cold | 1.41e-3 | 1.50e-3 | 2.29e-3 | 2.27e-3 |
+| ss_hot | 1.47e-3 | 1.61e-3 | 2.64e-3 | 2.61e-3 |
+| ff_cold | 2.17e-3 | 2.30e-3 | 2.87e-3 | 2.82e-3 |
 
-The codes of the agreement runs are given in the following table.
+With the ss_cold coefficients, the model's plate difference built from the hand run's own decisions and decision-0 plates stays within 0.11 mV of the transistors' at every decision of the eight conversions, against 0.38 mV without the term.
 
-| Input (V) | tt, transistors | tt, model | ss_cold, transistors | ss_cold, model |
-|---|---|---|---|---|
-| +0.064 | 583 | 583 | 582 | 582 |
-| -0.448 | 13 | 14 | 19 | 19 |
-| +0.320 | 868 | 867 | 864 | 863 |
-| -0.192 | 298 | 298 | 300 | 300 |
-| +0.448 | 1010 | 1009 | 1005 | 1004 |
-| -0.064 | 440 | 440 | 441 | 441 |
-| +0.192 | 725 | 725 | 723 | 722 |
-| -0.320 | 155 | 155 | 159 | 160 |
+The codes of the same runs are given in the following table.
 
-code_error_lsb was 1 at tt and 1 at ss_cold, so the row is met at both. The model's codes still sit up to 1 LSB closer to mid-scale than the transistors' at five of the sixteen inputs, so a small part of the gain (under 0.1 %) is still missing.
+| Input (V) | tt, transistors | tt, model | ss_cold, transistors | ss_cold, model | ss_hot, transistors | ss_hot, model | ff_cold, transistors | ff_cold, model |
+|---|---|---|---|---|---|---|---|---|
+| +0.064 | 583 | 583 | 582 | 582 | 582 | 582 | 584 | 583 |
+| -0.448 | 13 | 14 | 19 | 19 | 19 | 19 | 7 | 7 |
+| +0.320 | 868 | 867 | 864 | 863 | 864 | 863 | 872 | 871 |
+| -0.192 | 298 | 298 | 300 | 300 | 300 | 300 | 295 | 295 |
+| +0.448 | 1010 | 1009 | 1005 | 1004 | 1005 | 1004 | 1016 | 1015 |
+| -0.064 | 440 | 440 | 441 | 441 | 441 | 441 | 439 | 439 |
+| +0.192 | 725 | 725 | 723 | 722 | 723 | 723 | 728 | 727 |
+| -0.320 | 155 | 156 | 159 | 160 | 159 | 159 | 151 | 151 |
 
-The plates deck took 48.7 CPU s at ss_cold against 30.6 s before (hand runs of the rendered deck), and one agreement run took 185 CPU s at ss_cold and 177 s at tt, against 161 s at ss_cold before. The model bench at ss_cold took 98.6 CPU s with another run on the machine and gave sndr_db = 59.52 (`signoff sim signoff/mikrosar.toml model --corner ss_cold --samples 0`, 2026-12-25, model).
+code_error_lsb was 1 at each of the four corners, so the row is met there. It is met with no margin, because at every corner two to five inputs still differ by 1 LSB, mostly with the model's code nearer mid-scale.
+
+The plates deck took 46.6 CPU s at ss_cold against 30.6 s before (hand runs of the rendered deck). One agreement run took 175 to 185 CPU s over the four corners, against 161 s at ss_cold before. The model bench at ss_cold took 93.2 CPU s with another run on the machine and gave sndr_db = 59.54 (`signoff sim signoff/mikrosar.toml model --corner ss_cold --samples 0`, 2026-12-25, model).

@@ -10,4 +10,4 @@ In reset the comparator's two input-pair sources are joined through the switchin
 
 ## Fix
 
-The model takes a kickback term from the fall of the higher plate, with one coefficient for the plate that led and one for the other, and the plates deck measures both with the comparator deciding while one side's bits step from the higher plate. The bench then read 1 LSB at ss_cold and at tt (doc/model_attempts.md, section 3).
+The model takes a kickback term from the fall of the higher plate, with one coefficient for the plate that led and one for the other, and the plates deck measures both with the comparator deciding while one side's bits step from the higher plate. The bench then read 1 LSB at tt, ss_cold, ss_hot and ff_cold (doc/model_attempts.md, section 3).
