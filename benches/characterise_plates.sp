@@ -1,6 +1,6 @@
-sampler and array characterisation, held error, droop, bit steps and plate capacitance
+sampler and array characterisation, held error, droop, bit steps, kickback and plate capacitance
 * ==============================================================================
-* characterise_plates.sp : held error, droop, bit steps, plate capacitance
+* characterise_plates.sp : held error, droop, bit steps, kickback, plate capacitance
 * ==============================================================================
 
 .param period = 14.2857n
