@@ -12,12 +12,12 @@ from measure.waveform import MeasurementError
 
 ROOT    = Path(__file__).resolve().parents[1]
 RTL     = ROOT / "rtl" / "sar_sequencer.sv"
-MODEL   = ROOT / "model" / "mikrosar_model.sv"
+MODEL   = [ROOT / "model" / "mikrosar_text.sv", ROOT / "model" / "mikrosar_model.sv"]
 TIMEOUT = 300                           # s, compile or run
 
 # bench: (sources besides the RTL, plusargs, figures it must print)
 BENCHES = {
-    "sequencer_bench": ([MODEL, ROOT / "benches" / "sequencer_bench.sv"], ["+ideal"],
+    "sequencer_bench": ([*MODEL, ROOT / "benches" / "sequencer_bench.sv"], ["+ideal"],
                         ("failures", "checked")),
     "sequencer_reset": ([ROOT / "benches" / "sequencer_reset.sv"], [],
                         ("unknown_outputs", "checked")),

@@ -9,7 +9,8 @@ from pathlib import Path
 from measure.waveform import MeasurementError
 
 ROOT    = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "model" / "mikrosar_model.sv",
+SOURCES = [ROOT / "model" / "mikrosar_text.sv",
+           ROOT / "model" / "mikrosar_model.sv",
            ROOT / "rtl" / "sar_sequencer.sv",
            ROOT / "benches" / "model_tb.sv"]
 BINARY  = "model_tb.vvp"

@@ -1,6 +1,6 @@
 # mikrosar real-number model
 
-The real-number model (model/mikrosar_model.sv) stands in for the converter in the radio's chip simulations. It instantiates the sequencer (rtl/sar_sequencer.sv) unchanged and replaces the samplers, the DAC arrays, their drivers and the comparator with equations whose coefficients come from block simulations at one corner. It runs in Icarus Verilog 13 (`iverilog -g2012`), which the project's runner uses, and it also builds and runs under Verilator 5.046 with `--binary --timing`.
+The real-number model (model/mikrosar_model.sv) stands in for the converter in the radio's chip simulations. It instantiates the sequencer (rtl/sar_sequencer.sv) unchanged and replaces the samplers, the DAC arrays, their drivers and the comparator with equations whose coefficients come from block simulations at one corner. It runs in Icarus Verilog 13 (`iverilog -g2012`), which the project's runner uses, and it also builds and runs under Verilator 5.046 with `--binary --timing`. The package model/mikrosar_text.sv, which holds the text helpers of its file reader, is compiled ahead of it.
 
 ## 1 Operation
 
