@@ -15,7 +15,8 @@ carries. Findings 10 to 12 and 15 were found later in this project's own
 simulations, findings 13 and 14 come from a second reading of the plan, and
 findings 16 to 22 from a review of the first cut on transistors, which read
 its netlists, benches and sign-off results and ran short simulations where a
-case needed showing. The
+case needed showing. Finding 23 was found by the model's agreement bench and a
+hand run of the converter deck at ss_cold, with the comparator extracted. The
 figures in findings 1 to 9, 13 and 14 are hand estimates made from the plan,
 with nothing simulated; the figures in findings 10 to 12 and 15 are from the
 schematic runs named in each row, since no layout is drawn. Severity follows
@@ -53,7 +54,8 @@ none, the run or test that covers it, and where it stands now.
        input, a width ratio that flattens the even part) are recorded in
        doc/sampler_attempts.md, and the gate kept is finding 16's.
      - Row sampler_thd at every corner, model row sndr
-     - met at the locked corners, missed at one crossing, listed
+     - met at the locked corners (model SNDR 57.14 dB worst, ss_hot),
+       missed at one crossing, listed
    * - 2
      - Model agreement with mismatch samples. ngspice draws mismatch in
        netlist order, so block decks and the converter deck get unrelated
@@ -62,7 +64,7 @@ none, the run or test that covers it, and where it stands now.
      - The agreement row runs without mismatch at each corner, with the
        model's noise off.
      - Row model_agreement
-     - not built yet, listed
+     - met at every corner with 1 LSB and no margin (finding 23)
    * - 3
      - A test tone at -0.5 dBFS of the nominal 1.0 V range with a 5 %
        parasitic leaves 3 mV of headroom, so a sample with 8 mV of offset
@@ -72,7 +74,7 @@ none, the run or test that covers it, and where it stands now.
        the parasitic is held to 5 %, and the outer DC inputs are at
        +/-0.448 V.
      - Model bench, converter bench
-     - inputs done, tone not built yet
+     - fixed, the tone is set against the model's own range
    * - 4
      - At the fast corner, 125 C and 1.08 V, the sampler pMOS leaks in hold
        near the top of the range, about 2.4 LSB over a conversion on one
@@ -100,8 +102,7 @@ none, the run or test that covers it, and where it stands now.
        tone bin left out.
      - Spectrum tests with a planted -50 dBc HD3 and a harmonic folded past
        Nyquist (tests/test_spectrum.py)
-     - spectrum code built and used by the sampler row, model not built
-       yet, listed
+     - fixed, used by the sampler row and the model's SNDR
    * - 7
      - A drawn comparator judged only in the configuration of kind models
        gets no DRC or LVS, and its delay row passes on the schematic.
@@ -178,8 +179,8 @@ none, the run or test that covers it, and where it stands now.
        eight inputs either side of the second decision's thresholds. The
        model is to take the measured step errors when it is built.
      - Rows dac_settle_error, dac_reset_error and converter_steps_jump
-     - fixed for the drivers; the steps bench found finding 15; model part
-       not built yet, listed
+     - fixed; the steps bench found finding 15, and the model takes each
+       step's residual at the decision instant
    * - 14
      - The DAC switches after a rising clk edge and the comparator fires
        after the next falling edge, 7.14 ns later. The sequencer's
@@ -189,10 +190,12 @@ none, the run or test that covers it, and where it stands now.
      - serious
      - The sequencer flow must constrain every dac output against comp_clk
        so that 6 ns remain for settling, and time cmp from the falling
-       edge with the comparator's delay. d_cosim is then to carry the
-       routed netlist's delays at each corner.
-     - Sequencer flow rows, converter bench with routed delays
-     - not built yet, listed
+       edge with the comparator's delay. The converter's bridges then
+       carry the routed netlist's delays of the slow corner
+       (cells/sequencer_timing.sp, written by the flow script).
+     - Sequencer flow rows (0.59 ns of setup slack on that check at the
+       slow corner), converter bench with routed delays
+     - fixed
    * - 15
      - At ss_cold the comparator's input pair, turning on at the start of a
        decision, draws about 30 fC from each floating top plate. The side
@@ -233,7 +236,9 @@ none, the run or test that covers it, and where it stands now.
        alone at ss_cold). Larger switching pairs brought it only to
        1.60 mV and cost up to 0.24 ns, so it is not mended
        (doc/failures/comparator_offset_shift.md).
-     - Row comparator_offset_shift, 20 samples at every corner
+     - Row comparator_offset_shift, 20 samples at every corner; the
+       model takes the offset at both common modes, and its DNL reaches
+       3.75 LSB at codes 511 and 512 while the SNDR row holds
      - missed, listed
    * - 18
      - The converter's gain error of 7.6 to 10.2 % was put down to the
@@ -295,3 +300,17 @@ none, the run or test that covers it, and where it stands now.
        interface_power_uw.
      - tests/test_converter.py, row analog_power
      - fixed
+   * - 23
+     - The model's codes differed from the transistor converter's by 2 LSB
+       at ss_cold (+0.448 V gave 1005 on transistors and 1003 in the
+       model). In reset the comparator's input-pair sources follow the
+       higher top plate but cannot follow it down, so every fall of the
+       higher plate costs both plates charge at the next evaluation, and
+       the bit steps measured with the comparator in reset miss it.
+     - serious
+     - The model takes a kickback term from the fall of the higher plate,
+       with one coefficient for the plate that led and one for the other,
+       measured by the plates deck with the comparator deciding
+       (doc/failures/model_kickback.md, doc/model_attempts.md).
+     - Row model_agreement at every corner
+     - fixed, 1 LSB at every corner with no margin

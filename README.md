@@ -4,7 +4,7 @@ mikrosar is a 10-bit, 5 MS/s fully differential SAR ADC for the I/Q baseband of 
 
 The comparator is the part that sets the design apart. Its first stage has cross-coupled pMOS control transistors and nMOS switching transistors under the input pair, so the node that discharges faster pulls its twin back to the supply and the first stage stops drawing current once it has decided. A second-stage latch, reset to ground, an SR output latch and inverter clock buffers follow it.
 
-Every analog block is a hand-written schematic simulated with the kit's models, and the sequencer runs in ngspice through d_cosim and Verilator. The comparator with its SR latch and clock buffers is drawn (layout/comparator.py, doc/layout.md), and every bench simulates its extracted layout. The real-number model and the sequencer's own bench and reset test are described in doc/model.md. The model's block characterisations and the sequencer's flow are still to come (section 5).
+Every analog block is a hand-written schematic simulated with the kit's models, and the sequencer runs in ngspice through d_cosim and Verilator. The comparator with its SR latch and clock buffers is drawn (layout/comparator.py, doc/layout.md), and every bench simulates its extracted layout. A real-number SystemVerilog model of the converter, fed by block runs at each corner, serves the radio's chip simulations (doc/model.md), and the sequencer goes through the kit's stock OpenROAD flow. The datasheet is doc/datasheet.md.
 
 ```
 make convert    # converts the eight DC inputs at the typical corner
@@ -49,7 +49,7 @@ The code is offset binary. Code 512 is a zero differential input and code 1023 t
 
 ## 3 Results
 
-Every figure below comes from one whole run of `bash .ci/run` on a clean clone of main on 2026-12-25, which ran `signoff run` on both configurations. The comparator was simulated from its extracted layout (capacitance only), marked "extracted" below, and every other block from its schematic. signoff's own tables label every row of the converter's configuration "schematic", which is listed in signoff/pending. The sequencer ran in Verilator through d_cosim. Mismatch rows use the kit's mismatch models with fixed seeds. The run ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the converter.
+The figures below come from one whole run of `bash .ci/run` on a clean clone of main on 2026-12-25, which ran `signoff run` on both configurations and ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the converter. The comparator was simulated from its extracted layout (capacitance only) and every other block from its schematic, and model figures come from the real-number model fed by block runs at the same corner and mismatch sample. The datasheet, doc/datasheet.md, gives every figure at each corner with its source, the comparator, sampler and model parameters, the sequencer's timing, the layout and the verification.
 
 The rows of the specification are summarised in the following table.
 
@@ -59,33 +59,20 @@ The rows of the specification are summarised in the following table.
 | Comparator delay at typical (stretch) | at most 1.2 ns | 1.72 ns, missed | tt | extracted |
 | Comparator offset sigma, 0.5 to 0.75 V common mode, 20 samples | at most 5 mV | 4.12 mV | ss_hot, 0.75 V | extracted |
 | INL of eight DC codes, typical | at most 1 LSB | 0.31 LSB | tt | schematic, extracted comparator |
-| INL of eight DC codes, every corner, 5 samples | at most 3 LSB | 0.68 LSB in 19 runs; no value at ff_cold, sample 5 | ss_hot | schematic, extracted comparator |
-| Offset, untrimmed (reported) | none | -5.6 to +6.8 LSB | all corners | schematic, extracted comparator |
+| INL of eight DC codes, every corner, 5 samples | at most 3 LSB | 0.64 LSB in 19 runs, no value at ff_cold sample 5 | ss_hot | schematic, extracted comparator |
+| Offset, untrimmed (reported) | none | -5.8 to +6.8 LSB | all corners | schematic, extracted comparator |
 | Gain error, untrimmed (reported) | none | 7.4 to 10.1 % | all corners | schematic, extracted comparator |
-| Analog power at 5 MS/s | at most 120 uW | 40.4 uW | tt | schematic, extracted comparator |
-| SNDR of the model, and its stretch row | at least 56 dB (58 dB) | not built | | model |
-| Model against transistors | at most 1 LSB | not built | | model |
-| Sequencer bench around the model | no failure, at least 1024 conversions | 0 failures in 1220 conversions (signoff sim, 2026-12-25) | | model, logic |
-| Sequencer reset test, Icarus | no unknown output | 0 of 126821 output bits (signoff sim, 2026-12-25) | | logic |
-| Sequencer flow | | not built | | |
+| Analog power at 5 MS/s | at most 120 uW | 40.5 uW | tt | schematic, extracted comparator |
+| SNDR, 5 samples | at least 56 dB | 57.14 dB | ss_hot, sample 4 | model |
+| SNDR (stretch) | at least 58 dB | 57.14 dB, missed | ss_hot, sample 4 | model |
+| Model against transistors, eight DC codes | at most 1 LSB | 1 LSB | every corner | model and schematic |
+| Sequencer bench around the model | no failure, at least 1024 conversions | 0 failures in 1220 conversions | | model, logic |
+| Sequencer reset test, Icarus | no unknown output | 0 of 126821 output bits | | logic |
+| Sequencer flow, slow and fast, 5 % derate | 14.29 ns, no negative slack, no violation | 0.59 ns setup, 0.17 ns hold, 0 violations | | routed netlist |
 
-The INL row at every corner is missed at ff_cold in mismatch sample 5, where the +0.448 V input converts to code 1023 and no line can be fitted. The untrimmed gain error of 10 % at ff_cold leaves about 7 LSB of range for the comparator's offset, and that sample's offset is +6.5 LSB (doc/failures/converter_range_ff_cold.md). The gain error is half top-plate parasitic (4.4 to 5.2 % from the MSB step on the plate) and half the sampler's charge-injection pedestal (2.2 to 4.1 % of gain), against the 5 % in all that the error budget allows.
+The INL row at every corner has no value at ff_cold in mismatch sample 5, where the +0.448 V input converts to code 1023 and no line can be fitted. The untrimmed gain error of 10 % at ff_cold, half top-plate parasitic and half the sampler's charge-injection pedestal, leaves about 7 LSB of range for the comparator's offset, and that sample's offset is +6.5 LSB (doc/failures/converter_range_ff_cold.md).
 
-The analog power counts vdd, vref and vddd. vddd feeds only the kit cells at the sequencer's boundary, which charge the gates of the 18 DAC drivers, the comparator clock and the samplers, and it drew 12.8 uW of the 40.4 uW at tt.
-
-The comparator at each corner is given in the following table (same run, extracted).
-
-| Corner | Delay (ns) | Offset sigma at 0.5 V (mV) | Offset sigma at 0.75 V (mV) | Offset shift sigma (mV) |
-|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 1.72 | 3.40 | 3.76 | 1.44 |
-| ss_hot, 1.08 V, 125 C | 2.42 | 3.44 | 4.12 | 1.87 |
-| ss_cold, 1.08 V, -40 C | 2.34 | 3.36 | 3.99 | 1.94 |
-| ff_cold, 1.32 V, -40 C | no row at this corner | 3.45 | 3.67 | 1.22 |
-| ff_hot_low, 1.08 V, 125 C | no row at this corner | 3.52 | 4.47 | no row at this corner |
-
-The comparator is slower than its conventional twin, the same cell without the control pair and the switching transistors, carrying the same wiring: 2.42 against 2.29 ns at ss_hot and 2.34 against 2.17 ns at ss_cold, with about 425 against 296 fJ a decision at ss_hot (comparator_twin bench, same run and a `signoff sim` run of the same date). Sizes of the control and switching pairs that make it faster than the twin move its offset at 0.75 V to the 5 mV row or past it, and six of them are recorded in doc/comparator_attempts.md. The technique that sets the design apart therefore does not yet pay for itself, and the row stays on the pending list. The offset also moves by 1.2 to 1.9 mV sigma between the first decision's common mode (0.75 V) and the last's (0.5 V), against 1 mV, because the switching pair saturates at 0.75 V (doc/failures/comparator_offset_shift.md).
-
-The project's own rows are listed in the following table (same run).
+The project's own rows are summarised in the following table (same run).
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -93,14 +80,12 @@ The project's own rows are listed in the following table (same run).
 | Top-plate error at the end of tracking | at most 0.25 LSB | 0.032 LSB | ff_cold | schematic |
 | Code jump at the second decision's thresholds | at most 1 LSB | 1.0 LSB | ss_hot | schematic, extracted comparator |
 | Sampler THD of held samples, full-scale 2.42 MHz sine | at most -66 dBc | -67.1 dBc | ss_hot | schematic, extracted comparator as load |
-| Sampler's load on its top plate (reported) | none | 26.3 fF, 2.4 % of the array | ss_hot | schematic |
-| Comparator no slower than its twin | at least 0 ns | -0.17 ns, missed | ss_cold | extracted comparator, twin with its wiring |
+| Comparator no slower than its twin | at least 0 ns | -0.17 ns, missed | ss_cold | extracted, twin with its wiring |
 | Sigma of the offset shift, 20 samples | at most 1 mV | 1.94 mV, missed | ss_cold | extracted |
 | Offset sigma at ff_hot_low, 20 samples | at most 5 mV | 4.47 mV | 0.75 V | extracted |
+| Model DNL and INL by code density, 5 samples (reported) | none | 3.75 and 3.45 LSB | ss_cold | model |
 
-The code jump reads up to about 1 LSB from quantisation alone, because four codes lie on each side of a threshold. The sampler's gate, its three recorded attempts and its hold droop are described in doc/sampler_attempts.md. The crossings (slow and cold, fast and hot at 1.08 V, sf and fs at 1.08 V and -40 C, and passives against transistors) are recorded in doc/crossings.md. The sampler misses its THD line at fs, 1.08 V, -40 C (-64.8 dBc), and its hold droop at ff, 1.08 V, 125 C is 1.7 LSB at 1.0 V over 140 ns.
-
-The drawn comparator measures 20.85 um by 47.27 um. signoff/comparator.toml holds it to zero DRC errors, an LVS match and its own delay row (2.42 ns at ss_hot, 2.34 ns at ss_cold), and a planted layout fault (an input finger's source on the wrong net) must fail its LVS. The project's own script (layout/kit_rules.py, `make rules`) measures LU.b and the wide-metal spacing rules on it and found no violation.
+The model's DNL peaks at codes 511 and 512 in the samples whose comparator offset moves most between the first decision's common mode and the last's, which is the offset-shift row's miss seen in the codes. The comparator is slower than its conventional twin with the same wiring, so the technique that sets the design apart does not yet pay for itself at this size (doc/comparator_attempts.md).
 
 ![Comparator layout](doc/comparator_layout.png)
 
@@ -108,11 +93,11 @@ The drawn comparator measures 20.85 um by 47.27 um. signoff/comparator.toml hold
 
 The project needs the `signoff` command that is installed on the build machine. It judges every row of the specification from the project's benches, at the corners that the specification locks, and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints after the run.
 
-signoff/mikrosar.toml, of kind models, includes signoff/mikrosar.limits.toml, the specification's corners and rows, unedited. It adds the corner ff_hot_low (ff, 1.08 V, 125 C), the project's own rows above, the planted fault tests/faults/comparator_tail_length.patch, which lengthens the first tail in the schematic and the layout and must fail the delay row, and the planted fault tests/faults/sequencer_late_decision.patch, which stores each decision a cycle late and must fail the sequencer bench. signoff/comparator.toml, of kind analog, judges the drawn comparator with its own limits file (signoff/comparator.limits.toml) and the planted fault tests/faults/comparator_layout_source.patch.
+signoff/mikrosar.toml, of kind models, includes signoff/mikrosar.limits.toml, the specification's corners and rows, unedited. It adds the corner ff_hot_low (ff, 1.08 V, 125 C), the project's own rows above and three planted faults: tests/faults/comparator_tail_length.patch lengthens the first tail in the schematic and the layout and must fail the delay row, tests/faults/sequencer_late_decision.patch stores each decision a cycle late and must fail the sequencer bench, and tests/faults/sampler_switch_width.patch draws the sampler's pMOS at a tenth of its width and must fail the model's SNDR. signoff/comparator.toml, of kind analog, judges the drawn comparator with its own limits file (signoff/comparator.limits.toml) and the planted fault tests/faults/comparator_layout_source.patch, which must fail LVS.
 
 The benches are listed in the following table.
 
-| Bench | Deck | Measurement |
+| Bench | Deck or command | Measurement |
 |---|---|---|
 | comparator_delay | benches/comparator_delay.sp | measure/delay.py |
 | comparator_offset | benches/comparator_offset.sp | bisection in the deck's .control block |
@@ -123,15 +108,16 @@ The benches are listed in the following table.
 | dac_settling | benches/dac_settling.sp | measure/settling.py |
 | sampler | benches/sampler.sp | measure/sampler.py, measure/spectrum.py |
 | sampler_load | benches/sampler_load.sp | AC run in the deck |
-| model | benches/characterise_comparator.sp, characterise_noise.sp, characterise_plates.sp | measure/model.py, measure/characterise.py |
-| model_agreement | benches/converter.sp and the characterisation decks | measure/agreement.py |
+| model | benches/characterise_comparator.sp, characterise_noise.sp, characterise_plates.sp, then model/mikrosar_model.sv with benches/model_tb.sv | measure/model.py, measure/characterise.py, measure/spectrum.py, measure/histogram.py |
+| model_agreement | benches/converter.sp, the characterisation decks and the model | measure/agreement.py |
 | sequencer_bench | benches/sequencer_bench.sv with model/mikrosar_model.sv | measure/logic_bench.py |
 | sequencer_reset | benches/sequencer_reset.sv | measure/logic_bench.py |
+| sequencer_flow | flow/run.py with flow/config.mk and flow/constraint.sdc | flow/run.py |
 
-The model's benches characterise the blocks at the corner and mismatch sample of the run, through the same header and netlist as every other bench, and write the parameter file that model/mikrosar_model.sv reads. characterise_comparator.sp bisects the offset at 0.75 V and 0.5 V common mode and times decisions at 1, 3, 10 and 30 mV of overdrive past the offset at 0.5 V. characterise_noise.sp runs .noise on the comparator with its clock high and both first-stage nodes held at their level halfway through the integration of a 1 mV decision, and integrates the input-referred density from 1 kHz to 1/(2 T_int), with T_int taken from the delay run. The comparator noise is therefore an estimate from .noise, not a transient figure. characterise_plates.sp holds both samplers, arrays, drivers and the comparator as in the converter, and reads the held error against DC level and against ramp slope, the hold droop, each bit's settled step and its residual 6 ns after its driver edge, and each plate's capacitance for kT/C at the corner's temperature, with the comparator in reset. In its last two frames the comparator decides as in a conversion while one side's bits step from the higher plate, and both plates are read just before each decision for the kickback coefficients. The model bench then finds the model's own range, converts a 4096-sample sine in bin 1993 at -0.5 dBFS of that range with noise on (SNDR by measure/spectrum.py, only DC and the tone bin left out), and a slow ramp with about 20 hits a code (DNL and INL by code density). Attempts on the agreement row are recorded in doc/model_attempts.md.
+The model's benches characterise the blocks at the corner and mismatch sample of the run, through the same header and netlist as every other bench, and write the parameter file that the model reads (doc/model.md). The comparator noise is an estimate from .noise of the first stage over its integration time, because ngspice gives no device noise in a transient. The sequencer flow runs the kit's stock OpenROAD flow on rtl/sar_sequencer.sv and times the routed netlist at the slow and the fast corner with a 5 % derate. `make flow` also writes its routed slow-corner output delays into cells/sequencer_timing.sp, which the converter includes.
 
-CI (.ci/run) installs what it uses, builds the cosim library and the comparator's GDS, runs `make test` and `make rules`, then `signoff run` on each configuration in signoff/, checks that the converter's run used the extracted comparator, and prints signoff/pending. It needs ngspice 45, Verilator, Icarus Verilog, KLayout, the signoff command and the IHP SG13G2 kit under PDK_ROOT, which come with the machine. The crossings run outside CI with `make crossings`.
+CI (.ci/run) installs what it uses, builds the cosim library and the comparator's GDS, runs `make test` and `make rules`, then `signoff run` on each configuration in signoff/, checks that the converter's run used the extracted comparator, and prints signoff/pending. It needs ngspice 45, Verilator, Icarus Verilog, KLayout, OpenROAD-flow-scripts with its tools under FLOW_HOME, the signoff command and the IHP SG13G2 kit under PDK_ROOT, which come with the machine. The crossings run outside CI with `make crossings`, and `make plots` draws the datasheet's plots from a sign-off run's outputs (it installs matplotlib, which CI does not need).
 
 ## 5 Open items
 
-signoff/pending lists every row that is not met and every part that is not built, with its reason. The binding rows still open are the INL row at ff_cold (range lost to the gain error), the model's SNDR and agreement rows and the four rows of the sequencer's flow. The project's own rows on the twin comparison and on the offset shift are missed, and the sampler misses its line at one crossing. The model's block characterisations, the sequencer's flow and the planted circuit fault that must move a figure of the model are not built. Design failures met so far are described under doc/failures/, and doc/design_review.rst keeps the review table.
+signoff/pending lists every row that is not met, with its best figure and its reason. The binding row still open is the INL row at ff_cold (range lost to the gain error, with the top-plate parasitic above its share of the budget). The stretch rows of the comparator delay and the SNDR, and the project's own rows on the twin comparison and the offset shift, are missed. The sampler misses its line at one crossing, its hold droop at the fast, hot, low-supply crossing has no model run, and its own row has no mismatch run. Design failures met so far are described under doc/failures/, and doc/design_review.rst keeps the review table.
