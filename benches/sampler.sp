@@ -87,9 +87,9 @@ xdrv_n1  dacn1  botn1  vref  0  dac_driver  fingers=1
 xdrv_n0  dacn0  botn0  vref  0  dac_driver  fingers=1
 
 * ------------------------------------------------------------------ comparator
-* Clock held high, so the comparator stays in reset and loads the plates as
-* it does before the first decision
-xbuf_cclk  comp_clk  vddd  vddd  0  sg13g2_buf_4
+* Clock held low, so the comparator stays in reset and loads the plates as
+* it does while the samplers track and open
+xbuf_cclk  comp_clk  0  vddd  0  sg13g2_buf_4
 xcmp       top_p  top_n  comp_clk  outp  outn  vdd  0  comparator
 xbuf_cmp   cmp_p  outp  vddd  0  sg13g2_buf_1
 xbuf_cmpn  cmp_n  outn  vddd  0  sg13g2_buf_1

@@ -79,7 +79,7 @@ The project's own rows are summarised in the following table (same run).
 | Top-plate error 6 ns after each bit step | at most 0.25 LSB | 0.024 LSB | ss_hot | schematic |
 | Top-plate error at the end of tracking | at most 0.25 LSB | 0.032 LSB | ff_cold | schematic |
 | Code jump at the second decision's thresholds | at most 1 LSB | 1.0 LSB | ss_hot | schematic, extracted comparator |
-| Sampler THD of held samples, full-scale 2.42 MHz sine | at most -66 dBc | -67.1 dBc | ss_hot | schematic, extracted comparator as load |
+| Sampler THD of held samples, full-scale 2.42 MHz sine | at most -66 dBc | -67.2 dBc | ss_hot | schematic, extracted comparator as load (`signoff sim` after a fix to the bench, 2026-12-26, doc/failures/sampler_bench_clock.md) |
 | Comparator no slower than its twin | at least 0 ns | -0.17 ns, missed | ss_cold | extracted, twin with its wiring |
 | Sigma of the offset shift, 20 samples | at most 1 mV | 1.94 mV, missed | ss_cold | extracted |
 | Offset sigma at ff_hot_low, 20 samples | at most 5 mV | 4.47 mV | 0.75 V | extracted |

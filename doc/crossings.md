@@ -34,17 +34,17 @@ The DAC settling and sampler figures are given in the following table.
 
 | Corner | Settling error 6 ns after a step (LSB) | Plate return error (LSB) | Sampler THD (dBc) | Pedestal gain (%) |
 |---|---|---|---|---|
-| ss_cold | 0.014 | 0.007 | -74.5 | 2.36 |
-| ff_hot_low | 0.013 | 0.008 | -68.1 | 3.46 |
-| sf_cold_low | 0.002 | 0.007 | -75.3 | 2.69 |
-| fs_cold_low | 0.003 | 0.002 | -64.8 | 2.63 |
-| ss_hot_bcs | 0.022 | 0.003 | -66.9 | 2.84 |
-| ff_cold_wcs | 0.002 | 0.035 | -72.1 | 3.45 |
+| ss_cold | 0.014 | 0.007 | -74.8 | 2.39 |
+| ff_hot_low | 0.013 | 0.008 | -68.2 | 3.52 |
+| sf_cold_low | 0.002 | 0.007 | -75.8 | 2.73 |
+| fs_cold_low | 0.003 | 0.002 | -65.0 | 2.67 |
+| ss_hot_bcs | 0.022 | 0.003 | -67.1 | 2.88 |
+| ff_cold_wcs | 0.002 | 0.035 | -72.0 | 3.50 |
 
-The settling rows hold with a margin of ten at every crossing.
+The settling rows hold with a margin of ten at every crossing. The sampler columns come from a rerun of the sampler bench at each crossing (`signoff sim benches/crossings.toml sampler --corner CORNER`, 2026-12-26) after a fix to its comparator clock (doc/failures/sampler_bench_clock.md), which moved them by 0.1 to 0.5 dB.
 
 ## 3 Misses
 
-The sampler misses its -66 dBc line at fs, 1.08 V, -40 C by 1.2 dB. The fast nMOS outweighs the slow pMOS near mid-range there, and a wider pMOS that restores the balance costs the same margin at ss_hot (doc/sampler_attempts.md, section 4). It is listed in signoff/pending rather than kept as a row, because no gate size of the plain transmission gate met both.
+The sampler misses its -66 dBc line at fs, 1.08 V, -40 C by 1.0 dB. The fast nMOS outweighs the slow pMOS near mid-range there, and a wider pMOS that restores the balance costs the same margin at ss_hot (doc/sampler_attempts.md, section 4). It is listed in signoff/pending rather than kept as a row, because no gate size of the plain transmission gate met both.
 
 The sampler's hold droop at ff, 1.08 V, 125 C was measured by a hand run of the sampler deck with DC inputs (doc/sampler_attempts.md, section 4): 1.7 LSB at 1.0 V and 4.4 LSB at 1.05 V over 140 ns, far above the 0.25 LSB that the budget allows each error when the comparator fires. It is listed, and the model must carry it.

@@ -108,7 +108,7 @@ The rows of the specification are given in the following table. Where a row has 
 
 The analog power at 1.2 V and 27 C splits into 27.6 uW from vdd and vref and 12.8 uW from vddd, which feeds only the kit cells at the sequencer's boundary that charge the gates of the 18 DAC drivers, the comparator clock and the samplers. The other corners were not held to a power row (32.1 to 32.3 uW at ss_hot, 28.5 to 28.8 uW at ss_cold and 53.0 to 53.3 uW at ff_cold).
 
-The INL row at every corner has no value at ff_cold in mismatch sample 5, where the +0.448 V input converts to code 1023 and no line can be fitted. The untrimmed gain error of 10 % at ff_cold leaves about 7 LSB of range for the comparator's offset, and that sample's offset is +6.5 LSB (doc/failures/converter_range_ff_cold.md). The gain error is the top-plate parasitic (4.5 to 5.3 % from the MSB step on the plate, in the model's characterisation of mismatch sample 1) and the sampler's charge-injection pedestal (2.4 to 4.1 % of gain, sampler row), against the 5 % in all that the error budget allows. The offset and gain-error rows read no value at that corner for the same reason.
+The INL row at every corner has no value at ff_cold in mismatch sample 5, where the +0.448 V input converts to code 1023 and no line can be fitted. The untrimmed gain error of 10 % at ff_cold leaves about 7 LSB of range for the comparator's offset, and that sample's offset is +6.5 LSB (doc/failures/converter_range_ff_cold.md). The gain error is the top-plate parasitic (4.5 to 5.3 % from the MSB step on the plate, in the model's characterisation of mismatch sample 1) and the sampler's charge-injection pedestal (2.4 to 4.2 % of gain, sampler row), against the 5 % in all that the error budget allows. The offset and gain-error rows read no value at that corner for the same reason.
 
 The project's own rows are given in the following table (same run).
 
@@ -117,7 +117,7 @@ The project's own rows are given in the following table (same run).
 | Top-plate error 6 ns after each bit step | at most 0.25 LSB | 0.008 LSB | 0.024 LSB | 0.014 LSB | 0.008 LSB | schematic |
 | Top-plate error at the end of tracking | at most 0.25 LSB | 0.008 LSB | 0.003 LSB | 0.007 LSB | 0.032 LSB | schematic |
 | Code jump at the second decision's thresholds | at most 1 LSB | 0.5 LSB | 1.0 LSB | 0.5 LSB | 0.0 LSB | schematic, extracted comparator |
-| Sampler THD, held samples, full-scale 2.42 MHz | at most -66 dBc | -67.9 dBc | -67.1 dBc | -74.5 dBc | -71.1 dBc | schematic, extracted comparator as load |
+| Sampler THD, held samples, full-scale 2.42 MHz | at most -66 dBc | -67.8 dBc | -67.2 dBc | -74.8 dBc | -70.9 dBc | schematic, extracted comparator as load |
 | Comparator no slower than its twin | at least 0 ns | no row | -0.13 ns, missed | -0.17 ns, missed | no row | extracted, twin with the same wiring |
 | Offset shift sigma, 0.75 V less 0.5 V, 20 samples | at most 1 mV | 1.44 mV, missed | 1.87 mV, missed | 1.94 mV, missed | 1.22 mV, missed | extracted |
 | Model DNL, slow ramp, 5 samples (reported) | none | 0.40 to 3.00 LSB | 0.50 to 3.50 LSB | 0.55 to 3.75 LSB | 0.45 to 2.90 LSB | model |
@@ -150,16 +150,16 @@ The comparator is slower than its conventional twin, the same cell without the c
 
 Each side samples through a transmission gate whose bodies follow the input while tracking and return to the rails in hold, the pMOS n-well directly and the nMOS in the kit's isolated p-well. The nMOS is 3/0.7 um and the pMOS 13/0.5 um. An always-off replica from the other side's input sits on each top plate, so hold leakage and clock feedthrough appear on both plates alike.
 
-The sampler's figures at each corner are given in the following table. THD, pedestal gain and plate load come from the sampler rows of the sign-off run (nominal devices), and the tracking delay, the held error and the droop from the model's characterisation of mismatch sample 1.
+The sampler's figures at each corner are given in the following table. THD and pedestal gain come from the sampler bench after a fix to its comparator clock (doc/failures/sampler_bench_clock.md), run with `signoff sim signoff/mikrosar.toml sampler --corner CORNER --samples 0` on 2026-12-26 (nominal devices, extracted comparator as load), and so do the sampler THD figures of section 5. The plate load comes from the sampler_load row of the sign-off run, and the tracking delay, the held error and the droop from the model's characterisation of mismatch sample 1 in that run, whose plates deck was not affected.
 
 | Corner | THD, held samples (dBc) | Pedestal gain, sampler bench (%) | Plate load (fF) | Tracking delay at 0.75 V (ps) | Pedestal at 0.75 V (mV) | Droop over 140 ns at 0.5 / 0.75 / 1.0 V (LSB) |
 |---|---|---|---|---|---|---|
-| tt | -67.9 | 3.17 | 24.8 | 1131 | 14.5 | +0.12 / -0.07 / +0.02 |
-| ss_hot | -67.1 | 2.37 | 26.3 | 1731 | 13.0 | +0.30 / +0.04 / +0.01 |
-| ss_cold | -74.5 | 2.36 | 25.7 | 1558 | 11.7 | +0.08 / -0.05 / -0.01 |
-| ff_cold | -71.1 | 4.09 | 23.7 | 676 | 16.6 | +0.11 / -0.07 / +0.01 |
+| tt | -67.8 | 3.22 | 24.8 | 1131 | 14.5 | +0.12 / -0.07 / +0.02 |
+| ss_hot | -67.2 | 2.40 | 26.3 | 1731 | 13.0 | +0.30 / +0.04 / +0.01 |
+| ss_cold | -74.8 | 2.39 | 25.7 | 1558 | 11.7 | +0.08 / -0.05 / -0.01 |
+| ff_cold | -70.9 | 4.17 | 23.7 | 676 | 16.6 | +0.11 / -0.07 / +0.01 |
 
-The THD over the corners is plotted below (doc/sampler_thd.png). The gate misses its -66 dBc line at fs, 1.08 V and -40 C (-64.8 dBc, doc/crossings.md), and its hold droop at ff, 1.08 V and 125 C reaches 1.7 LSB at 1.0 V over 140 ns in a hand run with DC inputs (doc/sampler_attempts.md). Both are listed in section 13.
+The THD over the corners is plotted below (doc/sampler_thd.png). The gate misses its -66 dBc line at fs, 1.08 V and -40 C (-65.0 dBc, doc/crossings.md), and its hold droop at ff, 1.08 V and 125 C reaches 1.7 LSB at 1.0 V over 140 ns in a hand run with DC inputs (doc/sampler_attempts.md). Both are listed in section 13.
 
 ![Sampler THD over the corners](sampler_thd.png)
 
@@ -260,12 +260,12 @@ signoff/pending lists every row that is not met, with its best figure and reason
 | Item | Best figure | Reason |
 |---|---|---|
 | INL at every corner (converter_inl_corners) | no value at ff_cold, sample 5 | the gain error leaves too little range for that sample's offset |
-| Top-plate parasitic | gain error 7.4 to 10.1 % | parasitic 4.4 to 5.2 % of the array plus the sampler's pedestal gain, against 5 % |
+| Top-plate parasitic | gain error 7.4 to 10.1 % | parasitic 4.5 to 5.3 % of the array plus the sampler's pedestal gain, against 5 % |
 | Comparator no slower than its twin (own row) | -0.13 ns | faster sizes miss the 5 mV offset row at 0.75 V |
 | Offset shift sigma (own row) | 1.22 mV | the switching pair saturates at 0.75 V |
 | Comparator delay at tt (stretch) | 1.72 ns against 1.2 ns | the extracted wiring adds about 0.5 ns |
 | SNDR (stretch) | 57.14 dB against 58 dB | comparator noise at ss_hot |
-| Sampler at fs, 1.08 V, -40 C | -64.8 dBc against -66 dBc | the pMOS width trades it against ss_hot |
+| Sampler at fs, 1.08 V, -40 C | -65.0 dBc against -66 dBc | the pMOS width trades it against ss_hot |
 | Sampler hold droop at ff, 1.08 V, 125 C | 1.7 LSB at 1.0 V | no model run at that crossing |
 | Sampler mismatch | | the sampler's own row runs on nominal devices |
 | signoff's labels | | tool: every row of the converter's configuration is labelled schematic, although the comparator is extracted |
