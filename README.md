@@ -49,7 +49,7 @@ The code is offset binary. Code 512 is a zero differential input and code 1023 t
 
 ## 3 Results
 
-The figures below come from one whole run of `bash .ci/run` on a clean clone of main on 2026-12-25, which ran `signoff run` on both configurations and ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the converter. The comparator was simulated from its extracted layout (capacitance only) and every other block from its schematic, and model figures come from the real-number model fed by block runs at the same corner and mismatch sample. The datasheet, doc/datasheet.md, gives every figure at each corner with its source, the comparator, sampler and model parameters, the sequencer's timing, the layout and the verification.
+The figures below come from one whole run of `bash .ci/run` on a clean clone of main on 2026-12-26 (commit d18e7cb), which ran `signoff run` on both configurations and ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the converter. The comparator was simulated from its extracted layout (capacitance only) and every other block from its schematic, and model figures come from the real-number model fed by block runs at the same corner and mismatch sample. The datasheet, doc/datasheet.md, gives every figure at each corner with its source, the comparator, sampler and model parameters, the sequencer's timing, the layout and the verification.
 
 The rows of the specification are summarised in the following table.
 
@@ -79,7 +79,7 @@ The project's own rows are summarised in the following table (same run).
 | Top-plate error 6 ns after each bit step | at most 0.25 LSB | 0.024 LSB | ss_hot | schematic |
 | Top-plate error at the end of tracking | at most 0.25 LSB | 0.032 LSB | ff_cold | schematic |
 | Code jump at the second decision's thresholds | at most 1 LSB | 1.0 LSB | ss_hot | schematic, extracted comparator |
-| Sampler THD of held samples, full-scale 2.42 MHz sine | at most -66 dBc | -67.2 dBc | ss_hot | schematic, extracted comparator as load (`signoff sim` after a fix to the bench, 2026-12-26, doc/failures/sampler_bench_clock.md) |
+| Sampler THD of held samples, full-scale 2.42 MHz sine | at most -66 dBc | -67.2 dBc | ss_hot | schematic, extracted comparator as load |
 | Comparator no slower than its twin | at least 0 ns | -0.17 ns, missed | ss_cold | extracted, twin with its wiring |
 | Sigma of the offset shift, 20 samples | at most 1 mV | 1.94 mV, missed | ss_cold | extracted |
 | Offset sigma at ff_hot_low, 20 samples | at most 5 mV | 4.47 mV | 0.75 V | extracted |

@@ -90,7 +90,7 @@ The first decision is made on the sampled input without switching, so the top pl
 
 ## 5 Electrical characteristics
 
-Every figure in this section comes from one whole run of `bash .ci/run` on a clean clone of main on 2026-12-25 (commit c251a47, referred to below as the sign-off run), which ran `signoff run` on both configurations. The comparator was simulated from its extracted layout (capacitance only) and every other block from its schematic, with the sequencer in Verilator through d_cosim and the routed slow-corner output delays in its bridges. signoff's own tables label every row of the converter's configuration "schematic" (listed in section 13). Model figures come from the real-number model in Icarus, fed by block characterisations that the same run made at that corner and mismatch sample. Mismatch rows use the kit's mismatch models with signoff's fixed seeds.
+Every figure in this section comes from one whole run of `bash .ci/run` on a clean clone of main on 2026-12-26 (commit d18e7cb, referred to below as the sign-off run), which ran `signoff run` on both configurations. An earlier whole run at c251a47 on 2026-12-25 gave the same figures, except the sampler rows, whose bench was mended between the two (doc/failures/sampler_bench_clock.md). The comparator was simulated from its extracted layout (capacitance only) and every other block from its schematic, with the sequencer in Verilator through d_cosim and the routed slow-corner output delays in its bridges. signoff's own tables label every row of the converter's configuration "schematic" (listed in section 13). Model figures come from the real-number model in Icarus, fed by block characterisations that the same run made at that corner and mismatch sample. Mismatch rows use the kit's mismatch models with signoff's fixed seeds.
 
 The rows of the specification are given in the following table. Where a row has mismatch samples, the worst sample is given.
 
@@ -150,7 +150,7 @@ The comparator is slower than its conventional twin, the same cell without the c
 
 Each side samples through a transmission gate whose bodies follow the input while tracking and return to the rails in hold, the pMOS n-well directly and the nMOS in the kit's isolated p-well. The nMOS is 3/0.7 um and the pMOS 13/0.5 um. An always-off replica from the other side's input sits on each top plate, so hold leakage and clock feedthrough appear on both plates alike.
 
-The sampler's figures at each corner are given in the following table. THD and pedestal gain come from the sampler bench after a fix to its comparator clock (doc/failures/sampler_bench_clock.md), run with `signoff sim signoff/mikrosar.toml sampler --corner CORNER --samples 0` on 2026-12-26 (nominal devices, extracted comparator as load), and so do the sampler THD figures of section 5. The plate load comes from the sampler_load row of the sign-off run, and the tracking delay, the held error and the droop from the model's characterisation of mismatch sample 1 in that run, whose plates deck was not affected.
+The sampler's figures at each corner are given in the following table. THD, pedestal gain and plate load come from the sampler rows of the sign-off run (nominal devices, extracted comparator as load), and the tracking delay, the held error and the droop from the model's characterisation of mismatch sample 1 in the same run.
 
 | Corner | THD, held samples (dBc) | Pedestal gain, sampler bench (%) | Plate load (fF) | Tracking delay at 0.75 V (ps) | Pedestal at 0.75 V (mV) | Droop over 140 ns at 0.5 / 0.75 / 1.0 V (LSB) |
 |---|---|---|---|---|---|---|
@@ -251,7 +251,7 @@ A first circuit fault for the SNDR row, the sampler's pMOS n-well left on vdd, l
 
 Each block's shortest bench was also run outside CI at the crossings that the operating range allows (slow and cold, fast and hot at 1.08 V, sf and fs at 1.08 V and -40 C, and passives against transistors), with the results in doc/crossings.md. Every delay and settling figure held there, and the sampler missed its line at fs, 1.08 V, -40 C. The review of the plan and of the first cut is kept in doc/design_review.rst, and every design failure met is described under doc/failures/.
 
-The sign-off run took 34 min 28 s of wall time and 177.7 CPU minutes (user plus system) on 8 cores, of which the planted faults took 15 min of wall time.
+The sign-off run took 37 min 44 s of wall time and 195.2 CPU minutes (user plus system) on 8 cores, of which the planted faults of the converter's configuration took 16.5 min of wall time.
 
 ## 13 Open items
 
