@@ -16,9 +16,11 @@ import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from measure.characterise import PARAMETER_FILE, read_parameters
 from measure.codes import LSB, best_fit
 from measure.histogram import code_density, read_codes
 from measure.spectrum import power_spectrum
+from measure.waveform import MeasurementError
 
 CORNERS    = ("tt", "ss_hot", "ss_cold", "ff_cold")
 DELAY_CORNERS = ("tt", "ss_hot", "ss_cold")
@@ -55,17 +57,6 @@ def worst_model_run(spec):
     """The model run with the lowest SNDR, and that SNDR."""
     scored = [(read_figure(run / "command.log", "sndr_db"), run) for run in model_runs(spec)]
     return min(scored)[::-1]
-
-
-def read_parameters(path):
-    values = {}
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if len(fields) == 2 and not fields[0].startswith("#"):
-            values[fields[0]] = float(fields[1])
-    if not values:
-        raise PlotError(f"{path}: no parameters")
-    return values
 
 
 def read_conversions(log):
@@ -159,10 +150,7 @@ def model_spectrum(run, sndr, out, label):
 def comparator_delay(spec, out, label):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in DELAY_CORNERS:
-        path = spec / "model" / f"{corner}_sample_1" / "model_parameters.txt"
-        if not path.is_file():
-            raise PlotError(f"{path}: no such parameter file")
-        values = read_parameters(path)
+        values = read_parameters(spec / "model" / f"{corner}_sample_1" / PARAMETER_FILE)
         inputs = [values[f"delay_input_{k}"] * 1e3 for k in range(4)]
         delays = [values[f"delay_{k}"] * 1e9 for k in range(4)]
         axes.semilogx(inputs, delays, "o-", label=corner)
@@ -209,7 +197,7 @@ def main():
         model_spectrum(run, sndr, out, arguments.label)
         comparator_delay(spec, out, arguments.label)
         sampler_thd(spec, out, arguments.label)
-    except PlotError as error:
+    except (PlotError, MeasurementError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0

@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from measure.delay import flip_delay
+from measure.delay import decision_delay, latch_decisions
 from measure.waveform import (MeasurementError, column, crossings, read_table,
                               value_at)
 
@@ -181,23 +181,13 @@ def echoed(output, name):
 
 def comparator_delays(table):
     """Delay at each overdrive magnitude, the slower polarity, and the integration window."""
-    time = column(table, "time")
-    clock = column(table, "v(clk)")
-    outp = column(table, "v(outp)")
-    outn = column(table, "v(outn)")
-    half = 0.5 * float(np.median(column(table, "v(vdd)")))
-
-    edges = crossings(time, clock, half, +1)
-    if len(edges) != len(DELAY_INPUTS) + 1:
-        raise MeasurementError(f"{len(edges)} clock edges, expected {len(DELAY_INPUTS) + 1}")
-
+    waveforms = latch_decisions(table, len(DELAY_INPUTS) + 1)
     delays = {}
     for index, overdrive in enumerate(DELAY_INPUTS, start=1):
-        stop = edges[index + 1] if index + 1 < len(edges) else time[-1]
-        delay = flip_delay(time, clock, outp, outn, edges[index], stop,
-                           1 if overdrive > 0 else -1, half)
+        delay = decision_delay(waveforms, index, 1 if overdrive > 0 else -1)
         magnitude = abs(overdrive)
         delays[magnitude] = max(delays.get(magnitude, 0.0), delay)
+    half, edges = waveforms[4], waveforms[5]
     return delays, integration_window(table, edges[1], half)
 
 

@@ -41,8 +41,8 @@ def flip_delay(time, clock, outp, outn, edge, stop, direction, half):
 
 # ------------------------------------------------------------------ the bench
 
-def decision_delays(table):
-    """Delays of the timed decisions, keyed by their input sign."""
+def latch_decisions(table, count):
+    """Clock, latch outputs, half supply and the rising clock edges, which must number count."""
     time = column(table, "time")
     clock = column(table, "v(clk)")
     outp = column(table, "v(outp)")
@@ -50,16 +50,23 @@ def decision_delays(table):
     half = 0.5 * float(np.median(column(table, "v(vdd)")))
 
     edges = crossings(time, clock, half, +1)
-    if len(edges) != len(DECISIONS):
-        raise MeasurementError(f"{len(edges)} clock edges, expected {len(DECISIONS)}")
+    if len(edges) != count:
+        raise MeasurementError(f"{len(edges)} clock edges, expected {count}")
+    return time, clock, outp, outn, half, edges
 
-    delays = {}
-    for index, direction in enumerate(DECISIONS):
-        if direction == "preset":
-            continue
-        stop = edges[index + 1] if index + 1 < len(edges) else time[-1]
-        delays[direction] = flip_delay(time, clock, outp, outn, edges[index], stop, direction, half)
-    return delays
+
+def decision_delay(waveforms, index, direction):
+    """Delay of the decision on clock edge index, which must flip the latch that way."""
+    time, clock, outp, outn, half, edges = waveforms
+    stop = edges[index + 1] if index + 1 < len(edges) else time[-1]
+    return flip_delay(time, clock, outp, outn, edges[index], stop, direction, half)
+
+
+def decision_delays(table):
+    """Delays of the timed decisions, keyed by their input sign."""
+    waveforms = latch_decisions(table, len(DECISIONS))
+    return {direction: decision_delay(waveforms, index, direction)
+            for index, direction in enumerate(DECISIONS) if direction != "preset"}
 
 
 def main():
