@@ -20,7 +20,8 @@ all: cosim layout
 # vlnggen names its output after the first *.v argument and ignores *.sv, so
 # the wrapper is linked in under a .v name. Verilator reads either as
 # SystemVerilog. vlnggen exits 0 even when Verilator fails, so the rule checks
-# that the library was written.
+# that the library was written, and that its outputs come in the order that
+# the converter's d_cosim instance lists them.
 cosim: $(COSIM_LIB)
 
 $(COSIM_LIB): $(RTL)
@@ -31,6 +32,9 @@ $(COSIM_LIB): $(RTL)
 	    --top-module sar_cosim sar_cosim.v ../../rtl/sar_sequencer.sv \
 	    > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	@test -f $@ || (cat $(COSIM_DIR)/vlnggen.log; echo "no $@ was built"; exit 1)
+	@grep VL_DATA $(COSIM_DIR)/sar_cosim_obj_dir/outputs.h | paste -sd ' ' | \
+	    grep -qx 'VL_DATA(16,result,10,0) VL_DATA(,drive,21,0)' || \
+	    (echo "the cosim outputs are not in the order that cells/mikrosar.sp wires"; rm -f $@; exit 1)
 
 # ------------------------------------------------------------------ layout
 

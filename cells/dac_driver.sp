@@ -2,8 +2,8 @@
 * dac_driver.sp : bottom-plate inverter supplied from vref
 * ==============================================================================
 
-* One finger per four units of plate: fingers=64 on b8 down to 1 on b2,
-* and 1 on b1 and b0.
+* One finger per four units of plate: fingers=60 on b9 (240 units) down to
+* 1 on b2 (4 units), and 1 on b1 and b0.
 .subckt dac_driver in out vref vss fingers=1
 
 * ------------------------------------------------------------------ pull-down

@@ -23,7 +23,7 @@ module mikrosar_model
     localparam real IdealVref     = 0.5;
     localparam real IdealDelay    = 100.0e-12;
     localparam real SmallestDrive = 1.0e-15;
-    localparam int  Names         = 76;
+    localparam int  Names         = 80;
     localparam int  P             = 0;
     localparam int  N             = 1;
 
@@ -33,8 +33,8 @@ module mikrosar_model
     logic       cmp = 1'b0;
     logic       sample;
     logic       comp_clk;
-    logic [8:0] dac_p;
-    logic [8:0] dac_n;
+    logic [9:0] dac_p;
+    logic [9:0] dac_n;
 
     sar_sequencer sequencer (
         .clk      (clk),
@@ -51,8 +51,8 @@ module mikrosar_model
     // ------------------------------------------------------------------ parameters
 
     real vref;
-    real step        [2][9];
-    real settle      [2][9];
+    real step        [2][10];
+    real settle      [2][10];
     real held_error  [2][4];
     real tau         [2][3];
     real droop       [2][3];
@@ -81,8 +81,8 @@ module mikrosar_model
         sides[N] = "n";
         names[index++] = "vref";
         foreach (sides[side]) begin
-            for (int k = 0; k < 9; k++) names[index++] = $sformatf("step_%s_%0d", sides[side], k);
-            for (int k = 0; k < 9; k++) names[index++] = $sformatf("settle_%s_%0d", sides[side], k);
+            for (int k = 0; k < 10; k++) names[index++] = $sformatf("step_%s_%0d", sides[side], k);
+            for (int k = 0; k < 10; k++) names[index++] = $sformatf("settle_%s_%0d", sides[side], k);
             for (int k = 0; k < 4; k++) names[index++] = $sformatf("held_%s_%0d", sides[side], k);
             for (int k = 0; k < 3; k++) names[index++] = $sformatf("tau_%s_%0d", sides[side], k);
             for (int k = 0; k < 3; k++) names[index++] = $sformatf("droop_%s_%0d", sides[side], k);
@@ -167,8 +167,8 @@ module mikrosar_model
 
         vref = value_of("vref");
         foreach (sides[side]) begin
-            for (int k = 0; k < 9; k++) step[side][k]       = value_of($sformatf("step_%s_%0d", sides[side], k));
-            for (int k = 0; k < 9; k++) settle[side][k]     = value_of($sformatf("settle_%s_%0d", sides[side], k));
+            for (int k = 0; k < 10; k++) step[side][k]       = value_of($sformatf("step_%s_%0d", sides[side], k));
+            for (int k = 0; k < 10; k++) settle[side][k]     = value_of($sformatf("settle_%s_%0d", sides[side], k));
             for (int k = 0; k < 4; k++) held_error[side][k] = value_of($sformatf("held_%s_%0d", sides[side], k));
             for (int k = 0; k < 3; k++) tau[side][k]        = value_of($sformatf("tau_%s_%0d", sides[side], k));
             for (int k = 0; k < 3; k++) droop[side][k]      = value_of($sformatf("droop_%s_%0d", sides[side], k));
@@ -201,10 +201,13 @@ module mikrosar_model
         end
     endtask
 
+    // units of each bit line's group, b0 first
+    const int Units [10] = '{1, 2, 4, 8, 16, 16, 32, 64, 128, 240};
+
     task automatic take_ideal();
         vref = IdealVref;
         foreach (step[side, k]) begin
-            step[side][k]   = IdealVref * (2.0 ** k) / 512.0;
+            step[side][k]   = IdealVref * Units[k] / 512.0;
             settle[side][k] = 0.0;
         end
         foreach (held_error[side, k]) held_error[side][k] = 0.0;
@@ -227,15 +230,15 @@ module mikrosar_model
 
     // Plate drop for every bit pattern, and the highest set bit of each,
     // tabulated once because a loop at every decision slows Icarus down
-    real drop [2][512];
-    int  highest [512];
+    real drop [2][1024];
+    int  highest [1024];
 
     task automatic tabulate_drops();
-        for (int bits = 0; bits < 512; bits++) begin
+        for (int bits = 0; bits < 1024; bits++) begin
             drop[P][bits] = 0.0;
             drop[N][bits] = 0.0;
             highest[bits] = -1;
-            for (int k = 0; k < 9; k++) begin
+            for (int k = 0; k < 10; k++) begin
                 if (bits[k]) begin
                     drop[P][bits] += step[P][k];
                     drop[N][bits] += step[N][k];
@@ -388,8 +391,8 @@ module mikrosar_model
     bit         step_waiting;
     int         step_side;
     int         step_bit;
-    logic [8:0] before_p = '0;
-    logic [8:0] before_n = '0;
+    logic [9:0] before_p = '0;
+    logic [9:0] before_n = '0;
 
     // A rising bit is a new step. Falling bits return the plates to vref
     // during tracking and leave no residue.
@@ -408,7 +411,7 @@ module mikrosar_model
         before_n = dac_n;
     end
 
-    function automatic real top_plate(input int side, input logic [8:0] bits, input real elapsed);
+    function automatic real top_plate(input int side, input logic [9:0] bits, input real elapsed);
         real plate;
         plate = held[side] - drop[side][bits]
               + polynomial3(droop[side][0], droop[side][1], droop[side][2], level[side]) * elapsed;
