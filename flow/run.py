@@ -27,8 +27,8 @@ CORNERS = {
 # Outputs that cross into the analog blocks, by their net name in cells/mikrosar.sp
 ANALOG_OUTPUTS = (
     [("sample", "sample"), ("comp_clk", "comp_clk")]
-    + [(f"dac_p[{bit}]", f"dacp{bit}") for bit in range(8, -1, -1)]
-    + [(f"dac_n[{bit}]", f"dacn{bit}") for bit in range(8, -1, -1)]
+    + [(f"dac_p[{bit}]", f"dacp{bit}") for bit in range(9, -1, -1)]
+    + [(f"dac_n[{bit}]", f"dacn{bit}") for bit in range(9, -1, -1)]
 )
 
 
@@ -121,7 +121,8 @@ def parse_sta(text):
             raise FlowError(f"unreadable timing line: {line}") from None
 
     needed = ("period_ns", "setup_slack_ns", "hold_slack_ns",
-              "gate_setup_slack_ns", "gate_hold_slack_ns", "untimed_endpoints")
+              "gate_setup_slack_ns", "gate_hold_slack_ns",
+              "adder_setup_slack_ns", "adder_hold_slack_ns", "untimed_endpoints")
     missing = [name for name in needed if name not in figures]
     if missing:
         raise FlowError("timing printed no " + ", ".join(missing))
@@ -221,7 +222,8 @@ def main():
 
     for corner, (figures, _) in results.items():
         for name in ("setup_slack_ns", "hold_slack_ns",
-                     "gate_setup_slack_ns", "gate_hold_slack_ns"):
+                     "gate_setup_slack_ns", "gate_hold_slack_ns",
+                     "adder_setup_slack_ns", "adder_hold_slack_ns"):
             print(f"{corner}_{name} = {figures[name]:.4f}")
     for name, value in worst_figures({corner: figures
                                       for corner, (figures, _) in results.items()}).items():

@@ -23,9 +23,43 @@ set_timing_derate -late  1.05
 # ------------------------------------------------------------------ reports
 report_checks -path_delay max -group_path_count 3 -format end
 report_checks -path_delay min -group_path_count 3 -format end
-report_checks -path_delay max -to [get_ports {dac_p[8]}]
+report_checks -path_delay max -to [get_ports {dac_p[9]}]
 report_checks -path_delay max -from [get_ports cmp]
 report_checks -path_delay min_max -to $gate_enable
+
+# ------------------------------------------------------------------ code adder
+# code[9:1] are the adder's sum of the decision registers, loaded at the edge
+# that captures decision 10, and code[0] is that decision itself. The worst
+# path from the decision registers through the adder is reported on its own.
+proc register_behind {port} {
+    set start [get_fanin -to [get_ports $port] -flat -startpoints_only]
+    if {[llength $start] != 1} {
+        error "$port: [llength $start] startpoints behind the port"
+    }
+    return [get_cells -of_objects $start]
+}
+
+proc data_input {register} {
+    foreach pin [get_pins -of_objects $register -filter "direction == input"] {
+        if {[get_property $pin lib_pin_name] eq "D"} {
+            return $pin
+        }
+    }
+    error "[get_full_name $register]: no D input"
+}
+
+set adder_inputs {}
+for {set bit 1} {$bit < 10} {incr bit} {
+    lappend adder_inputs [data_input [register_behind "code\[$bit\]"]]
+}
+report_checks -path_delay max -to $adder_inputs
+report_checks -path_delay min -to $adder_inputs
+set decision_registers {}
+for {set bit 0} {$bit < 10} {incr bit} {
+    lappend decision_registers [register_behind "dac_p\[$bit\]"]
+}
+report_checks -path_delay max -from $decision_registers -to $adder_inputs
+
 check_setup -verbose
 sta::find_requireds
 
@@ -57,6 +91,8 @@ puts "figure setup_slack_ns [format %.4f [expr {[sta::worst_slack_cmd max] * 1e9
 puts "figure hold_slack_ns [format %.4f [expr {[sta::worst_slack_cmd min] * 1e9}]]"
 puts "figure gate_setup_slack_ns [format %.4f [get_property [lindex [get_pins $gate_enable] 0] slack_max]]"
 puts "figure gate_hold_slack_ns [format %.4f [get_property [lindex [get_pins $gate_enable] 0] slack_min]]"
+puts "figure adder_setup_slack_ns [format %.4f [tcl::mathfunc::min {*}[lmap pin $adder_inputs {get_property $pin slack_max}]]]"
+puts "figure adder_hold_slack_ns [format %.4f [tcl::mathfunc::min {*}[lmap pin $adder_inputs {get_property $pin slack_min}]]]"
 puts "figure untimed_endpoints $untimed"
 
 # ------------------------------------------------------------------ output delays
