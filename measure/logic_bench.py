@@ -18,7 +18,7 @@ TIMEOUT = 300                           # s, compile or run
 # bench: (sources besides the RTL, plusargs, figures it must print)
 BENCHES = {
     "sequencer_bench": ([*MODEL, ROOT / "benches" / "sequencer_bench.sv"], ["+ideal"],
-                        ("failures", "checked")),
+                        ("failures", "checked", "expected_misses")),
     "sequencer_reset": ([ROOT / "benches" / "sequencer_reset.sv"], [],
                         ("unknown_outputs", "checked")),
 }
