@@ -12,7 +12,7 @@ module sequencer_reset;
     localparam realtime Tick       = 1.0;               // ps, "just after" or "just before"
     localparam realtime CmpDelay   = 1000.0;
     localparam int      Cases      = 8;
-    localparam int      Bits       = 31;                // output bits of one sequencer
+    localparam int      Bits       = 33;                // output bits of one sequencer
     localparam int      Followed   = 3;                 // conversions checked after a release
     localparam int      ShowMax    = 10;
 
@@ -44,8 +44,8 @@ module sequencer_reset;
     logic       cmp      [Cases];
     wire        sample   [Cases];
     wire        comp_clk [Cases];
-    wire  [8:0] dac_p    [Cases];
-    wire  [8:0] dac_n    [Cases];
+    wire  [9:0] dac_p    [Cases];
+    wire  [9:0] dac_n    [Cases];
     wire  [9:0] code     [Cases];
     wire        valid    [Cases];
     bit         armed    [Cases];
