@@ -11,9 +11,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "sar_sequencer.sv"
 BENCH = ROOT / "tests" / "cases" / "sequencer_tb.sv"
+SLIP = ROOT / "tests" / "faults" / "sequencer_adder_slip.patch"
 
 INPUTS = 18
 INTERRUPTED = 1
+NEAR_ZERO = 6            # inputs within 31.5 LSB of decision 0's threshold
 FIGURES = ("conversions", "code_errors", "unknown_checks", "failures")
 
 
@@ -49,6 +51,31 @@ def test_codes_timing_and_reset(tmp_path):
         "unknown_checks": 0,
         "failures": 0,
     }
+
+
+def test_wrong_first_decision_is_corrected(tmp_path):
+    result = simulate(tmp_path, plusargs=["+wrong_first"])
+    assert result == {
+        "conversions": INPUTS - INTERRUPTED,
+        "code_errors": 0,
+        "unknown_checks": 0,
+        "failures": 0,
+    }
+
+
+# The planted adder slip passes with right decisions and fails each
+# conversion whose decision 0 was wrong and corrected.
+@pytest.mark.parametrize("plusargs, errors", [((), 0), (("+wrong_first",), NEAR_ZERO)])
+def test_adder_slip_needs_a_wrong_first_decision(tmp_path, plusargs, errors):
+    copy = tmp_path / "rtl" / "sar_sequencer.sv"
+    copy.parent.mkdir()
+    copy.write_text(RTL.read_text())
+    applied = subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path), "-i", str(SLIP)],
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    result = simulate(tmp_path, rtl=copy, plusargs=plusargs)
+    assert result["code_errors"] == errors
 
 
 def test_inverted_comparator_is_caught(tmp_path):

@@ -16,8 +16,8 @@ module sequencer_tb;
     logic       cmp   = 1'b0;
     logic       sample;
     logic       comp_clk;
-    logic [8:0] dac_p;
-    logic [8:0] dac_n;
+    logic [9:0] dac_p;
+    logic [9:0] dac_n;
     logic [9:0] code;
     logic       valid;
 
@@ -36,22 +36,25 @@ module sequencer_tb;
     };
 
     bit invert_cmp;
+    bit wrong_first;
+
+    // units of each bit line's group, b0 first
+    const int Units [10] = '{1, 2, 4, 8, 16, 16, 32, 64, 128, 240};
 
     // ---------------------------------------------------------------- bookkeeping
 
-    int         failures       = 0;
-    int         code_errors    = 0;
-    int         unknown_checks = 0;
-    int         checked        = 0;
-    int         next_input     = 0;
-    int         cycle          = 13;
-    bit         parked         = 1'b1;
-    int         comp_pulses    = 0;
-    real        held_input     = 0.0;
-    logic [9:0] given          = '0;
-    logic [9:0] expected_code  = '0;
-    logic       expected_valid = 1'b0;
-    bit         finished       = 1'b0;
+    int          failures       = 0;
+    int          code_errors    = 0;
+    int          unknown_checks = 0;
+    int          checked        = 0;
+    int          next_input     = 0;
+    int          cycle          = 0;
+    int          comp_pulses    = 0;
+    real         held_input     = 0.0;
+    logic [10:0] given          = '0;
+    logic [9:0]  expected_code  = '0;
+    logic        expected_valid = 1'b0;
+    bit          finished       = 1'b0;
 
     task automatic fail(input string message);
         failures++;
@@ -72,8 +75,7 @@ module sequencer_tb;
     endfunction
 
     task automatic park();
-        parked         = 1'b1;
-        cycle          = 13;
+        cycle          = 0;
         given          = '0;
         expected_code  = '0;
         expected_valid = 1'b0;
@@ -91,9 +93,6 @@ module sequencer_tb;
             expected_valid = 1'b0;
             cycle = (cycle == 13) ? 0 : cycle + 1;
 
-            if (cycle == 0)
-                parked = 1'b0;
-
             if (cycle == 3) begin
                 given       = '0;
                 comp_pulses = 0;
@@ -105,11 +104,11 @@ module sequencer_tb;
                 end
             end
 
-            if (cycle == 13) begin
+            if (cycle == 0) begin
                 expected_code  = ideal_code(held_input);
                 expected_valid = 1'b1;
                 checked++;
-                if (comp_pulses != 10)
+                if (comp_pulses != 11)
                     fail($sformatf("%0d comparator clock pulses in a conversion", comp_pulses));
             end
         end
@@ -118,19 +117,25 @@ module sequencer_tb;
     // ---------------------------------------------------------------- ideal comparator
 
     // The comparator sees the plates the sequencer really switched, so a wrong
-    // driver bit gives a wrong code as well as a driver mismatch.
+    // driver bit gives a wrong code as well as a driver mismatch. With
+    // +wrong_first it gets decision 0 wrong within the 31.5 LSB that the
+    // later groups correct, and the codes must not change.
     int   decision;
     real  residue;
     logic result;
 
     always @(posedge comp_clk) begin
         decision = cycle - 3;
-        residue  = held_input - (real'(dac_p) - real'(dac_n));
-        result   = (residue > 0.0) ^ invert_cmp;
+        residue  = held_input;
+        for (int group = 0; group < 10; group++)
+            residue -= Units[group] * (real'(dac_p[group]) - real'(dac_n[group]));
+        result = (residue > 0.0) ^ invert_cmp;
+        if (wrong_first && decision == 0 && residue < 31.5 && residue > -31.5)
+            result = ~result;
 
         comp_pulses++;
-        if (decision >= 0 && decision <= 9)
-            given[9 - decision] = result;
+        if (decision >= 0 && decision <= 10)
+            given[10 - decision] = result;
         cmp <= #CmpDelay result;
     end
 
@@ -139,9 +144,9 @@ module sequencer_tb;
     task automatic check_outputs(input bit high_phase);
         logic       sample_expected;
         logic       comp_clk_expected;
-        logic [8:0] plates;
-        logic [8:0] plates_p;
-        logic [8:0] plates_n;
+        logic [9:0] plates;
+        logic [9:0] plates_p;
+        logic [9:0] plates_n;
 
         // Icarus 13 misreads $isunknown of some concatenations, so a
         // reduction XOR, which is x when any bit is x or z, stands in.
@@ -151,17 +156,16 @@ module sequencer_tb;
             return;
         end
 
-        sample_expected   = parked || cycle >= 13 || cycle <= 2;
-        comp_clk_expected = !parked && !high_phase && cycle >= 3 && cycle <= 12;
+        sample_expected   = cycle <= 2;
+        comp_clk_expected = !high_phase && cycle >= 3;
 
-        // decision k has switched plate 8 - k from cycle 4 + k to cycle 12
+        // decision k has switched group 9 - k from cycle 4 + k to cycle 13
         plates = '0;
-        if (!parked)
-            for (int decision = 0; decision <= 8; decision++)
-                if (cycle >= 4 + decision && cycle <= 12)
-                    plates[8 - decision] = 1'b1;
-        plates_p = given[9:1] & plates;
-        plates_n = ~given[9:1] & plates;
+        for (int decision = 0; decision <= 9; decision++)
+            if (cycle >= 4 + decision)
+                plates[9 - decision] = 1'b1;
+        plates_p = given[10:1] & plates;
+        plates_n = ~given[10:1] & plates;
 
         if (sample !== sample_expected)
             fail($sformatf("sample %b, expected %b", sample, sample_expected));
@@ -222,7 +226,8 @@ module sequencer_tb;
     endtask
 
     initial begin
-        invert_cmp = $test$plusargs("invert_cmp");
+        invert_cmp  = $test$plusargs("invert_cmp");
+        wrong_first = $test$plusargs("wrong_first");
 
         // release in the low phase
         repeat (2) @(posedge clk);
