@@ -85,11 +85,40 @@ measure/histogram.py takes DNL and INL from a slow ramp by code density. The low
 
 ## 5 Sequencer benches
 
-The sequencer's self-checking bench (benches/sequencer_bench.sv) runs the ideal model through a rising and a falling ramp over +/-0.56 V of 400 conversions each and 420 seeded random levels, with three resets among them (during the decisions, as valid rises and just after a rising edge in tracking). Each code is compared with the ideal quantisation of the input at its sampling instant, floor(v/LSB) + 512 clipped to 0 to 1023. On every rising edge the bench checks one plate step per decision on the side of the decision (`dac_p` when `cmp` is 1, else `dac_n`), the return of every plate with valid, valid once every 14 cycles, ten comparator clocks a conversion, `sample` high in cycles 13, 0, 1 and 2, and under reset every driver low, `sample` high, `comp_clk` and valid low.
+The sequencer's self-checking bench (benches/sequencer_bench.sv) runs the model with +ideal through a rising and a falling ramp over +/-0.56 V of 400 conversions each, 420 seeded random levels and 94 edge cases, with three resets among the random levels (during the decisions, as valid rises and just after a rising edge in tracking). Each code is compared with the ideal quantisation of the input at its sampling instant, floor(v/LSB) + 512 clipped to 0 to 1023, and with the code that the captured decisions give, 2 (240 d0 + 128 d1 + 64 d2 + 32 d3 + 16 d4 + 16 d5 + 8 d6 + 4 d7 + 2 d8 + d9) + d10. On every rising edge the bench checks one plate step for each of decisions 0 to 9, on group 9 - k and on the side of the decision (`dac_p` when `cmp` was 1, else `dac_n`), the return of every plate as valid rises, valid in cycle 0 once every 14 cycles, 11 comparator clocks a conversion in cycles 3 to 13 and `sample` high in cycles 0, 1 and 2. Under reset every driver must be low, `sample` high, `comp_clk` and valid low and the code 0. The bench's own cycle count restarts in cycle 0 at each reset, so a sequencer that parks in another cycle fails.
 
-The reset test (benches/sequencer_reset.sv) runs eight copies of the sequencer alone, each from unknown flip-flops. Four hold reset from the start and four assert it after a few unknown cycles. Each copy is released at its own phase of clk (at a rising edge, 1 ps after it, 5 % and 25 % of a period after it, 1 ps before and at the falling edge, in the low phase and 1 ps before the next rising edge), is reset again during the decisions and released at another phase. Every output bit is checked for x or z at a quarter period after every clock edge and on every output change, under reset and through three conversions after each release. `cmp` follows a seeded pattern 1 ns after each comparator clock.
+With every error off, the model's comparator never makes the wrong decisions that the redundancy corrects, so the bench makes them. It follows the residue of each conversion itself, in LSB (the input at the sampling instant less each group switched so far, positive when the p plate is higher). Once the model's comparator has decided, the bench forces the model's `cmp` to the wrong value and releases it just after the edge that captures it. The forced decisions are listed in the following table.
 
-Both run as command benches of signoff/mikrosar.toml through `python3 -m measure.logic_bench NAME`, which compiles and runs the bench in the run folder and fails on any compile or run error or a missing figure. The planted fault tests/faults/sequencer_late_decision.patch stores each decision a cycle late and must fail sequencer_bench_failures.
+| Decision | Forced wrong when its residue is within | Code that must result |
+|---|---|---|
+| 0 | 31.5 LSB of its threshold | the ideal code |
+| 1 to 4 | 15.5 LSB of its threshold | the ideal code |
+| 5 | one edge case, input 323.25 LSB, residue 3.25 LSB | a wrong code (831 instead of 835) |
+
+In the ramp and random conversions, each of decisions 0 to 4 whose residue lies in its window is forced wrong with a seeded probability of one half. The edge cases put the input on every threshold of decisions 0 to 4 (1, 2, 4, 8 and 16 thresholds) shifted exactly to both ends of the window and once to a seeded point inside it, and force that decision alone. Two corrected errors never occur in one conversion, because after a wrong decision the residue stays at least 16 LSB from the thresholds of the later decisions up to decision 4. The decision 5 miss is printed as expected_misses and is not a failure. A miss that leaves the code ideal is a failure, and so are a model decision that disagrees with the bench's residue away from a tie, an edge case outside its window, an edge case left unchecked and fewer than 10 forced errors at any of decisions 0 to 4.
+
+The reset test (benches/sequencer_reset.sv) runs eight copies of the sequencer alone, each from unknown flip-flops. Four hold reset from the start and four assert it after a few unknown cycles. Each copy is released at its own phase of clk (at a rising edge, 1 ps after it, 5 % and 25 % of a period after it, 1 ps before and at the falling edge, in the low phase and 1 ps before the next rising edge), is reset again during the decisions and released at another phase. Each of the 33 output bits is checked for x or z at a quarter period after every clock edge and on every output change, under reset and through three conversions after each release. `cmp` follows a seeded pattern 1 ns after each comparator clock.
+
+Both run as command benches of signoff/mikrosar.toml through `python3 -m measure.logic_bench NAME`, which compiles and runs the bench in the run folder and fails on any compile or run error or a missing figure. The planted faults are listed in the following table, with their failures from `signoff sim signoff/mikrosar.toml sequencer_bench` on a patched copy of the project (2026-12-26).
+
+| Fault | Slip | sequencer_bench failures |
+|---|---|---|
+| tests/faults/sequencer_late_decision.patch | each decision stored a cycle late | 20619 |
+| tests/faults/sequencer_adder_slip.patch | code taken as {d0, weighted[7:0], d10}, right whenever decision 0 is right | 68 |
+
+The adder slip gives two failures for each forced decision 0 (the code against the ideal one and against the decisions) and none without forced errors. The figures of the three sequencer benches below come from `signoff sim signoff/mikrosar.toml sequencer_flow sequencer_bench sequencer_reset -j 2` on 2026-12-26 at tt. The bench and the reset test are logic in Icarus (the bench around the model with +ideal), and the flow is timed on the routed layout with the flow's own RC extraction. The CPU times, user and system, are those of `python3 -m measure.logic_bench NAME` and of `make flow`, run alone the same day.
+
+| Figure | Value | CPU time |
+|---|---|---|
+| sequencer_bench failures, checked | 0, 1315 conversions | 2.7 s |
+| sequencer_bench forced errors at decisions 0, 1, 2, 3, 4 | 34, 36, 77, 147, 273 | |
+| sequencer_bench edge cases, expected_misses | 94, 1 | |
+| sequencer_reset unknown_outputs, checked | 0, 142725 output bits | 1.4 s |
+| sequencer_flow setup slack, slow and fast | 0.596 ns, 0.913 ns | 122 s |
+| sequencer_flow hold slack, slow and fast | 0.402 ns, 0.169 ns | |
+| sequencer_flow code adder setup and hold slack, slow | 12.60 ns, 0.438 ns | |
+| sequencer_flow code adder setup and hold slack, fast | 13.58 ns, 0.184 ns | |
+| sequencer_flow period, route violations | 14.2857 ns, 0 | |
 
 ## 6 Results
 
