@@ -174,9 +174,10 @@ module model_tb;
         if (out_file == 0)
             $fatal(1, "model_tb: cannot write %s", out_path);
 
-        // Reset is released in the low phase before the rising edge at
-        // 2 * Period + Half, which starts cycle 0. Sampling falls three cycles on.
-        first_sample = 2.0 * Period + Half + 3.0 * Period + Skipped * Conversion;
+        // Reset parks the counter in cycle 0 and is released in the low phase
+        // before the rising edge at 2 * Period + Half, which starts cycle 1.
+        // Sampling falls two edges later, at the start of cycle 3.
+        first_sample = 2.0 * Period + Half + 2.0 * Period + Skipped * Conversion;
         drive((kind == Dc) ? levels[0] : differential(0.0));
         #(2.0 * Period + 0.25 * Half);
         rst_n = 1'b1;
@@ -207,14 +208,14 @@ module model_tb;
     // ------------------------------------------------------------------ capture
 
     // Each conversion's code is written beside the input at its sampling
-    // instant, ten cycles before valid.
+    // instant, eleven cycles before valid.
     always @(negedge clk) begin
         if (valid === 1'b1) begin
             if ((^code) === 1'bx)
                 $fatal(1, "model_tb: unknown code at %t", $realtime);
             if (finished >= Skipped) begin
                 $fdisplay(out_file, "%0d %.9e", code, (kind == Dc) ? levels[kept]
-                                                      : differential($realtime - Half - 10.0 * Period));
+                                                      : differential($realtime - Half - 11.0 * Period));
                 kept++;
             end
             finished++;

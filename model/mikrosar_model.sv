@@ -23,7 +23,7 @@ module mikrosar_model
     localparam real IdealVref     = 0.5;
     localparam real IdealDelay    = 100.0e-12;
     localparam real SmallestDrive = 1.0e-15;
-    localparam int  Names         = 80;
+    localparam int  Names         = 81;
     localparam int  P             = 0;
     localparam int  N             = 1;
 
@@ -59,9 +59,8 @@ module mikrosar_model
     real ktc         [2];
     real kick_lead   [2];
     real kick_lag    [2];
-    real cm_high,  offset_high;
-    real cm_low,   offset_low;
-    real noise_rms;
+    real cm_high,  offset_high,  noise_high;
+    real cm_low,   offset_low,   noise_low;
     real delay_input [4];
     real delay       [4];
 
@@ -92,9 +91,10 @@ module mikrosar_model
         end
         names[index++] = "cm_high";
         names[index++] = "offset_high";
+        names[index++] = "noise_high";
         names[index++] = "cm_low";
         names[index++] = "offset_low";
-        names[index++] = "noise_rms";
+        names[index++] = "noise_low";
         for (int k = 0; k < 4; k++) names[index++] = $sformatf("delay_input_%0d", k);
         for (int k = 0; k < 4; k++) names[index++] = $sformatf("delay_%0d", k);
         if (index != Names)
@@ -178,9 +178,10 @@ module mikrosar_model
         end
         cm_high     = value_of("cm_high");
         offset_high = value_of("offset_high");
+        noise_high  = value_of("noise_high");
         cm_low      = value_of("cm_low");
         offset_low  = value_of("offset_low");
-        noise_rms   = value_of("noise_rms");
+        noise_low   = value_of("noise_low");
         for (int k = 0; k < 4; k++) delay_input[k] = value_of($sformatf("delay_input_%0d", k));
         for (int k = 0; k < 4; k++) delay[k]       = value_of($sformatf("delay_%0d", k));
 
@@ -189,7 +190,7 @@ module mikrosar_model
         foreach (step[side, k])
             if (step[side][k] <= 0.0)
                 $fatal(1, "mikrosar_model: step_%s_%0d must be positive", sides[side], k);
-        if (ktc[P] < 0.0 || ktc[N] < 0.0 || noise_rms < 0.0)
+        if (ktc[P] < 0.0 || ktc[N] < 0.0 || noise_high < 0.0 || noise_low < 0.0)
             $fatal(1, "mikrosar_model: a noise level is negative");
         if (cm_high <= cm_low)
             $fatal(1, "mikrosar_model: cm_high must lie above cm_low");
@@ -219,9 +220,10 @@ module mikrosar_model
         kick_lag    = '{0.0, 0.0};
         cm_high     = 0.75;
         offset_high = 0.0;
+        noise_high  = 0.0;
         cm_low      = 0.5;
         offset_low  = 0.0;
-        noise_rms   = 0.0;
+        noise_low   = 0.0;
         for (int k = 0; k < 4; k++) begin
             delay_input[k] = 10.0 ** (k - 6);
             delay[k]       = IdealDelay;
@@ -422,12 +424,14 @@ module mikrosar_model
 
     // ------------------------------------------------------------------ comparator
 
-    function automatic real offset_at(input real common);
+    // Offset and noise are linear in the common mode between cm_low and
+    // cm_high, and held at their end values outside
+    function automatic real across_common_mode(input real common, input real low, input real high);
         if (common <= cm_low)
-            return offset_low;
+            return low;
         if (common >= cm_high)
-            return offset_high;
-        return offset_low + (offset_high - offset_low) * (common - cm_low) / (cm_high - cm_low);
+            return high;
+        return low + (high - low) * (common - cm_low) / (cm_high - cm_low);
     endfunction
 
     // Linear in ln(input), with the end segments carried on past the table
@@ -481,6 +485,7 @@ module mikrosar_model
     // ngspice gives no noise in a transient.
     always @(posedge comp_clk) begin
         real elapsed;
+        real common;
         if (hold_open[P]) hold_from_history(P);
         if (hold_open[N]) hold_from_history(N);
 
@@ -490,9 +495,10 @@ module mikrosar_model
         step_waiting = 1'b0;
         take_kickback(top_p, top_n);
 
-        overdrive = top_p - top_n - offset_at(0.5 * (top_p + top_n));
+        common    = 0.5 * (top_p + top_n);
+        overdrive = top_p - top_n - across_common_mode(common, offset_low, offset_high);
         if (noisy)
-            overdrive += noise_rms * gaussian();
+            overdrive += across_common_mode(common, noise_low, noise_high) * gaussian();
         decision       = overdrive > 0.0;
         decision_delay = ideal ? IdealDelay : delay_at(overdrive < 0.0 ? -overdrive : overdrive);
         if (decision_delay < 0.0)
@@ -502,9 +508,11 @@ module mikrosar_model
         decision_done <= #(decision_delay / Seconds) {decision_number[31:0], decision};
     end
 
-    // The comparator resets when comp_clk falls. A decision still pending
-    // then is lost, and the SR latch keeps its last result for the sequencer.
-    always @(negedge comp_clk)
+    // The sequencer captures cmp at the rising edge of clk, which on
+    // transistors comes a few hundred picoseconds before the comparator's
+    // own clock falls. A decision still pending at that edge is lost, and the
+    // SR latch keeps its last result for the sequencer.
+    always @(posedge clk)
         decision_number++;
 
     always @(decision_done)

@@ -15,7 +15,12 @@ from measure.waveform import MeasurementError
 
 CASES  = Path(__file__).resolve().parent / "cases"
 PARAMS = CASES / "model_params.txt"
-LSB    = 1.0 / 1024
+LSB         = 1.0 / 1024
+VREF        = 0.5
+HALF_PERIOD = 7142.856e-12
+
+# groups in switching order (b9 to b0), in units of one LSB a side
+UNITS  = [240, 128, 64, 32, 16, 16, 8, 4, 2, 1]
 
 # Levels at least a tenth of an LSB from every threshold, beyond both ends too
 LEVELS = [-0.6, -0.4997, -0.3337, -0.0004, 0.0004, 0.1234, 0.3571, 0.4996, 0.6]
@@ -28,6 +33,12 @@ def binary(tmp_path_factory):
 
 def ideal_code(level, offset=0.0):
     return min(max(math.floor((level - offset) / LSB) + 512, 0), 1023)
+
+
+def code_of(decisions):
+    """The sequencer's code from its 11 decisions, decision 0 first."""
+    assert len(decisions) == 11
+    return 2 * sum(units * bit for units, bit in zip(UNITS, decisions)) + decisions[10]
 
 
 def edited(tmp_path, changes=None, drop=()):
@@ -87,11 +98,51 @@ def test_pedestal_on_one_side_moves_codes(binary, tmp_path):
     assert codes == [ideal_code(level, -0.005) for level in LEVELS]
 
 
+def test_ideal_codes_follow_the_code_formula():
+    # the reference below, against the floor of the input, on both sides of
+    # a threshold and past both ends
+    for level in LEVELS:
+        assert reference_code(level) == ideal_code(level)
+
+
+# Only decision 0 sees cm_high's offset and noise, because the common mode
+# falls below cm_low = 0.7 V with the first step.
+FIRST_ONLY = {"cm_low": 0.7, "ktc_p": 0, "ktc_n": 0}
+
+
+@pytest.mark.parametrize("offset", [0.030, -0.030])
+def test_redundancy_corrects_first_decision(binary, tmp_path, offset):
+    params = edited(tmp_path, dict(FIRST_ONLY, offset_high=offset))
+    codes = model_sim.run_dc(binary, tmp_path, params, LEVELS)
+    assert codes == [ideal_code(level) for level in LEVELS]
+
+
+def test_redundancy_ends_at_31_5_lsb(binary, tmp_path):
+    # At 40 mV of offset, +35 mV (code 547) takes decision 0 low. The
+    # residue of 275.8 LSB is past the 271.5 that the later groups reach, so
+    # they all decide high: 2 (128 + 64 + 32 + 16 + 16 + 8 + 4 + 2 + 1) + 1.
+    params = edited(tmp_path, dict(FIRST_ONLY, offset_high=0.040))
+    codes = model_sim.run_dc(binary, tmp_path, params, [0.035, -0.035, 0.045])
+    assert codes == [543, ideal_code(-0.035), ideal_code(0.045)]
+
+
+def test_noise_follows_common_mode(binary, tmp_path):
+    levels = [0.0004, -0.0004, 0.0107, -0.0214] * 10
+    loud_first = edited(tmp_path, dict(FIRST_ONLY, noise_high=0.005, noise_low=0))
+    codes = model_sim.run_dc(binary, tmp_path, loud_first, levels, seed=7, noise=True)
+    assert codes == [ideal_code(level) for level in levels]
+
+    loud_late = edited(tmp_path, dict(FIRST_ONLY, noise_high=0, noise_low=0.005))
+    codes = model_sim.run_dc(binary, tmp_path, loud_late, levels, seed=7, noise=True)
+    assert max(abs(code - ideal_code(level)) for code, level in zip(codes, levels)) >= 3
+
+
 def test_small_msb_step_opens_missing_codes(binary, tmp_path):
-    # With monotonic switching the MSB step is taken after the first decision,
-    # so a step 2.56 LSB short moves every later threshold towards mid-scale
-    # and the two codes on either side of it go missing.
-    params = edited(tmp_path, {"step_p_8": 0.2475, "step_n_8": 0.2475})
+    # The 240-unit group is taken after the first decision, and the
+    # redundancy does not absorb a wrong step size. A step 2.56 LSB short
+    # moves every later threshold towards mid-scale, so the two codes on
+    # either side of it go missing.
+    params = edited(tmp_path, {"step_p_9": 0.231875, "step_n_9": 0.231875})
     codes = model_sim.run_ramp(binary, tmp_path, params, -0.52, 0.52, 20000, noise=False)
     result = code_density(codes)
     missing = [result.first_code + index for index, width in enumerate(result.dnl) if width == -1.0]
@@ -99,28 +150,32 @@ def test_small_msb_step_opens_missing_codes(binary, tmp_path):
     assert result.dnl_lsb == pytest.approx(1.0)
 
 
-def kick_reference(level, lead, lag):
-    """Monotonic SAR whose plates lose charge as the higher plate falls."""
+def reference_code(level, lead=(0.0, 0.0), lag=(0.0, 0.0), delay=None):
+    """Monotonic SAR with 11 decisions on ideal steps.
+
+    The plates lose lead or lag times each fall of the higher plate, and a
+    decision whose delay (a function of its overdrive) passes half a period
+    leaves the latch as it was.
+    """
     plates = [0.75 + level / 2, 0.75 - level / 2]
-    kicked = [0.0, 0.0]
-    highest, leader = None, 0
-    bits = []
-    for decision in range(10):
+    highest, leader, latch = None, 0, 0
+    decisions = []
+    for decision in range(11):
         if highest is not None:
             fall = highest - max(plates)
             if fall > 0:
                 for side in (0, 1):
-                    share = (lead if side == leader else lag)[side] * fall
-                    kicked[side] += share
-                    plates[side] -= share
+                    plates[side] -= (lead if side == leader else lag)[side] * fall
         leader = 0 if plates[0] > plates[1] else 1
         highest = max(plates)
         difference = plates[0] - plates[1]
         assert abs(difference) > 1e-5, "a level too close to a threshold"
-        bits.append(int(difference > 0))
-        if decision < 9:
-            plates[1 - bits[-1]] -= 0.5 * 2 ** (8 - decision) / 512
-    return int("".join(map(str, bits)), 2)
+        if delay is None or delay(abs(difference)) < HALF_PERIOD:
+            latch = int(difference > 0)
+        decisions.append(latch)
+        if decision < 10:
+            plates[1 - latch] -= VREF * UNITS[decision] / 512
+    return code_of(decisions)
 
 
 KICK_LEVELS = [0.4512, -0.4512, 0.2071, -0.0903, 0.0257, -0.3313]
@@ -138,7 +193,7 @@ def test_kickback_moves_codes(binary, tmp_path, side):
     params = edited(tmp_path, {"kick_lead_p": lead["p"], "kick_lead_n": lead["n"],
                                "kick_lag_p": lag["p"], "kick_lag_n": lag["n"]})
     codes = model_sim.run_dc(binary, tmp_path, params, KICK_LEVELS)
-    expected = [kick_reference(level, (lead["p"], lead["n"]), (lag["p"], lag["n"]))
+    expected = [reference_code(level, (lead["p"], lead["n"]), (lag["p"], lag["n"]))
                 for level in KICK_LEVELS]
     assert codes == expected
 
@@ -152,7 +207,11 @@ def test_kickback_moves_codes(binary, tmp_path, side):
 
 SLOW = {"delay_input_0": 0.01, "delay_input_1": 0.02, "delay_input_2": 0.1, "delay_input_3": 0.2,
         "delay_0": 20e-9, "delay_1": 10e-9, "delay_2": 1e-9, "delay_3": 0.5e-9}
-HALF_PERIOD = 7142.856e-12
+
+# Worked by hand for +0.2 V: decisions 3 to 5 are late and repeat the 1
+# of decision 2, decisions 7 to 10 repeat the 0 of decision 6, and the code
+# is 2 (240 + 64 + 32 + 16 + 16) = 736.
+EXPECTED_LATE = [736, 287, 928, 95, 639]
 
 
 def slow_delay(drive):
@@ -165,31 +224,12 @@ def slow_delay(drive):
     return delays[k] + (delays[k + 1] - delays[k]) * (u - inputs[k]) / (inputs[k + 1] - inputs[k])
 
 
-def late_reference(level):
-    """Monotonic SAR whose latch keeps its state when a decision is late."""
-    plate_p, plate_n = 0.75 + level / 2, 0.75 - level / 2
-    latch = 0
-    bits = []
-    for decision in range(10):
-        difference = plate_p - plate_n
-        if slow_delay(abs(difference)) < HALF_PERIOD:
-            latch = int(difference > 0)
-        bits.append(latch)
-        if decision < 9:
-            step = 0.5 * 2 ** (8 - decision) / 512
-            if latch:
-                plate_p -= step
-            else:
-                plate_n -= step
-    return int("".join(map(str, bits)), 2)
-
-
 def test_late_decision_keeps_latch(binary, tmp_path):
     # Decisions under about 34 mV take longer than half a period, so the
     # latch keeps the previous decision's result there.
     levels = [0.2, -0.2, 0.41, -0.41, 0.123]
-    expected = [late_reference(level) for level in levels]
-    assert expected == [736, 287, 960, 63, 639]
+    expected = [reference_code(level, delay=slow_delay) for level in levels]
+    assert expected == EXPECTED_LATE
 
     codes = model_sim.run_dc(binary, tmp_path, edited(tmp_path, SLOW), levels)
     assert codes == expected
@@ -218,9 +258,9 @@ def test_bad_parameter_file_fails(binary, tmp_path, case):
     else:
         params = edited(tmp_path)
         extra = {"repeated": "offset_low 0.001", "unknown": "offset_mid 0.001",
-                 "garbled": "noise_rms 2.0e-04x"}[case]
+                 "garbled": "noise_low 2.0e-04x"}[case]
         if case == "garbled":
-            params = edited(tmp_path, drop=("noise_rms",))
+            params = edited(tmp_path, drop=("noise_low",))
         params.write_text(params.read_text() + extra + "\n")
     with pytest.raises(MeasurementError):
         model_sim.run_dc(binary, tmp_path, params, [0.1])
