@@ -1,15 +1,24 @@
-comparator characterisation, offset at two common modes and delay against input
+comparator characterisation, offset at two common modes, delay against input and first decision
 * ==============================================================================
-* characterise_comparator.sp : offset and delay for the model
+* characterise_comparator.sp : offset, delay and first decision for the model
 * ==============================================================================
 
 .param vcm     = 0.75
 .param vdiff   = 0
 .param timed   = 0
-.param period  = 14.29n
+.param first   = 0
+.param vlast   = 0.5
+.param period  = 14.2857n
+.param track   = {3*period}
 .param tfirst  = 1n
 .param tchange = 9n
 .param preset  = 0.05
+
+* The first-decision run spaces its two decisions by a tracking window and
+* a period, as decision 10 of one conversion and decision 0 of the next.
+.param spacing = {period + first*track}
+.csparam stop_delay = {tfirst + 8*period + 6.2n}
+.csparam stop_first = {tfirst + period + track + 6.2n}
 
 * ------------------------------------------------------------------ supplies
 vsupply   vdd   0  {vdd}
@@ -19,7 +28,9 @@ vdigital  vddd  0  {vdd}
 * The bisections hold timed at 0, so only the DC part acts. The delay run
 * then sets vdiff to the offset at 0.5 V and timed to 1: one preset decision
 * sets the latch with outn high, and each timed input is an overdrive past
-* the offset whose sign flips the latch again.
+* the offset whose sign flips the latch again. The first-decision run takes
+* the preset at vlast, the common mode of a conversion's last decision, and
+* its one timed input (in1) at vcm after the tracking window.
 .param in1 =  0.001
 .param in2 = -0.001
 .param in3 =  0.003
@@ -29,45 +40,47 @@ vdigital  vddd  0  {vdd}
 .param in7 =  0.03
 .param in8 = -0.03
 
-vin_p   src_p  step_p  {vcm + vdiff/2}
-vin_n   src_n  step_n  {vcm - vdiff/2}
-vstep_p step_p  0  pwl(
-+ 0                                  {-timed*preset/2}
-+ {tfirst + 0*period + tchange}        {-timed*preset/2}
-+ {tfirst + 0*period + tchange + 0.2n} {timed*in1/2}
-+ {tfirst + 1*period + tchange}        {timed*in1/2}
-+ {tfirst + 1*period + tchange + 0.2n} {timed*in2/2}
-+ {tfirst + 2*period + tchange}        {timed*in2/2}
-+ {tfirst + 2*period + tchange + 0.2n} {timed*in3/2}
-+ {tfirst + 3*period + tchange}        {timed*in3/2}
-+ {tfirst + 3*period + tchange + 0.2n} {timed*in4/2}
-+ {tfirst + 4*period + tchange}        {timed*in4/2}
-+ {tfirst + 4*period + tchange + 0.2n} {timed*in5/2}
-+ {tfirst + 5*period + tchange}        {timed*in5/2}
-+ {tfirst + 5*period + tchange + 0.2n} {timed*in6/2}
-+ {tfirst + 6*period + tchange}        {timed*in6/2}
-+ {tfirst + 6*period + tchange + 0.2n} {timed*in7/2}
-+ {tfirst + 7*period + tchange}        {timed*in7/2}
-+ {tfirst + 7*period + tchange + 0.2n} {timed*in8/2}
+vin_p     src_p    shift_p  {vcm + vdiff/2}
+vin_n     src_n    shift_n  {vcm - vdiff/2}
+vshift_p  shift_p  step_p   pwl(0 {first*(vlast - vcm)} {tfirst + tchange} {first*(vlast - vcm)} {tfirst + tchange + 0.2n} 0)
+vshift_n  shift_n  step_n   pwl(0 {first*(vlast - vcm)} {tfirst + tchange} {first*(vlast - vcm)} {tfirst + tchange + 0.2n} 0)
+vstep_p   step_p   0        pwl(
++ 0                                      {-timed*preset/2}
++ {tfirst + 0*spacing + tchange}         {-timed*preset/2}
++ {tfirst + 0*spacing + tchange + 0.2n}  {timed*in1/2}
++ {tfirst + 1*spacing + tchange}         {timed*in1/2}
++ {tfirst + 1*spacing + tchange + 0.2n}  {timed*in2/2}
++ {tfirst + 2*spacing + tchange}         {timed*in2/2}
++ {tfirst + 2*spacing + tchange + 0.2n}  {timed*in3/2}
++ {tfirst + 3*spacing + tchange}         {timed*in3/2}
++ {tfirst + 3*spacing + tchange + 0.2n}  {timed*in4/2}
++ {tfirst + 4*spacing + tchange}         {timed*in4/2}
++ {tfirst + 4*spacing + tchange + 0.2n}  {timed*in5/2}
++ {tfirst + 5*spacing + tchange}         {timed*in5/2}
++ {tfirst + 5*spacing + tchange + 0.2n}  {timed*in6/2}
++ {tfirst + 6*spacing + tchange}         {timed*in6/2}
++ {tfirst + 6*spacing + tchange + 0.2n}  {timed*in7/2}
++ {tfirst + 7*spacing + tchange}         {timed*in7/2}
++ {tfirst + 7*spacing + tchange + 0.2n}  {timed*in8/2}
 + )
-vstep_n step_n  0  pwl(
-+ 0                                  {timed*preset/2}
-+ {tfirst + 0*period + tchange}        {timed*preset/2}
-+ {tfirst + 0*period + tchange + 0.2n} {-timed*in1/2}
-+ {tfirst + 1*period + tchange}        {-timed*in1/2}
-+ {tfirst + 1*period + tchange + 0.2n} {-timed*in2/2}
-+ {tfirst + 2*period + tchange}        {-timed*in2/2}
-+ {tfirst + 2*period + tchange + 0.2n} {-timed*in3/2}
-+ {tfirst + 3*period + tchange}        {-timed*in3/2}
-+ {tfirst + 3*period + tchange + 0.2n} {-timed*in4/2}
-+ {tfirst + 4*period + tchange}        {-timed*in4/2}
-+ {tfirst + 4*period + tchange + 0.2n} {-timed*in5/2}
-+ {tfirst + 5*period + tchange}        {-timed*in5/2}
-+ {tfirst + 5*period + tchange + 0.2n} {-timed*in6/2}
-+ {tfirst + 6*period + tchange}        {-timed*in6/2}
-+ {tfirst + 6*period + tchange + 0.2n} {-timed*in7/2}
-+ {tfirst + 7*period + tchange}        {-timed*in7/2}
-+ {tfirst + 7*period + tchange + 0.2n} {-timed*in8/2}
+vstep_n   step_n   0        pwl(
++ 0                                      {timed*preset/2}
++ {tfirst + 0*spacing + tchange}         {timed*preset/2}
++ {tfirst + 0*spacing + tchange + 0.2n}  {-timed*in1/2}
++ {tfirst + 1*spacing + tchange}         {-timed*in1/2}
++ {tfirst + 1*spacing + tchange + 0.2n}  {-timed*in2/2}
++ {tfirst + 2*spacing + tchange}         {-timed*in2/2}
++ {tfirst + 2*spacing + tchange + 0.2n}  {-timed*in3/2}
++ {tfirst + 3*spacing + tchange}         {-timed*in3/2}
++ {tfirst + 3*spacing + tchange + 0.2n}  {-timed*in4/2}
++ {tfirst + 4*spacing + tchange}         {-timed*in4/2}
++ {tfirst + 4*spacing + tchange + 0.2n}  {-timed*in5/2}
++ {tfirst + 5*spacing + tchange}         {-timed*in5/2}
++ {tfirst + 5*spacing + tchange + 0.2n}  {-timed*in6/2}
++ {tfirst + 6*spacing + tchange}         {-timed*in6/2}
++ {tfirst + 6*spacing + tchange + 0.2n}  {-timed*in7/2}
++ {tfirst + 7*spacing + tchange}         {-timed*in7/2}
++ {tfirst + 7*spacing + tchange + 0.2n}  {-timed*in8/2}
 + )
 
 rin_p  src_p  inp  100
@@ -78,7 +91,7 @@ xarray_p  inp  0  cap_cmim  w=27.1u  l=27.1u  mm_ok=1
 xarray_n  inn  0  cap_cmim  w=27.1u  l=27.1u  mm_ok=1
 
 * ------------------------------------------------------------------ clock
-vclock  clk_src  0  pulse(0 {vdd} {tfirst} 100p 100p {period/2 - 0.1n} {period})
+vclock  clk_src  0  pulse(0 {vdd} {tfirst} 100p 100p {period/2 - 0.1n} {spacing})
 rclock  clk_src  clk_in  50
 xclock_buf  clk  clk_in  vddd  0  sg13g2_buf_4
 
@@ -164,19 +177,42 @@ alterparam vdiff = $offsets[2]
 alterparam timed = 1
 reset
 save v(clk) v(outp) v(outn) v(vdd) v(xdut.ck) v(xdut.stage1_p) v(xdut.stage1_n) v(xdut.latch_p) v(xdut.latch_n)
-* The last timed decision starts at tfirst + 8 periods (115.3 ns). At
-* ss_cold a 10 ps step limit once stopped on 'timestep too small' while
-* 8 ps and 5 ps ran through, so a run that stops short is repeated once
-* with each of those limits.
-tran 10p 121.5n
+* At ss_cold a 10 ps step limit once stopped on 'timestep too small'
+* while 8 ps and 5 ps ran through, so a run that stops short is repeated
+* once with each of those limits.
+tran 10p $&stop_delay
 foreach limit 8p 5p
-  if time[length(time) - 1] < 121e-9
+  if time[length(time) - 1] < stop_delay - 0.1n
     echo "note: the delay run stopped short, repeated with a $limit step limit"
     destroy
-    tran $limit 121.5n
+    tran $limit $&stop_delay
   end
 end
+if time[length(time) - 1] < stop_delay - 0.1n
+  echo "error: the delay run stopped short"
+  quit 1
+end
 wrdata characterise_comparator.txt v(clk) v(outp) v(outn) v(vdd) v(xdut.ck) v(xdut.stage1_p) v(xdut.stage1_n) v(xdut.latch_p) v(xdut.latch_n)
+destroy
+
+* first decision at 0.75 V, inputs about the offset there
+alterparam vcm = 0.75
+alterparam vdiff = $offsets[1]
+alterparam first = 1
+reset
+tran 10p $&stop_first
+foreach limit 8p 5p
+  if time[length(time) - 1] < stop_first - 0.1n
+    echo "note: the first-decision run stopped short, repeated with a $limit step limit"
+    destroy
+    tran $limit $&stop_first
+  end
+end
+if time[length(time) - 1] < stop_first - 0.1n
+  echo "error: the first-decision run stopped short"
+  quit 1
+end
+wrdata characterise_comparator_first.txt v(clk) v(outp) v(outn) v(vdd) v(xdut.ck) v(xdut.stage1_p) v(xdut.stage1_n) v(xdut.latch_p) v(xdut.latch_n)
 quit
 .endc
 

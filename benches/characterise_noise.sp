@@ -4,12 +4,14 @@ comparator first-stage noise, input-referred, for the model's estimate
 * ==============================================================================
 
 * The first stage is dynamic, so its noise is taken at a frozen instant of
-* the integration: clock high, inputs at the 0.5 V common mode and offset of
-* the late decisions, and both first-stage nodes held at their common level
-* halfway through the integration of a 1 mV decision. measure/characterise.py
-* sets hold, vdiff and fstop (half the inverse integration time) from the
-* delay run of characterise_comparator.sp. The held nodes' currents are the
-* stage's output, as the second stage's reset devices see it.
+* the integration: clock high, inputs at the common mode and offset of the
+* decisions it stands for, and both first-stage nodes held at their common
+* level halfway through the integration of a 1 mV decision there. The deck
+* runs twice, at 0.75 V for decision 0 and at 0.5 V for the late decisions.
+* measure/characterise.py sets vcm, vdiff, hold and fstop (half the inverse
+* integration time) from the delay and first-decision runs of
+* characterise_comparator.sp. The held nodes' currents are the stage's
+* output, as the second stage's reset devices see it.
 .param vcm   = 0.5
 .param vdiff = 0
 .param hold  = 0.8

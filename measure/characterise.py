@@ -26,23 +26,27 @@ COMPARATOR_DECK = "benches/characterise_comparator.sp"
 NOISE_DECK      = "benches/characterise_noise.sp"
 PLATES_DECK     = "benches/characterise_plates.sp"
 PARAMETER_FILE  = "model_parameters.txt"
+DELAY_DATA      = "characterise_comparator.txt"
+FIRST_DATA      = "characterise_comparator_first.txt"
 
 # Timed decisions of the comparator deck after its preset, overdrive in V
 DELAY_INPUTS = (0.001, -0.001, 0.003, -0.003, 0.01, -0.01, 0.03, -0.03)
 
 # Plates deck: frame 0 settles, 1 to 13 hold DC levels and ramps, 14 and
-# 15 step the p and n bits, 16 and 17 step them again from the higher plate
-# with the comparator deciding.
+# 15 step the p and n groups, 16 and 17 step them again from the higher
+# plate with the comparator deciding.
 FRAMES       = 18
 HELD_FRAMES  = range(1, 14)
 STEP_FRAMES  = {"p": 14, "n": 15}
 KICK_FRAMES  = {"p": 16, "n": 17}
-BITS         = range(8, -1, -1)         # in the order they step
+GROUPS       = range(9, -1, -1)         # bit lines in the order they step
+DECISIONS    = 11                       # a conversion's decisions
+HOLD         = 11 * CLOCK               # s from the sampling edge to tracking
 RAMP_SLOPE   = 1e6                      # V/s, slower counts as DC
 DC_SLOPE     = 1e3                      # V/s
 SLOPE_SPAN   = 0.5e-9                   # s either side of the sampling edge
 HOLD_START   = 0.5 * CLOCK              # s after the sampling edge, decision 0
-HOLD_STOP    = 9.5 * CLOCK              # s after the sampling edge, decision 9
+HOLD_STOP    = 10.5 * CLOCK             # s after the sampling edge, decision 10
 SETTLED_FROM = 8e-9                     # s after a step
 STEP_GUARD   = 0.6e-9                   # s before the next edge
 DECISION     = 6e-9                     # s from a driver edge to the decision
@@ -55,12 +59,12 @@ DROOP_DEGREE    = 2
 
 PARAMETER_NAMES = (
     ["vref"]
-    + [f"step_{side}_{bit}" for side in "pn" for bit in range(9)]
-    + [f"settle_{side}_{bit}" for side in "pn" for bit in range(9)]
+    + [f"step_{side}_{group}" for side in "pn" for group in range(10)]
+    + [f"settle_{side}_{group}" for side in "pn" for group in range(10)]
     + [f"held_{side}_{order}" for side in "pn" for order in range(PEDESTAL_DEGREE + 1)]
     + [f"tau_{side}_{order}" for side in "pn" for order in range(TAU_DEGREE + 1)]
     + [f"droop_{side}_{order}" for side in "pn" for order in range(DROOP_DEGREE + 1)]
-    + ["ktc_p", "ktc_n", "cm_high", "offset_high", "cm_low", "offset_low", "noise_rms"]
+    + ["ktc_p", "ktc_n", "cm_high", "offset_high", "noise_high", "cm_low", "offset_low", "noise_low"]
     + [f"kick_{role}_{side}" for role in ("lead", "lag") for side in "pn"]
     + [f"delay_input_{index}" for index in range(4)]
     + [f"delay_{index}" for index in range(4)]
@@ -191,6 +195,18 @@ def comparator_delays(table):
     return delays, integration_window(table, edges[1], half)
 
 
+def first_decision(table):
+    """Delay, integration window and held level of the first decision at cm_high.
+
+    The deck's preset decision is followed, after a tracking window, by
+    one decision 1 mV above the offset at 0.75 V common mode, which must
+    flip the latch.
+    """
+    waveforms = latch_decisions(table, 2)
+    half, edges = waveforms[4], waveforms[5]
+    return decision_delay(waveforms, 1, +1), integration_window(table, edges[1], half)
+
+
 def integration_window(table, edge, half):
     """First-stage integration of the 1 mV decision after a clock edge.
 
@@ -264,49 +280,49 @@ def sampler_fits(samples):
     return held, tau, droop
 
 
-def bit_steps(table, side):
-    """Settled fall of each bit's step and its part left at the decision, b8 first."""
+def group_steps(table, side):
+    """Settled fall of each group's step and its part left at the decision, b9 first."""
     time = column(table, "time")
     plate = column(table, f"v(top_{side})")
     half = 0.5 * float(np.median(column(table, "v(vdd)")))
     begin = frame_edges(table)[STEP_FRAMES[side]]
-    finish = begin + 10 * CLOCK
+    finish = begin + HOLD
 
     edges = []
-    for bit in BITS:
-        rising = crossings(time, column(table, f"v(dac{side}{bit})"), half, +1)
+    for group in GROUPS:
+        rising = crossings(time, column(table, f"v(dac{side}{group})"), half, +1)
         rising = rising[(rising > begin) & (rising < finish)]
         if len(rising) != 1:
-            raise MeasurementError(f"dac{side}{bit}: {len(rising)} rising edges in its frame, expected 1")
+            raise MeasurementError(f"dac{side}{group}: {len(rising)} rising edges in its frame, expected 1")
         edges.append(float(rising[0]))
     if np.any(np.diff(edges) <= 0):
-        raise MeasurementError(f"the {side} bits do not step in order from b8 to b0")
+        raise MeasurementError(f"the {side} groups do not step in order from b9 to b0")
 
     steps, settles = {}, {}
     bounds = [begin] + edges + [finish]
-    for index, bit in enumerate(BITS):
+    for index, group in enumerate(GROUPS):
         previous, edge, following = bounds[index], bounds[index + 1], bounds[index + 2]
         before = line_through(time, plate, max(previous + SETTLED_FROM, edge - CLOCK + SETTLED_FROM),
                               edge - STEP_GUARD)
         after = line_through(time, plate, edge + SETTLED_FROM, following - STEP_GUARD)
-        steps[bit] = (before[1] + before[0] * edge) - (after[1] + after[0] * edge)
+        steps[group] = (before[1] + before[0] * edge) - (after[1] + after[0] * edge)
         instant = edge + DECISION
-        settles[bit] = value_at(time, plate, instant) - (after[1] + after[0] * instant)
+        settles[group] = value_at(time, plate, instant) - (after[1] + after[0] * instant)
     return steps, settles
 
 
 def kickback(table, side, steps, droop):
     """Charge the comparator takes from both plates as the higher one steps.
 
-    In the side's kick frame its plate stays the higher one while its bits
+    In the side's kick frame its plate stays the higher one while its groups
     step and the comparator decides between them. Each plate is read just
-    before every decision. The stepping plate's fall beyond its bit step and
-    the other plate's fall are fitted against the fall of the higher plate,
-    over decisions 1 to 9, because decision 0 also carries the charge of the
-    first evaluation after tracking. The deck's decisions come 7.1 ns after
-    the driver edges, where a step has settled to a few uV, so no settling
-    residue is taken off. Returns (lead of this side, lag of the other side),
-    each a fall per volt of the higher plate's fall.
+    before every decision. The stepping plate's fall beyond its group step
+    and the other plate's fall are fitted against the fall of the higher
+    plate, over decisions 1 to 10, because decision 0 also carries the
+    charge of the first evaluation after tracking. The deck's decisions come
+    7.1 ns after the driver edges, where a step has settled to a few uV, so
+    no settling residue is taken off. Returns (lead of this side, lag of the
+    other side), each a fall per volt of the higher plate's fall.
     """
     other = "n" if side == "p" else "p"
     time = column(table, "time")
@@ -315,9 +331,10 @@ def kickback(table, side, steps, droop):
     other_plate = column(table, f"v(top_{other})")
     begin = frame_edges(table)[KICK_FRAMES[side]]
     decisions = crossings(time, column(table, "v(comp_clk)"), half, +1)
-    decisions = decisions[(decisions > begin) & (decisions < begin + 10 * CLOCK)]
-    if len(decisions) != 10:
-        raise MeasurementError(f"{len(decisions)} decisions in the {side} kick frame, expected 10")
+    decisions = decisions[(decisions > begin) & (decisions < begin + HOLD)]
+    if len(decisions) != DECISIONS:
+        raise MeasurementError(f"{len(decisions)} decisions in the {side} kick frame, "
+                               f"expected {DECISIONS}")
 
     levels = {name: value_at(time, column(table, f"v(src_{name})"), begin) - SIDE_LEVEL
               for name in (side, other)}
@@ -327,13 +344,13 @@ def kickback(table, side, steps, droop):
         raise MeasurementError(f"the {side} plate fell below the other in its kick frame")
 
     falls, own_excess, other_excess = [], [], []
-    for index in range(1, 9):
-        bit = 8 - index
+    for index in range(1, DECISIONS - 1):
+        group = 9 - index
         span = decisions[index + 1] - decisions[index]
         own_fall = own[index] - own[index + 1] + evaluate(droop[side], levels[side]) * span
         other_fall = theirs[index] - theirs[index + 1] + evaluate(droop[other], levels[other]) * span
         falls.append(own[index] - own[index + 1])
-        own_excess.append(own_fall - steps[side][bit])
+        own_excess.append(own_fall - steps[side][group])
         other_excess.append(other_fall)
     falls = np.array(falls)
     if np.any(falls <= 0):
@@ -355,8 +372,8 @@ def write_parameters(path, values, comment):
             raise MeasurementError(f"parameter {name} is not finite")
     with open(path, "w") as handle:
         handle.write(f"# {comment}\n")
-        handle.write("# noise_rms is an estimate from .noise of the comparator's first stage, "
-                     "not a transient noise run\n")
+        handle.write("# noise_high and noise_low are estimates from .noise of the comparator's "
+                     "first stage, not transient noise runs\n")
         for name in PARAMETER_NAMES:
             handle.write(f"{name:<16} {values[name]:.9g}\n")
 
@@ -426,23 +443,25 @@ def characterise(folder, root="."):
     header, netlist = setting["header"], setting["netlist"]
     values = {"vref": setting["vref"], "cm_high": CM_HIGH, "cm_low": CM_LOW}
 
-    # comparator offset and delay
+    # comparator offset, delay and first decision
     output = run_deck(folder, "characterise_comparator",
                       render(read_bench(root, COMPARATOR_DECK), header, netlist))
     values["offset_high"] = echoed(output, "offset_high")
     values["offset_low"] = echoed(output, "offset_low")
-    delays, (integration, hold) = comparator_delays(
-        read_table(os.path.join(folder, "characterise_comparator.txt")))
+    delays, window_low = comparator_delays(read_table(os.path.join(folder, DELAY_DATA)))
     for index, magnitude in enumerate(sorted(delays)):
         values[f"delay_input_{index}"] = magnitude
         values[f"delay_{index}"] = delays[magnitude]
+    first_delay, window_high = first_decision(read_table(os.path.join(folder, FIRST_DATA)))
 
-    # first-stage noise, an estimate
-    output = run_deck(folder, "characterise_noise",
-                      render(read_bench(root, NOISE_DECK), header, netlist,
-                             {"vdiff": values["offset_low"], "hold": hold,
-                              "fstop": 1.0 / (2.0 * integration)}))
-    values["noise_rms"] = echoed(output, "noise_total")
+    # first-stage noise at both common modes, an estimate
+    for level, common, window in (("high", CM_HIGH, window_high), ("low", CM_LOW, window_low)):
+        integration, hold = window
+        output = run_deck(folder, f"characterise_noise_{level}",
+                          render(read_bench(root, NOISE_DECK), header, netlist,
+                                 {"vcm": common, "vdiff": values[f"offset_{level}"], "hold": hold,
+                                  "fstop": 1.0 / (2.0 * integration)}))
+        values[f"noise_{level}"] = echoed(output, "noise_total")
 
     # sampler, arrays and plate capacitance
     output = run_deck(folder, "characterise_plates",
@@ -465,25 +484,34 @@ def characterise(folder, root="."):
             values[f"droop_{side}_{order}"] = value
         droops[side] = droop
 
-        steps[side], settles[side] = bit_steps(table, side)
-        for bit in BITS:
-            if steps[side][bit] <= 0:
-                raise MeasurementError(f"bit {bit} of side {side} does not pull its plate down")
-            values[f"step_{side}_{bit}"] = steps[side][bit]
-            values[f"settle_{side}_{bit}"] = settles[side][bit]
+        steps[side], settles[side] = group_steps(table, side)
+        for group in GROUPS:
+            if steps[side][group] <= 0:
+                raise MeasurementError(f"group b{group} of side {side} does not pull its plate down")
+            values[f"step_{side}_{group}"] = steps[side][group]
+            values[f"settle_{side}_{group}"] = settles[side][group]
 
     for side, other in (("p", "n"), ("n", "p")):
         lead, lag = kickback(table, side, steps, droops)
         values[f"kick_lead_{side}"] = lead
         values[f"kick_lag_{other}"] = lag
 
-    details = {"integration_s": integration, "hold_v": hold,
+    details = {"integration_low_s": window_low[0], "hold_low_v": window_low[1],
+               "integration_high_s": window_high[0], "hold_high_v": window_high[1],
+               "first_delay_s": first_delay,
                "plate_capacitance_p": echoed(output, "plate_capacitance_p"),
                "plate_capacitance_n": echoed(output, "plate_capacitance_n")}
     path = os.path.join(folder, PARAMETER_FILE)
     sample = f"mismatch seed {setting['seed']}" if setting["seed"] else "nominal devices"
     write_parameters(path, values, f"measure/characterise.py, corner {setting['corner']}, {sample}")
     return path, values, details
+
+
+def print_windows(details):
+    for level in ("high", "low"):
+        print(f"first-stage integration at cm_{level} {details[f'integration_{level}_s'] * 1e9:.3f} ns, "
+              f"held at {details[f'hold_{level}_v']:.3f} V for the noise estimate", file=sys.stderr)
+    print(f"first decision, 1 mV at cm_high, {details['first_delay_s'] * 1e9:.3f} ns", file=sys.stderr)
 
 
 def main():
@@ -494,8 +522,7 @@ def main():
         print(f"characterisation failed: {error}", file=sys.stderr)
         return 1
     print(f"parameters written to {path}", file=sys.stderr)
-    print(f"integration time {details['integration_s'] * 1e9:.3f} ns, "
-          f"first stage held at {details['hold_v']:.3f} V", file=sys.stderr)
+    print_windows(details)
     return 0
 
 

@@ -7,9 +7,14 @@ import math
 import numpy as np
 import pytest
 
+from pathlib import Path
+
 from measure import characterise as ch
+from measure import model_sim
 from measure.waveform import MeasurementError, read_table
 from measurement_run import write_columns
+
+CASES  = Path(__file__).resolve().parent / "cases"
 
 CLOCK  = ch.CLOCK
 SUPPLY = 1.2
@@ -18,7 +23,8 @@ EDGE   = 50e-12
 PEDESTAL = [0.0145, 0.0339, -0.0037, -0.0288]
 TAU      = [1.13e-9, -0.82e-9, -0.13e-9]
 DROOP    = [-430.0, -1440.0, 14900.0]
-STEPS    = {bit: 0.2379 * 2.0 ** (bit - 8) * (1 + 0.003 * bit) for bit in range(9)}
+UNITS    = {9: 240, 8: 128, 7: 64, 6: 32, 5: 16, 4: 16, 3: 8, 2: 4, 1: 2, 0: 1}
+STEPS    = {group: 0.93e-3 * units * (1 + 0.003 * group) for group, units in UNITS.items()}
 SETTLING = 0.8e-9
 LEAD     = {"p": 0.0014, "n": 0.0019}
 LAG      = {"p": 0.0021, "n": 0.0025}
@@ -121,13 +127,13 @@ def test_parameter_file_missing_name_fails(tmp_path):
     path = tmp_path / "read.txt"
     ch.write_parameters(path, full_parameters(), "test")
     path.write_text("".join(line for line in path.read_text().splitlines(True)
-                            if not line.startswith("noise_rms")))
+                            if not line.startswith("noise_low")))
     with pytest.raises(MeasurementError):
         ch.read_parameters(path)
 
 
 @pytest.mark.parametrize("line", ["offset_low 1e-3 2e-3\n", "offset_low one\n",
-                                  "offset_lowe 1e-3\n", "vref 0.5\n", "noise_rms nan\n"])
+                                  "offset_lowe 1e-3\n", "vref 0.5\n", "noise_high nan\n"])
 def test_parameter_file_garbled_fails(tmp_path, line):
     path = tmp_path / "parameters.txt"
     ch.write_parameters(path, full_parameters(), "test")
@@ -139,6 +145,21 @@ def test_parameter_file_garbled_fails(tmp_path, line):
 def test_missing_parameter_file_fails(tmp_path):
     with pytest.raises(MeasurementError):
         ch.read_parameters(tmp_path / "none.txt")
+
+
+def test_model_reads_the_written_file(tmp_path):
+    # the example file's values through the writer: the model must take every
+    # name and give the ideal codes
+    values = {}
+    for line in (CASES / "model_params.txt").read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 2 and not line.startswith("#"):
+            values[fields[0]] = float(fields[1])
+    path = tmp_path / "parameters.txt"
+    ch.write_parameters(path, values, "measure/characterise.py, corner tt, nominal devices")
+    binary = model_sim.compile_model(tmp_path / "model")
+    codes = model_sim.run_dc(binary, tmp_path, path, [-0.3337, 0.0004, 0.4996])
+    assert codes == [170, 512, 1023]
 
 
 # ------------------------------------------------------------------ comparator waveforms
@@ -199,6 +220,53 @@ def test_comparator_delay_takes_slower_polarity(tmp_path, slower_positive):
     assert hold == pytest.approx(SUPPLY - 0.3, abs=0.02)
 
 
+def first_table(path, delay, flip=True):
+    """A preset edge and, a tracking window and a period later, one timed flip."""
+    time = np.arange(0, FIRST + 4 * CLOCK + 6e-9, 10e-12)
+    clock = np.zeros_like(time)
+    for rise in (FIRST, FIRST + 4 * CLOCK):
+        clock += edge(time, rise - EDGE / 2, 0, SUPPLY) - edge(time, rise + CLOCK / 2, 0, SUPPLY)
+    outp = np.zeros_like(time)
+    outn = np.full_like(time, SUPPLY)
+    if flip:
+        cross = FIRST + 4 * CLOCK + delay
+        after = time >= cross - EDGE / 2
+        outp[after] = edge(time[after], cross - EDGE / 2, 0.0, SUPPLY)
+        outn[after] = edge(time[after], cross - EDGE / 2 - 0.1e-9, SUPPLY, 0.0)
+
+    # tail on at +0.1 ns, the second stage leaves ground (0.12 V) at +0.36 ns
+    start = FIRST + 4 * CLOCK
+    ck = edge(time, start + 0.1e-9 - EDGE / 2, 0, SUPPLY) * (time < start + CLOCK / 2)
+    stage = SUPPLY - np.clip((time - start - 0.1e-9) / 0.26e-9, 0, 1) * 0.8
+    latch = np.clip((time - start - 0.1e-9) / 0.26e-9, 0, None) * 0.12
+    write_columns(path, {"time": time, "v(clk)": clock, "v(outp)": outp, "v(outn)": outn,
+                         "v(vdd)": np.full_like(time, SUPPLY), "v(xdut.ck)": ck,
+                         "v(xdut.stage1_p)": stage, "v(xdut.stage1_n)": stage,
+                         "v(xdut.latch_p)": latch, "v(xdut.latch_n)": latch})
+
+
+def test_first_decision_recovered(tmp_path):
+    path = tmp_path / "first.txt"
+    first_table(path, 1.13e-9)
+    delay, (integration, hold) = ch.first_decision(read_table(str(path)))
+    assert delay == pytest.approx(1.13e-9, abs=5e-12)
+    assert integration == pytest.approx(0.26e-9, abs=20e-12)
+    assert hold == pytest.approx(SUPPLY - 0.4, abs=0.02)
+
+
+def test_first_decision_without_flip_fails(tmp_path):
+    path = tmp_path / "first.txt"
+    first_table(path, 1.13e-9, flip=False)
+    with pytest.raises(MeasurementError):
+        ch.first_decision(read_table(str(path)))
+
+    # the delay run's nine edges are not the first-decision run
+    path = tmp_path / "comparator.txt"
+    comparator_table(path, True)
+    with pytest.raises(MeasurementError):
+        ch.first_decision(read_table(str(path)))
+
+
 def test_comparator_missing_edge_fails(tmp_path):
     path = tmp_path / "comparator.txt"
     comparator_table(path, True)
@@ -222,14 +290,14 @@ def kick_level(side, frame):
 
 
 def plates_table(path, leave_out=None, overstep=0.0):
-    """Sampler frames and bit steps with known pedestal, delay, droop, steps and kickback."""
+    """Sampler frames and group steps with known pedestal, delay, droop, steps and kickback."""
     time = np.arange(0, START + 17 * FRAME + 14 * CLOCK, 0.1e-9)
     drive = np.zeros_like(time)
     clock = np.zeros_like(time)
     columns = {"time": time}
-    instants = [START + frame * FRAME + 4 * CLOCK for frame in range(18)]
+    instants = [START + frame * FRAME + 3 * CLOCK for frame in range(18)]
     for frame in ch.KICK_FRAMES.values():
-        for decision in range(10):
+        for decision in range(11):
             rise = instants[frame] + (decision + 0.5) * CLOCK
             clock += edge(time, rise - EDGE / 2, 0, SUPPLY) - edge(time, rise + CLOCK / 2, 0, SUPPLY)
     columns["v(comp_clk)"] = clock
@@ -260,30 +328,30 @@ def plates_table(path, leave_out=None, overstep=0.0):
             plate[inside] = source[inside]
             plate[hold] = held + np.polynomial.polynomial.polyval(x, DROOP) * (time[hold] - instant)
             if frame == ch.STEP_FRAMES[side]:
-                for bit in ch.BITS:
-                    switched = instant + (9 - bit) * CLOCK
+                for group in ch.GROUPS:
+                    switched = instant + (10 - group) * CLOCK
                     after = hold & (time >= switched)
-                    plate[after] -= STEPS[bit] * (1 - np.exp(-(time[after] - switched) / SETTLING))
+                    plate[after] -= STEPS[group] * (1 - np.exp(-(time[after] - switched) / SETTLING))
             # the stepping plate falls by its step and its lead share of
             # that fall, the other plate by its lag share, both settled by
             # the next decision as in the deck
             for stepping, number in ch.KICK_FRAMES.items():
                 if frame != number:
                     continue
-                for bit in ch.BITS:
-                    switched = instant + (9 - bit) * CLOCK
+                for group in ch.GROUPS:
+                    switched = instant + (10 - group) * CLOCK
                     after = hold & (time >= switched)
-                    fall = STEPS[bit] / (1 - LEAD[stepping])
+                    fall = STEPS[group] / (1 - LEAD[stepping])
                     share = (1 + overstep) * fall if side == stepping else LAG[side] * fall
                     plate[after] -= share * (1 - np.exp(-(time[after] - switched) / (SETTLING / 4)))
         columns[f"v(src_{side})"] = source
         columns[f"v(top_{side})"] = plate
-        for bit in range(9):
-            columns[f"v(dac{side}{bit})"] = np.zeros_like(time)
+        for group in range(10):
+            columns[f"v(dac{side}{group})"] = np.zeros_like(time)
             for frame in (ch.STEP_FRAMES[side], ch.KICK_FRAMES[side]):
-                switched = instants[frame] + (9 - bit) * CLOCK
-                columns[f"v(dac{side}{bit})"] += (edge(time, switched - EDGE / 2, 0, SUPPLY)
-                                                  - edge(time, instants[frame] + 10 * CLOCK, 0, SUPPLY))
+                switched = instants[frame] + (10 - group) * CLOCK
+                columns[f"v(dac{side}{group})"] += (edge(time, switched - EDGE / 2, 0, SUPPLY)
+                                                    - edge(time, instants[frame] + 11 * CLOCK, 0, SUPPLY))
     if leave_out:
         del columns[leave_out]
     write_columns(path, columns)
@@ -305,25 +373,28 @@ def test_sampler_terms_recovered(plates, side):
 
 
 @pytest.mark.parametrize("side", ["p", "n"])
-def test_bit_steps_and_residuals_recovered(plates, side):
-    steps, settles = ch.bit_steps(plates, side)
-    for bit in ch.BITS:
-        assert steps[bit] == pytest.approx(STEPS[bit], rel=1e-3)
-    left = STEPS[8] * math.exp(-(ch.DECISION - EDGE / 2) / SETTLING)
-    assert settles[8] == pytest.approx(left, rel=0.15)
-    assert settles[8] > settles[4] > 0
+def test_group_steps_and_residuals_recovered(plates, side):
+    steps, settles = ch.group_steps(plates, side)
+    assert sorted(steps) == list(range(10))
+    for group in ch.GROUPS:
+        assert steps[group] == pytest.approx(STEPS[group], rel=1e-3)
+    # the two 16-unit groups differ by 0.3 %, so a swap of b5 and b4 shows
+    assert steps[5] > steps[4]
+    left = STEPS[9] * math.exp(-(ch.DECISION - EDGE / 2) / SETTLING)
+    assert settles[9] == pytest.approx(left, rel=0.15)
+    assert settles[9] > settles[5] > 0
 
 
 def kickback_terms(table):
     steps, droops = {}, {}
     for side in "pn":
         droops[side] = ch.sampler_fits(ch.held_samples(table, side))[2]
-        steps[side] = ch.bit_steps(table, side)[0]
+        steps[side] = ch.group_steps(table, side)[0]
     return {side: ch.kickback(table, side, steps, droops) for side in "pn"}
 
 
 def test_kickback_recovered(plates):
-    # The lead carries the bit steps' own error, which is 8e-5 of a step
+    # The lead carries the group steps' own error, which is 8e-5 of a step
     # with this slow settling, hence the looser bound.
     terms = kickback_terms(plates)
     assert terms["p"][0] == pytest.approx(LEAD["p"], abs=1e-4)
@@ -349,9 +420,9 @@ def test_plates_missing_vector_fails(tmp_path):
     path = tmp_path / "plates.txt"
     plates_table(path, leave_out="v(dacn3)")
     table = read_table(str(path))
-    ch.bit_steps(table, "p")
+    ch.group_steps(table, "p")
     with pytest.raises(MeasurementError):
-        ch.bit_steps(table, "n")
+        ch.group_steps(table, "n")
 
 
 def test_plates_missing_frame_fails(plates):
