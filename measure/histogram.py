@@ -23,6 +23,7 @@ class Linearity:
     inl_lsb: float
     worst_dnl_code: int
     worst_inl_edge: int     # the code whose lower edge it is
+    missing: list           # counted codes with no hit
 
 
 def code_density(codes):
@@ -67,6 +68,7 @@ def code_density(codes):
         inl_lsb        = float(abs(inl[worst_inl])),
         worst_dnl_code = first + worst_dnl,
         worst_inl_edge = first + worst_inl,
+        missing        = [first + int(index) for index in np.flatnonzero(hits == 0)],
     )
 
 
@@ -106,6 +108,7 @@ def main(arguments):
     print(f"inl_lsb = {result.inl_lsb:.4f}")
     print(f"worst_dnl_code = {result.worst_dnl_code}")
     print(f"worst_inl_edge = {result.worst_inl_edge}")
+    print(f"missing_codes = {len(result.missing)}")
     return 0
 
 

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from measure import model_sim
-from measure.characterise import characterise
+from measure.characterise import characterise, print_windows
 from measure.histogram import code_density
 from measure.spectrum import analyse
 from measure.waveform import MeasurementError, print_figure
@@ -59,7 +59,8 @@ def parameter_figures(values):
     figures = {
         "offset_high_mv": values["offset_high"] * 1e3,
         "offset_low_mv":  values["offset_low"] * 1e3,
-        "noise_uv":       values["noise_rms"] * 1e6,
+        "noise_high_uv":  values["noise_high"] * 1e6,
+        "noise_low_uv":   values["noise_low"] * 1e6,
         "delay_1mv_ns":   values["delay_0"] * 1e9,
         "ktc_p_uv":       values["ktc_p"] * 1e6,
         "ktc_n_uv":       values["ktc_n"] * 1e6,
@@ -99,14 +100,14 @@ def main():
 
         print(f"own range {low * 1e3:+.2f} to {high * 1e3:+.2f} mV, "
               f"tone {amplitude * 1e3:.2f} mV peak", file=sys.stderr)
-        print(f"first-stage integration {details['integration_s'] * 1e9:.3f} ns, "
-              f"held at {details['hold_v']:.3f} V for the noise estimate", file=sys.stderr)
+        print_windows(details)
         for order, level in spectrum.harmonics_dbc.items():
             print(f"HD{order}: {level:.1f} dBc", file=sys.stderr)
         print_figure("sndr_db", spectrum.sndr_db)
         print_figure("thd_dbc", spectrum.thd_dbc)
         print_figure("dnl_lsb", linearity.dnl_lsb)
         print_figure("inl_lsb", linearity.inl_lsb)
+        print_figure("missing_codes", len(linearity.missing))
         print_figure("worst_dnl_code", linearity.worst_dnl_code)
         print_figure("worst_inl_edge", linearity.worst_inl_edge)
         print_figure("gain_error_pct", gain_error_pct(low, high))

@@ -47,6 +47,17 @@ def test_missing_code_reads_minus_one():
     assert result.worst_dnl_code in (500, 501)
     assert result.inl_lsb == pytest.approx(1.0)
     assert result.worst_inl_edge == 501
+    assert result.missing == [500]
+
+
+def test_missing_codes_listed_in_order():
+    hits = uniform_hits()
+    for code in (700, 12, 511):
+        hits[code] = 0
+        hits[code + 1] = 2 * HITS
+    result = code_density(codes_from_hits(hits))
+    assert result.missing == [12, 511, 700]
+    assert code_density(codes_from_hits(uniform_hits())).missing == []
 
 
 def test_wide_code_reads_its_width():
@@ -133,3 +144,4 @@ def test_command_prints_figures(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "dnl_lsb = 1.0000" in printed
     assert "inl_lsb = 1.0000" in printed
+    assert "missing_codes = 1" in printed
