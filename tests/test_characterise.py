@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -88,6 +89,40 @@ def test_render_refuses_missing_parameter_and_title():
         ch.render(DECK, "h", "n", {"vdiff": 0.001})
     with pytest.raises(MeasurementError):
         ch.render("* no title\n.param hold = 1\n", "h", "n")
+
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.mark.parametrize("deck", [ch.PLATES_DECK, ch.COMPARATOR_DECK])
+def test_decks_track_for_three_periods(deck):
+    text = (ROOT / deck).read_text()
+    assert re.findall(r"^\.param\s+track\s*=\s*(\S+)\s*$", text, re.MULTILINE) == ["{3*period}"]
+    assert len(re.findall(r"\btrack\b", text)) >= 3
+
+
+def test_plates_deck_tracks_with_its_parameter():
+    text = (ROOT / ch.PLATES_DECK).read_text()
+    assert "pulse(0 {vdd} {start} {edge} {edge} {track - edge} {frame})" in text
+    # 11 comparator clocks in each kick frame, ten groups a side
+    assert text.count("{period} 11)") == 2
+    for side in "pn":
+        for group in range(10):
+            assert f"xdrv_{side}{group}  dac{side}{group}  bot{side}{group}" in text
+
+
+def test_environment_must_name_header_and_netlist(monkeypatch):
+    for name, value in (("SIGNOFF_HEADER", "/run/header.spice"), ("SIGNOFF_NETLIST", "/run/cells.spice"),
+                        ("SIGNOFF_VREF", "0.5"), ("SIGNOFF_TEMP", "-40"), ("SIGNOFF_CORNER", "ss_cold")):
+        monkeypatch.setenv(name, value)
+    assert ch.environment()["temperature"] == -40.0
+    monkeypatch.setenv("SIGNOFF_TEMP", "cold")
+    with pytest.raises(MeasurementError):
+        ch.environment()
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(MeasurementError):
+        ch.environment()
 
 
 def test_echoed_figures():

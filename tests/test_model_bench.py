@@ -49,3 +49,12 @@ def test_kickback_figures_per_side():
     assert figures["kick_lead_n_pct"] == pytest.approx(0.15)
     assert figures["kick_lag_p_pct"] == pytest.approx(0.23)
     assert figures["kick_lag_n_pct"] == pytest.approx(0.27)
+
+
+def test_noise_figures_per_common_mode():
+    from measure.characterise import PARAMETER_NAMES
+    values = {name: 0.0 for name in PARAMETER_NAMES}
+    values.update({"noise_high": 279e-6, "noise_low": 216e-6})
+    figures = model.parameter_figures(values)
+    assert figures["noise_high_uv"] == pytest.approx(279.0)
+    assert figures["noise_low_uv"] == pytest.approx(216.0)
