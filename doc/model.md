@@ -4,17 +4,21 @@ The real-number model (model/mikrosar_model.sv) stands in for the converter in t
 
 ## 1 Operation
 
-The model follows the converter's cycle. The sequencer's `sample`, `comp_clk`, `dac_p` and `dac_n` drive a behavioural front end:
+The model follows the converter's cycle of 14 clock periods. The plates track for three periods, the input is sampled at the rising edge that starts cycle 3, and the comparator decides 11 times, on the falling edges of cycles 3 to 13. Decisions 0 to 9 each switch one group on the side whose plate was higher, in the order 240, 128, 64, 32, 16, 16, 8, 4, 2 and 1 units (b9 to b0), and decision 10 ends the conversion. The sequencer adds the decisions into the code, so a wrong decision 0 with the input within 31.5 LSB of its threshold, or a wrong decision 1 to 4 within 15.5 LSB of its residue's threshold, is corrected by the groups that follow.
+
+The sequencer's `sample`, `comp_clk`, `dac_p` and `dac_n` drive a behavioural front end:
 
 1. At the falling edge of `sample`, each side holds its input plus the sampler's held error. The error is the pedestal polynomial of the input level, less the tracking delay polynomial times the input's slope at that instant, plus a kT/C draw.
 2. The held plates droop at a rate that is a polynomial of the input level, applied over the time since sampling.
-3. Each top plate falls by its side's measured step as a `dac_p` or `dac_n` bit rises, and returns when the bit falls.
-4. At each rising edge of `comp_clk` (a falling edge of clk), the settling residue of the most recent step is added on the side that stepped, and both plates lose the charge that the comparator's input pair took from them since the last decision (the kickback, below). The comparator compares the top plates' difference against its offset, interpolated linearly in their common mode between 0.5 and 0.75 V, with a seeded Gaussian noise draw.
-5. The result reaches `cmp` after the comparator's delay at that overdrive, interpolated in ln(input). A decision that is not ready before `comp_clk` falls is lost, and `cmp` keeps the value that the SR latch held, which the sequencer then captures.
+3. Each top plate falls by its side's measured step for the group as a `dac_p` or `dac_n` bit rises, and returns when the bit falls.
+4. At each rising edge of `comp_clk` (a falling edge of clk), the settling residue of the most recent step is added on the side that stepped, and both plates lose the charge that the comparator's input pair took from them since the last decision (the kickback, below). The comparator compares the top plates' difference against its offset, with a seeded Gaussian noise draw. The offset and the rms noise are each interpolated linearly in the plates' common mode between their values at cm_low (0.5 V) and cm_high (0.75 V), and held at those values outside.
+5. The result reaches `cmp` after the comparator's delay at that overdrive, interpolated in ln(input). The sequencer captures `cmp` at the next rising edge of clk. A decision that is not ready by that edge is lost, and `cmp` keeps the value that the SR latch held.
 
 The comparator noise is an estimate from .noise of the first stage over its integration time, because ngspice gives no device noise in a transient.
 
-The kickback term follows the comparator's shared source node. In reset that node follows the higher top plate but cannot follow it down, so after every fall of the higher plate the next evaluation and reset take charge from both plates. The model keeps the highest plate of the previous decision and, at each decision, takes from each plate its coefficient times the fall of the highest plate since then. The plate that was the higher one at the previous decision uses its kick_lead coefficient and the other plate its kick_lag coefficient. The losses add up over a conversion and are cleared at the sampling instant. At ss_cold the characterisation gives about 2.3e-3 for the lag and 1.5e-3 for the lead coefficients (`signoff sim` of model_agreement, 2026-12-25, doc/model_attempts.md), so an input of 0.45 V leaves the trailing plate about 0.35 mV lower than the leading one by the last decision.
+The model's `comp_clk` has no path delay, so its comparator has the whole low half of clk to decide. On transistors the comparator's clock arrives about 0.5 ns after clk falls, through the sequencer's routed output and the boundary buffer, and the capture edge comes before the comparator resets. A decision that slow needs an input far below a microvolt, so the difference shows in no figure.
+
+The kickback term follows the comparator's shared source node. In reset that node follows the higher top plate but cannot follow it down, so after every fall of the higher plate the next evaluation and reset take charge from both plates. The model keeps the highest plate of the previous decision and, at each decision, takes from each plate its coefficient times the fall of the highest plate since then. The plate that was the higher one at the previous decision uses its kick_lead coefficient and the other plate its kick_lag coefficient. The losses add up over a conversion and are cleared at the sampling instant. At ss_cold the characterisation gives 2.35e-3 for the lag and 1.46e-3 to 1.57e-3 for the lead coefficients (model_agreement at ss_cold, Model against transistors: attempts, section 4), so an input of 0.45 V leaves the trailing plate about 0.4 mV lower than the leading one by the last decision.
 
 The input is taken as piecewise linear between its updates, as a real-number source on a time grid gives it. The held level is interpolated in the segment that holds the sampling instant, and the slope is that segment's. Updates further apart than the parameter SlopeWindow (10 ns) are steps, so a DC level has no slope. A source on a coarser grid must be resampled before it reaches the model.
 
@@ -35,22 +39,22 @@ The plusargs are listed in the following table.
 | Plusarg | Default | Meaning |
 |---|---|---|
 | +params=PATH | none | parameter file, required unless +ideal is given |
-| +ideal | off | every error off: steps of vref 2^K/512 from vref = 0.5 V, no offset, noise, droop, settling, kickback or sampler error, 100 ps comparator delay |
+| +ideal | off | every error off: each group steps by vref times its units over 512 (1, 2, 4, 8, 16, 16, 32, 64, 128 and 240 units on b0 to b9) from vref = 0.5 V, with no offset, noise, droop, settling, kickback or sampler error and a 100 ps comparator delay |
 | +noise=0 or 1 | 1 | draw the comparator noise and kT/C |
 | +seed=N | 1 | seed of the noise draws |
 
-Giving both +params and +ideal, or neither, stops the run.
+Giving both +params and +ideal, or neither, stops the run. The sequencer's bench forces the model's variable `cmp`, the sequencer's comparator input, to give its decisions errors.
 
 ## 3 Parameter file
 
-The parameter file holds one name and one value a line, in SI units. Lines starting with `#` are comments, and the first names the generator, corner and sample. Every name below must be given exactly once. An unknown, missing, repeated or unreadable name stops the run with $fatal, and so do a non-positive step, reference or delay input, delay inputs out of order and cm_high at or below cm_low. Here x is the held input level on that side less 0.75 V.
+The parameter file holds one name and one value a line, in SI units. Lines starting with `#` are comments, and the first names the generator, corner and sample. Every name below must be given exactly once. An unknown, missing, repeated or unreadable name stops the run with $fatal, and so do a non-positive step, reference or delay input, a negative noise, delay inputs out of order and cm_high at or below cm_low. Here x is the held input level on that side less 0.75 V.
 
 The names are listed in the following table.
 
 | Name | Meaning |
 |---|---|
 | vref | reference voltage (V) |
-| step_p_K, step_n_K (K = 0 to 8) | settled fall of that side's top plate (V) when bit K switches from vref to ground, with the top-plate parasitic |
+| step_p_K, step_n_K (K = 0 to 9) | settled fall of that side's top plate (V) when group bK switches from vref to ground, with the top-plate parasitic |
 | settle_p_K, settle_n_K | part of that step not yet done when the comparator fires (V, positive while the plate is still above its settled level) |
 | held_p_0 to held_p_3, held_n_0 to held_n_3 | held error with a DC input, h0 + h1 x + h2 x^2 + h3 x^3 (V) |
 | tau_p_0 to tau_p_2, tau_n_0 to tau_n_2 | tracking delay t0 + t1 x + t2 x^2 (s); the held error adds minus the delay times the input's slope |
@@ -58,16 +62,25 @@ The names are listed in the following table.
 | ktc_p, ktc_n | rms sampled noise of each side (V) |
 | kick_lead_p, kick_lead_n | fall of that side's plate per volt of fall of the higher plate while that side was the higher one at the previous decision (V/V) |
 | kick_lag_p, kick_lag_n | fall of that side's plate per volt of fall of the higher plate while the other side was the higher one (V/V) |
-| cm_high, offset_high | comparator offset (V) at common mode cm_high |
-| cm_low, offset_low | comparator offset (V) at common mode cm_low |
-| noise_rms | comparator input-referred rms noise (V), an estimate from .noise |
+| cm_high, offset_high, noise_high | comparator offset (V) and input-referred rms noise (V, an estimate from .noise) at common mode cm_high |
+| cm_low, offset_low, noise_low | the same at common mode cm_low |
 | delay_input_K, delay_K (K = 0 to 3) | comparator delay (s) from its clk port to the SR latch output at input delay_input_K (V), rising |
 
 The comparator's `cmp` is high when the top plates' difference plus the noise draw is above the offset. tests/cases/model_params.txt is a hand-written example with ideal steps and no error.
 
+The `model` and `model_agreement` benches write the file with measure/characterise.py, from three decks run at the bench's corner and mismatch sample through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. A deck that fails, or a reading that cannot be taken, stops the bench. Every deck with a tracking window takes it from its parameter `track`, three clock periods. The decks are listed in the following table.
+
+| Deck | Names | Runs |
+|---|---|---|
+| benches/characterise_comparator.sp | offset_high, offset_low, delay_input_K, delay_K | bisection of the offset at 0.75 and 0.5 V; eight decisions of +/-1, 3, 10 and 30 mV past the offset at 0.5 V, the slower polarity of each taken; one 1 mV decision at 0.75 V that follows a decision at 0.5 V by a tracking window and a period, as decision 0 follows decision 10 |
+| benches/characterise_noise.sp | noise_high, noise_low | .noise of the first stage with its nodes held halfway through the integration of the 1 mV decision at 0.75 V and at 0.5 V, up to half the inverse integration time |
+| benches/characterise_plates.sp | step, settle, held, tau, droop, ktc, kick | both samplers on their arrays with the drivers, the boundary cells and the comparator as load; 13 frames of DC levels and ramps, one frame a side in which the ten groups step with the comparator in reset, and one a side in which they step from the higher plate while the comparator takes 11 decisions |
+
+Each step is the difference of two lines fitted through the plate before and after the driver edge, and each settling residue is read 6 ns after that edge. The held error is read from a line through the plate from decision 0 to decision 10, and ktc is the square root of kT over the plate capacitance from an AC run.
+
 ## 4 Testbench and runner
 
-benches/model_tb.sv drives inp = 0.75 + v/2 and inn = 0.75 - v/2 and writes one line a conversion, the code and the differential input at its sampling instant. The clock has a half period of 7142.856 ps (70.00001 MHz), chosen so that the input grid stays locked to the clock edges. Reset is released in a low phase, and the first two conversions are dropped.
+benches/model_tb.sv drives inp = 0.75 + v/2 and inn = 0.75 - v/2 and writes one line a conversion, the code and the differential input at its sampling instant, 11 cycles before valid. The clock has a half period of 7142.856 ps (70.00001 MHz), chosen so that the input grid stays locked to the clock edges. Reset parks the sequencer in cycle 0 and is released in the low phase before the rising edge that starts cycle 1, so the first sampling instant comes two rising edges later. The first two conversions are dropped, and the bench stops the run when a sampling instant is not where it expects it.
 
 The stimuli are listed in the following table.
 
@@ -81,7 +94,9 @@ With the eighth-period grid the linear interpolation lowers a 2.43 MHz tone by 1
 
 measure/model_sim.py compiles the model with its testbench once (`compile_model`) and runs it (`run_dc`, `run_sine`, `run_ramp`, `own_range`). Each raises MeasurementError when vvp fails, prints $fatal or an error, or writes a wrong count of codes. `own_range` finds the first and last code transitions on a noiseless ramp over +/-0.75 V and refines each on a fine ramp to 5 uV.
 
-measure/histogram.py takes DNL and INL from a slow ramp by code density. The lowest and highest codes seen hold the overrange and are dropped, and a run with fewer than 16 hits a code on average over the rest fails. The INL is the running sum of the DNL, taken against the end-point line through the lower edge of the first counted code and the upper edge of the last. `python3 -m measure.histogram FILE` prints `dnl_lsb` and `inl_lsb` as the largest magnitudes.
+measure/histogram.py takes DNL and INL from a slow ramp by code density. The lowest and highest codes seen hold the overrange and are dropped, and a run with fewer than 16 hits a code on average over the rest fails. The INL is the running sum of the DNL, taken against the end-point line through the lower edge of the first counted code and the upper edge of the last. A counted code with no hit is a missing code, whose DNL reads exactly -1 LSB. `python3 -m measure.histogram FILE` prints `dnl_lsb` and `inl_lsb` as the largest magnitudes, and `missing_codes`.
+
+measure/model.py is the `model` bench. It characterises the blocks, finds the model's own range, runs a coherent tone of 4096 conversions in bin 1993 (2.433 MHz) at -0.5 dBFS of that range with noise on, and a slow ramp of 20 conversions a code over the range for DNL, INL and missing codes, with noise on and the run's seed.
 
 ## 5 Sequencer benches
 
@@ -93,18 +108,67 @@ Both run as command benches of signoff/mikrosar.toml through `python3 -m measure
 
 ## 6 Results
 
-The figures below come from `signoff sim signoff/mikrosar.toml BENCH --corner tt --samples 0` and from Icarus runs of the testbench through the runner's commands, all on 2026-12-25. They are figures of the model and of the logic, with no transistor corner behind them, and the example file is the hand-written one, not a characterisation.
+The figures in this section are figures of the model. Each run characterised the blocks at its own corner and mismatch sample, on the schematics with the extracted comparator, and fed the model with the result. The model figures come from `signoff sim signoff/mikrosar.toml model --corner CORNER --samples 5 -j 2`, which runs nominal devices and mismatch samples 1 to 5, and the agreement from `signoff sim signoff/mikrosar.toml model_agreement --corner CORNER --samples 0 -j 2`, all on 2026-12-26. ff_hot_low is the project's own corner at fast, 1.08 V and 125 C.
 
-The results are given in the following table.
+The model's SNDR (dB) is given in the following table, for a tone at -0.5 dBFS of each run's own range.
 
-| Figure | Value | Run |
+| Corner | Nominal | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
+|---|---|---|---|---|---|---|
+| tt | 58.39 | 58.52 | 57.49 | 58.21 | 57.71 | 58.38 |
+| ss_hot | 57.60 | 57.54 | 56.99 | 57.52 | 57.24 | 57.55 |
+| ss_cold | 59.55 | 59.46 | 58.96 | 59.27 | 59.21 | 59.35 |
+| ff_cold | 58.97 | 59.05 | 58.07 | 58.86 | 58.40 | 58.97 |
+| ff_hot_low | 56.72 | 56.60 | 56.05 | 56.59 | 56.24 | 56.43 |
+
+The DNL (LSB) of the slow ramp is given in the following table. No run has a missing code.
+
+| Corner | Nominal | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
+|---|---|---|---|---|---|---|
+| tt | 0.45 | 0.45 | 0.40 | 0.45 | 0.50 | 0.40 |
+| ss_hot | 0.70 | 0.70 | 0.45 | 0.60 | 0.50 | 0.55 |
+| ss_cold | 0.30 | 0.35 | 0.40 | 0.45 | 0.40 | 0.40 |
+| ff_cold | 0.45 | 0.45 | 0.45 | 0.40 | 0.40 | 0.40 |
+| ff_hot_low | 0.60 | 0.65 | 0.75 | 0.70 | 0.60 | 0.70 |
+
+The INL (LSB) of the same ramp is given in the following table.
+
+| Corner | Nominal | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
+|---|---|---|---|---|---|---|
+| tt | 0.60 | 0.70 | 0.93 | 0.79 | 0.87 | 0.55 |
+| ss_hot | 0.75 | 0.70 | 0.89 | 0.80 | 0.77 | 0.64 |
+| ss_cold | 0.35 | 0.40 | 0.75 | 0.39 | 0.55 | 0.51 |
+| ff_cold | 0.51 | 0.58 | 0.96 | 0.64 | 0.67 | 0.46 |
+| ff_hot_low | 0.85 | 0.85 | 1.04 | 0.91 | 0.95 | 0.86 |
+
+At ss_cold the comparator's offset at 0.75 V and at 0.5 V differ by up to 2.5 mV (sample 3), and the DNL stays at 0.45 LSB or less, because the redundant decisions correct what decisions 0 to 4 see of it. The DNL of a ramp with noise on is partly the spread of its hit counts at 20 hits a code. With noise off, the nominal ramps at ss_hot and ff_hot_low read 0.25 and 0.40 LSB, both at code 752, one 240-unit step above mid-scale. With noise on, six seeds read 0.40 to 0.70 LSB at ss_hot and 0.50 to 0.70 LSB at ff_hot_low, at codes that move with the seed, and the DNL over all codes has a standard deviation of 0.14 to 0.17 LSB (runs of measure/model_sim.py on the nominal parameter files of those corners). The figures above 0.5 LSB are therefore counting spread, not code width.
+
+The lowest SNDR at every corner is sample 2's, with the third harmonic its largest distortion term (-64.7 dBc at tt), which follows the array's mismatch in that sample. The comparator's noise estimates, nominal devices, are given in the following table.
+
+| Corner | noise_high (uV), 0.75 V | noise_low (uV), 0.5 V |
 |---|---|---|
-| sequencer_bench failures, checked | 0, 1220 | signoff sim, sequencer_bench, 1.7 CPU s |
-| sequencer_reset unknown_outputs, checked | 0, 126821 output bits | signoff sim, sequencer_reset, 1.3 CPU s |
-| sequencer_bench failures with the planted fault | 11879 | same command on a patched copy |
-| SNDR, +ideal, 0.4995 V peak, 4096 conversions, bin 1993 | 61.99 dB | run_sine, 2.6 CPU s |
-| SNDR, example file with noise, same tone | 60.02 dB | run_sine, 3.0 CPU s |
-| DNL and INL, example file with noise, 20000-conversion ramp over +/-0.52 V | 0.41 LSB, 0.34 LSB | run_ramp, 8.7 CPU s |
+| tt | 279 | 216 |
+| ss_hot | 363 | 287 |
+| ss_cold | 230 | 169 |
+| ff_cold | 231 | 193 |
+| ff_hot_low | 425 | 342 |
+
+The estimate at 0.75 V is the larger because the first stage integrates for 0.26 ns there against 0.57 ns at 0.5 V (tt), so its noise bandwidth is wider. With noise_low in place of noise_high, the same tone at ss_hot reads 57.76 dB instead of 57.60 dB on nominal devices and 57.05 dB instead of 56.99 dB in sample 2 (runs of measure/model_sim.py on those parameter files), so the higher noise of the early decisions costs at most 0.15 dB. At ff_hot_low the SNDR row is met by 0.05 dB in sample 2. The comparator's noise sets it there, and the distortion stays at -64.9 to -70.1 dBc. The plates deck reads a droop of -3.3 mV/us on the p plate held at 0.99 V at that corner (0.49 mV over 150 ns), and its quadratic droop fit gives -2.3 mV/us there. The tone reaches 0.965 V a side.
+
+The model agrees with the transistors within 1 LSB (code_error_lsb = 1) at tt, ss_hot, ss_cold and ff_cold (Model against transistors: attempts, section 4). With the planted sampler fault applied to a copy of the tree, `signoff sim signoff/mikrosar.toml model --corner tt --samples 0 -j 2` read 45.87 dB against the 56 dB of sndr_nominal.
+
+The CPU time of one run is given in the following table, with two runs sharing the machine's cores. The model figure is the mean of the six runs of each corner, and the agreement run includes the converter on transistors.
+
+| Corner | model run (CPU s) | model_agreement run (CPU s) |
+|---|---|---|
+| tt | 166 | 335 |
+| ss_hot | 163 | 331 |
+| ss_cold | 170 | 349 |
+| ff_cold | 175 | 338 |
+| ff_hot_low | 150 | not run |
+
+At tt a model run spent 44 s in the comparator deck, 1 s in the two noise runs, 83 s in the plates deck and 30 s in Icarus. The plates deck of nine groups took 78 s in a hand run on the same machine beside 85 s for the present deck.
+
+The hand-written example file (tests/cases/model_params.txt) gives 61.99 dB with +ideal and 59.95 dB with its own noise for a 0.4995 V tone, and 0.41 LSB of DNL and 0.27 LSB of INL over a 20000-conversion ramp across +/-0.52 V (runs of measure/model_sim.py, 2026-12-26).
 
 ## 7 Simulator limits
 

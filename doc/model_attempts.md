@@ -1,6 +1,6 @@
 # Model against transistors: attempts
 
-The agreement row compares the codes of benches/converter.sp (the whole converter on transistors, extracted comparator, eight DC inputs, nominal devices) with the real-number model fed by the characterisation of the same corner, noise off. Each attempt below was run with `signoff sim signoff/mikrosar.toml model_agreement --corner CORNER --samples 0` on 2026-12-25.
+The agreement row compares the codes of benches/converter.sp (the whole converter on transistors, extracted comparator, eight DC inputs, nominal devices) with the real-number model fed by the characterisation of the same corner, noise off. Each run below was made with `signoff sim signoff/mikrosar.toml model_agreement --corner CORNER --samples 0`, the first three on 2026-12-25 with nine groups and ten decisions and the fourth on 2026-12-26.
 
 ## 1 Characterisation as built
 
@@ -76,3 +76,34 @@ The codes of the same runs are given in the following table.
 code_error_lsb was 1 at each of the four corners, so the row is met there. It is met with no margin, because at every corner two to five inputs still differ by 1 LSB, mostly with the model's code nearer mid-scale.
 
 The plates deck took 46.6 CPU s at ss_cold against 30.6 s before (hand runs of the rendered deck). One agreement run took 175 to 185 CPU s over the four corners, against 161 s at ss_cold before. The model bench at ss_cold took 93.2 CPU s with another run on the machine and gave sndr_db = 59.54 (`signoff sim signoff/mikrosar.toml model --corner ss_cold --samples 0`, 2026-12-25, model).
+
+## 4 Ten groups and 11 decisions
+
+The converter and the model were brought to the redundant conversion: the 256-unit group split into 240 and 16 units, 11 decisions, three tracking periods and the code formed by addition. The plates deck steps the ten groups and takes 11 decisions in its kick frames, every deck with a tracking window takes it from one parameter of three periods, and the comparator's noise is characterised at 0.75 V after a first decision as well as at 0.5 V. The kickback term and its fit are unchanged, apart from the fit running over decisions 1 to 10.
+
+The codes are given in the following table (`signoff sim signoff/mikrosar.toml model_agreement --corner CORNER --samples 0 -j 2`, 2026-12-26, transistors with the extracted comparator against the model).
+
+| Input (V) | tt, transistors | tt, model | ss_cold, transistors | ss_cold, model | ss_hot, transistors | ss_hot, model | ff_cold, transistors | ff_cold, model |
+|---|---|---|---|---|---|---|---|---|
+| +0.064 | 583 | 583 | 582 | 582 | 582 | 582 | 584 | 583 |
+| -0.448 | 13 | 14 | 19 | 19 | 19 | 19 | 7 | 7 |
+| +0.320 | 868 | 867 | 864 | 863 | 864 | 863 | 872 | 871 |
+| -0.192 | 298 | 298 | 300 | 300 | 300 | 300 | 295 | 295 |
+| +0.448 | 1010 | 1009 | 1005 | 1004 | 1005 | 1004 | 1016 | 1015 |
+| -0.064 | 440 | 440 | 441 | 441 | 441 | 441 | 439 | 439 |
+| +0.192 | 725 | 725 | 723 | 722 | 723 | 723 | 728 | 727 |
+| -0.320 | 155 | 156 | 159 | 160 | 159 | 159 | 151 | 151 |
+
+code_error_lsb was 1 at each of the four corners, so the row is met there on the first run. The transistor codes are those of section 3 at every corner, and the model's differ from them in the same places, mostly by 1 LSB nearer mid-scale, so the row is still met with no margin.
+
+The characterisation of the same runs is given in the following table.
+
+| Corner | offset_high (mV) | offset_low (mV) | noise_high (uV) | noise_low (uV) | kick_lead_p, kick_lead_n | kick_lag_p, kick_lag_n |
+|---|---|---|---|---|---|---|
+| tt | 0.449 | 0.098 | 279 | 216 | 2.02e-3, 2.15e-3 | 2.78e-3, 2.73e-3 |
+| ss_cold | 1.035 | 0.059 | 230 | 169 | 1.46e-3, 1.57e-3 | 2.36e-3, 2.35e-3 |
+| ss_hot | 0.879 | 0.059 | 363 | 287 | 1.49e-3, 1.64e-3 | 2.69e-3, 2.65e-3 |
+| ff_cold | 0.566 | 0.410 | 231 | 193 | 2.19e-3, 2.33e-3 | 2.89e-3, 2.84e-3 |
+
+One agreement run took 331 to 349 CPU s over the four corners (334 s at tt, 349 s at ss_cold, 331 s at ss_hot and 338 s at ff_cold, one core each, two runs side by side).
+
