@@ -18,10 +18,11 @@ FIT_START     = 40e-9                   # s after a step in the spaced run
 FIT_GUARD     = 5e-9                    # s before the next step in the spaced run
 FIT_LENGTH    = 20e-9                   # s, shortest straight-line fit allowed
 FIT_POINTS    = 10
-BITS          = range(8, -1, -1)        # in the order the converter steps them
+GROUPS        = {9: 240, 8: 128, 7: 64, 6: 32, 5: 16, 4: 16, 3: 8, 2: 4, 1: 2, 0: 1}
+BITS          = list(GROUPS)            # in the order the converter steps them
 
 # The dummy unit sits on vref itself.
-PLATES = [(f"v(b{bit})", 2 ** bit) for bit in BITS] + [("v(vref)", 1)]
+PLATES = [(f"v(b{bit})", units) for bit, units in GROUPS.items()] + [("v(vref)", 1)]
 UNITS  = sum(units for _, units in PLATES)
 
 
@@ -38,7 +39,7 @@ def sampling_instant(table, node="v(smp)"):
 
 
 def step_edges(table, instant):
-    """Rising driver-input edge of each bit after the sampling instant, b8 first."""
+    """Rising driver-input edge of each group after the sampling instant, b9 first."""
     time = column(table, "time")
     half = half_supply(table)
     edges = []
@@ -49,7 +50,7 @@ def step_edges(table, instant):
             raise MeasurementError(f"d{bit}: {len(rising)} rising edges after the sampling instant, expected 1")
         edges.append(float(rising[0]))
     if np.any(np.diff(edges) <= 0):
-        raise MeasurementError("the bits do not step in order from b8 to b0")
+        raise MeasurementError("the groups do not step in order from b9 to b0")
     return edges
 
 

@@ -12,12 +12,13 @@ from measurement_run import run_main, write_columns
 
 PERIOD   = 14.2857e-9
 SPACED   = 100e-9
-SAMPLE   = 77e-9
+SAMPLE   = 62.9e-9
 SUPPLY   = 1.2
 REF      = 0.5
 START    = 1.0
 GRID     = 0.05e-9
-BITS     = list(range(8, -1, -1))
+GROUPS   = settling.GROUPS
+BITS     = list(GROUPS)
 LSB      = 1.0 / 1024
 
 
@@ -26,11 +27,11 @@ def ramp(time, at, width, low, high):
 
 
 def step_times(spacing):
-    return [SAMPLE + 0.1e-9 + (9 - bit) * spacing + 0.5e-9 for bit in BITS]
+    return [SAMPLE + 0.1e-9 + (10 - bit) * spacing + 0.5e-9 for bit in BITS]
 
 
 def amplitude(bit):
-    return -0.5 * 2 ** bit / 512
+    return -0.5 * GROUPS[bit] / 512
 
 
 def top_plate(time, edges, taus, droop):
@@ -97,8 +98,8 @@ def run(folder, monkeypatch, capsys):
 
 # ------------------------------------------------------------------ known answers
 
-SLOW_MSB = [1.0e-9] + [0.4e-9] * 8
-SLOW_LSB = [0.4e-9] * 8 + [3.0e-9]
+SLOW_MSB = [1.0e-9] + [0.4e-9] * 9
+SLOW_LSB = [0.4e-9] * 9 + [3.0e-9]
 
 
 @pytest.mark.parametrize("taus", [SLOW_MSB, SLOW_LSB], ids=["worst_first", "worst_last"])
@@ -129,11 +130,11 @@ def test_droop_is_not_counted_as_settling(tmp_path, monkeypatch, capsys):
 
 
 def test_reset_error_weights_each_plate(tmp_path, monkeypatch, capsys):
-    offsets = {"b8": -2e-3, "b0": -3e-3, "vref": 1e-3}
+    offsets = {"b9": -2e-3, "b4": 2e-3, "b0": -3e-3, "vref": 1e-3}
     write_pair(tmp_path, SLOW_MSB, offsets=offsets)
     status, found = run(tmp_path, monkeypatch, capsys)
     assert status == 0
-    expected = abs(256 * -2e-3 + 1 * -3e-3 + 1 * 1e-3) / 512 / LSB
+    expected = abs(240 * -2e-3 + 16 * 2e-3 + 1 * -3e-3 + 1 * 1e-3) / 512 / LSB
     assert found["reset_error_lsb"] == pytest.approx(expected, rel=1e-3)
 
 
