@@ -16,7 +16,7 @@ AMPLITUDE = 0.5                         # V peak, differential
 FRAME     = sampler.FRAME
 CLOCK     = sampler.CLOCK
 START     = 2e-9
-TRACK     = 4 * CLOCK
+TRACK     = 3 * CLOCK
 GRID      = 1e-9
 FIN       = sampler.CYCLES / (sampler.RECORD * FRAME)
 
