@@ -9,7 +9,7 @@ mikrosar converter, eight DC inputs
 * ------------------------------------------------------------------ inputs
 * The eight levels alternate in sign, so each conversion tracks from a far-off
 * previous input. Each input moves in the middle of the conversion before its
-* own, while the samplers are open.
+* own, while the samplers hold.
 .param d0 =  0.064
 .param d1 = -0.448
 .param d2 =  0.320

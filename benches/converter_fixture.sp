@@ -15,8 +15,9 @@ vvref  vref_src  0  {vref}
 rvref  vref_src  vref  10
 
 * ------------------------------------------------------------------ clock and reset
-* Rising clock edges at whole periods. Reset is released in a low phase, so
-* the sequencer samples on the sixth rising edge and every 14 edges after.
+* Rising clock edges at whole periods. Reset is released in a low phase and
+* parks the sequencer in its first tracking cycle, so it samples at the edge
+* of 5 periods and every 14 periods after, and captures decision 0 at 6.
 vclk  clk_src  0  pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
 rclk  clk_src  clk  50
 vrst  rst_src  0  pwl(0 0 {release} 0 {release+100p} {vdd})

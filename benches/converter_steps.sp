@@ -7,21 +7,21 @@ mikrosar converter, eight DC inputs either side of the second decision's thresho
 .model sequencer d_cosim simulation="$ROOT/build/cosim/sar_cosim.so" delay=20p
 
 * ------------------------------------------------------------------ inputs
-* After the first decision the higher side's largest capacitor steps down by
-* a quarter of full scale, so the second decision compares the input with
-* about +/-0.25 V less the top-plate parasitic's share. Four levels a side,
-* 8 mV apart, span that threshold for a parasitic of 5 to 14 %. A plate that
-* has not settled when the comparator fires bends the codes near it away
-* from a straight line. Signs alternate so each conversion tracks from the
-* far side of the range, and each input moves while the samplers are open.
-.param d0 =  0.214
-.param d1 = -0.214
-.param d2 =  0.222
-.param d3 = -0.222
-.param d4 =  0.230
-.param d5 = -0.230
-.param d6 =  0.238
-.param d7 = -0.238
+* After the first decision the higher side's 240-unit group steps down, so
+* the second decision compares the input with +/-0.234 V times the array's
+* share of the top plate, 0.20 to 0.23 V. Four levels a side, 10 mV apart,
+* span that threshold. The later groups correct a wrong second decision, so
+* a jump here is a plate error beyond that redundancy. Signs alternate so
+* each conversion tracks from the far side of the range. Each input moves
+* in the middle of the conversion before its own, while the samplers hold.
+.param d0 =  0.200
+.param d1 = -0.200
+.param d2 =  0.210
+.param d3 = -0.210
+.param d4 =  0.220
+.param d5 = -0.220
+.param d6 =  0.230
+.param d7 = -0.230
 .param edge = 1n
 .param move0 = {11.3*period}
 .param move1 = {25.3*period}
@@ -54,10 +54,12 @@ set wr_singlescale
 set wr_vecnames
 save v(src_p) v(src_n) v(xdut.smp) v(valid)
 +    v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++    v(xdut.dacp9) v(xdut.dacn9) v(xdut.dacp8) v(xdut.dacn8)
 +    v(vdd) i(vvdd) v(vref_src) i(vvref) i(vvddd)
 run
 wrdata converter.txt v(src_p) v(src_n) v(xdut.smp) v(valid)
 +    v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++    v(xdut.dacp9) v(xdut.dacn9) v(xdut.dacp8) v(xdut.dacn8)
 +    v(vdd) i(vvdd) v(vref_src) i(vvref) i(vvddd)
 .endc
 

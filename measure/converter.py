@@ -12,7 +12,7 @@ from measure.waveform import (MeasurementError, column, crossings, mean_over,
                               print_figure, read_table, value_at)
 
 DATA_FILE   = "converter.txt"
-CONVERSIONS = 8                         # the plan's eight DC inputs
+CONVERSIONS = 8                         # eight DC inputs
 CODE_DELAY  = 3e-9                      # s after valid rises, well inside the cycle
 
 
@@ -26,28 +26,37 @@ def logic_level(value, supply):
 
 # ------------------------------------------------------------------ conversions
 
-def conversions(table):
-    """Pairs of (differential input at the sampling instant, code) in time order."""
+def code_edges(table, count=CONVERSIONS):
+    """Sampling instants and the valid edge that ends each conversion."""
     time = column(table, "time")
-    supply = float(np.median(column(table, "v(vdd)")))
-    half = 0.5 * supply
-
+    half = 0.5 * float(np.median(column(table, "v(vdd)")))
     sampling = crossings(time, column(table, "v(xdut.smp)"), half, -1)
     valid = crossings(time, column(table, "v(valid)"), half, +1)
-    source_p = column(table, "v(src_p)")
-    source_n = column(table, "v(src_n)")
-    bits = [column(table, f"v(code{bit})") for bit in reversed(range(BITS))]
+    if len(sampling) != count:
+        raise MeasurementError(f"{len(sampling)} sampling instants, expected {count}")
 
-    if len(sampling) != CONVERSIONS:
-        raise MeasurementError(f"{len(sampling)} sampling instants, expected {CONVERSIONS}")
-
-    results = []
+    edges = []
     for index, instant in enumerate(sampling):
         limit = sampling[index + 1] if index + 1 < len(sampling) else time[-1]
         after = valid[(valid > instant) & (valid < limit)]
         if len(after) != 1:
             raise MeasurementError(f"conversion {index + 1}: {len(after)} valid edges after its sampling instant")
-        read = after[0] + CODE_DELAY
+        edges.append(float(after[0]))
+    return sampling, edges
+
+
+def conversions(table, count=CONVERSIONS):
+    """Pairs of (differential input at the sampling instant, code) in time order."""
+    time = column(table, "time")
+    supply = float(np.median(column(table, "v(vdd)")))
+    source_p = column(table, "v(src_p)")
+    source_n = column(table, "v(src_n)")
+    bits = [column(table, f"v(code{bit})") for bit in reversed(range(BITS))]
+    sampling, edges = code_edges(table, count)
+
+    results = []
+    for instant, edge in zip(sampling, edges):
+        read = edge + CODE_DELAY
         code = code_from_bits([logic_level(value_at(time, bit, read), supply) for bit in bits])
         differential = value_at(time, source_p, instant) - value_at(time, source_n, instant)
         results.append((differential, code))

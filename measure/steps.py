@@ -8,69 +8,95 @@ import sys
 import numpy as np
 
 from measure.codes import BITS, LSB
-from measure.converter import DATA_FILE, conversions, print_conversions, split
-from measure.waveform import MeasurementError, print_figure, read_table
+from measure.converter import (DATA_FILE, code_edges, conversions, logic_level,
+                               print_conversions, split)
+from measure.waveform import (MeasurementError, column, print_figure,
+                              read_table, value_at)
 
-SEGMENT = 2**(BITS - 2)                 # codes between second-decision thresholds
+DECISION_LEAD = 5e-9                    # s before valid rises, while the plates still hold
 
 
-def threshold_jumps(inputs, codes):
+def decisions(table, count):
+    """Decisions 0 and 1 of each conversion, from the driver inputs of b9 and b8.
+
+    The code cannot tell which way the second decision went, because the
+    groups after it correct it, so it is read where it was taken.
+    """
+    time = column(table, "time")
+    supply = float(np.median(column(table, "v(vdd)")))
+    _, edges = code_edges(table, count)
+    found = []
+    for number, edge in enumerate(edges, start=1):
+        read = edge - DECISION_LEAD
+        pair = []
+        for group in (9, 8):
+            positive = logic_level(value_at(time, column(table, f"v(xdut.dacp{group})"), read), supply)
+            negative = logic_level(value_at(time, column(table, f"v(xdut.dacn{group})"), read), supply)
+            if positive == negative:
+                raise MeasurementError(f"conversion {number}: b{group} is driven on both sides or on neither")
+            pair.append(positive)
+        found.append(tuple(pair))
+    return found
+
+
+def threshold_jumps(inputs, codes, taken):
     """Code jump in LSB at the second decision's threshold, one for each side.
 
-    The codes are split by their two top bits into the segments that the
-    first two decisions leave, and one straight line with a shared slope
-    and a level of its own in each segment is fitted through them. A jump
-    at a threshold is then the difference between the levels on its two
-    sides. A single line through both sides' clusters would read only
-    about half of it.
+    One straight line with a shared slope and a level of its own for each
+    pair of first and second decisions is fitted through the codes. A jump
+    at a threshold is the level of the conversions whose second decision
+    was high less that of those whose second decision was low. A single
+    line through both clusters would read only about half of it.
     """
     inputs = np.asarray(inputs, dtype=float)
     codes = np.asarray(codes, dtype=float)
-    if inputs.shape != codes.shape or inputs.size < 6:
-        raise MeasurementError("threshold jumps need at least six input and code pairs")
+    taken = [tuple(pair) for pair in taken]
+    if inputs.shape != codes.shape or inputs.size < 6 or len(taken) != inputs.size:
+        raise MeasurementError("threshold jumps need at least six inputs, codes and decisions")
     if np.any(codes <= 0) or np.any(codes >= 2**BITS - 1):
         raise MeasurementError("a code is at the end of the range")
+    first = np.array([pair[0] for pair in taken])
+    if np.any(first != (inputs > 0)):
+        raise MeasurementError("a first decision disagrees with the sign of its input")
 
-    segment = (codes // SEGMENT).astype(int)
-    pairs = {}
-    for below, above in ((0, 1), (2, 3)):
-        side = (segment == below) | (segment == above)
-        if not np.any(side):
+    groups = sorted(set(taken))
+    sides = {}
+    for side, name in ((0, "negative"), (1, "positive")):
+        present = {second for first_decision, second in groups if first_decision == side}
+        if not present:
             continue
-        if not np.any(segment == below) or not np.any(segment == above):
-            raise MeasurementError(f"no codes either side of the threshold between segments {below} and {above}")
-        pairs[(below, above)] = side
-    if not pairs:
+        if present != {0, 1}:
+            raise MeasurementError(f"the {name} side has no conversions either side of its threshold")
+        sides[side] = name
+    if not sides:
         raise MeasurementError("no conversion lies next to a second-decision threshold")
-    if np.any((segment == 1) & (inputs > 0)) or np.any((segment == 2) & (inputs < 0)):
-        raise MeasurementError("a code lies on the wrong side of mid-scale for its input")
 
-    used = sorted({index for pair in pairs for index in pair})
-    design = np.zeros((inputs.size, 1 + len(used)))
+    design = np.zeros((inputs.size, 1 + len(groups)))
     design[:, 0] = inputs / LSB
-    for column, index in enumerate(used, start=1):
-        design[:, column] = segment == index
-    if np.any(design[:, 1:].sum(axis=1) != 1):
-        raise MeasurementError("a code lies in a segment with no threshold of its own here")
+    for index, pair in enumerate(taken):
+        design[index, 1 + groups.index(pair)] = 1
     solution, _, rank, _ = np.linalg.lstsq(design, codes, rcond=None)
     if rank < design.shape[1]:
-        raise MeasurementError("the inputs do not fix a slope and a level in every segment")
+        raise MeasurementError("the inputs do not fix a slope and a level for every decision pair")
 
-    level = {index: solution[column] for column, index in enumerate(used, start=1)}
-    return {("negative" if below == 0 else "positive"): float(level[above] - level[below])
-            for below, above in pairs}
+    level = {pair: solution[1 + index] for index, pair in enumerate(groups)}
+    return {name: float(level[(side, 1)] - level[(side, 0)]) for side, name in sides.items()}
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        results, _ = conversions(read_table(os.path.join(folder, DATA_FILE)))
-        jumps = threshold_jumps(*split(results))
+        table = read_table(os.path.join(folder, DATA_FILE))
+        results, sampling = conversions(table)
+        taken = decisions(table, len(sampling))
+        jumps = threshold_jumps(*split(results), taken)
     except MeasurementError as error:
         print(f"threshold step measurement failed: {error}", file=sys.stderr)
         return 1
 
     print_conversions(results)
+    for number, (first, second) in enumerate(taken, start=1):
+        print(f"conversion {number}: decisions 0 and 1 were {first} and {second}")
     for side, jump in jumps.items():
         print(f"{side} threshold: jump {jump:+.3f} LSB")
     print_figure("step_error_lsb", max(abs(jump) for jump in jumps.values()))

@@ -19,7 +19,8 @@ NAMES     = (["time", "v(src_p)", "v(src_n)", "v(xdut.smp)", "v(valid)"]
 
 
 def write_table(path, codes, inputs=INPUTS, drop_valid=None, vdd_current=-10e-6, vref_current=-4e-6,
-                mid_bit=None, vddd_current=-5e-6):
+                mid_bit=None, vddd_current=-5e-6, decisions=None):
+    """A converter table; decisions, one (d0, d1) pair a conversion, adds the b9 and b8 driver inputs."""
     time = np.arange(0, len(codes) * PERIOD + 20e-9, STEP)
     slot = np.minimum((time // PERIOD).astype(int), len(codes) - 1)
     phase = time - slot * PERIOD
@@ -38,8 +39,16 @@ def write_table(path, codes, inputs=INPUTS, drop_valid=None, vdd_current=-10e-6,
     columns += [np.full_like(time, SUPPLY), np.full_like(time, vdd_current),
                 np.full_like(time, 0.5), np.full_like(time, vref_current),
                 np.full_like(time, vddd_current)]
+    names = list(NAMES)
+    if decisions is not None:
+        held = (phase > 60e-9) & (phase < 199e-9)
+        for index, group in enumerate((9, 8)):
+            positive = np.array([pair[index] for pair in decisions])[slot]
+            columns.append(np.where(held, positive * SUPPLY, 0.0))
+            columns.append(np.where(held, (1 - positive) * SUPPLY, 0.0))
+            names += [f"v(xdut.dacp{group})", f"v(xdut.dacn{group})"]
     with open(path, "w") as handle:
-        handle.write(" ".join(NAMES) + "\n")
+        handle.write(" ".join(names) + "\n")
         for row in np.array(columns).T:
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
