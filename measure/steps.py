@@ -99,7 +99,9 @@ def main():
         print(f"conversion {number}: decisions 0 and 1 were {first} and {second}")
     for side, jump in jumps.items():
         print(f"{side} threshold: jump {jump:+.3f} LSB")
-    print_figure("step_error_lsb", max(abs(jump) for jump in jumps.values()))
+    # Rounded, because a straight set of codes fits to within rounding noise
+    # (1e-13 LSB), which would read as a figure that lost its unit's prefix.
+    print_figure("step_error_lsb", round(max(abs(jump) for jump in jumps.values()), 3))
     return 0
 
 

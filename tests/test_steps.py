@@ -117,6 +117,13 @@ def test_bench_reads_worst_side(tmp_path, monkeypatch, capsys, positive, negativ
     assert found["step_error_lsb"] == pytest.approx(2, abs=0.05)
 
 
+def test_straight_bench_reads_zero(tmp_path, monkeypatch, capsys):
+    write_bench(tmp_path / "converter.txt")
+    status, found = run_main(steps, tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert found["step_error_lsb"] == 0
+
+
 def test_missing_data_fails(tmp_path, monkeypatch, capsys):
     status, found = run_main(steps, tmp_path, monkeypatch, capsys)
     assert status != 0
