@@ -9,19 +9,23 @@ mikrosar converter, eight DC inputs either side of the second decision's thresho
 * ------------------------------------------------------------------ inputs
 * After the first decision the higher side's 240-unit group steps down, so
 * the second decision compares the input with +/-0.234 V times the array's
-* share of the top plate, 0.20 to 0.23 V. Four levels a side, 10 mV apart,
-* span that threshold. The later groups correct a wrong second decision, so
-* a jump here is a plate error beyond that redundancy. Signs alternate so
-* each conversion tracks from the far side of the range. Each input moves
-* in the middle of the conversion before its own, while the samplers hold.
-.param d0 =  0.200
-.param d1 = -0.200
-.param d2 =  0.210
-.param d3 = -0.210
-.param d4 =  0.220
-.param d5 = -0.220
-.param d6 =  0.230
-.param d7 = -0.230
+* share of the top plate, 0.20 to 0.23 V. Four levels a side span that
+* threshold. The later groups correct a wrong second decision, so a jump
+* here is a plate error beyond that redundancy. Signs alternate so each
+* conversion tracks from the far side of the range. Each input moves in the
+* middle of the conversion before its own, while the samplers hold.
+* The two levels below and the two above 0.215 V are 10.5 mV apart, not 10,
+* so that their codes round differently. The rounding alone then moves a
+* jump by under 0.85 LSB for gains of 1.06 to 1.11, where even steps reach
+* 1 LSB.
+.param d0 =  0.2000
+.param d1 = -0.2000
+.param d2 =  0.2105
+.param d3 = -0.2105
+.param d4 =  0.2200
+.param d5 = -0.2200
+.param d6 =  0.2305
+.param d7 = -0.2305
 .param edge = 1n
 .param move0 = {11.3*period}
 .param move1 = {25.3*period}

@@ -106,9 +106,12 @@ def main():
         print(f"converter measurement failed: {error}", file=sys.stderr)
         return 1
 
+    # Symmetric codes fit to an offset of about 1e-13 LSB, which would read
+    # as a figure that lost its unit's prefix, so the fit is rounded. Adding
+    # 0.0 turns a rounded -0.0 into 0.
     print_conversions(results)
     for name, value in fit.items():
-        print_figure(name, value)
+        print_figure(name, round(value, 4) + 0.0)
     print_figure("analog_power_uw", power * 1e6)
     print_figure("interface_power_uw", interface * 1e6)
     return 0

@@ -42,11 +42,11 @@ def decisions(table, count):
 def threshold_jumps(inputs, codes, taken):
     """Code jump in LSB at the second decision's threshold, one for each side.
 
-    One straight line with a shared slope and a level of its own for each
-    pair of first and second decisions is fitted through the codes. A jump
-    at a threshold is the level of the conversions whose second decision
-    was high less that of those whose second decision was low. A single
-    line through both clusters would read only about half of it.
+    One straight line through all the codes, with a step of its own where
+    each side's second decision goes high, is fitted by least squares. The
+    slope then comes from the 0.4 V between the two sides rather than from
+    the 10 mV inside one, so the rounding of the codes moves a jump by well
+    under a code.
     """
     inputs = np.asarray(inputs, dtype=float)
     codes = np.asarray(codes, dtype=float)
@@ -56,13 +56,13 @@ def threshold_jumps(inputs, codes, taken):
     if np.any(codes <= 0) or np.any(codes >= 2**BITS - 1):
         raise MeasurementError("a code is at the end of the range")
     first = np.array([pair[0] for pair in taken])
+    second = np.array([pair[1] for pair in taken])
     if np.any(first != (inputs > 0)):
         raise MeasurementError("a first decision disagrees with the sign of its input")
 
-    groups = sorted(set(taken))
     sides = {}
     for side, name in ((0, "negative"), (1, "positive")):
-        present = {second for first_decision, second in groups if first_decision == side}
+        present = set(second[first == side])
         if not present:
             continue
         if present != {0, 1}:
@@ -70,17 +70,17 @@ def threshold_jumps(inputs, codes, taken):
         sides[side] = name
     if not sides:
         raise MeasurementError("no conversion lies next to a second-decision threshold")
+    if len(sides) < 2:
+        raise MeasurementError("the codes of one side alone do not fix the slope")
 
-    design = np.zeros((inputs.size, 1 + len(groups)))
+    design = np.ones((inputs.size, 2 + len(sides)))
     design[:, 0] = inputs / LSB
-    for index, pair in enumerate(taken):
-        design[index, 1 + groups.index(pair)] = 1
+    for column, side in enumerate(sides, start=2):
+        design[:, column] = (first == side) & (second == 1)
     solution, _, rank, _ = np.linalg.lstsq(design, codes, rcond=None)
     if rank < design.shape[1]:
-        raise MeasurementError("the inputs do not fix a slope and a level for every decision pair")
-
-    level = {pair: solution[1 + index] for index, pair in enumerate(groups)}
-    return {name: float(level[(side, 1)] - level[(side, 0)]) for side, name in sides.items()}
+        raise MeasurementError("the inputs do not fix a slope, an offset and a jump on each side")
+    return {name: float(solution[column]) for column, name in enumerate(sides.values(), start=2)}
 
 
 def main():

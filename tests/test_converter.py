@@ -72,6 +72,18 @@ def test_ideal_codes_and_power(tmp_path, monkeypatch, capsys):
     assert found["interface_power_uw"] == pytest.approx(6.0, rel=1e-3)
 
 
+def test_symmetric_codes_print_a_plain_zero_offset(tmp_path, monkeypatch, capsys):
+    # the converter bench's codes at ff_cold, which fit to about 1e-13 LSB unrounded
+    inputs = [0.064, -0.448, 0.320, -0.192, 0.448, -0.064, 0.192, -0.320]
+    codes = [584, 7, 872, 295, 1016, 439, 728, 151]
+    write_table(tmp_path / "converter.txt", codes, inputs=inputs)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert converter.main() == 0
+    printed = capsys.readouterr().out
+    assert "offset_lsb = 0\n" in printed
+    assert "inl_lsb = 0.4048\n" in printed
+
+
 def test_offset_sign_and_one_bad_code(tmp_path, monkeypatch, capsys):
     codes = ideal_codes(offset=-3)
     codes[5] += 4

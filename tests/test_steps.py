@@ -2,6 +2,8 @@
 # test_steps.py : jumps at the second decision's thresholds
 # ==============================================================================
 
+import os
+
 import numpy as np
 import pytest
 
@@ -12,6 +14,7 @@ from measure.waveform import MeasurementError
 from measurement_run import run_main
 from test_converter import write_table
 
+DECK      = os.path.join(os.path.dirname(__file__), "..", "benches", "converter_steps.sp")
 GAIN      = 1.08
 THRESHOLD = 240                          # codes from mid-scale, either side
 # Codes relative to mid-scale, four a side, 8 apart and two either side of
@@ -93,6 +96,34 @@ def test_first_decision_against_the_input_fails():
     taken[0] = (1, 0)
     with pytest.raises(MeasurementError):
         threshold_jumps(x * LSB, codes_for(x), taken)
+
+
+def deck_levels():
+    """The bench's eight DC inputs in V, in the order it converts them."""
+    found = {}
+    with open(DECK) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) == 4 and fields[0] == ".param" and fields[1][0] == "d" and fields[1][1:].isdigit():
+                found[int(fields[1][1:])] = float(fields[3])
+    assert sorted(found) == list(range(8))
+    return np.array([found[index] for index in range(8)])
+
+
+def test_rounding_alone_stays_under_a_code():
+    # No jump at all, only the rounding of codes, over the gains, offsets and
+    # thresholds that the corners give
+    x = deck_levels() / LSB
+    worst = 0.0
+    for gain in np.linspace(1.06, 1.11, 51):
+        for offset in np.linspace(-3, 3, 25):
+            for threshold in np.linspace(0.203, 0.227, 9) / LSB:
+                codes = np.floor(gain * x + 511.5 + offset)
+                taken = [(int(level > 0), int(level > (threshold if level > 0 else -threshold)))
+                         for level in x]
+                jumps = threshold_jumps(x * LSB, codes, taken)
+                worst = max(worst, *(abs(jump) for jump in jumps.values()))
+    assert 0.3 < worst < 0.85
 
 
 # ------------------------------------------------------------------ bench
