@@ -11,7 +11,7 @@ GDS_DIR   := $(BUILD_DIR)/gds
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all cosim layout layout-plot plots rules convert test signoff crossings flow clean
+.PHONY: all cosim layout layout-plot plots rules convert test signoff crossings midscale flow clean
 
 all: cosim layout
 
@@ -101,6 +101,22 @@ crossings: $(COSIM_LIB) layout
 	            > $$log 2>&1 || status=1; \
 	        echo "=== $$corner $$bench"; grep -E "^(row|$$bench) " $$log; \
 	    done; \
+	done; exit $$status
+
+# The converter's codes 1 LSB apart across each sample's own threshold of
+# decision 0, at both slow corners with 5 mismatch samples, outside CI. One
+# log per corner goes to build/midscale/, and the figures are recorded in
+# doc/converter_midscale.md.
+MIDSCALE_CORNERS := ss_hot ss_cold
+
+midscale: $(COSIM_LIB) layout
+	mkdir -p $(BUILD_DIR)/midscale
+	status=0; \
+	for corner in $(MIDSCALE_CORNERS); do \
+	    log=$(BUILD_DIR)/midscale/$$corner.log; \
+	    signoff sim signoff/mikrosar.toml converter_midscale --corner $$corner \
+	        --samples 5 -j 2 --out $(BUILD_DIR)/midscale/$$corner > $$log 2>&1 || status=1; \
+	    echo "=== $$corner"; grep -E "^converter_midscale " $$log; \
 	done; exit $$status
 
 # ------------------------------------------------------------------ sequencer flow

@@ -1,0 +1,103 @@
+mikrosar converter, DC inputs 1 LSB apart across the first decision's threshold
+* ==============================================================================
+* converter_midscale.sp : codes across the first decision's threshold
+* ==============================================================================
+
+.include benches/converter_fixture.sp
+.model sequencer d_cosim simulation="$ROOT/build/cosim/sar_cosim.so" delay=20p
+
+* ------------------------------------------------------------------ inputs
+* Every level is trial while ladder is 0, for the threshold search. With
+* ladder at 1 the nine levels run from centre - 4 to centre + 4 LSB, in an
+* order that keeps neighbouring inputs apart in time, so that a conversion
+* that remembers the one before it breaks the order of the codes.
+.param lsb    = {1/1024}
+.param trial  = 0
+.param centre = 0
+.param ladder = 0
+.param d0 = {(trial + ladder*(centre + 0 - trial))*lsb}
+.param d1 = {(trial + ladder*(centre - 4 - trial))*lsb}
+.param d2 = {(trial + ladder*(centre + 4 - trial))*lsb}
+.param d3 = {(trial + ladder*(centre - 2 - trial))*lsb}
+.param d4 = {(trial + ladder*(centre + 2 - trial))*lsb}
+.param d5 = {(trial + ladder*(centre - 1 - trial))*lsb}
+.param d6 = {(trial + ladder*(centre + 3 - trial))*lsb}
+.param d7 = {(trial + ladder*(centre - 3 - trial))*lsb}
+.param d8 = {(trial + ladder*(centre + 1 - trial))*lsb}
+.param edge = 1n
+.param move0 = {11.3*period}
+.param move1 = {25.3*period}
+.param move2 = {39.3*period}
+.param move3 = {53.3*period}
+.param move4 = {67.3*period}
+.param move5 = {81.3*period}
+.param move6 = {95.3*period}
+.param move7 = {109.3*period}
+
+vinp  src_p  0  pwl(0 {vcm+d0/2}
++  {move0} {vcm+d0/2} {move0+edge} {vcm+d1/2}  {move1} {vcm+d1/2} {move1+edge} {vcm+d2/2}
++  {move2} {vcm+d2/2} {move2+edge} {vcm+d3/2}  {move3} {vcm+d3/2} {move3+edge} {vcm+d4/2}
++  {move4} {vcm+d4/2} {move4+edge} {vcm+d5/2}  {move5} {vcm+d5/2} {move5+edge} {vcm+d6/2}
++  {move6} {vcm+d6/2} {move6+edge} {vcm+d7/2}  {move7} {vcm+d7/2} {move7+edge} {vcm+d8/2})
+vinn  src_n  0  pwl(0 {vcm-d0/2}
++  {move0} {vcm-d0/2} {move0+edge} {vcm-d1/2}  {move1} {vcm-d1/2} {move1+edge} {vcm-d2/2}
++  {move2} {vcm-d2/2} {move2+edge} {vcm-d3/2}  {move3} {vcm-d3/2} {move3+edge} {vcm-d4/2}
++  {move4} {vcm-d4/2} {move4+edge} {vcm-d5/2}  {move5} {vcm-d5/2} {move5+edge} {vcm-d6/2}
++  {move6} {vcm-d6/2} {move6+edge} {vcm-d7/2}  {move7} {vcm-d7/2} {move7+edge} {vcm-d8/2})
+
+* ------------------------------------------------------------------ run
+* The search halves a window of +/-25.6 LSB nine times, to 0.1 LSB. Each
+* step runs to 3 ns after the edge that captures decision 0 (6 periods,
+* 88.71 ns) and reads which side's b9 driver input went high. The run keeps
+* its mismatch across alterparam and reset, so the conversions see the same
+* comparator as the search. The bridges carry explicit delays, so xtrtol
+* restores the step control that XSPICE devices would cut to a quarter.
+.control
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+
+let low = -25.6
+let high = 25.6
+let step = 0
+echo "trial_lsb positive" > midscale_search.txt
+while step < 9
+  let middle = (low + high) / 2
+  alterparam trial = $&middle
+  reset
+  save v(vdd) v(xdut.dacp9) v(xdut.dacn9)
+  tran 100p 88.71n 0 1n uic
+  let last = length(v(vdd)) - 1
+  let half = v(vdd)[last] / 2
+  let positive = v(xdut.dacp9)[last] gt half
+  let negative = v(xdut.dacn9)[last] gt half
+  if positive eq negative
+    echo "decision 0 was not read at $&middle LSB"
+    quit 1
+  end
+  echo "$&middle $&positive" >> midscale_search.txt
+  if positive
+    let high = middle
+  else
+    let low = middle
+  end
+  let step = step + 1
+  destroy all
+end
+
+let found = (low + high) / 2
+alterparam centre = $&found
+alterparam ladder = 1
+reset
+
+* Nine conversions; the run stops after the last code (129 periods).
+save v(src_p) v(src_n) v(xdut.smp) v(valid)
++    v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++    v(vdd) i(vvdd) v(vref_src) i(vvref) i(vvddd)
+tran 100p 1842.9n 0 1n uic
+wrdata midscale.txt v(src_p) v(src_n) v(xdut.smp) v(valid)
++    v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++    v(vdd) i(vvdd) v(vref_src) i(vvref) i(vvddd)
+.endc
+
+.end
