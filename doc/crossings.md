@@ -15,7 +15,7 @@ The specification's corners hold slow devices at 1.08 V at both ends of the temp
 
 ## 2 Results
 
-Every figure below comes from one `signoff sim benches/crossings.toml BENCH --corner CORNER` run on 2026-12-25, with the comparator extracted from its drawn layout (capacitance only) and every other block from its schematic. The delay and offset benches are those of the comparator rows, the settling bench drives one side's array through the real drivers, and the sampler bench reads held samples of a full-scale 2.42 MHz sine.
+Every figure below comes from one `signoff sim benches/crossings.toml BENCH --corner CORNER` run, on 2026-12-25 for the comparator and on 2026-12-26 for the settling and sampler benches, with the comparator extracted from its drawn layout (capacitance only) and every other block from its schematic. The delay and offset benches are those of the comparator rows, the settling bench drives one side's array through the real drivers, and the sampler bench reads held samples of a full-scale 2.42 MHz sine.
 
 The comparator's delay (1 mV at 0.5 V common mode) and offset sigma are given in the following table. The offsets come from five mismatch samples (seeds 1 to 5), so they show that the bench works at each corner, not the sigma that a row would read.
 
@@ -30,18 +30,18 @@ The comparator's delay (1 mV at 0.5 V common mode) and offset sigma are given in
 
 Every delay is within the 2.5 ns row. The five-sample sigmas are above 5 mV at every corner, the locked ss_cold included, because seeds 1 to 5 hold two samples near -8 mV. Over 20 samples the same bench reads 3.52 mV at 0.5 V and 4.47 mV at 0.75 V at ff_hot_low (`signoff sim signoff/mikrosar.toml comparator_offset --corner ff_hot_low --samples 20`, same date, extracted comparator), within the row that the project keeps at that corner.
 
-The DAC settling and sampler figures are given in the following table.
+The DAC settling and sampler figures come from a rerun of both benches at each crossing on 2026-12-26 (`signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0`, same cells), with three tracking cycles and all ten groups stepped through the converter's boundary cells. They are given in the following table.
 
 | Corner | Settling error 6 ns after a step (LSB) | Plate return error (LSB) | Sampler THD (dBc) | Pedestal gain (%) |
 |---|---|---|---|---|
-| ss_cold | 0.014 | 0.007 | -74.8 | 2.39 |
-| ff_hot_low | 0.013 | 0.008 | -68.2 | 3.52 |
-| sf_cold_low | 0.002 | 0.007 | -75.8 | 2.73 |
-| fs_cold_low | 0.003 | 0.002 | -65.0 | 2.67 |
-| ss_hot_bcs | 0.022 | 0.003 | -67.1 | 2.88 |
-| ff_cold_wcs | 0.002 | 0.035 | -72.0 | 3.50 |
+| ss_cold | 0.001 | 0.001 | -74.7 | 2.39 |
+| ff_hot_low | 0.013 | 0.007 | -68.2 | 3.52 |
+| sf_cold_low | 0.006 | 0.002 | -75.9 | 2.73 |
+| fs_cold_low | 0.002 | 0.004 | -65.0 | 2.67 |
+| ss_hot_bcs | 0.015 | 0.002 | -67.0 | 2.88 |
+| ff_cold_wcs | 0.003 | 0.030 | -72.0 | 3.50 |
 
-The settling rows hold with a margin of ten at every crossing. The sampler columns come from a rerun of the sampler bench at each crossing (`signoff sim benches/crossings.toml sampler --corner CORNER`, 2026-12-26) after a fix to its comparator clock (doc/failures/sampler_bench_clock.md), which moved them by 0.1 to 0.5 dB.
+The settling rows hold with a margin of at least eight at every crossing. Against the earlier runs with four tracking periods, the sampler's THD moved by at most 0.1 dB.
 
 ## 3 Misses
 
