@@ -78,10 +78,10 @@ xarr_n  top_n  botn9 botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0  vref
 
 * ------------------------------------------------------------------ bottom-plate drivers
 * One finger per four units of the group, and one on the groups below four units.
-* b9 has 60 fingers behind buf_4, which turns them in 0.6 to 1.0 ns at the
+* b9 has 60 fingers behind buf_4, which turns them in 0.6 to 1.1 ns at the
 * slow corners. The 240-unit group then returns from ground to within
 * 0.1 mV of vref 7.2 ns into the 42.9 ns of tracking at ss_cold, and its
-* step is within 0.001 LSB 6 ns after its edge.
+* step is within 0.001 LSB 6 ns after its edge (dac_settling bench).
 xdrv_p9  dacp9  botp9  vref  vss  dac_driver  fingers=60
 xdrv_p8  dacp8  botp8  vref  vss  dac_driver  fingers=32
 xdrv_p7  dacp7  botp7  vref  vss  dac_driver  fingers=16
