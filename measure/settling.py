@@ -125,8 +125,10 @@ def main():
         reset = reset_error(timed)
         for bit, error in zip(BITS, errors):
             print(f"b{bit} step: {error:+.4f} LSB", file=sys.stderr)
-        print_figure("settle_error_lsb", max(abs(error) for error in errors))
-        print_figure("reset_error_lsb", abs(reset))
+        # Rounded, because a plate settled to 1e-5 LSB would read as a figure
+        # that lost its unit's prefix
+        print_figure("settle_error_lsb", round(max(abs(error) for error in errors), 4))
+        print_figure("reset_error_lsb", round(abs(reset), 4))
     except MeasurementError as error:
         print(f"settling measurement failed: {error}", file=sys.stderr)
         return 1
