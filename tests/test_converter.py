@@ -19,7 +19,8 @@ NAMES     = (["time", "v(src_p)", "v(src_n)", "v(xdut.smp)", "v(valid)"]
 
 
 def write_table(path, codes, inputs=INPUTS, drop_valid=None, vdd_current=-10e-6, vref_current=-4e-6,
-                mid_bit=None, vddd_current=-5e-6):
+                mid_bit=None, vddd_current=-5e-6, decisions=None):
+    """A converter table; decisions, one (d0, d1) pair a conversion, adds the b9 and b8 driver inputs."""
     time = np.arange(0, len(codes) * PERIOD + 20e-9, STEP)
     slot = np.minimum((time // PERIOD).astype(int), len(codes) - 1)
     phase = time - slot * PERIOD
@@ -38,8 +39,16 @@ def write_table(path, codes, inputs=INPUTS, drop_valid=None, vdd_current=-10e-6,
     columns += [np.full_like(time, SUPPLY), np.full_like(time, vdd_current),
                 np.full_like(time, 0.5), np.full_like(time, vref_current),
                 np.full_like(time, vddd_current)]
+    names = list(NAMES)
+    if decisions is not None:
+        held = (phase > 60e-9) & (phase < 199e-9)
+        for index, group in enumerate((9, 8)):
+            positive = np.array([pair[index] for pair in decisions])[slot]
+            columns.append(np.where(held, positive * SUPPLY, 0.0))
+            columns.append(np.where(held, (1 - positive) * SUPPLY, 0.0))
+            names += [f"v(xdut.dacp{group})", f"v(xdut.dacn{group})"]
     with open(path, "w") as handle:
-        handle.write(" ".join(NAMES) + "\n")
+        handle.write(" ".join(names) + "\n")
         for row in np.array(columns).T:
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
@@ -61,6 +70,18 @@ def test_ideal_codes_and_power(tmp_path, monkeypatch, capsys):
     assert abs(found["gain_error_pct"]) < 0.1
     assert found["analog_power_uw"] == pytest.approx(20.0, rel=1e-3)
     assert found["interface_power_uw"] == pytest.approx(6.0, rel=1e-3)
+
+
+def test_symmetric_codes_print_a_plain_zero_offset(tmp_path, monkeypatch, capsys):
+    # the converter bench's codes at ff_cold, which fit to about 1e-13 LSB unrounded
+    inputs = [0.064, -0.448, 0.320, -0.192, 0.448, -0.064, 0.192, -0.320]
+    codes = [584, 7, 872, 295, 1016, 439, 728, 151]
+    write_table(tmp_path / "converter.txt", codes, inputs=inputs)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert converter.main() == 0
+    printed = capsys.readouterr().out
+    assert "offset_lsb = 0\n" in printed
+    assert "inl_lsb = 0.4048\n" in printed
 
 
 def test_offset_sign_and_one_bad_code(tmp_path, monkeypatch, capsys):
