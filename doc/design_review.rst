@@ -16,7 +16,11 @@ simulations, findings 13 and 14 come from a second reading of the plan, and
 findings 16 to 22 from a review of the first cut on transistors, which read
 its netlists, benches and sign-off results and ran short simulations where a
 case needed showing. Finding 23 was found by the model's agreement bench and a
-hand run of the converter deck at ss_cold, with the comparator extracted. The
+hand run of the converter deck at ss_cold, with the comparator extracted.
+Findings 24 to 32 come from a review of the landed converter (its netlists,
+the extracted comparator and a whole sign-off run) and of the revised plan,
+which splits the MSB group for one redundant decision and tracks for three
+cycles instead of four. The
 figures in findings 1 to 9, 13 and 14 are hand estimates made from the plan,
 with nothing simulated; the figures in findings 10 to 12 and 15 are from the
 schematic runs named in each row, since no layout is drawn. Severity follows
@@ -314,3 +318,112 @@ none, the run or test that covers it, and where it stands now.
        (doc/failures/model_kickback.md, doc/model_attempts.md).
      - Row model_agreement at every corner
      - fixed, 1 LSB at every corner with no margin
+   * - 24
+     - The comparator's offset moves with common mode between decision 0
+       (0.75 V) and the later decisions (0.5 V), and the model's DNL by
+       code density reached 3.75 LSB (INL 3.45 LSB) at codes 511 and 512
+       at ss_cold, with codes missing at mid-scale in several samples.
+       Six comparator sizes could not bring the shift below 1.2 mV sigma
+       (finding 17).
+     - serious
+     - One redundant decision. The MSB group of 256 units is wired as 240
+       and 16 units, and the 16 switches again after the 16-unit group, so
+       a wrong decision 0 is corrected within 31.5 LSB and a wrong decision
+       1 to 4 within 15.5 LSB. The conversion takes 11 decisions in cycles
+       3 to 13 and tracks in cycles 0 to 2.
+     - Own gating row model_dnl (at most 1 LSB, every corner, 5 samples);
+       the transistor run across decision 0's threshold
+       (doc/converter_midscale.md)
+     - fixed: model DNL 0.30 to 0.70 LSB with no missing code
+       over 5 samples at the four corners, and codes in order across
+       decision 0's threshold in all ten transistor samples
+   * - 25
+     - ff_cold, mismatch sample 5: +0.448 V converts to code 1023 and the
+       INL row has no value. The gain error is 7.4 to 10.1 %, and with
+       vref at 0.5 V and top-plate sampling the range can only shrink from
+       1.0 V peak-to-peak.
+     - serious
+     - The gain error is budgeted at 7 % or less (4 % of top-plate
+       parasitic, 3 % of pedestal gain), to be reached by the array unit,
+       the sampler gate's channel charge and the plate's load, with three
+       recorded attempts.
+     - converter_inl_corners; an own gain-error row at every corner
+     - not yet built, listed (converter_inl_corners, top_plate_parasitic)
+   * - 26
+     - The extracted comparator gives both kickback neutralisers a source
+       junction of 7.93 um2 and 75.8 um against the drawn 0.51 um2 and
+       3.68 um, which costs about 0.12 ns at ss_hot and most of the margin
+       against the conventional twin.
+     - serious
+     - The neutralisers are to be redrawn so that the extraction matches
+       the drawing, or a 'tool:' row with the smallest own check.
+     - comparator_delay, comparator_twin
+     - not yet built, listed (comparator_twin_margin,
+       comparator_extracted_junction)
+   * - 27
+     - The error budget did not sum. With a 0.43 V tone the allowance at
+       56 dB is 482 uV, kT/C is 2kT/C (99 uV), and the first cut totals
+       454 uV (56.5 dB). The stretch needs the comparator's noise at
+       140 uV or less.
+     - serious
+     - The budget table is corrected, and the comparator's noise is the
+       term that holds the stretch.
+     - Rows sndr and sndr_stretch
+     - sndr met (56.99 dB worst, ss_hot), stretch missed at tt and
+       ss_hot, listed
+   * - 28
+     - No row saw a corrected decision. With every error off the patterns
+       that the redundancy corrects never occur, so an adder that keeps d0
+       as the top code bit passes every ideal conversion and gives code 5
+       for +5.5 LSB when decision 0 is wrong.
+     - serious
+     - The sequencer's bench forces decisions 0 to 4 wrong within their
+       redundancy and checks for the ideal code, with one forced miss at
+       decision 5 that must change it. The adder slip is planted as
+       tests/faults/sequencer_adder_slip.patch.
+     - Row sequencer_bench_failures and its planted fault (68 failures
+       with the slip, 0 without, `signoff sim` on a patched copy,
+       2026-12-26)
+     - fixed
+   * - 29
+     - Three tracking cycles were seen by no row, because dac_settling,
+       sampler, characterise_plates and characterise_comparator all fixed
+       four periods. The driver pMOS has 0.5 V of gate drive to return
+       the largest group to vref.
+     - serious
+     - Every deck takes its tracking window from one parameter of three
+       periods, and the reset case of dac_settling starts from 511 units
+       of one side grounded, driven by the converter's boundary cells.
+     - Rows dac_reset_error, sampler_thd and model_agreement
+     - fixed: settle and reset errors at most 0.029 LSB, sampler
+       THD at most -67.2 dBc, agreement within 1 LSB at every corner
+   * - 30
+     - CI took 37.7 minutes and 195 CPU minutes in a whole run against 35
+       and 200, and a transistor mid-scale row would add at least ten
+       converter transients.
+     - moderate
+     - One converter transient at ss_cold was timed (3.65 CPU minutes),
+       the sampler-width fault was aimed at a nominal SNDR row at tt
+       instead of the 20-run SNDR row, and the mid-scale run is a recorded
+       make target.
+     - CI time in the closing note of the run
+     - trimmed (the SNDR fault reruns one model run instead of 20),
+       whole-run time given in the README
+   * - 31
+     - The model dropped a late decision when comp_clk fell, but the
+       sequencer captures at the rising edge of clk a few hundred
+       picoseconds earlier, and the comparator's noise was characterised
+       at 0.5 V common mode only, while decision 0 is taken at 0.75 V.
+     - moderate
+     - The deadline is the capture edge, and the noise is characterised at
+       both common modes and interpolated like the offset.
+     - Rows model and model_agreement
+     - fixed, agreement within 1 LSB at every corner
+   * - 32
+     - The comparator's second-stage reset, control and latch pairs are
+       drawn ABAB, with centroids one finger pitch apart, so a linear
+       gradient gives a systematic offset.
+     - moderate
+     - Common-centroid ABBA for every matched pair.
+     - comparator_offset
+     - not yet built, listed (comparator_pairs_centroid)
