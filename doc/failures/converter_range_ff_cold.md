@@ -11,3 +11,7 @@ The converter's range is smaller than the plan's. The top plate's parasitic take
 ## Fix
 
 Not mended yet. The pedestal gain is set by the channel charge of the gate, which follows the input one for one now that both bodies track it, and half-size dummies that cancel it add their own channel to the plate in hold (doc/sampler_attempts.md, attempt C1), so the gain error stays. The input pair's gate, the other large share of the plate's parasitic, is held by the offset row. The row is listed in signoff/pending with the top-plate parasitic, and the range must be recovered before the model's test tone is set.
+
+## Since the redundant conversion
+
+The whole sign-off run at the redundant conversion (clean clone of commit c80200b, 2026-12-26, extracted comparator) met converter_inl_corners in all 20 runs, and the row left the pending list. Nothing in the range was mended: the run drew new mismatch samples, and at ff_cold its outer codes stand 2 to 8 codes from the ends (mismatch sample 2 converts -0.448 V to code 2) at a gain error of 10.07 to 10.11 %. The margin for the comparator's offset is still about 7 LSB at ff_cold, and the gain error stays in signoff/pending as top_plate_parasitic.
