@@ -202,6 +202,14 @@ def test_model_reads_the_written_file(tmp_path):
 FIRST = 1e-9
 
 
+def write_with_first_stage(path, time, clock, outp, outn, ck, stage, latch):
+    """The comparator's outputs with one first-stage waveform on both sides."""
+    write_columns(path, {"time": time, "v(clk)": clock, "v(outp)": outp, "v(outn)": outn,
+                         "v(vdd)": np.full_like(time, SUPPLY), "v(xdut.ck)": ck,
+                         "v(xdut.stage1_p)": stage, "v(xdut.stage1_n)": stage,
+                         "v(xdut.latch_p)": latch, "v(xdut.latch_n)": latch})
+
+
 def comparator_table(path, slower_positive):
     """Nine clock edges, a preset and eight timed flips with known delays."""
     time = np.arange(0, FIRST + 8 * CLOCK + 6e-9, 10e-12)
@@ -231,13 +239,11 @@ def comparator_table(path, slower_positive):
     # first-stage integration of the first timed decision: tail on at +0.15 ns,
     # the second stage leaves ground (0.12 V) at +0.75 ns
     start = FIRST + CLOCK
-    ck = edge(time, start + 0.15e-9 - EDGE / 2, 0, SUPPLY) * (time < start + CLOCK / 2)
-    stage = SUPPLY - np.clip((time - start - 0.15e-9) / 0.6e-9, 0, 1) * 0.6
-    latch = np.clip((time - start - 0.15e-9) / 0.6e-9, 0, None) * 0.12
-    write_columns(path, {"time": time, "v(clk)": clock, "v(outp)": outp, "v(outn)": outn,
-                         "v(vdd)": np.full_like(time, SUPPLY), "v(xdut.ck)": ck,
-                         "v(xdut.stage1_p)": stage, "v(xdut.stage1_n)": stage,
-                         "v(xdut.latch_p)": latch, "v(xdut.latch_n)": latch})
+    tail = start + 0.15e-9
+    ck = edge(time, tail - EDGE / 2, 0, SUPPLY) * (time < start + CLOCK / 2)
+    ramp = np.clip((time - tail) / 0.6e-9, 0, None)
+    write_with_first_stage(path, time, clock, outp, outn, ck,
+                           stage=SUPPLY - np.minimum(ramp, 1) * 0.6, latch=ramp * 0.12)
     return delays
 
 
@@ -271,13 +277,11 @@ def first_table(path, delay, flip=True):
 
     # tail on at +0.1 ns, the second stage leaves ground (0.12 V) at +0.36 ns
     start = FIRST + 4 * CLOCK
-    ck = edge(time, start + 0.1e-9 - EDGE / 2, 0, SUPPLY) * (time < start + CLOCK / 2)
-    stage = SUPPLY - np.clip((time - start - 0.1e-9) / 0.26e-9, 0, 1) * 0.8
-    latch = np.clip((time - start - 0.1e-9) / 0.26e-9, 0, None) * 0.12
-    write_columns(path, {"time": time, "v(clk)": clock, "v(outp)": outp, "v(outn)": outn,
-                         "v(vdd)": np.full_like(time, SUPPLY), "v(xdut.ck)": ck,
-                         "v(xdut.stage1_p)": stage, "v(xdut.stage1_n)": stage,
-                         "v(xdut.latch_p)": latch, "v(xdut.latch_n)": latch})
+    tail = start + 0.1e-9
+    ck = edge(time, tail - EDGE / 2, 0, SUPPLY) * (time < start + CLOCK / 2)
+    ramp = np.clip((time - tail) / 0.26e-9, 0, None)
+    write_with_first_stage(path, time, clock, outp, outn, ck,
+                           stage=SUPPLY - np.minimum(ramp, 1) * 0.8, latch=ramp * 0.12)
 
 
 def test_first_decision_recovered(tmp_path):

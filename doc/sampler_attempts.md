@@ -34,7 +34,7 @@ The pedestal gain is a gain error that the converter reads. It is harmless to TH
 
 ## 2 Measurement
 
-The testbench (benches/sampler.sp) holds both samplers on the real arrays, with every bottom plate at vref through the real drivers, whose inputs are held low by the converter's own interface cells. The comparator loads both plates, with its clock held high so that it stays in reset. smp comes from an sg13g2_buf_4 on vddd behind 50 ohm with 100 ps edges, high for four of every 14 periods of 70 MHz. The input is a 2.4219 MHz differential sine of 1.0 V peak-to-peak at 0.75 V common mode through 100 ohm a side, which puts 31 cycles in 64 samples at 5 MS/s. Three conversions settle first.
+The testbench (benches/sampler.sp) holds both samplers on the real arrays, with every bottom plate at vref through the real drivers, whose inputs are held low by the converter's own interface cells. The comparator loads both plates, with its clock held high so that it stays in reset. smp comes from an sg13g2_buf_4 on vddd behind 50 ohm with 100 ps edges, high for three of every 14 periods of 70 MHz, the converter's three tracking cycles, which the deck takes from its one parameter track. The attempts below and the table of section 1 were run when the converter tracked for four cycles; section 1 ends with the figures at three. The input is a 2.4219 MHz differential sine of 1.0 V peak-to-peak at 0.75 V common mode through 100 ohm a side, which puts 31 cycles in 64 samples at 5 MS/s. Three conversions settle first.
 
 Each held sample is read half a clock after the sample drive falls, where the first decision would fire, so the tracking error and the pedestal both count. measure/sampler.py takes THD (harmonics 2 to 9, folded about Nyquist) and SNDR of the 64 held differential samples with measure/spectrum.py, and fits the held samples against the source's differential at the sampling instant for the pedestal gain. It also prints the THD of the plate just before the sampling edge, which is the tracking error alone and is quoted below as "tracking". A run takes 46 to 56 CPU seconds. A 2 ns step limit read THD within 0.01 dB of a 0.2 ns limit (first cut, tt).
 
