@@ -334,9 +334,10 @@ none, the run or test that covers it, and where it stands now.
      - Own gating row model_dnl (at most 1 LSB, every corner, 5 samples);
        the transistor run across decision 0's threshold
        (doc/converter_midscale.md)
-     - fixed: model DNL 0.30 to 0.70 LSB with no missing code
-       over 5 samples at the four corners, and codes in order across
-       decision 0's threshold in all ten transistor samples
+     - fixed: model DNL 0.35 to 0.70 LSB with no missing code
+       over 5 samples at the four corners (whole sign-off run at
+       c519e5f), and codes in order across decision 0's threshold in all
+       ten transistor samples (make midscale)
    * - 25
      - ff_cold, mismatch sample 5: +0.448 V converts to code 1023 and the
        INL row has no value. The gain error is 7.4 to 10.1 %, and with
@@ -348,7 +349,9 @@ none, the run or test that covers it, and where it stands now.
        the sampler gate's channel charge and the plate's load, with three
        recorded attempts.
      - converter_inl_corners; an own gain-error row at every corner
-     - not yet built, listed (converter_inl_corners, top_plate_parasitic)
+     - converter_inl_corners met in all 20 runs at c519e5f (new draws,
+       outer codes 2 to 8 and 1012 to 1018 at ff_cold); the gain error
+       is not yet reduced, listed (top_plate_parasitic)
    * - 26
      - The extracted comparator gives both kickback neutralisers a source
        junction of 7.93 um2 and 75.8 um against the drawn 0.51 um2 and
@@ -402,13 +405,17 @@ none, the run or test that covers it, and where it stands now.
        and 200, and a transistor mid-scale row would add at least ten
        converter transients.
      - moderate
-     - One converter transient at ss_cold was timed (3.65 CPU minutes),
+     - One converter transient at ss_cold was timed (3.65 CPU minutes;
+       about 2 on the machine of the run at c519e5f),
        the sampler-width fault was aimed at a nominal SNDR row at tt
        instead of the 20-run SNDR row, and the mid-scale run is a recorded
        make target.
      - CI time in the closing note of the run
-     - trimmed (the SNDR fault reruns one model run instead of 20),
-       whole-run time given in the README
+     - trimmed (the SNDR fault reruns one model run instead of 20):
+       the whole run at c519e5f took 25.5 minutes and 178.4 CPU
+       minutes. A 50 ps step in place of 10 ps halved the offset decks'
+       time but moved the offsets at 0.75 V by up to 0.12 mV (5 samples
+       at ss_cold), so the 10 ps step stays
    * - 31
      - The model dropped a late decision when comp_clk fell, but the
        sequencer captures at the rising edge of clk a few hundred

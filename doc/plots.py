@@ -53,10 +53,10 @@ def model_runs(spec):
     return runs
 
 
-def worst_model_run(spec):
-    """The model run with the lowest SNDR, and that SNDR."""
-    scored = [(read_figure(run / "command.log", "sndr_db"), run) for run in model_runs(spec)]
-    return min(scored)[::-1]
+def worst_model_run(spec, name="sndr_db", worst=min):
+    """The model run with the worst value of one figure, and that value."""
+    scored = [(read_figure(run / "command.log", name), run) for run in model_runs(spec)]
+    return worst(scored)[::-1]
 
 
 def read_conversions(log):
@@ -192,8 +192,9 @@ def main():
     out = Path(arguments.out)
     try:
         converter_codes(spec, out, arguments.label)
-        run, sndr = worst_model_run(spec)
+        run, _ = worst_model_run(spec, "dnl_lsb", max)
         model_linearity(run, out, arguments.label)
+        run, sndr = worst_model_run(spec)
         model_spectrum(run, sndr, out, arguments.label)
         comparator_delay(spec, out, arguments.label)
         sampler_thd(spec, out, arguments.label)

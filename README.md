@@ -53,7 +53,7 @@ The code is offset binary. Code 512 is a zero differential input and code 1023 t
 
 ## 3 Results
 
-The figures below come from one whole run of `bash .ci/run` on a clean clone of main on 2026-12-26 (commit d18e7cb), which ran `signoff run` on both configurations and ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the converter. The comparator was simulated from its extracted layout (capacitance only) and every other block from its schematic, and model figures come from the real-number model fed by block runs at the same corner and mismatch sample. The datasheet, doc/datasheet.md, gives every figure at each corner with its source, the comparator, sampler and model parameters, the sequencer's timing, the layout and the verification.
+The figures below come from one whole run of `bash .ci/run` on a clean clone of main on 2026-12-26 (commit c519e5f), which ran `signoff run` on both configurations and ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the converter. The comparator was simulated from its extracted layout (capacitance only) and every other block from its schematic, and model figures come from the real-number model fed by block runs at the same corner and mismatch sample. The datasheet, doc/datasheet.md, gives every figure at each corner with its source, the comparator, sampler and model parameters, the sequencer's timing, the layout and the verification.
 
 The rows of the specification are summarised in the following table.
 
@@ -63,33 +63,37 @@ The rows of the specification are summarised in the following table.
 | Comparator delay at typical (stretch) | at most 1.2 ns | 1.72 ns, missed | tt | extracted |
 | Comparator offset sigma, 0.5 to 0.75 V common mode, 20 samples | at most 5 mV | 4.12 mV | ss_hot, 0.75 V | extracted |
 | INL of eight DC codes, typical | at most 1 LSB | 0.31 LSB | tt | schematic, extracted comparator |
-| INL of eight DC codes, every corner, 5 samples | at most 3 LSB | 0.64 LSB in 19 runs, no value at ff_cold sample 5 | ss_hot | schematic, extracted comparator |
-| Offset, untrimmed (reported) | none | -5.8 to +6.8 LSB | all corners | schematic, extracted comparator |
-| Gain error, untrimmed (reported) | none | 7.4 to 10.1 % | all corners | schematic, extracted comparator |
-| Analog power at 5 MS/s | at most 120 uW | 40.5 uW | tt | schematic, extracted comparator |
-| SNDR, 5 samples | at least 56 dB | 57.14 dB | ss_hot, sample 4 | model |
-| SNDR (stretch) | at least 58 dB | 57.14 dB, missed | ss_hot, sample 4 | model |
+| INL of eight DC codes, every corner, 5 samples | at most 3 LSB | 0.68 LSB | ss_hot and ff_cold | schematic, extracted comparator |
+| Offset, untrimmed (reported) | none | -5.6 to +2.3 LSB | all corners | schematic, extracted comparator |
+| Gain error, untrimmed (reported) | none | 7.44 to 10.11 % | all corners | schematic, extracted comparator |
+| Analog power at 5 MS/s | at most 120 uW | 43.2 uW | tt | schematic, extracted comparator |
+| SNDR, 5 samples | at least 56 dB | 56.99 dB | ss_hot, sample 2 | model |
+| SNDR (stretch) | at least 58 dB | 56.99 dB, missed | ss_hot, sample 2 | model |
 | Model against transistors, eight DC codes | at most 1 LSB | 1 LSB | every corner | model and schematic |
-| Sequencer bench around the model | no failure, at least 1024 conversions | 0 failures in 1220 conversions | | model, logic |
-| Sequencer reset test, Icarus | no unknown output | 0 of 126821 output bits | | logic |
-| Sequencer flow, slow and fast, 5 % derate | 14.29 ns, no negative slack, no violation | 0.59 ns setup, 0.17 ns hold, 0 violations | | routed netlist |
+| Sequencer bench around the model, with forced wrong decisions | no failure, at least 1024 conversions | 0 failures in 1315 conversions | | model, logic |
+| Sequencer reset test, Icarus | no unknown output | 0 of 142725 output bits | | logic |
+| Sequencer flow, slow and fast, 5 % derate | 14.29 ns, no negative slack, no violation | 0.60 ns setup, 0.17 ns hold, 0 violations | | routed netlist |
 
-The INL row at every corner has no value at ff_cold in mismatch sample 5, where the +0.448 V input converts to code 1023 and no line can be fitted. The untrimmed gain error of 10 % at ff_cold, half top-plate parasitic and half the sampler's charge-injection pedestal, leaves about 7 LSB of range for the comparator's offset, and that sample's offset is +6.5 LSB (doc/failures/converter_range_ff_cold.md).
+The gain error, half top-plate parasitic and half the sampler's charge-injection pedestal, is above the 5 % that the error budget allows. At ff_cold it leaves about 7 LSB of range for the comparator's offset, and the outer inputs convert to codes 2 to 8 and 1012 to 1018 there (doc/failures/converter_range_ff_cold.md).
 
 The project's own rows are summarised in the following table (same run).
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Top-plate error 6 ns after each bit step | at most 0.25 LSB | 0.024 LSB | ss_hot | schematic |
-| Top-plate error at the end of tracking | at most 0.25 LSB | 0.032 LSB | ff_cold | schematic |
-| Code jump at the second decision's thresholds | at most 1 LSB | 1.0 LSB | ss_hot | schematic, extracted comparator |
+| Top-plate error 6 ns after each group's step | at most 0.25 LSB | 0.0079 LSB | ff_cold | schematic |
+| Top-plate error after three tracking cycles, from 511 units grounded | at most 0.25 LSB | 0.0285 LSB | ff_cold | schematic |
+| Code jump at the second decision's thresholds | at most 1 LSB | 0.252 LSB | tt | schematic, extracted comparator |
 | Sampler THD of held samples, full-scale 2.42 MHz sine | at most -66 dBc | -67.2 dBc | ss_hot | schematic, extracted comparator as load |
 | Comparator no slower than its twin | at least 0 ns | -0.17 ns, missed | ss_cold | extracted, twin with its wiring |
 | Sigma of the offset shift, 20 samples | at most 1 mV | 1.94 mV, missed | ss_cold | extracted |
 | Offset sigma at ff_hot_low, 20 samples | at most 5 mV | 4.47 mV | 0.75 V | extracted |
-| Model DNL and INL by code density, 5 samples (reported) | none | 3.75 and 3.45 LSB | ss_cold | model |
+| Model DNL by code density, 5 samples | at most 1 LSB | 0.70 LSB | ss_hot, sample 1 | model |
+| Model codes never hit, 5 samples | none | 0 | every corner | model |
+| Model INL by code density, 5 samples (reported) | none | 0.96 LSB | ff_cold, sample 2 | model |
+| Model SNDR at ff_hot_low, 5 samples | at least 56 dB | 56.05 dB | sample 2 | model |
+| Model SNDR on nominal devices | at least 56 dB | 58.39 dB | tt | model |
 
-The model's DNL peaks at codes 511 and 512 in the samples whose comparator offset moves most between the first decision's common mode and the last's, which is the offset-shift row's miss seen in the codes. The comparator is slower than its conventional twin with the same wiring, so the technique that sets the design apart does not yet pay for itself at this size (doc/comparator_attempts.md).
+The conversion takes one redundant decision (section 2), so the comparator's offset at 0.75 V common mode, where decision 0 is taken, no longer opens or closes codes at mid-scale, although the offset-shift row is still missed. The model's DNL, which reached 3.75 LSB at codes 511 and 512 before the change, is within 0.75 LSB at every corner with no missing code. `make midscale` converts nine DC inputs 1 LSB apart across each mismatch sample's own threshold of decision 0 on transistors, at ss_hot and ss_cold with 5 samples; its run of 2026-12-26 gave codes in order in all ten samples with no step above 2 codes (doc/converter_midscale.md). It is a make target and not a CI row because CI has too little time left for it (section 4). The comparator is slower than its conventional twin with the same wiring, so the technique that sets the design apart does not yet pay for itself at this size (doc/comparator_attempts.md).
 
 ![Comparator layout](doc/comparator_layout.png)
 
@@ -97,7 +101,7 @@ The model's DNL peaks at codes 511 and 512 in the samples whose comparator offse
 
 The project needs the `signoff` command that is installed on the build machine. It judges every row of the specification from the project's benches, at the corners that the specification locks, and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints after the run.
 
-signoff/mikrosar.toml, of kind models, includes signoff/mikrosar.limits.toml, the specification's corners and rows, unedited. It adds the corner ff_hot_low (ff, 1.08 V, 125 C), the project's own rows above and three planted faults: tests/faults/comparator_tail_length.patch lengthens the first tail in the schematic and the layout and must fail the delay row, tests/faults/sequencer_late_decision.patch stores each decision a cycle late and must fail the sequencer bench, and tests/faults/sampler_switch_width.patch draws the sampler's pMOS at a tenth of its width and must fail the model's SNDR. signoff/comparator.toml, of kind analog, judges the drawn comparator with its own limits file (signoff/comparator.limits.toml) and the planted fault tests/faults/comparator_layout_source.patch, which must fail LVS.
+signoff/mikrosar.toml, of kind models, includes signoff/mikrosar.limits.toml, the specification's corners and rows, unedited. It adds the corner ff_hot_low (ff, 1.08 V, 125 C), the project's own rows above and four planted faults: tests/faults/comparator_tail_length.patch lengthens the first tail in the schematic and the layout and must fail the delay row, tests/faults/sequencer_late_decision.patch stores each decision a cycle late and tests/faults/sequencer_adder_slip.patch keeps decision 0 as the top code bit, and each must fail the sequencer bench, and tests/faults/sampler_switch_width.patch draws the sampler's pMOS at a tenth of its width and must fail the model's SNDR on nominal devices at tt. signoff/comparator.toml, of kind analog, judges the drawn comparator with its own limits file (signoff/comparator.limits.toml) and the planted fault tests/faults/comparator_layout_source.patch, which must fail LVS.
 
 The benches are listed in the following table.
 
@@ -109,6 +113,7 @@ The benches are listed in the following table.
 | comparator_twin | benches/comparator_twin.sp | measure/twin.py |
 | converter | benches/converter.sp | measure/converter.py |
 | converter_steps | benches/converter_steps.sp | measure/steps.py |
+| converter_midscale (make midscale, read by no row) | benches/converter_midscale.sp | measure/midscale.py |
 | dac_settling | benches/dac_settling.sp | measure/settling.py |
 | sampler | benches/sampler.sp | measure/sampler.py, measure/spectrum.py |
 | sampler_load | benches/sampler_load.sp | AC run in the deck |
@@ -120,8 +125,8 @@ The benches are listed in the following table.
 
 The model's benches characterise the blocks at the corner and mismatch sample of the run, through the same header and netlist as every other bench, and write the parameter file that the model reads (doc/model.md). The comparator noise is an estimate from .noise of the first stage over its integration time, because ngspice gives no device noise in a transient. The sequencer flow runs the kit's stock OpenROAD flow on rtl/sar_sequencer.sv and times the routed netlist at the slow and the fast corner with a 5 % derate. `make flow` also writes its routed slow-corner output delays into cells/sequencer_timing.sp, which the converter includes.
 
-CI (.ci/run) installs what it uses, builds the cosim library and the comparator's GDS, runs `make test` and `make rules`, then `signoff run` on each configuration in signoff/, checks that the converter's run used the extracted comparator, and prints signoff/pending. It needs ngspice 45, Verilator, Icarus Verilog, KLayout, OpenROAD-flow-scripts with its tools under FLOW_HOME, the signoff command and the IHP SG13G2 kit under PDK_ROOT, which come with the machine. The crossings run outside CI with `make crossings`, and `make plots` draws the datasheet's plots from a sign-off run's outputs (it installs matplotlib, which CI does not need).
+CI (.ci/run) installs what it uses, builds the cosim library and the comparator's GDS, runs `make test` and `make rules`, then `signoff run` on each configuration in signoff/, checks that the converter's run used the extracted comparator, and prints signoff/pending. It needs ngspice 45, Verilator, Icarus Verilog, KLayout, OpenROAD-flow-scripts with its tools under FLOW_HOME, the signoff command and the IHP SG13G2 kit under PDK_ROOT, which come with the machine. The sign-off run above took 25 min 27 s of wall time and 178.4 CPU minutes (user plus system, from `time`) on 8 cores; by the run folders' file times the comparator's two offset benches took about 61 minutes of it, the converter's 21 transients 42, the model's 26 runs 44 and its 4 agreement runs 14. The crossings run outside CI with `make crossings`, the transistor run across decision 0's threshold with `make midscale` (49.9 CPU minutes when it was recorded, and about 27 at the converter transient's speed in the sign-off run, still more than the 21.6 CPU minutes that CI has left under its 200; doc/converter_midscale.md, section 3), and `make plots` draws the datasheet's plots from a sign-off run's outputs (it installs matplotlib, which CI does not need).
 
 ## 5 Open items
 
-signoff/pending lists every row that is not met, with its best figure and its reason. The binding row still open is the INL row at ff_cold (range lost to the gain error, with the top-plate parasitic above its share of the budget). The stretch rows of the comparator delay and the SNDR, and the project's own rows on the twin comparison and the offset shift, are missed. The sampler misses its line at one crossing, its hold droop at the fast, hot, low-supply crossing has no model run, and its own row has no mismatch run. Design failures met so far are described under doc/failures/, and doc/design_review.rst keeps the review table.
+signoff/pending lists every row that is not met, with its best figure and its reason. Every binding row of the specification is met. The top-plate parasitic and the sampler's pedestal give a gain error above the budget's 5 %, which leaves little range for the offset at ff_cold. The stretch rows of the comparator delay and the SNDR, and the project's own rows on the twin comparison and the offset shift, are missed. The sampler misses its line at one crossing and its own row has no mismatch run. The extracted comparator shows a larger neutraliser junction than the drawing, and its second-stage pairs are not yet common-centroid. The transistor run across decision 0's threshold is a make target, not a CI row. Design failures met so far are described under doc/failures/, and doc/design_review.rst keeps the review table.

@@ -34,3 +34,5 @@ The codes run in order in every sample, and no step exceeds 2 codes. The thresho
 Each sample ran single-threaded on its own core, two at a time, and took 271 to 336 s from its deck to its post, about 5 minutes. The nine search steps took 55 to 76 s of that and the conversions the rest. At ss_cold the runs took 292 to 313 s. The whole target took 2992 CPU seconds (49.9 CPU minutes, the sum of the run times above) and 29.5 minutes on two cores.
 
 CI is already near its budget of 200 CPU minutes, and a row at two corners with 5 samples would add about 50 CPU minutes. The run is therefore kept as this make target rather than a row, and its bench in signoff/mikrosar.toml is read by no row.
+
+The whole sign-off run at c519e5f (clean clone, 2026-12-26) took 178.4 CPU minutes, which leaves 21.6 under the budget. That machine ran one converter transient in 121 s on average (nine runs at ss_hot, ss_cold and ff_cold, `signoff sim signoff/mikrosar.toml converter --samples 2 -j 6`, the same day), against 3.65 CPU minutes at ss_cold when this target was timed, so the target would take about 27 CPU minutes there, still more than is left.

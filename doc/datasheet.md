@@ -1,6 +1,6 @@
 # mikrosar datasheet
 
-mikrosar is a 10-bit, 5 MS/s fully differential successive-approximation ADC for the I/Q baseband of a low-power radio receiver, in IHP SG13G2 on sg13_lv devices. The input is sampled on the top plates of two binary-weighted cap_cmim arrays through transmission gates. A double-tail dynamic comparator decides each bit, and a SystemVerilog sequencer switches one bottom plate per decision from the 0.5 V reference to ground. Full scale is 1.0 V peak-to-peak differential at a 0.75 V common mode, so one LSB is 0.98 mV, and a conversion takes 14 cycles of a 70 MHz clock.
+mikrosar is a 10-bit, 5 MS/s fully differential successive-approximation ADC for the I/Q baseband of a low-power radio receiver, in IHP SG13G2 on sg13_lv devices. The input is sampled on the top plates of two cap_cmim arrays through transmission gates. A double-tail dynamic comparator takes 11 decisions a conversion, and a SystemVerilog sequencer switches one group of bottom plates per decision from the 0.5 V reference to ground. One decision is redundant, so a wrong early decision is corrected by the later ones. Full scale is 1.0 V peak-to-peak differential at a 0.75 V common mode, so one LSB is 0.98 mV, and a conversion takes 14 cycles of a 70 MHz clock.
 
 The comparator's first stage carries cross-coupled pMOS control transistors and nMOS switching transistors under its input pair. The node that discharges faster pulls its twin back to the supply, and the first stage then stops drawing current. A second-stage latch reset to ground, an NOR SR output latch and inverter clock buffers follow it. The comparator with its latch and buffers is the drawn core of the converter.
 
@@ -13,13 +13,13 @@ The signal path is shown below. Kit standard cells (sg13g2_stdcell) sit at every
 ```
                vref (0.5 V)                      vdd
                   |                               |
- inp --[sampler]--+--top_p--[dac_array]--[dac_driver x9]
+ inp --[sampler]--+--top_p--[dac_array]--[dac_driver x10]
                   |                                      [comparator] outp --> cmp
                   +-----------------------------------> inp          outn
- inn --[sampler]--+--top_n--[dac_array]--[dac_driver x9]               ^
+ inn --[sampler]--+--top_n--[dac_array]--[dac_driver x10]              ^
                   |                                                    | comp_clk
                   +-----------------------------------> inn            |
-        ^ sample              ^ dac_p[8:0], dac_n[8:0]                 |
+        ^ sample              ^ dac_p[9:0], dac_n[9:0]                 |
         |                     |                                        |
  clk, rst_n ------------> [sar_sequencer] ------------------------------+--> code[9:0], valid
 ```
@@ -30,10 +30,10 @@ The blocks are listed in the following table.
 |---|---|---|
 | comparator | cells/comparator.sp, drawn by layout/comparator.py | clock buffers, double-tail first stage with control and switching pairs, second-stage latch, NOR SR latch |
 | sampler | cells/sampler.sp | transmission gate whose bodies follow the input while tracking, with an always-off replica from the other side's input |
-| dac_array | cells/dac_array.sp, written by cells/dac_array.py | 512 cap_cmim units of 1.15 um square in binary groups and one dummy, about 1.11 pF a side |
-| dac_driver | cells/dac_driver.sp | inverter supplied from vref, sized by its weight |
+| dac_array | cells/dac_array.sp, written by cells/dac_array.py | 512 cap_cmim units of 1.15 um square in groups of 240, 128, 64, 32, 16, 16, 8, 4, 2 and 1 units and one dummy, about 1.11 pF a side |
+| dac_driver | cells/dac_driver.sp | inverter supplied from vref, one finger per four units of its group |
 | mikrosar | cells/mikrosar.sp | the converter top, with the sequencer in d_cosim and its routed output delays (cells/sequencer_timing.sp) |
-| sar_sequencer | rtl/sar_sequencer.sv | cycle counter, successive-approximation register and comparator clock gate |
+| sar_sequencer | rtl/sar_sequencer.sv | cycle counter, decision register, code adder and comparator clock gate |
 | mikrosar_model | model/mikrosar_model.sv | real-number model with the sequencer inside (doc/model.md) |
 
 ## 2 Pins
@@ -44,7 +44,7 @@ The converter's pins are listed in the following table.
 |---|---|---|
 | inp, inn | analog input | differential input, 1.0 V peak-to-peak differential at 0.75 V common mode, through the sampler |
 | clk | input | conversion clock, 70 MHz, 14 cycles a conversion |
-| rst_n | input | reset, active low; forces tracking with every driver low |
+| rst_n | input | reset, active low, forces tracking with every driver low and parks the cycle counter in cycle 0 |
 | code[9:0] | output | offset-binary code, 512 at zero input, 1023 the most positive |
 | valid | output | high for one cycle when a new code is out |
 | vdd | supply | analog supply, 1.08 to 1.32 V |
@@ -81,16 +81,32 @@ The clock period is 14.29 ns and a conversion takes 14 cycles. Every sequencer f
 
 | Cycles | sample | Comparator | Bottom plates |
 |---|---|---|---|
-| 13, 0, 1, 2 | high, tracking for 57.1 ns | reset | all at vref |
+| 0, 1, 2 | high, tracking for 42.9 ns | reset | all at vref |
 | rising edge of 3 | falls, the sampling instant | reset | held |
-| 3 to 12 | low | decision k = 0 to 9 on the falling edge of cycle 3 + k | after decision k (k up to 8) the capacitor of weight 2^(8-k) switches to ground on the side whose top plate was higher |
-| rising edge of 13 | rises | decision 9 captured | code and valid updated, every plate returns to vref |
+| 3 to 13 | low | decision k = 0 to 10 on the falling edge of cycle 3 + k | after decision k (k up to 9) group k + 1 of the switching order switches to ground on the side whose top plate was higher |
+| rising edge of 0 | rises | decision 10 captured | code and valid updated, every plate returns to vref |
 
-The first decision is made on the sampled input without switching, so the top plates' common mode starts at 0.75 V and falls to 0.5 V by the last decision. An input beyond full scale gives code 0 or 1023, and the next conversion is unaffected. The comparator clock is comp_clk = ~clk & enable, and enable moves only while clk is high, so the gate cannot pass a glitch. The routed netlist keeps it a plain gate, and the flow holds its enable input to the high phase of clk with a setup and a hold check on the gate (section 10).
+The groups switch in the order 240, 128, 64, 32, 16, 16, 8, 4, 2 and 1 units (bit lines b9 to b0), 511 units in all, and one dummy unit is tied to vref. One unit switched on one side moves the differential input by one LSB. With d_k = 1 when decision k found the positive plate higher, the code is
+
+    code = 2 (240 d0 + 128 d1 + 64 d2 + 32 d3 + 16 d4 + 16 d5 + 8 d6 + 4 d7 + 2 d8 + d9) + d10
+
+which runs from 0 to 1023 and gives the same codes as a binary 10-bit converter for an ideal array. The sum never exceeds 511, so d10 is the code's LSB with no carry. The sequencer adds the weights in one cycle between the capture of decision 10 and the code register.
+
+The binary MSB of 256 units is wired as the groups of 240 and 16 units, and the 16 switches again after the 16-unit group, so the later groups can undo a wrong early decision. The correction range of each decision is given in the following table.
+
+| Decision | Group switched after it (units) | Corrected when wrong for a residue within |
+|---|---|---|
+| 0 | 240 | 31.5 LSB of its threshold |
+| 1 to 4 | 128, 64, 32, 16 | 15.5 LSB of its threshold |
+| 5 to 10 | 16, 8, 4, 2, 1, none | no correction |
+
+Decision 0 is taken on the sampled input at 0.75 V common mode and decisions 5 to 10 between 0.516 and 0.5 V, so the comparator's offset at 0.75 V moves only the threshold of decision 0, which the redundancy absorbs, and the converter's offset is that of the later decisions. Errors that the first decisions alone see, such as a step still settling or kickback, are absorbed in the same way.
+
+The first decision is made on the sampled input without switching, so the top plates' common mode starts at 0.75 V and falls to 0.5 V by the last decision whatever the code. An input beyond full scale gives code 0 or 1023, and the next conversion is unaffected. The comparator clock is comp_clk = ~clk & enable, and enable moves only while clk is high, so the gate cannot pass a glitch. The routed netlist keeps it a plain gate, and the flow holds its enable input to the high phase of clk with a setup and a hold check on the gate (section 10). Reset parks the cycle counter in cycle 0, so release never starts with the capture of a decision.
 
 ## 5 Electrical characteristics
 
-Every figure in this section comes from one whole run of `bash .ci/run` on a clean clone of main on 2026-12-26 (commit d18e7cb, referred to below as the sign-off run), which ran `signoff run` on both configurations. An earlier whole run at c251a47 on 2026-12-25 gave the same figures, except the sampler rows, whose bench was mended between the two (doc/failures/sampler_bench_clock.md). The comparator was simulated from its extracted layout (capacitance only) and every other block from its schematic, with the sequencer in Verilator through d_cosim and the routed slow-corner output delays in its bridges. signoff's own tables label every row of the converter's configuration "schematic" (listed in section 13). Model figures come from the real-number model in Icarus, fed by block characterisations that the same run made at that corner and mismatch sample. Mismatch rows use the kit's mismatch models with signoff's fixed seeds.
+Every figure in this section comes from one whole run of `bash .ci/run` on a clean clone of main on 2026-12-26 (commit c519e5f, referred to below as the sign-off run), which ran `signoff run` on both configurations. The comparator was simulated from its extracted layout (capacitance only) and every other block from its schematic, with the sequencer in Verilator through d_cosim and the routed slow-corner output delays in its bridges. signoff's own tables label every row of the converter's configuration "schematic" (listed in section 13). Model figures come from the real-number model in Icarus, fed by block characterisations that the same run made at that corner and mismatch sample. Mismatch rows use the kit's mismatch models with signoff's fixed seeds.
 
 The rows of the specification are given in the following table. Where a row has mismatch samples, the worst sample is given.
 
@@ -99,48 +115,49 @@ The rows of the specification are given in the following table. Where a row has 
 | Comparator delay | 1 mV at 0.5 V common mode | at most 2.5 ns (1.2 ns stretch at tt) | 1.72 ns | 2.42 ns | 2.34 ns | no row | extracted |
 | Comparator offset sigma | 20 samples, 0.5 V / 0.75 V | at most 5 mV | 3.40 / 3.76 mV | 3.44 / 4.12 mV | 3.36 / 3.99 mV | 3.45 / 3.67 mV | extracted |
 | INL of eight DC codes | best-fit line, nominal devices | at most 1 LSB | 0.31 LSB | no row | no row | no row | schematic, extracted comparator |
-| INL of eight DC codes | best-fit line, 5 samples | at most 3 LSB | 0.61 LSB | 0.64 LSB | 0.61 LSB | 0.58 LSB in 4 samples, no value in sample 5 | schematic, extracted comparator |
-| Offset, untrimmed | 5 samples | reported | -5.1 to +6.8 LSB | -4.8 to +6.8 LSB | -5.6 to +6.4 LSB | -5.8 to +2.0 LSB | schematic, extracted comparator |
-| Gain error, untrimmed | 5 samples | reported | 8.6 to 8.7 % | 7.4 to 7.5 % | 7.4 to 7.5 % | 10.0 to 10.1 % | schematic, extracted comparator |
-| Analog power | 5 MS/s, vdd, vref and vddd | at most 120 uW | 40.5 uW | | | | schematic, extracted comparator |
-| SNDR | -0.5 dBFS of the own range, 2.433 MHz, 5 samples | at least 56 dB (58 dB stretch) | 57.72 dB | 57.14 dB | 58.42 dB | 57.95 dB | model |
+| INL of eight DC codes | best-fit line, 5 samples | at most 3 LSB | 0.61 LSB | 0.68 LSB | 0.61 LSB | 0.68 LSB | schematic, extracted comparator |
+| Offset, untrimmed | 5 samples | reported | -5.0 to +1.8 LSB | -4.9 to +2.3 LSB | -5.6 to +2.0 LSB | -4.9 to +1.6 LSB | schematic, extracted comparator |
+| Gain error, untrimmed | 5 samples | reported | 8.68 to 8.73 % | 7.44 to 7.51 % | 7.44 to 7.57 % | 10.07 to 10.11 % | schematic, extracted comparator |
+| Analog power | 5 MS/s, vdd, vref and vddd | at most 120 uW | 43.2 uW | | | | schematic, extracted comparator |
+| SNDR | -0.5 dBFS of the own range, 2.433 MHz, 5 samples | at least 56 dB (58 dB stretch) | 57.49 dB | 56.99 dB | 58.96 dB | 58.07 dB | model |
 | Model against transistors | eight DC codes, nominal devices, noise off | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and schematic |
 
-The analog power at 1.2 V and 27 C splits into 27.6 uW from vdd and vref and 12.8 uW from vddd, which feeds only the kit cells at the sequencer's boundary that charge the gates of the 18 DAC drivers, the comparator clock and the samplers. The other corners were not held to a power row (32.1 to 32.3 uW at ss_hot, 28.5 to 28.8 uW at ss_cold and 53.0 to 53.3 uW at ff_cold).
+The analog power at 1.2 V and 27 C splits into 30.0 uW from vdd and vref and 13.2 uW from vddd, which feeds only the kit cells at the sequencer's boundary that charge the gates of the 20 DAC drivers, the comparator clock and the samplers. The other corners were not held to a power row (34.4 to 34.5 uW at ss_hot, 30.6 to 30.8 uW at ss_cold and 56.9 to 57.1 uW at ff_cold, 5 samples each).
 
-The INL row at every corner has no value at ff_cold in mismatch sample 5, where the +0.448 V input converts to code 1023 and no line can be fitted. The untrimmed gain error of 10 % at ff_cold leaves about 7 LSB of range for the comparator's offset, and that sample's offset is +6.5 LSB (doc/failures/converter_range_ff_cold.md). The gain error is the top-plate parasitic (4.5 to 5.3 % from the MSB step on the plate, in the model's characterisation of mismatch sample 1) and the sampler's charge-injection pedestal (2.4 to 4.2 % of gain, sampler row), against the 5 % in all that the error budget allows. The offset and gain-error rows read no value at that corner for the same reason.
+The INL row at every corner is met in all 20 runs. At ff_cold the outer inputs convert to codes 2 to 8 and 1012 to 1018, so the gain error of 10.1 % there leaves about 7 LSB of range for the comparator's offset (doc/failures/converter_range_ff_cold.md). The gain error is the top-plate parasitic (4.5 to 5.3 % from the MSB step on the plate, in the model's characterisation of mismatch sample 1) and the sampler's charge-injection pedestal (2.4 to 4.2 % of gain, sampler row), against the 5 % in all that the error budget allows. The converter's offset is that of the later decisions, taken near 0.5 V common mode, because decision 0's error is corrected (section 4).
 
 The project's own rows are given in the following table (same run).
 
 | Parameter | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| Top-plate error 6 ns after each bit step | at most 0.25 LSB | 0.008 LSB | 0.024 LSB | 0.014 LSB | 0.008 LSB | schematic |
-| Top-plate error at the end of tracking | at most 0.25 LSB | 0.008 LSB | 0.003 LSB | 0.007 LSB | 0.032 LSB | schematic |
-| Code jump at the second decision's thresholds | at most 1 LSB | 0.5 LSB | 1.0 LSB | 0.5 LSB | 0.0 LSB | schematic, extracted comparator |
-| Sampler THD, held samples, full-scale 2.42 MHz | at most -66 dBc | -67.8 dBc | -67.2 dBc | -74.8 dBc | -70.9 dBc | schematic, extracted comparator as load |
+| Top-plate error 6 ns after each group's step | at most 0.25 LSB | 0.0065 LSB | 0.0039 LSB | 0.0013 LSB | 0.0079 LSB | schematic |
+| Top-plate error after three tracking cycles, from 511 units grounded | at most 0.25 LSB | 0.0064 LSB | 0.0000 LSB | 0.0014 LSB | 0.0285 LSB | schematic |
+| Code jump at the second decision's thresholds | at most 1 LSB | 0.252 LSB | 0.046 LSB | 0.004 LSB | 0.063 LSB | schematic, extracted comparator |
+| Sampler THD, held samples, full-scale 2.42 MHz | at most -66 dBc | -67.8 dBc | -67.2 dBc | -74.7 dBc | -70.9 dBc | schematic, extracted comparator as load |
 | Comparator no slower than its twin | at least 0 ns | no row | -0.13 ns, missed | -0.17 ns, missed | no row | extracted, twin with the same wiring |
 | Offset shift sigma, 0.75 V less 0.5 V, 20 samples | at most 1 mV | 1.44 mV, missed | 1.87 mV, missed | 1.94 mV, missed | 1.22 mV, missed | extracted |
-| Model DNL, slow ramp, 5 samples (reported) | none | 0.40 to 3.00 LSB | 0.50 to 3.50 LSB | 0.55 to 3.75 LSB | 0.45 to 2.90 LSB | model |
-| Model INL, slow ramp, 5 samples (reported) | none | 0.58 to 2.68 LSB | 0.55 to 3.15 LSB | 0.40 to 3.45 LSB | 0.47 to 2.60 LSB | model |
+| Model DNL, slow ramp, 5 samples | at most 1 LSB | 0.40 to 0.50 LSB | 0.45 to 0.70 LSB | 0.35 to 0.45 LSB | 0.40 to 0.45 LSB | model |
+| Model codes never hit, slow ramp, 5 samples | none | 0 | 0 | 0 | 0 | model |
+| Model INL, slow ramp, 5 samples (reported) | none | 0.55 to 0.93 LSB | 0.64 to 0.89 LSB | 0.39 to 0.75 LSB | 0.46 to 0.96 LSB | model |
 
-The offset row at the project's own corner ff_hot_low (ff, 1.08 V, 125 C) reads 3.52 mV at 0.5 V and 4.47 mV at 0.75 V over 20 samples, within 5 mV. The code jump reads up to about 1 LSB from quantisation alone, because four codes lie on each side of a threshold.
+Three own rows are not in the table above. The offset sigma at ff_hot_low (ff, 1.08 V, 125 C) reads 3.52 mV at 0.5 V and 4.47 mV at 0.75 V over 20 samples, within 5 mV. The model's SNDR there is 56.05 to 56.60 dB over 5 samples, within 56 dB by 0.05 dB, so the sampler's hold droop at that crossing is judged. The model's SNDR on nominal devices at tt, the row that the planted sampler fault aims at, is 58.39 dB.
 
-The model's DNL of up to 3.75 LSB sits at codes 511 and 512 in the samples whose offset moves most between 0.75 V and 0.5 V common mode. Decision 0 sees the first offset and every later decision the second, so the difference opens or closes codes at mid-scale (doc/design_review.rst, finding 17). The SNDR row holds with it.
+The code jump is the mean code's departure from a straight line through four DC codes on each side of the second decision's threshold. The offset shift still misses its row, but it no longer opens or closes codes: decision 0 sees the offset at 0.75 V and the redundancy corrects it, so the model's DNL stays within 0.70 LSB at the four locked corners (0.75 LSB at ff_hot_low) with no missing code, where it reached 3.75 LSB at codes 511 and 512 before (doc/design_review.rst, findings 17 and 24). The transistor run across decision 0's threshold (section 8) shows the same.
 
 ## 6 Comparator
 
 The comparator is a double-tail dynamic comparator. Its first stage adds cross-coupled pMOS control transistors and nMOS switching transistors under the input pair, so the node that discharges faster pulls its twin back to the supply and the first stage stops drawing current. A second-stage latch reset to ground, a NOR SR latch and inverter clock buffers follow it. It evaluates while its clk port is high, and outp is high when inp is above inn.
 
-The comparator's figures at each corner are given in the following table (sign-off run, extracted). The noise and the delay against input come from the model's characterisation of mismatch sample 1.
+The comparator's figures at each corner are given in the following table (sign-off run, extracted). The delay past the offset and the noise come from the model's characterisation of the five mismatch samples, and the energy from the twin bench.
 
-| Corner | Delay at 1 mV, nominal (ns) | Delay at 1 mV past the offset, 5 samples (ns) | Input-referred noise, estimate (uV rms) | Energy a decision (fJ) |
+| Corner | Delay at 1 mV, nominal (ns) | Delay at 1 mV past the offset, 5 samples (ns) | Input-referred noise at 0.75 / 0.5 V, estimate (uV rms) | Energy a decision (fJ) |
 |---|---|---|---|---|
-| tt | 1.72 | 1.71 to 1.77 | 217 | not run |
-| ss_hot | 2.42 | 2.38 to 2.52 | 289 | 425 |
-| ss_cold | 2.34 | 2.28 to 2.54 | 171 | 364 |
-| ff_cold | not run | 1.38 to 1.66 | 191 | not run |
+| tt | 1.72 | 1.71 to 1.77 | 275 to 283 / 215 to 218 | not run |
+| ss_hot | 2.42 | 2.38 to 2.52 | 357 to 370 / 285 to 290 | 425 |
+| ss_cold | 2.34 | 2.28 to 2.54 | 226 to 233 / 166 to 171 | 364 |
+| ff_cold | not run | 1.38 to 1.66 | 228 to 234 / 187 to 192 | not run |
 
-The noise is an estimate from .noise of the first stage over its integration time, because ngspice gives no device noise in a transient. The first stage is held at the operating point it passes halfway through the integration of a 1 mV decision, and its input-referred density is integrated from 1 kHz to 1/(2 T_int), with T_int taken from the delay run. At ss_hot it exceeds the 200 uV that the error budget allows. The delay at 1 mV past each sample's own offset exceeds 2.5 ns in some mismatch samples at ss_hot and ss_cold. The delay row is held with nominal devices, as the specification sets it.
+The noise is an estimate from .noise of the first stage over its integration time, because ngspice gives no device noise in a transient. The first stage is held at the operating point it passes halfway through the integration of a 1 mV decision, and its input-referred density is integrated from 1 kHz to 1/(2 T_int), with T_int taken from the delay run at that common mode. The estimate at 0.75 V is the larger because the first stage integrates for a shorter time there (0.26 against 0.57 ns at tt), and the model takes both and interpolates between them like the offset. It exceeds the 200 uV that the error budget allows at 0.75 V at every corner, and at 0.5 V at tt and ss_hot. The delay at 1 mV past each sample's own offset exceeds 2.5 ns in some mismatch samples at ss_hot and ss_cold. The delay row is held with nominal devices, as the specification sets it.
 
 The comparator is slower than its conventional twin, the same cell without the control pair and the switching transistors and with the same wiring (2.42 against 2.29 ns at ss_hot, 2.34 against 2.17 ns at ss_cold), and takes 425 against 296 fJ a decision at ss_hot. Sizes of the control and switching pairs that make it faster than the twin move its offset at 0.75 V to the 5 mV row or past it (doc/comparator_attempts.md). Its delay against input at three corners is plotted below (doc/comparator_delay.png).
 
@@ -150,16 +167,17 @@ The comparator is slower than its conventional twin, the same cell without the c
 
 Each side samples through a transmission gate whose bodies follow the input while tracking and return to the rails in hold, the pMOS n-well directly and the nMOS in the kit's isolated p-well. The nMOS is 3/0.7 um and the pMOS 13/0.5 um. An always-off replica from the other side's input sits on each top plate, so hold leakage and clock feedthrough appear on both plates alike.
 
-The sampler's figures at each corner are given in the following table. THD, pedestal gain and plate load come from the sampler rows of the sign-off run (nominal devices, extracted comparator as load), and the tracking delay, the held error and the droop from the model's characterisation of mismatch sample 1 in the same run.
+The sampler's figures at each corner are given in the following table. THD, pedestal gain and plate load come from the sampler rows of the sign-off run (nominal devices, three tracking cycles, extracted comparator as load), and the tracking delay, the held error and the droop from the model's characterisation of mismatch sample 1 in the same run.
 
 | Corner | THD, held samples (dBc) | Pedestal gain, sampler bench (%) | Plate load (fF) | Tracking delay at 0.75 V (ps) | Pedestal at 0.75 V (mV) | Droop over 140 ns at 0.5 / 0.75 / 1.0 V (LSB) |
 |---|---|---|---|---|---|---|
-| tt | -67.8 | 3.22 | 24.8 | 1131 | 14.5 | +0.12 / -0.07 / +0.02 |
-| ss_hot | -67.2 | 2.40 | 26.3 | 1731 | 13.0 | +0.30 / +0.04 / +0.01 |
-| ss_cold | -74.8 | 2.39 | 25.7 | 1558 | 11.7 | +0.08 / -0.05 / -0.01 |
+| tt | -67.8 | 3.22 | 24.8 | 1131 | 14.5 | +0.13 / -0.07 / +0.02 |
+| ss_hot | -67.2 | 2.40 | 26.3 | 1732 | 12.9 | +0.31 / +0.03 / +0.01 |
+| ss_cold | -74.7 | 2.39 | 25.7 | 1560 | 11.7 | +0.09 / -0.05 / -0.01 |
 | ff_cold | -70.9 | 4.17 | 23.7 | 676 | 16.6 | +0.11 / -0.07 / +0.01 |
+| ff_hot_low | no row | no row | no row | 1061 | 18.4 | +0.34 / +0.00 / -0.31 |
 
-The THD over the corners is plotted below (doc/sampler_thd.png). The gate misses its -66 dBc line at fs, 1.08 V and -40 C (-65.0 dBc, doc/crossings.md), and its hold droop at ff, 1.08 V and 125 C reaches 1.7 LSB at 1.0 V over 140 ns in a hand run with DC inputs (doc/sampler_attempts.md). Both are listed in section 13.
+The THD over the corners is plotted below (doc/sampler_thd.png). The gate misses its -66 dBc line at fs, 1.08 V and -40 C (-65.0 dBc, doc/crossings.md), listed in section 13. At ff, 1.08 V and 125 C its hold droop is largest. A hand run with DC inputs read 1.7 LSB at 1.0 V over 140 ns (doc/sampler_attempts.md), and the plates deck, whose levels reach 0.99 V a side, fits the 0.31 LSB above; the two were not reconciled. The model's SNDR row at that corner carries the droop (section 5).
 
 ![Sampler THD over the corners](sampler_thd.png)
 
@@ -169,28 +187,32 @@ The eight DC inputs of the converter bench lie at ±0.064, ±0.192, ±0.320 and 
 
 ![Eight codes against the best-fit line](converter_codes.png)
 
+Outside CI, `make midscale` converts nine DC inputs 1 LSB apart across each mismatch sample's own threshold of decision 0, which the same deck first finds by bisection, at ss_hot and ss_cold with 5 samples (doc/converter_midscale.md, 2026-12-26, schematic with the extracted comparator). The thresholds lay between -4.85 and +7.35 LSB, the codes ran in order in all ten samples, and no step exceeded 2 codes. A step of 2 codes is expected at a gain error of 7.5 %.
+
 ## 9 Model
 
-The real-number model (model/mikrosar_model.sv, doc/model.md) serves the radio's chip simulations. It has the converter's ports, with the input as real values, and runs the sequencer of rtl/sar_sequencer.sv unchanged inside a behavioural front end. Its parameters come from three characterisation decks (benches/characterise_comparator.sp, characterise_noise.sp and characterise_plates.sp) that the `model` and `model_agreement` benches run at the corner and mismatch sample of each run, through the same header and netlist as every other bench, so the extracted comparator and the sample's mismatch reach them.
+The real-number model (model/mikrosar_model.sv, doc/model.md) serves the radio's chip simulations. It has the converter's ports, with the input as real values, and runs the sequencer of rtl/sar_sequencer.sv unchanged inside a behavioural front end. Its parameters come from three characterisation decks (benches/characterise_comparator.sp, characterise_noise.sp and characterise_plates.sp) that the `model` and `model_agreement` benches run at the corner and mismatch sample of each run, through the same header and netlist as every other bench, so the extracted comparator and the sample's mismatch reach them. The model steps the ten groups by the steps measured on the plates, takes 11 decisions, and drops a decision that the comparator has not made by the sequencer's capture edge.
 
 The model's parameters and figures at each corner are given in the following table, as the range over the five mismatch samples of the sign-off run.
 
-| Parameter | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| Lowest code transition (mV differential) | -467.8 to -454.9 | -472.9 to -459.4 | -473.1 to -460.2 | -461.7 to -448.6 |
-| Highest code transition (mV differential) | +451.9 to +465.0 | +456.7 to +470.3 | +456.9 to +469.8 | +446.3 to +459.6 |
-| Gain error from the end transitions (%) | 8.49 to 8.51 | 7.35 to 7.36 | 7.30 to 7.32 | 9.90 to 9.92 |
-| Comparator offset at 0.75 V (mV) | -7.87 to +6.82 | -8.15 to +8.07 | -7.95 to +6.78 | -7.68 to +6.86 |
-| Comparator offset at 0.5 V (mV) | -8.18 to +5.06 | -8.30 to +5.37 | -8.30 to +4.79 | -8.03 to +5.61 |
-| Comparator noise, estimate (uV rms) | 215 to 218 | 285 to 290 | 166 to 171 | 187 to 192 |
-| Sampled kT/C a side (uV rms) | 59.6 | 65.8 | 50.4 | 55.0 |
-| Pedestal gain, p side (%) | 3.38 to 3.40 | 2.56 to 2.58 | 2.46 to 2.48 | 4.25 to 4.28 |
-| Tracking delay at 0.75 V (ps) | 1119 to 1131 | 1714 to 1731 | 1545 to 1558 | 668 to 676 |
-| Kickback, higher plate / other plate (% of the fall) | 0.20 / 0.27 | 0.15 / 0.26 | 0.14 / 0.23 | 0.22 / 0.29 |
-| SNDR (dB) | 57.72 to 58.44 | 57.14 to 57.47 | 58.42 to 59.65 | 57.95 to 59.04 |
-| THD (dBc) | -67.9 to -63.7 | -70.2 to -65.6 | -73.5 to -68.0 | -70.1 to -64.0 |
+| Parameter | tt | ss_hot | ss_cold | ff_cold | ff_hot_low |
+|---|---|---|---|---|---|
+| Lowest code transition (mV differential) | -467.8 to -454.9 | -472.9 to -459.4 | -473.1 to -460.2 | -461.7 to -448.6 | -464.3 to -450.2 |
+| Highest code transition (mV differential) | +451.9 to +465.0 | +456.7 to +470.3 | +456.9 to +469.8 | +446.3 to +459.6 | +448.2 to +462.4 |
+| Gain error from the end transitions (%) | 8.49 to 8.51 | 7.34 to 7.36 | 7.29 to 7.32 | 9.90 to 9.92 | 9.36 to 9.38 |
+| Comparator offset at 0.75 V (mV) | -7.87 to +6.82 | -8.15 to +8.07 | -7.95 to +6.78 | -7.68 to +6.86 | -8.57 to +9.00 |
+| Comparator offset at 0.5 V (mV) | -8.18 to +5.06 | -8.30 to +5.37 | -8.30 to +4.79 | -8.03 to +5.61 | -8.18 to +6.04 |
+| Comparator noise at 0.75 / 0.5 V, estimate (uV rms) | 275 to 283 / 215 to 218 | 357 to 370 / 285 to 290 | 226 to 233 / 166 to 171 | 228 to 234 / 187 to 192 | 417 to 434 / 339 to 347 |
+| Sampled kT/C a side (uV rms) | 59.6 | 65.8 | 50.4 | 55.0 | 71.9 |
+| Pedestal gain, p side (%) | 3.38 to 3.40 | 2.55 to 2.57 | 2.46 to 2.48 | 4.26 to 4.29 | 3.66 to 3.69 |
+| Tracking delay at 0.75 V (ps) | 1119 to 1131 | 1715 to 1732 | 1546 to 1560 | 668 to 676 | 1050 to 1061 |
+| Kickback, higher plate / other plate, p side (% of the fall) | 0.20 / 0.28 | 0.15 / 0.27 | 0.15 / 0.24 | 0.22 / 0.29 | 0.16 to 0.17 / 0.32 to 0.33 |
+| SNDR (dB) | 57.49 to 58.52 | 56.99 to 57.55 | 58.96 to 59.46 | 58.07 to 59.05 | 56.05 to 56.60 |
+| THD (dBc) | -68.8 to -63.4 | -71.3 to -65.4 | -75.7 to -67.3 | -71.6 to -64.4 | -70.1 to -64.9 |
+| DNL, code density (LSB) | 0.40 to 0.50 | 0.45 to 0.70 | 0.35 to 0.45 | 0.40 to 0.45 | 0.60 to 0.75 |
+| INL, code density (LSB) | 0.55 to 0.93 | 0.64 to 0.89 | 0.39 to 0.75 | 0.46 to 0.96 | 0.85 to 1.04 |
 
-The worst SNDR, 57.14 dB, is at ss_hot in sample 4, where the comparator noise estimate is highest. Its spectrum and its DNL and INL over all codes are plotted below (doc/model_spectrum.png and doc/model_linearity.png).
+The worst SNDR of the locked corners, 56.99 dB, is at ss_hot in sample 2, and the worst of all, 56.05 dB, at ff_hot_low in sample 2, where the comparator's noise estimate is highest. That run's spectrum and its DNL and INL over all codes are plotted below (doc/model_spectrum.png and doc/model_linearity.png). No code is missing in any of the 25 runs, and the DNL has no peak at mid-scale.
 
 ![Model spectrum at the worst corner](model_spectrum.png)
 
@@ -213,26 +235,27 @@ The agreement needed a kickback term. In reset the comparator's input-pair sourc
 
 ## 10 Sequencer
 
-The sequencer (rtl/sar_sequencer.sv) counts 14 cycles, holds the decided bits in dac_p, which doubles as the successive-approximation register, and gates the comparator clock. It is run in the converter bench through d_cosim and Verilator, in its self-checking bench and its reset test in Icarus, and through the kit's stock OpenROAD flow on sg13g2_stdcell (flow/run.py).
+The sequencer (rtl/sar_sequencer.sv) counts 14 cycles, holds the decisions in dac_p and dac_n, which drive the bottom plates, adds the group weights into the code and gates the comparator clock. It is run in the converter bench through d_cosim and Verilator, in its self-checking bench and its reset test in Icarus, and through the kit's stock OpenROAD flow on sg13g2_stdcell (flow/run.py). The cosim wrapper (rtl/sar_cosim.sv) packs the outputs into two vectors of 11 and 22 bits, because the shim that ngspice's vlnggen builds reads an output bit with a 32-bit shift and cannot read bit 32 of a wider vector (doc/failures/cosim_wide_vector.md).
 
 The sequencer's rows are given in the following table (sign-off run).
 
-| Row | Limit | Figure |
-|---|---|---|
-| Self-checking bench around the model, failures | none | 0 |
-| Conversions checked | at least 1024 | 1220 |
-| Reset test in Icarus, unknown outputs | none | 0 |
-| Output bits checked by the reset test | at least 1 | 126821 |
-| Clock period timed by the flow | at most 14.29 ns | 14.29 ns |
-| Worst setup slack at slow and fast, 5 % derate | at least 0 ns | 0.59 ns (slow) |
-| Worst hold slack at slow and fast, 5 % derate | at least 0 ns | 0.17 ns (fast) |
-| Router violations | none | 0 |
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| Self-checking bench around the model | no failure | 0 failures | logic, Icarus |
+| Conversions checked by the bench | at least 1024 | 1315 | logic, Icarus |
+| Unknown outputs after reset | none | 0 of 142725 output bits | logic, Icarus |
+| Clock period timed by the flow | at most 14.29 ns | 14.29 ns | routed netlist |
+| Worst setup slack, slow and fast, 5 % derate | at least 0 | 0.596 ns (slow), 0.913 ns (fast) | routed netlist |
+| Worst hold slack, slow and fast, 5 % derate | at least 0 | 0.402 ns (slow), 0.169 ns (fast) | routed netlist |
+| Router violations | none | 0 | routed layout |
 
-The self-checking bench converts two ramps and 420 seeded random levels through the model with every error off and checks each code against the ideal quantisation, one plate step per decision on the decided side, valid once every 14 cycles and the reset state. The reset test starts eight copies of the sequencer from unknown flip-flops and releases reset at eight phases of clk. The flow's constraints (flow/constraint.sdc) require every dac output and sample to reach its pin 6 ns before comp_clk rises, so the drivers keep 6 ns to settle, and time cmp from the rising edge of comp_clk with the comparator's extracted 2.42 ns. The worst setup path is that check, at the slow corner. The comparator clock stays a plain gate in the routed netlist. Its enable input is held to the high phase of clk by a setup and a hold check on the gate, with 6.54 and 0.45 ns of slack at slow and 6.89 and 0.19 ns at fast. The routed slow-corner clock-to-output delays (0.85 to 0.90 ns for sample and the dac bits, 0.42 ns for comp_clk from the falling edge of clk) are written by `make flow` into cells/sequencer_timing.sp, which the converter includes.
+The self-checking bench converts two ramps, 420 seeded random levels and 94 edge cases through the model with every error off, and checks each code against the ideal quantisation and against the code that the captured decisions give, one plate step per decision on the decided side, valid once every 14 cycles, 11 comparator clocks a conversion and the reset state. With every error off the comparator never makes the wrong decisions that the redundancy corrects, so the bench follows the residue itself and forces the model's comparator output wrong after it has decided. Decision 0 is forced wrong within 31.5 LSB of its threshold and decisions 1 to 4 within 15.5 LSB, at both ends of each window and at seeded points inside it, and each must still give the ideal code: 34, 36, 77, 147 and 273 conversions were forced at decisions 0 to 4 in the sign-off run, with no failure. One forced miss at decision 5 must change the code and is counted as the expected miss that it is (expected_misses = 1). The reset test starts eight copies of the sequencer from unknown flip-flops and releases reset at eight phases of clk.
+
+The flow's constraints (flow/constraint.sdc) require every dac output and sample to reach its pin 6 ns before comp_clk rises, so the drivers keep 6 ns to settle, and time cmp from the rising edge of comp_clk with the comparator's extracted 2.42 ns. The code adder lies between the decision register and the code register and has 12.60 ns of setup slack at the slow corner and 13.58 ns at the fast. The comparator clock stays a plain gate in the routed netlist. Its enable input is held to the high phase of clk by a setup and a hold check on the gate, with 6.54 and 0.46 ns of slack at slow and 6.89 and 0.19 ns at fast (sign-off run). The routed slow-corner clock-to-output delays are written by `make flow` into cells/sequencer_timing.sp, which the converter includes.
 
 ## 11 Layout
 
-The comparator with its latch and clock buffers is drawn by layout/comparator.py from the kit's PCells and measures 20.85 um by 47.27 um. The input pair is a common-centroid quad with a dummy at each end, and the right half of the cell mirrors the left (doc/layout.md). signoff/comparator.toml holds it to zero DRC errors, an LVS match and its own delay row (sign-off run: PASS), and the project's own script (layout/kit_rules.py, `make rules`) measures LU.b and the wide-metal spacing rules on it and finds no violation. The samplers, arrays and drivers are not drawn, and carry estimated wire loads.
+The comparator with its latch and clock buffers is drawn by layout/comparator.py from the kit's PCells and measures 20.85 um by 47.27 um. The input pair is a common-centroid quad with a dummy at each end, and the right half of the cell mirrors the left (doc/layout.md). signoff/comparator.toml holds it to zero DRC errors, an LVS match and its own delay row, 2.42 ns at ss_hot for the drawn comparator alone (sign-off run: PASS), and the project's own script (layout/kit_rules.py, `make rules`) measures LU.b and the wide-metal spacing rules on it and finds no violation. The extraction gives both kickback neutralisers a larger source junction than the drawing, and the second-stage pairs are drawn ABAB rather than common-centroid; both are listed in section 13. The samplers, arrays and drivers are not drawn, and carry estimated wire loads.
 
 ![Comparator layout](comparator_layout.png)
 
@@ -240,18 +263,19 @@ The comparator with its latch and clock buffers is drawn by layout/comparator.py
 
 The sign-off run judged every row above at the four locked corners and at ff_hot_low, and each planted fault below was applied to a copy of the project and rerun on its row. The faults are listed in the following table.
 
-| Fault | Slip | Caught by |
+| Fault | Slip | Caught by (sign-off run) |
 |---|---|---|
 | tests/faults/comparator_tail_length.patch | first-stage tail drawn long, in schematic and layout | comparator_delay, 4.33 ns at ss_hot |
 | tests/faults/comparator_layout_source.patch | an input finger's source on the wrong net in the layout | LVS of signoff/comparator.toml |
-| tests/faults/sequencer_late_decision.patch | each decision stored a cycle late | sequencer_bench_failures, 11879 failures |
-| tests/faults/sampler_switch_width.patch | sampler pMOS drawn at 1.3 um instead of 13 um | sndr, 33.4 to 52.5 dB in all 20 runs |
+| tests/faults/sequencer_late_decision.patch | each decision stored a cycle late | sequencer_bench_failures, 20619 failures |
+| tests/faults/sequencer_adder_slip.patch | the adder keeps d0 as the top code bit and sums the other nine bits | sequencer_bench_failures, 68 failures |
+| tests/faults/sampler_switch_width.patch | sampler pMOS drawn at 1.3 um instead of 13 um | sndr_nominal, 45.87 dB at tt |
 
-A first circuit fault for the SNDR row, the sampler's pMOS n-well left on vdd, lowered the model's SNDR by 0.6 to 2.5 dB on nominal devices (57.0 dB at ss_cold and 56.6 dB at ss_hot, against 59.5 and 57.5 dB, `signoff sim signoff/mikrosar.toml model --samples 0` on a patched copy, 2026-12-25) and fell below 56 dB in only one of five mismatch samples at ss_hot (55.9 dB, `--samples 5`, same date), both before the kickback term was added. The sampler with both bodies switched tolerates that slip, so the pMOS width slip guards the row instead, and the n-well case was dropped to keep CI within its time.
+The adder slip gives the ideal code for every conversion without a forced error, so only the forced wrong decisions of section 10 catch it. The sampler-width fault aims at the one-run SNDR row on nominal devices at tt instead of the 20 runs of the SNDR row, which it failed in all 20 (33.4 to 52.5 dB) in the whole run at d18e7cb (2026-12-26). A first circuit fault for the SNDR row, the sampler's pMOS n-well left on vdd, lowered the model's SNDR by 0.6 to 2.5 dB on nominal devices and fell below 56 dB in only one of five mismatch samples at ss_hot (`signoff sim` on a patched copy, 2026-12-25, before the kickback term was added). The sampler with both bodies switched tolerates that slip, so the pMOS width slip guards the row instead.
 
-Each block's shortest bench was also run outside CI at the crossings that the operating range allows (slow and cold, fast and hot at 1.08 V, sf and fs at 1.08 V and -40 C, and passives against transistors), with the results in doc/crossings.md. Every delay and settling figure held there, and the sampler missed its line at fs, 1.08 V, -40 C. The review of the plan and of the first cut is kept in doc/design_review.rst, and every design failure met is described under doc/failures/.
+Each block's shortest bench was also run outside CI at the crossings that the operating range allows (slow and cold, fast and hot at 1.08 V, sf and fs at 1.08 V and -40 C, and passives against transistors), with the results in doc/crossings.md. Every delay and settling figure held there, and the sampler missed its line at fs, 1.08 V, -40 C. The review of the plan, of the first cut and of the redundant conversion is kept in doc/design_review.rst, and every design failure met is described under doc/failures/.
 
-The sign-off run took 37 min 44 s of wall time and 195.2 CPU minutes (user plus system) on 8 cores, of which the planted faults of the converter's configuration took 16.5 min of wall time.
+The sign-off run took 25 min 27 s of wall time and 178.4 CPU minutes (177.5 user and 0.9 system) on 8 cores, of which the planted faults of the converter's configuration took 99 s of wall time. By the file times of the run folders, each run single-threaded, the comparator's two offset benches took about 61 minutes (280 runs), the converter's 21 transients 42, the model's 26 runs 44 and its 4 agreement runs 14.
 
 ## 13 Open items
 
@@ -259,13 +283,14 @@ signoff/pending lists every row that is not met, with its best figure and reason
 
 | Item | Best figure | Reason |
 |---|---|---|
-| INL at every corner (converter_inl_corners) | no value at ff_cold, sample 5 | the gain error leaves too little range for that sample's offset |
-| Top-plate parasitic | gain error 7.4 to 10.1 % | parasitic 4.5 to 5.3 % of the array plus the sampler's pedestal gain, against 5 % |
+| Top-plate parasitic | gain error 7.44 to 10.11 % | parasitic 4.5 to 5.3 % of the array plus the sampler's pedestal gain, against 5 % |
 | Comparator no slower than its twin (own row) | -0.13 ns | faster sizes miss the 5 mV offset row at 0.75 V |
-| Offset shift sigma (own row) | 1.22 mV | the switching pair saturates at 0.75 V |
+| Offset shift sigma (own row) | 1.22 mV | the switching pair saturates at 0.75 V; the redundancy keeps it out of the codes |
 | Comparator delay at tt (stretch) | 1.72 ns against 1.2 ns | the extracted wiring adds about 0.5 ns |
-| SNDR (stretch) | 57.14 dB against 58 dB | comparator noise at ss_hot |
+| SNDR (stretch) | 56.99 dB against 58 dB | comparator noise at ss_hot |
 | Sampler at fs, 1.08 V, -40 C | -65.0 dBc against -66 dBc | the pMOS width trades it against ss_hot |
-| Sampler hold droop at ff, 1.08 V, 125 C | 1.7 LSB at 1.0 V | no model run at that crossing |
 | Sampler mismatch | | the sampler's own row runs on nominal devices |
+| Neutraliser junction in the extraction | 7.93 um2 against 0.51 um2 drawn | the layout is not yet redrawn |
+| Second-stage pairs drawn ABAB | | not yet redrawn common-centroid |
+| Transistor run across decision 0's threshold | largest step 2 codes | a make target, not a CI row, for CI's time |
 | signoff's labels | | tool: every row of the converter's configuration is labelled schematic, although the comparator is extracted |

@@ -195,7 +195,7 @@ The CPU time of one run is given in the following table, with two runs sharing t
 | ff_cold | 175 | 338 |
 | ff_hot_low | 150 | not run |
 
-At tt a model run spent 44 s in the comparator deck, 1 s in the two noise runs, 83 s in the plates deck and 30 s in Icarus. The plates deck of nine groups took 78 s in a hand run on the same machine beside 85 s for the present deck.
+At tt a model run spent 44 s in the comparator deck, 1 s in the two noise runs, 83 s in the plates deck and 30 s in Icarus. In the whole sign-off run at c519e5f (clean clone, 2026-12-26, eight runs at a time) the 26 model runs took 101 s each on average and the 4 agreement runs 202 s, by the file times of their run folders, and a model run at tt alone (`signoff sim signoff/mikrosar.toml model --corner tt --samples 0 -j 1`, same machine) spent 31 s in the comparator deck, 1 s in the noise runs, 52 s in the plates deck and 22 s in Icarus. The plates deck of nine groups took 78 s in a hand run on the same machine beside 85 s for the present deck.
 
 The hand-written example file (tests/cases/model_params.txt) gives 61.99 dB with +ideal and 59.95 dB with its own noise for a 0.4995 V tone, and 0.41 LSB of DNL and 0.27 LSB of INL over a 20000-conversion ramp across +/-0.52 V (runs of measure/model_sim.py, 2026-12-26).
 

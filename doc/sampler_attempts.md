@@ -32,6 +32,8 @@ The gate meets the row at the four locked corners. The figures are given in the 
 
 The pedestal gain is a gain error that the converter reads. It is harmless to THD, and only its nonlinear part counts in the row.
 
+With three tracking cycles, the sampler rows of the whole sign-off run at c519e5f (clean clone, 2026-12-26, schematics with the extracted comparator as load) read a THD of -67.8, -67.2, -74.7 and -70.9 dBc and a pedestal gain of 3.22, 2.40, 2.39 and 4.17 % at tt, ss_hot, ss_cold and ff_cold, and the same plate loads of 24.8, 26.3, 25.7 and 23.7 fF.
+
 ## 2 Measurement
 
 The testbench (benches/sampler.sp) holds both samplers on the real arrays, with every bottom plate at vref through the real drivers, whose inputs are held low by the converter's own interface cells. The comparator loads both plates, with its clock held high so that it stays in reset. smp comes from an sg13g2_buf_4 on vddd behind 50 ohm with 100 ps edges, high for three of every 14 periods of 70 MHz, the converter's three tracking cycles, which the deck takes from its one parameter track. The attempts below and the table of section 1 were run when the converter tracked for four cycles; section 1 ends with the figures at three. The input is a 2.4219 MHz differential sine of 1.0 V peak-to-peak at 0.75 V common mode through 100 ohm a side, which puts 31 cycles in 64 samples at 5 MS/s. Three conversions settle first.

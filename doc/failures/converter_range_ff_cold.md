@@ -14,4 +14,4 @@ Not mended yet. The pedestal gain is set by the channel charge of the gate, whic
 
 ## Since the redundant conversion
 
-The whole sign-off run at the redundant conversion (clean clone of commit c80200b, 2026-12-26, extracted comparator) met converter_inl_corners in all 20 runs, and the row left the pending list. Nothing in the range was mended: the run drew new mismatch samples, and at ff_cold its outer codes stand 2 to 8 codes from the ends (mismatch sample 2 converts -0.448 V to code 2) at a gain error of 10.07 to 10.11 %. The margin for the comparator's offset is still about 7 LSB at ff_cold, and the gain error stays in signoff/pending as top_plate_parasitic.
+The whole sign-off runs at the redundant conversion (clean clones of commits c80200b and c519e5f, 2026-12-26, extracted comparator) met converter_inl_corners in all 20 runs, and the row left the pending list. Nothing in the range was mended. With the new netlist no sample's offset took an input past full scale: at ff_cold the outer inputs convert to codes 2 to 8 at -0.448 V and 1012 to 1018 at +0.448 V, at a gain error of 10.07 to 10.11 %. The margin for the comparator's offset is still about 7 LSB at ff_cold, and the gain error stays in signoff/pending as top_plate_parasitic.
