@@ -1,31 +1,31 @@
-mikrosar converter, eight DC inputs either side of the second decision's thresholds
+mikrosar converter, eight DC inputs either side of decision 5's thresholds
 * ==============================================================================
-* converter_steps.sp : conversions across the second decision's thresholds
+* converter_steps.sp : conversions across decision 5's thresholds
 * ==============================================================================
 
 .include benches/converter_fixture.sp
 .model sequencer d_cosim simulation="$ROOT/build/cosim/sar_cosim.so" delay=20p
 
 * ------------------------------------------------------------------ inputs
-* After the first decision the higher side's 240-unit group steps down, so
-* the second decision compares the input with +/-0.234 V times the array's
-* share of the top plate, 0.20 to 0.23 V. Four levels a side span that
-* threshold. The later groups correct a wrong second decision, so a jump
-* here is a plate error beyond that redundancy. Signs alternate so each
-* conversion tracks from the far side of the range. Each input moves in the
+* Decision 5 is the first with no redundancy behind it: the groups after it
+* sum to 15 units against its 16, so a plate error there beyond the
+* rounding shows as a jump in the codes. Its thresholds nearest mid-scale
+* lie 32 codes either side, between decision 4's at 16 codes and decision
+* 3's at 48, so that decisions 0 to 4 go the same way for every input of
+* one side. Two levels a side lie below and two above each threshold for
+* gains of 0.98 to 1.14 and offsets within 3 LSB. The levels of each pair
+* are 0.5 mV apart, which keeps the rounding of the codes from moving a
+* jump by more than 0.46 LSB over that range. Signs alternate so each
+* conversion tracks from the other side, and each input moves in the
 * middle of the conversion before its own, while the samplers hold.
-* The two levels below and the two above 0.215 V are 10.5 mV apart, not 10,
-* so that their codes round differently. The rounding alone then moves a
-* jump by under 0.85 LSB for gains of 1.06 to 1.11, where even steps reach
-* 1 LSB.
-.param d0 =  0.2000
-.param d1 = -0.2000
-.param d2 =  0.2105
-.param d3 = -0.2105
-.param d4 =  0.2200
-.param d5 = -0.2200
-.param d6 =  0.2305
-.param d7 = -0.2305
+.param d0 =  0.0225
+.param d1 = -0.0225
+.param d2 =  0.0360
+.param d3 = -0.0360
+.param d4 =  0.0230
+.param d5 = -0.0230
+.param d6 =  0.0365
+.param d7 = -0.0365
 .param edge = 1n
 .param move0 = {11.3*period}
 .param move1 = {25.3*period}
@@ -58,12 +58,14 @@ set wr_singlescale
 set wr_vecnames
 save v(src_p) v(src_n) v(xdut.smp) v(valid)
 +    v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+    v(xdut.dacp9) v(xdut.dacn9) v(xdut.dacp8) v(xdut.dacn8)
++    v(xdut.dacp9) v(xdut.dacn9) v(xdut.dacp8) v(xdut.dacn8) v(xdut.dacp7) v(xdut.dacn7)
++    v(xdut.dacp6) v(xdut.dacn6) v(xdut.dacp5) v(xdut.dacn5) v(xdut.dacp4) v(xdut.dacn4)
 +    v(vdd) i(vvdd) v(vref_src) i(vvref) i(vvddd)
 run
 wrdata converter.txt v(src_p) v(src_n) v(xdut.smp) v(valid)
 +    v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+    v(xdut.dacp9) v(xdut.dacn9) v(xdut.dacp8) v(xdut.dacn8)
++    v(xdut.dacp9) v(xdut.dacn9) v(xdut.dacp8) v(xdut.dacn8) v(xdut.dacp7) v(xdut.dacn7)
++    v(xdut.dacp6) v(xdut.dacn6) v(xdut.dacp5) v(xdut.dacn5) v(xdut.dacp4) v(xdut.dacn4)
 +    v(vdd) i(vvdd) v(vref_src) i(vvref) i(vvddd)
 .endc
 

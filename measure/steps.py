@@ -1,5 +1,5 @@
 # ==============================================================================
-# steps.py : code jumps at the second decision's thresholds
+# steps.py : code jumps at the sixth decision's thresholds
 # ==============================================================================
 
 import os
@@ -14,13 +14,16 @@ from measure.waveform import (MeasurementError, column, print_figure,
                               read_table, value_at)
 
 DECISION_LEAD = 5e-9                    # s before valid rises, while the plates still hold
+WATCHED       = 5                       # first decision with no redundancy behind it
+GROUPS        = range(9, 9 - WATCHED - 1, -1)   # b9 to b4, stepped after decisions 0 to 5
 
 
 def decisions(table, count):
-    """Decisions 0 and 1 of each conversion, from the driver inputs of b9 and b8.
+    """Decisions 0 to 5 of each conversion, from the driver inputs of b9 to b4.
 
-    The code cannot tell which way the second decision went, because the
-    groups after it correct it, so it is read where it was taken.
+    Decision k steps group b(9 - k) on the side that it found higher. The
+    code alone cannot tell which prefix led to it, because decisions 0 to 4
+    are corrected by the groups after them, so they are read where taken.
     """
     time = column(table, "time")
     supply = float(np.median(column(table, "v(vdd)")))
@@ -28,55 +31,54 @@ def decisions(table, count):
     found = []
     for number, edge in enumerate(edges, start=1):
         read = edge - DECISION_LEAD
-        pair = []
-        for group in (9, 8):
+        taken = []
+        for group in GROUPS:
             positive = logic_level(value_at(time, column(table, f"v(xdut.dacp{group})"), read), supply)
             negative = logic_level(value_at(time, column(table, f"v(xdut.dacn{group})"), read), supply)
             if positive == negative:
                 raise MeasurementError(f"conversion {number}: b{group} is driven on both sides or on neither")
-            pair.append(positive)
-        found.append(tuple(pair))
+            taken.append(positive)
+        found.append(tuple(taken))
     return found
 
 
 def threshold_jumps(inputs, codes, taken):
-    """Code jump in LSB at the second decision's threshold, one for each side.
+    """Code jump in LSB at decision 5's threshold, one for each side.
 
     One straight line through all the codes, with a step of its own where
-    each side's second decision goes high, is fitted by least squares. The
-    slope then comes from the 0.4 V between the two sides rather than from
-    the 10 mV inside one, so the rounding of the codes moves a jump by well
-    under a code.
+    each side's decision 5 goes high, is fitted by least squares. Within a
+    side decisions 0 to 4 must agree in every conversion, so that decision 5
+    compares every input there with one threshold.
     """
     inputs = np.asarray(inputs, dtype=float)
     codes = np.asarray(codes, dtype=float)
-    taken = [tuple(pair) for pair in taken]
-    if inputs.shape != codes.shape or inputs.size < 6 or len(taken) != inputs.size:
-        raise MeasurementError("threshold jumps need at least six inputs, codes and decisions")
+    taken = np.array([tuple(decided) for decided in taken], dtype=int)
+    if inputs.shape != codes.shape or inputs.size < 6 or taken.shape != (inputs.size, WATCHED + 1):
+        raise MeasurementError(f"threshold jumps need at least six inputs, codes and decisions 0 to {WATCHED}")
     if np.any(codes <= 0) or np.any(codes >= 2**BITS - 1):
         raise MeasurementError("a code is at the end of the range")
-    first = np.array([pair[0] for pair in taken])
-    second = np.array([pair[1] for pair in taken])
+    first = taken[:, 0]
+    watched = taken[:, WATCHED]
     if np.any(first != (inputs > 0)):
         raise MeasurementError("a first decision disagrees with the sign of its input")
 
     sides = {}
     for side, name in ((0, "negative"), (1, "positive")):
-        present = set(second[first == side])
-        if not present:
+        mine = first == side
+        if not np.any(mine):
             continue
-        if present != {0, 1}:
+        if len({tuple(prefix) for prefix in taken[mine, :WATCHED]}) != 1:
+            raise MeasurementError(f"decisions 0 to {WATCHED - 1} differ between the {name} side's conversions")
+        if set(watched[mine]) != {0, 1}:
             raise MeasurementError(f"the {name} side has no conversions either side of its threshold")
         sides[side] = name
-    if not sides:
-        raise MeasurementError("no conversion lies next to a second-decision threshold")
     if len(sides) < 2:
         raise MeasurementError("the codes of one side alone do not fix the slope")
 
     design = np.ones((inputs.size, 2 + len(sides)))
     design[:, 0] = inputs / LSB
     for column, side in enumerate(sides, start=2):
-        design[:, column] = (first == side) & (second == 1)
+        design[:, column] = (first == side) & (watched == 1)
     solution, _, rank, _ = np.linalg.lstsq(design, codes, rcond=None)
     if rank < design.shape[1]:
         raise MeasurementError("the inputs do not fix a slope, an offset and a jump on each side")
@@ -95,8 +97,8 @@ def main():
         return 1
 
     print_conversions(results)
-    for number, (first, second) in enumerate(taken, start=1):
-        print(f"conversion {number}: decisions 0 and 1 were {first} and {second}")
+    for number, decided in enumerate(taken, start=1):
+        print(f"conversion {number}: decisions 0 to {WATCHED} were {' '.join(map(str, decided))}")
     for side, jump in jumps.items():
         print(f"{side} threshold: jump {jump:+.3f} LSB")
     # Rounded, because a straight set of codes fits to within rounding noise

@@ -20,7 +20,7 @@ NAMES     = (["time", "v(src_p)", "v(src_n)", "v(xdut.smp)", "v(valid)"]
 
 def write_table(path, codes, inputs=INPUTS, drop_valid=None, vdd_current=-10e-6, vref_current=-4e-6,
                 mid_bit=None, vddd_current=-5e-6, decisions=None):
-    """A converter table; decisions, one (d0, d1) pair a conversion, adds the b9 and b8 driver inputs."""
+    """A converter table; decisions, one tuple (d0, d1, ...) a conversion, adds the b9, b8, ... driver inputs."""
     time = np.arange(0, len(codes) * PERIOD + 20e-9, STEP)
     slot = np.minimum((time // PERIOD).astype(int), len(codes) - 1)
     phase = time - slot * PERIOD
@@ -42,8 +42,9 @@ def write_table(path, codes, inputs=INPUTS, drop_valid=None, vdd_current=-10e-6,
     names = list(NAMES)
     if decisions is not None:
         held = (phase > 60e-9) & (phase < 199e-9)
-        for index, group in enumerate((9, 8)):
-            positive = np.array([pair[index] for pair in decisions])[slot]
+        for index in range(len(decisions[0])):
+            group = 9 - index
+            positive = np.array([taken[index] for taken in decisions])[slot]
             columns.append(np.where(held, positive * SUPPLY, 0.0))
             columns.append(np.where(held, (1 - positive) * SUPPLY, 0.0))
             names += [f"v(xdut.dacp{group})", f"v(xdut.dacn{group})"]
