@@ -73,11 +73,10 @@ plots: layout-plot
 convert: $(COSIM_LIB) layout
 	signoff sim signoff/mikrosar.toml converter --corner tt --samples 0
 
-# The measurement code's tests and the sequencer's logic tests.
+# The measurement code's tests and the sequencer's logic tests, on the
+# python3 first on PATH (tests/interpreter.sh installs pytest for it).
 test: $(COSIM_LIB)
-	python3 -m pytest --version > /dev/null 2>&1 || \
-	    python3 -m pip install -q --no-cache-dir --disable-pip-version-check pytest
-	python3 -m pytest -q tests
+	python=$$(sh tests/interpreter.sh) && $$python -m pytest -q tests
 
 # The whole sign-off, as CI runs it.
 signoff: $(COSIM_LIB) layout
