@@ -69,9 +69,14 @@ plots: layout-plot
 
 # One conversion run of the eight DC inputs at the typical corner, on the
 # schematics and the extracted comparator, through the sign-off command's
-# own simulation set-up.
+# own simulation set-up. signoff prints only the figures, so the inputs and
+# codes are shown from the post's own output in the run folder.
+CONVERT_DIR := $(BUILD_DIR)/convert
+
 convert: $(COSIM_LIB) layout
-	signoff sim signoff/mikrosar.toml converter --corner tt --samples 0
+	signoff sim signoff/mikrosar.toml converter --corner tt --samples 0 --out $(CONVERT_DIR)
+	@echo
+	@python3 -m measure.conversion_table $(CONVERT_DIR)/spec/converter/tt/post.log
 
 # The measurement code's tests and the sequencer's logic tests, on the
 # python3 first on PATH (tests/interpreter.sh installs pytest for it).
