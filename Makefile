@@ -8,8 +8,11 @@ COSIM_LIB := $(COSIM_DIR)/sar_cosim.so
 RTL       := rtl/sar_cosim.sv rtl/sar_sequencer.sv
 
 GDS_DIR   := $(BUILD_DIR)/gds
+
+# The kit where CI also looks for it, unless the machine names another
+PDK_ROOT     ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-export KLAYOUT_PATH
+export PDK_ROOT KLAYOUT_PATH
 
 .PHONY: all cosim layout layout-plot plots rules convert test signoff crossings midscale flow clean
 
