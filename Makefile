@@ -8,8 +8,11 @@ COSIM_LIB := $(COSIM_DIR)/sar_cosim.so
 RTL       := rtl/sar_cosim.sv rtl/sar_sequencer.sv
 
 GDS_DIR   := $(BUILD_DIR)/gds
+
+# The kit where CI also looks for it, unless the machine names another
+PDK_ROOT     ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-export KLAYOUT_PATH
+export PDK_ROOT KLAYOUT_PATH
 
 .PHONY: all cosim layout layout-plot plots rules convert test signoff crossings midscale flow clean
 
@@ -69,15 +72,19 @@ plots: layout-plot
 
 # One conversion run of the eight DC inputs at the typical corner, on the
 # schematics and the extracted comparator, through the sign-off command's
-# own simulation set-up.
-convert: $(COSIM_LIB) layout
-	signoff sim signoff/mikrosar.toml converter --corner tt --samples 0
+# own simulation set-up. signoff prints only the figures, so the inputs and
+# codes are shown from the post's own output in the run folder.
+CONVERT_DIR := $(BUILD_DIR)/convert
 
-# The measurement code's tests and the sequencer's logic tests.
+convert: $(COSIM_LIB) layout
+	signoff sim signoff/mikrosar.toml converter --corner tt --samples 0 --out $(CONVERT_DIR)
+	@echo
+	@python3 -m measure.conversion_table $(CONVERT_DIR)/spec/converter/tt/post.log
+
+# The measurement code's tests and the sequencer's logic tests, on the
+# python3 first on PATH (tests/interpreter.sh installs pytest for it).
 test: $(COSIM_LIB)
-	python3 -m pytest --version > /dev/null 2>&1 || \
-	    python3 -m pip install -q --no-cache-dir --disable-pip-version-check pytest
-	python3 -m pytest -q tests
+	python=$$(sh tests/interpreter.sh) && $$python -m pytest -q tests
 
 # The whole sign-off, as CI runs it.
 signoff: $(COSIM_LIB) layout
