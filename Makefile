@@ -103,20 +103,30 @@ crossings: $(COSIM_LIB) layout
 	    done; \
 	done; exit $$status
 
-# The converter's codes 1 LSB apart across each sample's own threshold of
+# The converter's codes 0.4 LSB apart across each sample's own threshold of
 # decision 0, at both slow corners with 5 mismatch samples, outside CI. One
 # log per corner goes to build/midscale/, and the figures are recorded in
-# doc/converter_midscale.md.
+# doc/converter_midscale.md. signoff prints no figures for a sample whose
+# post fails, which is exactly the sample with a missing code, so every
+# sample's own post log is printed as well. A sample without one fails.
 MIDSCALE_CORNERS := ss_hot ss_cold
 
 midscale: $(COSIM_LIB) layout
 	mkdir -p $(BUILD_DIR)/midscale
 	status=0; \
 	for corner in $(MIDSCALE_CORNERS); do \
-	    log=$(BUILD_DIR)/midscale/$$corner.log; \
+	    out=$(BUILD_DIR)/midscale/$$corner; log=$$out.log; \
 	    signoff sim signoff/mikrosar.toml converter_midscale --corner $$corner \
-	        --samples 5 -j 2 --out $(BUILD_DIR)/midscale/$$corner > $$log 2>&1 || status=1; \
+	        --samples 5 -j 4 --out $$out > $$log 2>&1 || status=1; \
 	    echo "=== $$corner"; grep -E "^converter_midscale " $$log; \
+	    found=0; \
+	    for post in $$out/spec/converter_midscale/*/post.log; do \
+	        [ -f $$post ] || continue; found=1; \
+	        run=$$(basename $$(dirname $$post)); \
+	        echo "$$run codes: $$(sed -n 's/.*: code //p' $$post | tr '\n' ' ')"; \
+	        echo "$$run figures: $$(grep ' = ' $$post | tr '\n' ' ')"; \
+	    done; \
+	    [ $$found = 1 ] || { echo "$$corner: no post log"; status=1; }; \
 	done; exit $$status
 
 # ------------------------------------------------------------------ sequencer flow

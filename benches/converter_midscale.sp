@@ -1,4 +1,4 @@
-mikrosar converter, DC inputs 1 LSB apart across the first decision's threshold
+mikrosar converter, DC inputs 0.4 LSB apart across the first decision's threshold
 * ==============================================================================
 * converter_midscale.sp : codes across the first decision's threshold
 * ==============================================================================
@@ -8,42 +8,81 @@ mikrosar converter, DC inputs 1 LSB apart across the first decision's threshold
 
 * ------------------------------------------------------------------ inputs
 * Every level is trial while ladder is 0, for the threshold search. With
-* ladder at 1 the nine levels run from centre - 4 to centre + 4 LSB, in an
-* order that keeps neighbouring inputs apart in time, so that a conversion
-* that remembers the one before it breaks the order of the codes.
+* ladder at 1 the 21 levels run from centre - 4 to centre + 4 LSB in steps
+* of 0.4 LSB, under half the converter's own LSB at any gain up to 1.25, so
+* a missing code cannot hide between two inputs. The order walks 8 steps at
+* a time, so that neighbouring inputs are never converted one after the
+* other and a conversion that remembers the one before it breaks the order
+* of the codes.
 .param lsb    = {1/1024}
 .param trial  = 0
 .param centre = 0
 .param ladder = 0
-.param d0 = {(trial + ladder*(centre + 0 - trial))*lsb}
-.param d1 = {(trial + ladder*(centre - 4 - trial))*lsb}
-.param d2 = {(trial + ladder*(centre + 4 - trial))*lsb}
-.param d3 = {(trial + ladder*(centre - 2 - trial))*lsb}
-.param d4 = {(trial + ladder*(centre + 2 - trial))*lsb}
-.param d5 = {(trial + ladder*(centre - 1 - trial))*lsb}
-.param d6 = {(trial + ladder*(centre + 3 - trial))*lsb}
-.param d7 = {(trial + ladder*(centre - 3 - trial))*lsb}
-.param d8 = {(trial + ladder*(centre + 1 - trial))*lsb}
+.param d0  = {(trial + ladder*(centre + 0.0 - trial))*lsb}
+.param d1  = {(trial + ladder*(centre + 3.2 - trial))*lsb}
+.param d2  = {(trial + ladder*(centre - 2.0 - trial))*lsb}
+.param d3  = {(trial + ladder*(centre + 1.2 - trial))*lsb}
+.param d4  = {(trial + ladder*(centre - 4.0 - trial))*lsb}
+.param d5  = {(trial + ladder*(centre - 0.8 - trial))*lsb}
+.param d6  = {(trial + ladder*(centre + 2.4 - trial))*lsb}
+.param d7  = {(trial + ladder*(centre - 2.8 - trial))*lsb}
+.param d8  = {(trial + ladder*(centre + 0.4 - trial))*lsb}
+.param d9  = {(trial + ladder*(centre + 3.6 - trial))*lsb}
+.param d10 = {(trial + ladder*(centre - 1.6 - trial))*lsb}
+.param d11 = {(trial + ladder*(centre + 1.6 - trial))*lsb}
+.param d12 = {(trial + ladder*(centre - 3.6 - trial))*lsb}
+.param d13 = {(trial + ladder*(centre - 0.4 - trial))*lsb}
+.param d14 = {(trial + ladder*(centre + 2.8 - trial))*lsb}
+.param d15 = {(trial + ladder*(centre - 2.4 - trial))*lsb}
+.param d16 = {(trial + ladder*(centre + 0.8 - trial))*lsb}
+.param d17 = {(trial + ladder*(centre + 4.0 - trial))*lsb}
+.param d18 = {(trial + ladder*(centre - 1.2 - trial))*lsb}
+.param d19 = {(trial + ladder*(centre + 2.0 - trial))*lsb}
+.param d20 = {(trial + ladder*(centre - 3.2 - trial))*lsb}
 .param edge = 1n
-.param move0 = {11.3*period}
-.param move1 = {25.3*period}
-.param move2 = {39.3*period}
-.param move3 = {53.3*period}
-.param move4 = {67.3*period}
-.param move5 = {81.3*period}
-.param move6 = {95.3*period}
-.param move7 = {109.3*period}
+.param move0  = {11.3*period}
+.param move1  = {25.3*period}
+.param move2  = {39.3*period}
+.param move3  = {53.3*period}
+.param move4  = {67.3*period}
+.param move5  = {81.3*period}
+.param move6  = {95.3*period}
+.param move7  = {109.3*period}
+.param move8  = {123.3*period}
+.param move9  = {137.3*period}
+.param move10 = {151.3*period}
+.param move11 = {165.3*period}
+.param move12 = {179.3*period}
+.param move13 = {193.3*period}
+.param move14 = {207.3*period}
+.param move15 = {221.3*period}
+.param move16 = {235.3*period}
+.param move17 = {249.3*period}
+.param move18 = {263.3*period}
+.param move19 = {277.3*period}
 
 vinp  src_p  0  pwl(0 {vcm+d0/2}
 +  {move0} {vcm+d0/2} {move0+edge} {vcm+d1/2}  {move1} {vcm+d1/2} {move1+edge} {vcm+d2/2}
 +  {move2} {vcm+d2/2} {move2+edge} {vcm+d3/2}  {move3} {vcm+d3/2} {move3+edge} {vcm+d4/2}
 +  {move4} {vcm+d4/2} {move4+edge} {vcm+d5/2}  {move5} {vcm+d5/2} {move5+edge} {vcm+d6/2}
-+  {move6} {vcm+d6/2} {move6+edge} {vcm+d7/2}  {move7} {vcm+d7/2} {move7+edge} {vcm+d8/2})
++  {move6} {vcm+d6/2} {move6+edge} {vcm+d7/2}  {move7} {vcm+d7/2} {move7+edge} {vcm+d8/2}
++  {move8} {vcm+d8/2} {move8+edge} {vcm+d9/2}  {move9} {vcm+d9/2} {move9+edge} {vcm+d10/2}
++  {move10} {vcm+d10/2} {move10+edge} {vcm+d11/2}  {move11} {vcm+d11/2} {move11+edge} {vcm+d12/2}
++  {move12} {vcm+d12/2} {move12+edge} {vcm+d13/2}  {move13} {vcm+d13/2} {move13+edge} {vcm+d14/2}
++  {move14} {vcm+d14/2} {move14+edge} {vcm+d15/2}  {move15} {vcm+d15/2} {move15+edge} {vcm+d16/2}
++  {move16} {vcm+d16/2} {move16+edge} {vcm+d17/2}  {move17} {vcm+d17/2} {move17+edge} {vcm+d18/2}
++  {move18} {vcm+d18/2} {move18+edge} {vcm+d19/2}  {move19} {vcm+d19/2} {move19+edge} {vcm+d20/2})
 vinn  src_n  0  pwl(0 {vcm-d0/2}
 +  {move0} {vcm-d0/2} {move0+edge} {vcm-d1/2}  {move1} {vcm-d1/2} {move1+edge} {vcm-d2/2}
 +  {move2} {vcm-d2/2} {move2+edge} {vcm-d3/2}  {move3} {vcm-d3/2} {move3+edge} {vcm-d4/2}
 +  {move4} {vcm-d4/2} {move4+edge} {vcm-d5/2}  {move5} {vcm-d5/2} {move5+edge} {vcm-d6/2}
-+  {move6} {vcm-d6/2} {move6+edge} {vcm-d7/2}  {move7} {vcm-d7/2} {move7+edge} {vcm-d8/2})
++  {move6} {vcm-d6/2} {move6+edge} {vcm-d7/2}  {move7} {vcm-d7/2} {move7+edge} {vcm-d8/2}
++  {move8} {vcm-d8/2} {move8+edge} {vcm-d9/2}  {move9} {vcm-d9/2} {move9+edge} {vcm-d10/2}
++  {move10} {vcm-d10/2} {move10+edge} {vcm-d11/2}  {move11} {vcm-d11/2} {move11+edge} {vcm-d12/2}
++  {move12} {vcm-d12/2} {move12+edge} {vcm-d13/2}  {move13} {vcm-d13/2} {move13+edge} {vcm-d14/2}
++  {move14} {vcm-d14/2} {move14+edge} {vcm-d15/2}  {move15} {vcm-d15/2} {move15+edge} {vcm-d16/2}
++  {move16} {vcm-d16/2} {move16+edge} {vcm-d17/2}  {move17} {vcm-d17/2} {move17+edge} {vcm-d18/2}
++  {move18} {vcm-d18/2} {move18+edge} {vcm-d19/2}  {move19} {vcm-d19/2} {move19+edge} {vcm-d20/2})
 
 * ------------------------------------------------------------------ run
 * The search halves a window of +/-25.6 LSB nine times, to 0.1 LSB. Each
@@ -90,14 +129,28 @@ alterparam centre = $&found
 alterparam ladder = 1
 reset
 
-* Nine conversions; the run stops after the last code (129 periods).
+* 21 conversions; the run stops a period after the last code is loaded,
+* at 14 periods a conversion plus 3 (297 periods). The plates, comparator
+* outputs and driver inputs go to a file of their own, which the post does
+* not read, so that a missing code can be traced to its decision.
 save v(src_p) v(src_n) v(xdut.smp) v(valid)
 +    v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 +    v(vdd) i(vvdd) v(vref_src) i(vvref) i(vvddd)
-tran 100p 1842.9n 0 1n uic
++    v(xdut.top_p) v(xdut.top_n) v(xdut.comp_clk) v(xdut.outp) v(xdut.outn)
++    v(xdut.dacp9) v(xdut.dacp8) v(xdut.dacp7) v(xdut.dacp6) v(xdut.dacp5)
++    v(xdut.dacp4) v(xdut.dacp3) v(xdut.dacp2) v(xdut.dacp1) v(xdut.dacp0)
++    v(xdut.dacn9) v(xdut.dacn8) v(xdut.dacn7) v(xdut.dacn6) v(xdut.dacn5)
++    v(xdut.dacn4) v(xdut.dacn3) v(xdut.dacn2) v(xdut.dacn1) v(xdut.dacn0)
+tran 100p 4242.9n 0 1n uic
 wrdata midscale.txt v(src_p) v(src_n) v(xdut.smp) v(valid)
 +    v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 +    v(vdd) i(vvdd) v(vref_src) i(vvref) i(vvddd)
+wrdata midscale_decisions.txt v(xdut.smp) v(xdut.top_p) v(xdut.top_n) v(xdut.comp_clk)
++    v(xdut.outp) v(xdut.outn)
++    v(xdut.dacp9) v(xdut.dacp8) v(xdut.dacp7) v(xdut.dacp6) v(xdut.dacp5)
++    v(xdut.dacp4) v(xdut.dacp3) v(xdut.dacp2) v(xdut.dacp1) v(xdut.dacp0)
++    v(xdut.dacn9) v(xdut.dacn8) v(xdut.dacn7) v(xdut.dacn6) v(xdut.dacn5)
++    v(xdut.dacn4) v(xdut.dacn3) v(xdut.dacn2) v(xdut.dacn1) v(xdut.dacn0)
 .endc
 
 .end

@@ -13,10 +13,11 @@ from measure.waveform import MeasurementError, print_figure, read_table
 
 SEARCH_FILE  = "midscale_search.txt"
 DATA_FILE    = "midscale.txt"
-CONVERSIONS  = 9
+CONVERSIONS  = 21
+SPACING      = 0.4                      # LSB between neighbouring inputs
 RESOLUTION   = 0.2                      # LSB, widest window the search may leave
-SPACING_TOL  = 0.05                     # LSB, on the 1 LSB between inputs
-CENTRE_TOL   = 0.25                     # LSB, inputs' centre against the threshold
+SPACING_TOL  = 0.02                     # LSB, on the spacing
+CENTRE_TOL   = 0.1                      # LSB, inputs' centre against the threshold
 
 
 # ------------------------------------------------------------------ threshold search
@@ -74,11 +75,17 @@ def code_steps(inputs, codes, centre):
 
     order = np.argsort(inputs)
     inputs, codes = inputs[order], codes[order]
-    if np.any(np.abs(np.diff(inputs) - 1.0) > SPACING_TOL):
-        raise MeasurementError("the inputs are not 1 LSB apart")
+    if np.any(np.abs(np.diff(inputs) - SPACING) > SPACING_TOL):
+        raise MeasurementError(f"the inputs are not {SPACING:g} LSB apart")
     if abs(np.mean(inputs) - centre) > CENTRE_TOL:
         raise MeasurementError(f"the inputs are centred {np.mean(inputs) - centre:+.3g} LSB off the threshold")
     return inputs - centre, codes, np.diff(codes)
+
+
+def missing_codes(codes):
+    """Codes absent between the lowest and the highest code of the ladder."""
+    codes = np.asarray(codes, dtype=int)
+    return int(codes.max() - codes.min() + 1 - np.unique(codes).size)
 
 
 def main():
@@ -93,8 +100,16 @@ def main():
         print_figure("threshold_lsb", centre)
         print_figure("max_step_codes", float(np.max(np.abs(steps))))
         print_figure("reversed_steps", float(np.count_nonzero(steps < 0)))
+        missing = missing_codes(codes)
+        print_figure("missing_codes", float(missing))
     except MeasurementError as error:
         print(f"midscale measurement failed: {error}", file=sys.stderr)
+        return 1
+
+    if missing:
+        absent = sorted(set(range(codes.min(), codes.max() + 1)) - set(codes.tolist()))
+        print(f"midscale: code {' '.join(map(str, absent))} missing between {codes.min()} and {codes.max()}",
+              file=sys.stderr)
         return 1
     return 0
 

@@ -11,9 +11,13 @@ from measurement_run import run_main
 from test_converter import write_table
 
 CENTRE  = 3.37                          # LSB, the sample's own threshold
-OFFSETS = np.arange(-4, 5)              # LSB from the threshold
-# the deck's order, neighbouring inputs apart in time
-ORDER   = [4, 0, 8, 2, 6, 3, 7, 1, 5]
+OFFSETS = np.round(np.arange(-10, 11) * 0.4, 1)     # LSB from the threshold
+# the deck's order, 8 steps at a time, neighbouring inputs apart in time
+ORDER   = [(10 + 8 * slot) % 21 for slot in range(21)]
+RISING  = list(range(21))
+FALLING = list(range(20, -1, -1))
+GAIN    = 1.075                         # the slow corners' gain error
+OFFSET  = -2.3                          # codes
 
 
 def search_lines(threshold=CENTRE, steps=9, low=-25.6, high=25.6):
@@ -35,6 +39,15 @@ def write_search(folder, lines=None):
 
 def ideal_codes(offsets=OFFSETS, centre=CENTRE):
     return [int(np.floor(centre + offset + 512)) for offset in offsets]
+
+
+def gain_codes(offsets=OFFSETS, centre=CENTRE, gain=GAIN):
+    return [int(np.floor(512 + OFFSET + gain * (centre + offset))) for offset in offsets]
+
+
+def remove_code(codes, missing, width=1):
+    """The codes of a converter in which code missing and the width - 1 above it never appear."""
+    return [code + width if code >= missing else code for code in codes]
 
 
 def write_run(folder, codes, order=ORDER, offsets=OFFSETS, centre=CENTRE):
@@ -69,39 +82,86 @@ def test_ideal_codes_step_by_one(tmp_path, monkeypatch, capsys):
     assert found["threshold_lsb"] == pytest.approx(CENTRE, abs=0.06)
     assert found["max_step_codes"] == 1
     assert found["reversed_steps"] == 0
+    assert found["missing_codes"] == 0
 
 
-@pytest.mark.parametrize("place", [0, 7], ids=["first", "last"])
-@pytest.mark.parametrize("jump, expected", [(1, 2), (2, 3)], ids=["skipped_code", "three_codes"])
-def test_planted_step_reads_whole(tmp_path, monkeypatch, capsys, place, jump, expected):
-    codes = ideal_codes()
-    codes = codes[:place + 1] + [code + jump for code in codes[place + 1:]]
+def test_gain_error_leaves_every_code(tmp_path, monkeypatch, capsys):
+    codes = gain_codes()
+    assert (codes[0], codes[-1]) == (509, 517)
     write_run(tmp_path, codes)
     status, found = run(tmp_path, monkeypatch, capsys)
     assert status == 0
-    assert found["max_step_codes"] == expected
+    assert found["missing_codes"] == 0
+    assert found["max_step_codes"] == 1
+
+
+@pytest.mark.parametrize("missing", [510, 513, 517], ids=["low", "middle", "high"])
+def test_removed_code_fails(tmp_path, monkeypatch, capsys, missing):
+    write_run(tmp_path, remove_code(gain_codes(), missing))
+    status, found = run(tmp_path, monkeypatch, capsys)
+    assert status != 0
+    assert found["missing_codes"] == 1
+    assert found["max_step_codes"] == 2
+
+
+def test_removed_code_is_named(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, remove_code(gain_codes(), 513))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert midscale.main() != 0
+    printed = capsys.readouterr()
+    assert "missing_codes = 1" in printed.out
+    assert "code 513 missing between 509 and 518" in printed.err
+
+
+@pytest.mark.parametrize("order", [ORDER, RISING, FALLING], ids=["interleaved", "rising", "falling"])
+@pytest.mark.parametrize("width", [1, 2], ids=["one_code", "two_codes"])
+def test_time_order_does_not_matter(tmp_path, monkeypatch, capsys, order, width):
+    write_run(tmp_path, remove_code(gain_codes(), 513, width), order=order)
+    status, found = run(tmp_path, monkeypatch, capsys)
+    assert status != 0
+    assert found["missing_codes"] == width
+    assert found["max_step_codes"] == width + 1
     assert found["reversed_steps"] == 0
 
 
-@pytest.mark.parametrize("order", [ORDER, list(range(9)), list(range(8, -1, -1))],
-                         ids=["interleaved", "rising", "falling"])
-def test_time_order_does_not_matter(tmp_path, monkeypatch, capsys, order):
-    codes = ideal_codes()
-    codes = codes[:3] + [code + 2 for code in codes[3:]]
-    write_run(tmp_path, codes, order=order)
+def test_two_code_gap_reads_two(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, remove_code(gain_codes(), 512, 2))
     status, found = run(tmp_path, monkeypatch, capsys)
-    assert status == 0
+    assert status != 0
+    assert found["missing_codes"] == 2
     assert found["max_step_codes"] == 3
+
+
+def test_missing_codes_counts_the_gap_only():
+    assert midscale.missing_codes([509, 509, 510, 512, 512, 515]) == 3
+    assert midscale.missing_codes([515, 512, 512, 510, 509, 509]) == 3
+    assert midscale.missing_codes([511, 511, 511]) == 0
+
+
+@pytest.mark.parametrize("place", [1, 19], ids=["low_end", "high_end"])
+@pytest.mark.parametrize("jump, expected", [(1, 2), (2, 3)], ids=["skipped_code", "three_codes"])
+def test_planted_step_reads_whole(tmp_path, monkeypatch, capsys, place, jump, expected):
+    codes = ideal_codes()
+    assert codes[place + 1] - codes[place] == 1
+    codes = codes[:place + 1] + [code + jump for code in codes[place + 1:]]
+    write_run(tmp_path, codes)
+    status, found = run(tmp_path, monkeypatch, capsys)
+    assert status != 0
+    assert found["max_step_codes"] == expected
+    assert found["missing_codes"] == jump
+    assert found["reversed_steps"] == 0
 
 
 def test_reversed_code_is_counted(tmp_path, monkeypatch, capsys):
     codes = ideal_codes()
-    codes[5], codes[6] = codes[6], codes[5]
+    assert (codes[6], codes[7]) == (513, 514)
+    codes[6], codes[7] = codes[7], codes[6]
     write_run(tmp_path, codes)
     status, found = run(tmp_path, monkeypatch, capsys)
     assert status == 0
     assert found["reversed_steps"] == 1
-    assert found["max_step_codes"] == 2
+    assert found["max_step_codes"] == 1
+    assert found["missing_codes"] == 0
 
 
 # ------------------------------------------------------------------ bad input
@@ -136,15 +196,20 @@ def test_damaged_search_fails_without_figures(tmp_path, monkeypatch, capsys, kin
     assert found == {}
 
 
-@pytest.mark.parametrize("kind", ["absent", "garbled", "short", "spacing", "off_centre", "end_code"])
+@pytest.mark.parametrize("kind", ["absent", "garbled", "short", "spacing", "half_spacing", "off_centre",
+                                  "half_step_off", "end_code"])
 def test_damaged_conversions_fail_without_figures(tmp_path, monkeypatch, capsys, kind):
     path = tmp_path / midscale.DATA_FILE
     if kind == "short":
-        write_run(tmp_path, ideal_codes()[:8], order=list(range(8)), offsets=OFFSETS[:8])
+        write_run(tmp_path, ideal_codes()[:20], order=RISING[:20], offsets=OFFSETS[:20])
     elif kind == "spacing":
         write_run(tmp_path, ideal_codes(OFFSETS * 2), offsets=OFFSETS * 2)
+    elif kind == "half_spacing":
+        write_run(tmp_path, ideal_codes(OFFSETS / 2), offsets=OFFSETS / 2)
     elif kind == "off_centre":
         write_run(tmp_path, ideal_codes(centre=CENTRE + 1), centre=CENTRE + 1)
+    elif kind == "half_step_off":
+        write_run(tmp_path, ideal_codes(centre=CENTRE - 0.2), centre=CENTRE - 0.2)
     elif kind == "end_code":
         codes = ideal_codes()
         codes[0] = 0
