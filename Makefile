@@ -110,6 +110,7 @@ crossings: $(COSIM_LIB) layout
 # post fails, which is exactly the sample with a missing code, so every
 # sample's own post log is printed as well. A sample without one fails.
 MIDSCALE_CORNERS := ss_hot ss_cold
+MIDSCALE_SAMPLES := 5
 
 midscale: $(COSIM_LIB) layout
 	mkdir -p $(BUILD_DIR)/midscale
@@ -117,16 +118,17 @@ midscale: $(COSIM_LIB) layout
 	for corner in $(MIDSCALE_CORNERS); do \
 	    out=$(BUILD_DIR)/midscale/$$corner; log=$$out.log; \
 	    signoff sim signoff/mikrosar.toml converter_midscale --corner $$corner \
-	        --samples 5 -j 4 --out $$out > $$log 2>&1 || status=1; \
+	        --samples $(MIDSCALE_SAMPLES) -j 4 --out $$out > $$log 2>&1 || status=1; \
 	    echo "=== $$corner"; grep -E "^converter_midscale " $$log; \
 	    found=0; \
 	    for post in $$out/spec/converter_midscale/*/post.log; do \
-	        [ -f $$post ] || continue; found=1; \
+	        [ -f $$post ] || continue; found=$$((found + 1)); \
 	        run=$$(basename $$(dirname $$post)); \
 	        echo "$$run codes: $$(sed -n 's/.*: code //p' $$post | tr '\n' ' ')"; \
 	        echo "$$run figures: $$(grep ' = ' $$post | tr '\n' ' ')"; \
 	    done; \
-	    [ $$found = 1 ] || { echo "$$corner: no post log"; status=1; }; \
+	    [ $$found = $(MIDSCALE_SAMPLES) ] || \
+	        { echo "$$corner: $$found post logs for $(MIDSCALE_SAMPLES) samples"; status=1; }; \
 	done; exit $$status
 
 # ------------------------------------------------------------------ sequencer flow
