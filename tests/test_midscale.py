@@ -16,7 +16,7 @@ OFFSETS = np.round(np.arange(-10, 11) * 0.4, 1)     # LSB from the threshold
 ORDER   = [(10 + 8 * slot) % 21 for slot in range(21)]
 RISING  = list(range(21))
 FALLING = list(range(20, -1, -1))
-GAIN    = 1.075                         # the slow corners' gain error
+GAIN    = 1.075                         # codes per LSB, as at the slow corners
 OFFSET  = -2.3                          # codes
 
 

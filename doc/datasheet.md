@@ -187,7 +187,7 @@ The eight DC inputs of the converter bench lie at ±0.064, ±0.192, ±0.320 and 
 
 ![Eight codes against the best-fit line](converter_codes.png)
 
-Outside CI, `make midscale` converts nine DC inputs 1 LSB apart across each mismatch sample's own threshold of decision 0, which the same deck first finds by bisection, at ss_hot and ss_cold with 5 samples (doc/converter_midscale.md, 2026-12-26, schematic with the extracted comparator). The thresholds lay between -4.85 and +7.35 LSB, the codes ran in order in all ten samples, and no step exceeded 2 codes. A step of 2 codes is expected at a gain error of 7.5 %.
+Outside CI, `make midscale` converts 21 DC inputs 0.4 LSB apart, from 4 LSB below to 4 LSB above each mismatch sample's own threshold of decision 0, which the same deck first finds by bisection, at ss_hot and ss_cold with 5 samples (doc/converter_midscale.md, `make midscale`, 2026-12-26, commit 112e953, schematic with the extracted comparator). The step is at most half the converter's own LSB, and the post fails on any missing code. The thresholds lay between -3.35 and +7.35 LSB, and all ten samples gave every code in order, with no step above 1 code.
 
 ## 9 Model
 
