@@ -11,10 +11,12 @@ sampler and array characterisation, held error, droop, group steps, kickback and
 .param vcm    = 0.75
 .param high   = 1.0
 .param low    = 0.5
+.param peak   = 0.965
+.param trough = 0.535
 .param slope  = 3.5e6
 .param lead   = 20n
 .param tail   = 1n
-.param stop   = {start + 17*frame + track + 11*period}
+.param stop   = {start + 21*frame + track + 11*period}
 
 * ------------------------------------------------------------------ supplies
 vvdd   vdd       0  {vdd}
@@ -32,6 +34,9 @@ rvref  vref_src  vref  10
 *   frames 16, 17    one input at high and the other at low, and the high
 *                    side's groups step with the comparator deciding between
 *                    them, so that its plate stays the higher one throughout
+*   frames 18 to 21  the high side's groups step from high over low (18, 19)
+*                    and from peak over trough (20, 21), with the comparator
+*                    cut off, for the droop of a plate that has stepped
 * The input only moves in the first ns of tracking, or along a ramp, so the
 * hold is free of input feedthrough.
 vsrc_p  src_p  0  pwl(
@@ -78,6 +83,14 @@ vsrc_p  src_p  0  pwl(
 + {start + 14*frame + 2n + 0.5n}    {high}
 + {start + 17*frame + 2n}           {high}
 + {start + 17*frame + 2n + 0.5n}    {low}
++ {start + 18*frame + 2n}           {low}
++ {start + 18*frame + 2n + 0.5n}    {high}
++ {start + 19*frame + 2n}           {high}
++ {start + 19*frame + 2n + 0.5n}    {low}
++ {start + 20*frame + 2n}           {low}
++ {start + 20*frame + 2n + 0.5n}    {peak}
++ {start + 21*frame + 2n}           {peak}
++ {start + 21*frame + 2n + 0.5n}    {trough}
 + )
 vsrc_n  src_n  0  pwl(
 + {0}                               {vcm}
@@ -125,6 +138,14 @@ vsrc_n  src_n  0  pwl(
 + {start + 16*frame + 2n + 0.5n}    {low}
 + {start + 17*frame + 2n}           {low}
 + {start + 17*frame + 2n + 0.5n}    {high}
++ {start + 18*frame + 2n}           {high}
++ {start + 18*frame + 2n + 0.5n}    {low}
++ {start + 19*frame + 2n}           {low}
++ {start + 19*frame + 2n + 0.5n}    {high}
++ {start + 20*frame + 2n}           {high}
++ {start + 20*frame + 2n + 0.5n}    {trough}
++ {start + 21*frame + 2n}           {trough}
++ {start + 21*frame + 2n + 0.5n}    {peak}
 + )
 
 rsrc_p  src_p  inp  100
@@ -149,73 +170,117 @@ xarr_n  top_n  botn9 botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0  vref
 * Group b of a side goes to ground 10 - b clock periods after that frame's
 * sampling edge, as after decisions 0 to 9, and every plate returns to vref
 * 11 periods after it, when tracking starts again. The p groups step in
-* frames 14 and 16, the n groups in frames 15 and 17.
+* the even frames from 14 to 20, the n groups in the odd ones.
 .param stepp = {start + 14*frame + track}
 .param stepn = {start + 15*frame + track}
 .param leadp = {start + 16*frame + track}
 .param leadn = {start + 17*frame + track}
+.param highp = {start + 18*frame + track}
+.param highn = {start + 19*frame + track}
+.param peakp = {start + 20*frame + track}
+.param peakn = {start + 21*frame + track}
 
 vdp9  dp9_src  0  pwl(0 0
 + {stepp + 1*period} 0 {stepp + 1*period + edge} {vdd} {stepp + 11*period} {vdd} {stepp + 11*period + edge} 0
-+ {leadp + 1*period} 0 {leadp + 1*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0)
++ {leadp + 1*period} 0 {leadp + 1*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0
++ {highp + 1*period} 0 {highp + 1*period + edge} {vdd} {highp + 11*period} {vdd} {highp + 11*period + edge} 0
++ {peakp + 1*period} 0 {peakp + 1*period + edge} {vdd} {peakp + 11*period} {vdd} {peakp + 11*period + edge} 0)
 vdp8  dp8_src  0  pwl(0 0
 + {stepp + 2*period} 0 {stepp + 2*period + edge} {vdd} {stepp + 11*period} {vdd} {stepp + 11*period + edge} 0
-+ {leadp + 2*period} 0 {leadp + 2*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0)
++ {leadp + 2*period} 0 {leadp + 2*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0
++ {highp + 2*period} 0 {highp + 2*period + edge} {vdd} {highp + 11*period} {vdd} {highp + 11*period + edge} 0
++ {peakp + 2*period} 0 {peakp + 2*period + edge} {vdd} {peakp + 11*period} {vdd} {peakp + 11*period + edge} 0)
 vdp7  dp7_src  0  pwl(0 0
 + {stepp + 3*period} 0 {stepp + 3*period + edge} {vdd} {stepp + 11*period} {vdd} {stepp + 11*period + edge} 0
-+ {leadp + 3*period} 0 {leadp + 3*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0)
++ {leadp + 3*period} 0 {leadp + 3*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0
++ {highp + 3*period} 0 {highp + 3*period + edge} {vdd} {highp + 11*period} {vdd} {highp + 11*period + edge} 0
++ {peakp + 3*period} 0 {peakp + 3*period + edge} {vdd} {peakp + 11*period} {vdd} {peakp + 11*period + edge} 0)
 vdp6  dp6_src  0  pwl(0 0
 + {stepp + 4*period} 0 {stepp + 4*period + edge} {vdd} {stepp + 11*period} {vdd} {stepp + 11*period + edge} 0
-+ {leadp + 4*period} 0 {leadp + 4*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0)
++ {leadp + 4*period} 0 {leadp + 4*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0
++ {highp + 4*period} 0 {highp + 4*period + edge} {vdd} {highp + 11*period} {vdd} {highp + 11*period + edge} 0
++ {peakp + 4*period} 0 {peakp + 4*period + edge} {vdd} {peakp + 11*period} {vdd} {peakp + 11*period + edge} 0)
 vdp5  dp5_src  0  pwl(0 0
 + {stepp + 5*period} 0 {stepp + 5*period + edge} {vdd} {stepp + 11*period} {vdd} {stepp + 11*period + edge} 0
-+ {leadp + 5*period} 0 {leadp + 5*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0)
++ {leadp + 5*period} 0 {leadp + 5*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0
++ {highp + 5*period} 0 {highp + 5*period + edge} {vdd} {highp + 11*period} {vdd} {highp + 11*period + edge} 0
++ {peakp + 5*period} 0 {peakp + 5*period + edge} {vdd} {peakp + 11*period} {vdd} {peakp + 11*period + edge} 0)
 vdp4  dp4_src  0  pwl(0 0
 + {stepp + 6*period} 0 {stepp + 6*period + edge} {vdd} {stepp + 11*period} {vdd} {stepp + 11*period + edge} 0
-+ {leadp + 6*period} 0 {leadp + 6*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0)
++ {leadp + 6*period} 0 {leadp + 6*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0
++ {highp + 6*period} 0 {highp + 6*period + edge} {vdd} {highp + 11*period} {vdd} {highp + 11*period + edge} 0
++ {peakp + 6*period} 0 {peakp + 6*period + edge} {vdd} {peakp + 11*period} {vdd} {peakp + 11*period + edge} 0)
 vdp3  dp3_src  0  pwl(0 0
 + {stepp + 7*period} 0 {stepp + 7*period + edge} {vdd} {stepp + 11*period} {vdd} {stepp + 11*period + edge} 0
-+ {leadp + 7*period} 0 {leadp + 7*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0)
++ {leadp + 7*period} 0 {leadp + 7*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0
++ {highp + 7*period} 0 {highp + 7*period + edge} {vdd} {highp + 11*period} {vdd} {highp + 11*period + edge} 0
++ {peakp + 7*period} 0 {peakp + 7*period + edge} {vdd} {peakp + 11*period} {vdd} {peakp + 11*period + edge} 0)
 vdp2  dp2_src  0  pwl(0 0
 + {stepp + 8*period} 0 {stepp + 8*period + edge} {vdd} {stepp + 11*period} {vdd} {stepp + 11*period + edge} 0
-+ {leadp + 8*period} 0 {leadp + 8*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0)
++ {leadp + 8*period} 0 {leadp + 8*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0
++ {highp + 8*period} 0 {highp + 8*period + edge} {vdd} {highp + 11*period} {vdd} {highp + 11*period + edge} 0
++ {peakp + 8*period} 0 {peakp + 8*period + edge} {vdd} {peakp + 11*period} {vdd} {peakp + 11*period + edge} 0)
 vdp1  dp1_src  0  pwl(0 0
 + {stepp + 9*period} 0 {stepp + 9*period + edge} {vdd} {stepp + 11*period} {vdd} {stepp + 11*period + edge} 0
-+ {leadp + 9*period} 0 {leadp + 9*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0)
++ {leadp + 9*period} 0 {leadp + 9*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0
++ {highp + 9*period} 0 {highp + 9*period + edge} {vdd} {highp + 11*period} {vdd} {highp + 11*period + edge} 0
++ {peakp + 9*period} 0 {peakp + 9*period + edge} {vdd} {peakp + 11*period} {vdd} {peakp + 11*period + edge} 0)
 vdp0  dp0_src  0  pwl(0 0
 + {stepp + 10*period} 0 {stepp + 10*period + edge} {vdd} {stepp + 11*period} {vdd} {stepp + 11*period + edge} 0
-+ {leadp + 10*period} 0 {leadp + 10*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0)
++ {leadp + 10*period} 0 {leadp + 10*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0
++ {highp + 10*period} 0 {highp + 10*period + edge} {vdd} {highp + 11*period} {vdd} {highp + 11*period + edge} 0
++ {peakp + 10*period} 0 {peakp + 10*period + edge} {vdd} {peakp + 11*period} {vdd} {peakp + 11*period + edge} 0)
 
 vdn9  dn9_src  0  pwl(0 0
 + {stepn + 1*period} 0 {stepn + 1*period + edge} {vdd} {stepn + 11*period} {vdd} {stepn + 11*period + edge} 0
-+ {leadn + 1*period} 0 {leadn + 1*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0)
++ {leadn + 1*period} 0 {leadn + 1*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0
++ {highn + 1*period} 0 {highn + 1*period + edge} {vdd} {highn + 11*period} {vdd} {highn + 11*period + edge} 0
++ {peakn + 1*period} 0 {peakn + 1*period + edge} {vdd} {peakn + 11*period} {vdd} {peakn + 11*period + edge} 0)
 vdn8  dn8_src  0  pwl(0 0
 + {stepn + 2*period} 0 {stepn + 2*period + edge} {vdd} {stepn + 11*period} {vdd} {stepn + 11*period + edge} 0
-+ {leadn + 2*period} 0 {leadn + 2*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0)
++ {leadn + 2*period} 0 {leadn + 2*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0
++ {highn + 2*period} 0 {highn + 2*period + edge} {vdd} {highn + 11*period} {vdd} {highn + 11*period + edge} 0
++ {peakn + 2*period} 0 {peakn + 2*period + edge} {vdd} {peakn + 11*period} {vdd} {peakn + 11*period + edge} 0)
 vdn7  dn7_src  0  pwl(0 0
 + {stepn + 3*period} 0 {stepn + 3*period + edge} {vdd} {stepn + 11*period} {vdd} {stepn + 11*period + edge} 0
-+ {leadn + 3*period} 0 {leadn + 3*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0)
++ {leadn + 3*period} 0 {leadn + 3*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0
++ {highn + 3*period} 0 {highn + 3*period + edge} {vdd} {highn + 11*period} {vdd} {highn + 11*period + edge} 0
++ {peakn + 3*period} 0 {peakn + 3*period + edge} {vdd} {peakn + 11*period} {vdd} {peakn + 11*period + edge} 0)
 vdn6  dn6_src  0  pwl(0 0
 + {stepn + 4*period} 0 {stepn + 4*period + edge} {vdd} {stepn + 11*period} {vdd} {stepn + 11*period + edge} 0
-+ {leadn + 4*period} 0 {leadn + 4*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0)
++ {leadn + 4*period} 0 {leadn + 4*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0
++ {highn + 4*period} 0 {highn + 4*period + edge} {vdd} {highn + 11*period} {vdd} {highn + 11*period + edge} 0
++ {peakn + 4*period} 0 {peakn + 4*period + edge} {vdd} {peakn + 11*period} {vdd} {peakn + 11*period + edge} 0)
 vdn5  dn5_src  0  pwl(0 0
 + {stepn + 5*period} 0 {stepn + 5*period + edge} {vdd} {stepn + 11*period} {vdd} {stepn + 11*period + edge} 0
-+ {leadn + 5*period} 0 {leadn + 5*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0)
++ {leadn + 5*period} 0 {leadn + 5*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0
++ {highn + 5*period} 0 {highn + 5*period + edge} {vdd} {highn + 11*period} {vdd} {highn + 11*period + edge} 0
++ {peakn + 5*period} 0 {peakn + 5*period + edge} {vdd} {peakn + 11*period} {vdd} {peakn + 11*period + edge} 0)
 vdn4  dn4_src  0  pwl(0 0
 + {stepn + 6*period} 0 {stepn + 6*period + edge} {vdd} {stepn + 11*period} {vdd} {stepn + 11*period + edge} 0
-+ {leadn + 6*period} 0 {leadn + 6*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0)
++ {leadn + 6*period} 0 {leadn + 6*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0
++ {highn + 6*period} 0 {highn + 6*period + edge} {vdd} {highn + 11*period} {vdd} {highn + 11*period + edge} 0
++ {peakn + 6*period} 0 {peakn + 6*period + edge} {vdd} {peakn + 11*period} {vdd} {peakn + 11*period + edge} 0)
 vdn3  dn3_src  0  pwl(0 0
 + {stepn + 7*period} 0 {stepn + 7*period + edge} {vdd} {stepn + 11*period} {vdd} {stepn + 11*period + edge} 0
-+ {leadn + 7*period} 0 {leadn + 7*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0)
++ {leadn + 7*period} 0 {leadn + 7*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0
++ {highn + 7*period} 0 {highn + 7*period + edge} {vdd} {highn + 11*period} {vdd} {highn + 11*period + edge} 0
++ {peakn + 7*period} 0 {peakn + 7*period + edge} {vdd} {peakn + 11*period} {vdd} {peakn + 11*period + edge} 0)
 vdn2  dn2_src  0  pwl(0 0
 + {stepn + 8*period} 0 {stepn + 8*period + edge} {vdd} {stepn + 11*period} {vdd} {stepn + 11*period + edge} 0
-+ {leadn + 8*period} 0 {leadn + 8*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0)
++ {leadn + 8*period} 0 {leadn + 8*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0
++ {highn + 8*period} 0 {highn + 8*period + edge} {vdd} {highn + 11*period} {vdd} {highn + 11*period + edge} 0
++ {peakn + 8*period} 0 {peakn + 8*period + edge} {vdd} {peakn + 11*period} {vdd} {peakn + 11*period + edge} 0)
 vdn1  dn1_src  0  pwl(0 0
 + {stepn + 9*period} 0 {stepn + 9*period + edge} {vdd} {stepn + 11*period} {vdd} {stepn + 11*period + edge} 0
-+ {leadn + 9*period} 0 {leadn + 9*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0)
++ {leadn + 9*period} 0 {leadn + 9*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0
++ {highn + 9*period} 0 {highn + 9*period + edge} {vdd} {highn + 11*period} {vdd} {highn + 11*period + edge} 0
++ {peakn + 9*period} 0 {peakn + 9*period + edge} {vdd} {peakn + 11*period} {vdd} {peakn + 11*period + edge} 0)
 vdn0  dn0_src  0  pwl(0 0
 + {stepn + 10*period} 0 {stepn + 10*period + edge} {vdd} {stepn + 11*period} {vdd} {stepn + 11*period + edge} 0
-+ {leadn + 10*period} 0 {leadn + 10*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0)
++ {leadn + 10*period} 0 {leadn + 10*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0
++ {highn + 10*period} 0 {highn + 10*period + edge} {vdd} {highn + 11*period} {vdd} {highn + 11*period + edge} 0
++ {peakn + 10*period} 0 {peakn + 10*period + edge} {vdd} {peakn + 11*period} {vdd} {peakn + 11*period + edge} 0)
 
 rdp9  dp9_src  dp9_in  50
 rdp8  dp8_src  dp8_in  50
@@ -286,7 +351,7 @@ xdrv_n1  dacn1  botn1  vref  0  dac_driver  fingers=1
 xdrv_n0  dacn0  botn0  vref  0  dac_driver  fingers=1
 
 * ------------------------------------------------------------------ comparator
-* Held in reset outside frames 16 and 17, so that it loads the plates as it
+* Held in reset in frames 1 to 15, so that it loads the plates as it
 * does between decisions. In those two frames it decides 11 times in the
 * low half of the clock, as in a conversion, so that the charge its input
 * pair takes from the plates as they step is in their readings.
@@ -294,7 +359,16 @@ vcclk_p    cclk_src  cclk_mid  pulse(0 {vdd} {leadp + 0.5*period} {edge} {edge} 
 vcclk_n    cclk_mid  0         pulse(0 {vdd} {leadn + 0.5*period} {edge} {edge} {period/2 - edge} {period} 11)
 rcclk      cclk_src  cclk_in   50
 xbuf_cclk  comp_clk  cclk_in  vddd  0  sg13g2_buf_4
-xcmp       top_p  top_n  comp_clk  outp  outn  vdd  0  comparator
+xcmp       cin_p  cin_n  comp_clk  outp  outn  vdd  0  comparator
+
+* From frame 18 on, ideal switches cut the comparator off the plates. In
+* reset its shared source node, left above a plate that has fallen, moves
+* both plates by about 1 mV/us at ff, 1.08 V, 125 C, which is kickback and
+* not the sampler's leakage. The cut comes in tracking and never closes.
+.model isolate sw vt={vdd/2} vh=0.1 ron=1m roff=1e15
+vconnect   connect  0      pwl(0 {vdd} {start + 18*frame} {vdd} {start + 18*frame + edge} 0)
+sconnect_p top_p    cin_p  connect  0  isolate
+sconnect_n top_n    cin_n  connect  0  isolate
 xbuf_cmp   cmp_p  outp  vddd  0  sg13g2_buf_1
 xbuf_cmpn  cmp_n  outn  vddd  0  sg13g2_buf_1
 
@@ -328,11 +402,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(src_p) v(src_n) v(top_p) v(top_n) v(sample_in) v(smp) v(vdd) v(comp_clk)
+save v(src_p) v(src_n) v(top_p) v(top_n) v(sample_in) v(smp) v(vdd) v(comp_clk) v(cclk_in)
 +    v(dacp9) v(dacp8) v(dacp7) v(dacp6) v(dacp5) v(dacp4) v(dacp3) v(dacp2) v(dacp1) v(dacp0)
 +    v(dacn9) v(dacn8) v(dacn7) v(dacn6) v(dacn5) v(dacn4) v(dacn3) v(dacn2) v(dacn1) v(dacn0)
 run
-wrdata characterise_plates.txt v(src_p) v(src_n) v(top_p) v(top_n) v(sample_in) v(smp) v(vdd) v(comp_clk)
+wrdata characterise_plates.txt v(src_p) v(src_n) v(top_p) v(top_n) v(sample_in) v(smp) v(vdd) v(comp_clk) v(cclk_in)
 +    v(dacp9) v(dacp8) v(dacp7) v(dacp6) v(dacp5) v(dacp4) v(dacp3) v(dacp2) v(dacp1) v(dacp0)
 +    v(dacn9) v(dacn8) v(dacn7) v(dacn6) v(dacn5) v(dacn4) v(dacn3) v(dacn2) v(dacn1) v(dacn0)
 

@@ -34,11 +34,13 @@ DELAY_INPUTS = (0.001, -0.001, 0.003, -0.003, 0.01, -0.01, 0.03, -0.03)
 
 # Plates deck: frame 0 settles, 1 to 13 hold DC levels and ramps, 14 and
 # 15 step the p and n groups, 16 and 17 step them again from the higher
-# plate with the comparator deciding.
-FRAMES       = 18
+# plate with the comparator deciding, and 18 to 21 step them from the
+# higher plate at two levels with the comparator cut off.
+FRAMES       = 22
 HELD_FRAMES  = range(1, 14)
 STEP_FRAMES  = {"p": 14, "n": 15}
 KICK_FRAMES  = {"p": 16, "n": 17}
+DROOP_FRAMES = {"p": (18, 20), "n": (19, 21)}
 GROUPS       = range(9, -1, -1)         # bit lines in the order they step
 DECISIONS    = 11                       # a conversion's decisions
 HOLD         = 11 * CLOCK               # s from the sampling edge to tracking
@@ -57,6 +59,8 @@ PEDESTAL_DEGREE = 3
 TAU_DEGREE      = 2
 DROOP_DEGREE    = 2
 
+TIMING_INCLUDE = "cells/sequencer_timing.sp"
+
 PARAMETER_NAMES = (
     ["vref"]
     + [f"step_{side}_{group}" for side in "pn" for group in range(10)]
@@ -64,10 +68,12 @@ PARAMETER_NAMES = (
     + [f"held_{side}_{order}" for side in "pn" for order in range(PEDESTAL_DEGREE + 1)]
     + [f"tau_{side}_{order}" for side in "pn" for order in range(TAU_DEGREE + 1)]
     + [f"droop_{side}_{order}" for side in "pn" for order in range(DROOP_DEGREE + 1)]
+    + [f"droop_step_{side}" for side in "pn"]
     + ["ktc_p", "ktc_n", "cm_high", "offset_high", "noise_high", "cm_low", "offset_low", "noise_low"]
     + [f"kick_{role}_{side}" for role in ("lead", "lag") for side in "pn"]
     + [f"delay_input_{index}" for index in range(4)]
     + [f"delay_{index}" for index in range(4)]
+    + ["clock_route", "clock_buffer"]
 )
 
 
@@ -280,14 +286,11 @@ def sampler_fits(samples):
     return held, tau, droop
 
 
-def group_steps(table, side):
-    """Settled fall of each group's step and its part left at the decision, b9 first."""
+def driver_edges(table, side, begin):
+    """Rising driver edge of each group in the frame sampled at begin, b9 first."""
     time = column(table, "time")
-    plate = column(table, f"v(top_{side})")
     half = 0.5 * float(np.median(column(table, "v(vdd)")))
-    begin = frame_edges(table)[STEP_FRAMES[side]]
     finish = begin + HOLD
-
     edges = []
     for group in GROUPS:
         rising = crossings(time, column(table, f"v(dac{side}{group})"), half, +1)
@@ -297,6 +300,16 @@ def group_steps(table, side):
         edges.append(float(rising[0]))
     if np.any(np.diff(edges) <= 0):
         raise MeasurementError(f"the {side} groups do not step in order from b9 to b0")
+    return edges
+
+
+def group_steps(table, side):
+    """Settled fall of each group's step and its part left at the decision, b9 first."""
+    time = column(table, "time")
+    plate = column(table, f"v(top_{side})")
+    begin = frame_edges(table)[STEP_FRAMES[side]]
+    finish = begin + HOLD
+    edges = driver_edges(table, side, begin)
 
     steps, settles = {}, {}
     bounds = [begin] + edges + [finish]
@@ -311,7 +324,96 @@ def group_steps(table, side):
     return steps, settles
 
 
-def kickback(table, side, steps, droop):
+def stepped_droop_samples(table, side):
+    """Level and droop rate from the first step on, one a droop frame of the side.
+
+    In each frame the side's input is the higher one and its groups step as
+    in a conversion. Once a step has settled the plate drifts in a straight
+    line until the next, and each line's slope is taken for the whole period
+    from its step to the next. The rate is the droop so summed from the
+    first step to decision 10, over that time.
+    """
+    other = "n" if side == "p" else "p"
+    time = column(table, "time")
+    plate = column(table, f"v(top_{side})")
+    sampling = frame_edges(table)
+    samples = []
+    for frame in DROOP_FRAMES[side]:
+        begin = sampling[frame]
+        levels = {}
+        for name in (side, other):
+            source = column(table, f"v(src_{name})")
+            levels[name] = value_at(time, source, begin)
+            drift = (value_at(time, source, begin + HOLD_STOP) - levels[name]) / HOLD_STOP
+            if abs(drift) > DC_SLOPE:
+                raise MeasurementError(f"input {name} moves during droop frame {frame}")
+        if levels[side] <= levels[other]:
+            raise MeasurementError(f"input {side} is not the higher one in droop frame {frame}")
+
+        edges = driver_edges(table, side, begin) + [begin + HOLD]
+        stop = begin + HOLD_STOP
+        droop = 0.0
+        for index in range(len(GROUPS)):
+            rate, _ = line_through(time, plate, edges[index] + SETTLED_FROM,
+                                   edges[index + 1] - STEP_GUARD)
+            droop += rate * (min(edges[index + 1], stop) - edges[index])
+        samples.append({"x": levels[side] - SIDE_LEVEL, "rate": droop / (stop - edges[0])})
+    return samples
+
+
+def stepped_droop(samples):
+    """One droop rate from the first step on, the mean over the side's droop frames.
+
+    The rate is taken as independent of level. At ff, 1.08 V, 125 C it was
+    2.4 mV/us from 1.0 V and 1.7 mV/us from 0.965 V, and 1.5 to 1.8 mV/us
+    with the groups stepped from 0.8 to 0.9 V, so a line through the two
+    levels would reach -2.7 mV/us at mid-scale, where the plates step too.
+    """
+    if len(samples) < 2:
+        raise MeasurementError(f"the stepped droop needs two droop frames, got {len(samples)}")
+    levels = [sample["x"] for sample in samples]
+    rates = [sample["rate"] for sample in samples]
+    if not all(math.isfinite(value) for value in levels + rates):
+        raise MeasurementError("a droop frame gave a value that is not finite")
+    if len(set(round(level, 4) for level in levels)) != len(levels):
+        raise MeasurementError("two droop frames hold the same level")
+    return float(np.mean(rates))
+
+
+def routed_clock_delay(text):
+    """Rise delay of the routed comp_clk output (s) from the sequencer's timing include."""
+    found = re.findall(r"^\.model\s+routed_comp_clk\s+d_buffer\s+rise_delay=(\S+?)n\s+fall_delay=\S+n\s*$",
+                       text, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasurementError(f"{TIMING_INCLUDE} gives comp_clk's rise delay {len(found)} times, "
+                               f"expected once")
+    try:
+        delay = float(found[0]) * 1e-9
+    except ValueError:
+        raise MeasurementError(f"comp_clk's rise delay {found[0]!r} is not a number") from None
+    if not 0 < delay < CLOCK / 2:
+        raise MeasurementError(f"comp_clk's routed delay of {delay * 1e9:.4f} ns is out of range")
+    return delay
+
+
+def clock_buffer_delay(table):
+    """Mean delay of the comparator's clock buffer, rising, over every clock of the plates deck."""
+    time = column(table, "time")
+    half = 0.5 * float(np.median(column(table, "v(vdd)")))
+    inputs = crossings(time, column(table, "v(cclk_in)"), half, +1)
+    outputs = crossings(time, column(table, "v(comp_clk)"), half, +1)
+    expected = DECISIONS * len(KICK_FRAMES)
+    if len(inputs) != expected or len(outputs) != expected:
+        raise MeasurementError(f"{len(inputs)} clock edges into the comparator's buffer and "
+                               f"{len(outputs)} out of it, expected {expected}")
+    delays = outputs - inputs
+    if np.any(delays <= 0) or np.any(delays > CLOCK / 2):
+        raise MeasurementError("a comparator clock edge leaves its buffer before it enters, "
+                               "or half a period late")
+    return float(np.mean(delays))
+
+
+def kickback(table, side, steps, droop, stepped):
     """Charge the comparator takes from both plates as the higher one steps.
 
     In the side's kick frame its plate stays the higher one while its groups
@@ -321,8 +423,10 @@ def kickback(table, side, steps, droop):
     plate, over decisions 1 to 10, because decision 0 also carries the
     charge of the first evaluation after tracking. The deck's decisions come
     7.1 ns after the driver edges, where a step has settled to a few uV, so
-    no settling residue is taken off. Returns (lead of this side, lag of the
-    other side), each a fall per volt of the higher plate's fall.
+    no settling residue is taken off. The stepping plate's droop is its
+    stepped rate and the other plate's its still rate. Returns (lead of this
+    side, lag of the other side), each a fall per volt of the higher plate's
+    fall.
     """
     other = "n" if side == "p" else "p"
     time = column(table, "time")
@@ -347,7 +451,7 @@ def kickback(table, side, steps, droop):
     for index in range(1, DECISIONS - 1):
         group = 9 - index
         span = decisions[index + 1] - decisions[index]
-        own_fall = own[index] - own[index + 1] + evaluate(droop[side], levels[side]) * span
+        own_fall = own[index] - own[index + 1] + stepped[side] * span
         other_fall = theirs[index] - theirs[index + 1] + evaluate(droop[other], levels[other]) * span
         falls.append(own[index] - own[index + 1])
         own_excess.append(own_fall - steps[side][group])
@@ -358,6 +462,24 @@ def kickback(table, side, steps, droop):
     weight = float(np.dot(falls, falls))
     return (float(np.dot(falls, own_excess)) / weight,
             float(np.dot(falls, other_excess)) / weight)
+
+
+def droop_by_last_decision(values, level, stepped=True):
+    """Droop of top_p less top_n at decision 10 (V), the p input at level and n mirrored.
+
+    The p plate droops at its still rate until its first step, one period
+    after sampling, and at its stepped rate from then on. The n plate stays
+    still. With stepped False the still rate runs on, as in a plate that
+    never steps.
+    """
+    x = level - SIDE_LEVEL
+    still_p = evaluate([values[f"droop_p_{order}"] for order in range(DROOP_DEGREE + 1)], x)
+    still_n = evaluate([values[f"droop_n_{order}"] for order in range(DROOP_DEGREE + 1)], -x)
+    if stepped:
+        droop_p = still_p * CLOCK + values["droop_step_p"] * (HOLD_STOP - CLOCK)
+    else:
+        droop_p = still_p * HOLD_STOP
+    return droop_p - still_n * HOLD_STOP
 
 
 # ------------------------------------------------------------------ parameter file
@@ -468,7 +590,7 @@ def characterise(folder, root="."):
                       render(read_bench(root, PLATES_DECK), header, netlist))
     table = read_table(os.path.join(folder, "characterise_plates.txt"))
     kelvin = setting["temperature"] + CELSIUS
-    steps, settles, droops = {}, {}, {}
+    steps, settles, droops, stepped, frames = {}, {}, {}, {}, {}
     for side in "pn":
         capacitance = echoed(output, f"plate_capacitance_{side}")
         if capacitance <= 0:
@@ -483,6 +605,9 @@ def characterise(folder, root="."):
         for order, value in enumerate(droop):
             values[f"droop_{side}_{order}"] = value
         droops[side] = droop
+        frames[side] = stepped_droop_samples(table, side)
+        stepped[side] = stepped_droop(frames[side])
+        values[f"droop_step_{side}"] = stepped[side]
 
         steps[side], settles[side] = group_steps(table, side)
         for group in GROUPS:
@@ -492,13 +617,16 @@ def characterise(folder, root="."):
             values[f"settle_{side}_{group}"] = settles[side][group]
 
     for side, other in (("p", "n"), ("n", "p")):
-        lead, lag = kickback(table, side, steps, droops)
+        lead, lag = kickback(table, side, steps, droops, stepped)
         values[f"kick_lead_{side}"] = lead
         values[f"kick_lag_{other}"] = lag
 
+    values["clock_route"] = routed_clock_delay(read_bench(root, TIMING_INCLUDE))
+    values["clock_buffer"] = clock_buffer_delay(table)
+
     details = {"integration_low_s": window_low[0], "hold_low_v": window_low[1],
                "integration_high_s": window_high[0], "hold_high_v": window_high[1],
-               "first_delay_s": first_delay,
+               "first_delay_s": first_delay, "droop_frames": frames,
                "plate_capacitance_p": echoed(output, "plate_capacitance_p"),
                "plate_capacitance_n": echoed(output, "plate_capacitance_n")}
     path = os.path.join(folder, PARAMETER_FILE)
@@ -512,6 +640,10 @@ def print_windows(details):
         print(f"first-stage integration at cm_{level} {details[f'integration_{level}_s'] * 1e9:.3f} ns, "
               f"held at {details[f'hold_{level}_v']:.3f} V for the noise estimate", file=sys.stderr)
     print(f"first decision, 1 mV at cm_high, {details['first_delay_s'] * 1e9:.3f} ns", file=sys.stderr)
+    for side, samples in details["droop_frames"].items():
+        for sample in samples:
+            print(f"stepped droop of the {side} plate from {sample['x'] + SIDE_LEVEL:.3f} V "
+                  f"{sample['rate'] * 1e-3:+.3f} mV/us", file=sys.stderr)
 
 
 def main():

@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 from measure import model_sim
-from measure.characterise import characterise, print_windows
+from measure.characterise import characterise, droop_by_last_decision, print_windows
+from measure.codes import LSB
 from measure.histogram import code_density
 from measure.spectrum import analyse
 from measure.waveform import MeasurementError, print_figure
@@ -75,6 +76,12 @@ def parameter_figures(values):
         figures[f"tau_square_{side}_ps"]      = values[f"tau_{side}_2"] * EDGE_X ** 2 * 1e12
         figures[f"kick_lead_{side}_pct"]      = values[f"kick_lead_{side}"] * 1e2
         figures[f"kick_lag_{side}_pct"]       = values[f"kick_lag_{side}"] * 1e2
+        figures[f"droop_step_{side}_mv_us"]   = values[f"droop_step_{side}"] * 1e-3
+    figures["droop_1000mv_lsb"]      = droop_by_last_decision(values, 1.0) / LSB
+    figures["droop_965mv_lsb"]       = droop_by_last_decision(values, 0.965) / LSB
+    figures["droop_still_965mv_lsb"] = droop_by_last_decision(values, 0.965, stepped=False) / LSB
+    figures["clock_route_ns"]        = values["clock_route"] * 1e9
+    figures["clock_buffer_ns"]       = values["clock_buffer"] * 1e9
     return figures
 
 

@@ -23,7 +23,7 @@ module mikrosar_model
     localparam real IdealVref     = 0.5;
     localparam real IdealDelay    = 100.0e-12;
     localparam real SmallestDrive = 1.0e-15;
-    localparam int  Names         = 81;
+    localparam int  Names         = 85;
     localparam int  P             = 0;
     localparam int  N             = 1;
 
@@ -56,6 +56,7 @@ module mikrosar_model
     real held_error  [2][4];
     real tau         [2][3];
     real droop       [2][3];
+    real droop_step  [2];
     real ktc         [2];
     real kick_lead   [2];
     real kick_lag    [2];
@@ -63,6 +64,8 @@ module mikrosar_model
     real cm_low,   offset_low,   noise_low;
     real delay_input [4];
     real delay       [4];
+    real clock_route;
+    real clock_buffer;
 
     bit     ideal;
     bit     noisy;
@@ -85,6 +88,7 @@ module mikrosar_model
             for (int k = 0; k < 4; k++) names[index++] = $sformatf("held_%s_%0d", sides[side], k);
             for (int k = 0; k < 3; k++) names[index++] = $sformatf("tau_%s_%0d", sides[side], k);
             for (int k = 0; k < 3; k++) names[index++] = $sformatf("droop_%s_%0d", sides[side], k);
+            names[index++] = $sformatf("droop_step_%s", sides[side]);
             names[index++] = $sformatf("ktc_%s", sides[side]);
             names[index++] = $sformatf("kick_lead_%s", sides[side]);
             names[index++] = $sformatf("kick_lag_%s", sides[side]);
@@ -97,6 +101,8 @@ module mikrosar_model
         names[index++] = "noise_low";
         for (int k = 0; k < 4; k++) names[index++] = $sformatf("delay_input_%0d", k);
         for (int k = 0; k < 4; k++) names[index++] = $sformatf("delay_%0d", k);
+        names[index++] = "clock_route";
+        names[index++] = "clock_buffer";
         if (index != Names)
             $fatal(1, "mikrosar_model: %0d parameter names listed, %0d expected", index, Names);
     endfunction
@@ -172,6 +178,7 @@ module mikrosar_model
             for (int k = 0; k < 4; k++) held_error[side][k] = value_of($sformatf("held_%s_%0d", sides[side], k));
             for (int k = 0; k < 3; k++) tau[side][k]        = value_of($sformatf("tau_%s_%0d", sides[side], k));
             for (int k = 0; k < 3; k++) droop[side][k]      = value_of($sformatf("droop_%s_%0d", sides[side], k));
+            droop_step[side] = value_of($sformatf("droop_step_%s", sides[side]));
             ktc[side]       = value_of($sformatf("ktc_%s", sides[side]));
             kick_lead[side] = value_of($sformatf("kick_lead_%s", sides[side]));
             kick_lag[side]  = value_of($sformatf("kick_lag_%s", sides[side]));
@@ -184,6 +191,8 @@ module mikrosar_model
         noise_low   = value_of("noise_low");
         for (int k = 0; k < 4; k++) delay_input[k] = value_of($sformatf("delay_input_%0d", k));
         for (int k = 0; k < 4; k++) delay[k]       = value_of($sformatf("delay_%0d", k));
+        clock_route  = value_of("clock_route");
+        clock_buffer = value_of("clock_buffer");
 
         if (vref <= 0.0)
             $fatal(1, "mikrosar_model: vref must be positive");
@@ -200,6 +209,8 @@ module mikrosar_model
             if (k > 0 && delay_input[k] <= delay_input[k - 1])
                 $fatal(1, "mikrosar_model: delay_input_0..3 must rise");
         end
+        if (clock_route < 0.0 || clock_buffer < 0.0)
+            $fatal(1, "mikrosar_model: clock_route and clock_buffer must not be negative");
     endtask
 
     // units of each bit line's group, b0 first
@@ -214,6 +225,7 @@ module mikrosar_model
         foreach (held_error[side, k]) held_error[side][k] = 0.0;
         foreach (tau[side, k])        tau[side][k]        = 0.0;
         foreach (droop[side, k])      droop[side][k]      = 0.0;
+        droop_step  = '{0.0, 0.0};
         ktc[P]      = 0.0;
         ktc[N]      = 0.0;
         kick_lead   = '{0.0, 0.0};
@@ -228,6 +240,8 @@ module mikrosar_model
             delay_input[k] = 10.0 ** (k - 6);
             delay[k]       = IdealDelay;
         end
+        clock_route  = 0.0;
+        clock_buffer = 0.0;
     endtask
 
     // Plate drop for every bit pattern, and the highest set bit of each,
@@ -301,6 +315,7 @@ module mikrosar_model
     // ------------------------------------------------------------------ sampler
 
     real sampled_at;
+    real stepped_at  [2];
     bit  hold_open   [2];
     real start_value [2];
     real start_time  [2];
@@ -378,6 +393,7 @@ module mikrosar_model
 
     always @(negedge sample) begin
         sampled_at     = now_seconds();
+        stepped_at     = '{-1.0, -1.0};
         first_decision = 1'b1;
         kicked         = '{0.0, 0.0};
         start_value[P] = inp;
@@ -403,20 +419,37 @@ module mikrosar_model
             step_waiting = 1'b1;
             step_side    = P;
             step_bit     = highest[dac_p & ~before_p];
+            if (stepped_at[P] < 0.0)
+                stepped_at[P] = now_seconds();
         end
         if ((dac_n & ~before_n) != 0) begin
             step_waiting = 1'b1;
             step_side    = N;
             step_bit     = highest[dac_n & ~before_n];
+            if (stepped_at[N] < 0.0)
+                stepped_at[N] = now_seconds();
         end
         before_p = dac_p;
         before_n = dac_n;
     end
 
-    function automatic real top_plate(input int side, input logic [9:0] bits, input real elapsed);
+    // A plate droops at its still rate, a polynomial of its level, until its
+    // side's first step, and at its stepped rate from then on. Once the plate
+    // is below its input, the leak of its own gate roughly matches that of
+    // the other side's replica, and the replica's leak from the plate stops.
+    function automatic real top_plate(input int side, input logic [9:0] bits, input real now);
         real plate;
+        real still;
+        real moved;
+        still = now - sampled_at;
+        moved = 0.0;
+        if (stepped_at[side] >= 0.0) begin
+            still = stepped_at[side] - sampled_at;
+            moved = now - stepped_at[side];
+        end
         plate = held[side] - drop[side][bits]
-              + polynomial3(droop[side][0], droop[side][1], droop[side][2], level[side]) * elapsed;
+              + polynomial3(droop[side][0], droop[side][1], droop[side][2], level[side]) * still
+              + droop_step[side] * moved;
         if (step_waiting && step_side == side)
             plate += settle[side][step_bit];
         return plate;
@@ -484,14 +517,14 @@ module mikrosar_model
     // The noise draw is an estimate from .noise of the first stage, since
     // ngspice gives no noise in a transient.
     always @(posedge comp_clk) begin
-        real elapsed;
+        real now;
         real common;
         if (hold_open[P]) hold_from_history(P);
         if (hold_open[N]) hold_from_history(N);
 
-        elapsed = now_seconds() - sampled_at;
-        top_p   = top_plate(P, dac_p, elapsed);
-        top_n   = top_plate(N, dac_n, elapsed);
+        now   = now_seconds();
+        top_p = top_plate(P, dac_p, now);
+        top_n = top_plate(N, dac_n, now);
         step_waiting = 1'b0;
         take_kickback(top_p, top_n);
 
@@ -505,13 +538,15 @@ module mikrosar_model
             decision_delay = 0.0;
 
         decision_number++;
-        decision_done <= #(decision_delay / Seconds) {decision_number[31:0], decision};
+        decision_done <= #((clock_route + clock_buffer + decision_delay) / Seconds)
+                         {decision_number[31:0], decision};
     end
 
-    // The sequencer captures cmp at the rising edge of clk, which on
-    // transistors comes a few hundred picoseconds before the comparator's
-    // own clock falls. A decision still pending at that edge is lost, and the
-    // SR latch keeps its last result for the sequencer.
+    // On transistors the comparator's clock arrives clock_route (the routed
+    // sequencer output) and clock_buffer (its boundary buffer) after the
+    // falling edge of clk, so each result is due that much later. The
+    // sequencer captures cmp at the next rising edge of clk. A decision still
+    // pending at that edge is lost, and the SR latch keeps its last result.
     always @(posedge clk)
         decision_number++;
 

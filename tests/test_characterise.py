@@ -29,6 +29,8 @@ STEPS    = {group: 0.93e-3 * units * (1 + 0.003 * group) for group, units in UNI
 SETTLING = 0.8e-9
 LEAD     = {"p": 0.0014, "n": 0.0019}
 LAG      = {"p": 0.0021, "n": 0.0025}
+STEPPED  = {"p": {1.0: 2.41e3, 0.965: 1.69e3}, "n": {1.0: 2.49e3, 0.965: 1.76e3}}
+BUFFER   = 85e-12
 
 
 def edge(time, start, low, high):
@@ -328,19 +330,31 @@ def kick_level(side, frame):
     return 1.0 if side == stepping else 0.5
 
 
-def plates_table(path, leave_out=None, overstep=0.0):
+def droop_levels(swap=False):
+    """Stepping side, its level and the other side's level in each droop frame."""
+    high, peak = (0.965, 1.0) if swap else (1.0, 0.965)
+    return {18: ("p", high), 19: ("n", high), 20: ("p", peak), 21: ("n", peak)}
+
+
+def plates_table(path, leave_out=None, overstep=0.0, swap=False, change=None):
     """Sampler frames and group steps with known pedestal, delay, droop, steps and kickback."""
-    time = np.arange(0, START + 17 * FRAME + 14 * CLOCK, 0.1e-9)
+    frames = ch.FRAMES
+    time = np.arange(0, START + (frames - 1) * FRAME + 14 * CLOCK, 0.1e-9)
     drive = np.zeros_like(time)
     clock = np.zeros_like(time)
+    buffered = np.zeros_like(time)
     columns = {"time": time}
-    instants = [START + frame * FRAME + 3 * CLOCK for frame in range(18)]
+    instants = [START + frame * FRAME + 3 * CLOCK for frame in range(frames)]
     for frame in ch.KICK_FRAMES.values():
         for decision in range(11):
             rise = instants[frame] + (decision + 0.5) * CLOCK
             clock += edge(time, rise - EDGE / 2, 0, SUPPLY) - edge(time, rise + CLOCK / 2, 0, SUPPLY)
+            buffered += (edge(time, rise - BUFFER - EDGE / 2, 0, SUPPLY)
+                         - edge(time, rise - BUFFER + CLOCK / 2, 0, SUPPLY))
     columns["v(comp_clk)"] = clock
-    for frame in range(18):
+    columns["v(cclk_in)"] = buffered
+    droops = droop_levels(swap)
+    for frame in range(frames):
         rise = START + frame * FRAME
         drive += edge(time, rise, 0, SUPPLY) - edge(time, instants[frame] - EDGE / 2, 0, SUPPLY)
     columns["v(sample_in)"] = drive
@@ -350,15 +364,18 @@ def plates_table(path, leave_out=None, overstep=0.0):
     for side, sign in (("p", 1), ("n", -1)):
         source = np.full_like(time, 0.75)
         plate = np.full_like(time, 0.75)
-        for frame in range(18):
+        for frame in range(frames):
             begin, instant = START + frame * FRAME, instants[frame]
             inside = (time >= begin) & (time < begin + FRAME)
             if frame < 14:
                 level, slope = 0.75 + sign * LEVELS[frame], sign * SLOPES[frame]
             elif frame < 16:
                 level, slope = 1.0, 0.0
-            else:
+            elif frame < 18:
                 level, slope = kick_level(side, frame), 0.0
+            else:
+                stepping, high = droops[frame]
+                level, slope = (high if side == stepping else 1.5 - high), 0.0
             source[inside] = level + slope * (time[inside] - instant)
             x = level - 0.75
             held = (level + np.polynomial.polynomial.polyval(x, PEDESTAL)
@@ -366,6 +383,17 @@ def plates_table(path, leave_out=None, overstep=0.0):
             hold = inside & (time >= instant)
             plate[inside] = source[inside]
             plate[hold] = held + np.polynomial.polynomial.polyval(x, DROOP) * (time[hold] - instant)
+            if frame in droops and droops[frame][0] == side:
+                # the still droop runs to the first step, the stepped rate after it
+                first = instant + CLOCK
+                moved = hold & (time >= first)
+                rate = STEPPED[side][level] if change is None else change(STEPPED[side][level])
+                plate[moved] = (held + np.polynomial.polynomial.polyval(x, DROOP) * CLOCK
+                                + rate * (time[moved] - first))
+                for group in ch.GROUPS:
+                    switched = instant + (10 - group) * CLOCK
+                    after = hold & (time >= switched)
+                    plate[after] -= STEPS[group] * (1 - np.exp(-(time[after] - switched) / (SETTLING / 4)))
             if frame == ch.STEP_FRAMES[side]:
                 for group in ch.GROUPS:
                     switched = instant + (10 - group) * CLOCK
@@ -387,7 +415,7 @@ def plates_table(path, leave_out=None, overstep=0.0):
         columns[f"v(top_{side})"] = plate
         for group in range(10):
             columns[f"v(dac{side}{group})"] = np.zeros_like(time)
-            for frame in (ch.STEP_FRAMES[side], ch.KICK_FRAMES[side]):
+            for frame in (ch.STEP_FRAMES[side], ch.KICK_FRAMES[side]) + ch.DROOP_FRAMES[side]:
                 switched = instants[frame] + (10 - group) * CLOCK
                 columns[f"v(dac{side}{group})"] += (edge(time, switched - EDGE / 2, 0, SUPPLY)
                                                     - edge(time, instants[frame] + 11 * CLOCK, 0, SUPPLY))
@@ -425,11 +453,13 @@ def test_group_steps_and_residuals_recovered(plates, side):
 
 
 def kickback_terms(table):
-    steps, droops = {}, {}
+    steps, droops, stepped = {}, {}, {}
     for side in "pn":
         droops[side] = ch.sampler_fits(ch.held_samples(table, side))[2]
         steps[side] = ch.group_steps(table, side)[0]
-    return {side: ch.kickback(table, side, steps, droops) for side in "pn"}
+        # the synthetic kick frames droop at the still rate of 1.0 V throughout
+        stepped[side] = float(np.polynomial.polynomial.polyval(0.25, DROOP))
+    return {side: ch.kickback(table, side, steps, droops, stepped) for side in "pn"}
 
 
 def test_kickback_recovered(plates):
@@ -453,6 +483,139 @@ def test_kickback_needs_higher_plate_and_clock(tmp_path):
     plates_table(path, leave_out="v(comp_clk)")
     with pytest.raises(MeasurementError):
         kickback_terms(read_table(str(path)))
+
+
+# ------------------------------------------------------------------ droop of a stepped plate
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_stepped_droop_recovered(plates, side):
+    samples = ch.stepped_droop_samples(plates, side)
+    found = {round(sample["x"] + 0.75, 3): sample["rate"] for sample in samples}
+    assert found == pytest.approx(STEPPED[side], rel=0.01)
+    mean = 0.5 * (STEPPED[side][1.0] + STEPPED[side][0.965])
+    assert ch.stepped_droop(samples) == pytest.approx(mean, rel=0.01)
+
+
+@pytest.mark.parametrize("change", [lambda rate: 2 * rate, lambda rate: -rate])
+def test_stepped_droop_catches_factor_and_sign(tmp_path, change):
+    path = tmp_path / "plates.txt"
+    plates_table(path, change=change)
+    rate = ch.stepped_droop(ch.stepped_droop_samples(read_table(str(path)), "p"))
+    expected = change(0.5 * (STEPPED["p"][1.0] + STEPPED["p"][0.965]))
+    assert rate == pytest.approx(expected, rel=0.01)
+
+
+def test_stepped_droop_in_either_order(tmp_path):
+    path = tmp_path / "swapped.txt"
+    plates_table(path, swap=True)
+    table = read_table(str(path))
+    for side in "pn":
+        samples = ch.stepped_droop_samples(table, side)
+        # the frame at 0.965 V now comes first
+        assert [round(sample["x"] + 0.75, 3) for sample in samples] == [0.965, 1.0]
+        found = {round(sample["x"] + 0.75, 3): sample["rate"] for sample in samples}
+        assert found == pytest.approx(STEPPED[side], rel=0.01)
+
+
+def test_stepped_droop_needs_two_levels():
+    with pytest.raises(MeasurementError):
+        ch.stepped_droop([{"x": 0.25, "rate": 2e3}])
+    with pytest.raises(MeasurementError):
+        ch.stepped_droop([{"x": 0.25, "rate": 2e3}, {"x": 0.25, "rate": 1e3}])
+    with pytest.raises(MeasurementError):
+        ch.stepped_droop([{"x": 0.25, "rate": 2e3}, {"x": 0.215, "rate": float("nan")}])
+
+
+def test_stepped_droop_missing_frame_fails(plates):
+    # the last droop frame is never sampled
+    table = dict(plates)
+    table["v(sample_in)"] = np.where(table["time"] > START + 20.5 * FRAME, SUPPLY, table["v(sample_in)"])
+    with pytest.raises(MeasurementError):
+        ch.stepped_droop_samples(table, "n")
+
+
+def test_stepped_droop_missing_step_fails(plates):
+    table = dict(plates)
+    inside = table["time"] > START + 20 * FRAME
+    table["v(dacp4)"] = np.where(inside, 0.0, table["v(dacp4)"])
+    with pytest.raises(MeasurementError):
+        ch.stepped_droop_samples(table, "p")
+
+
+def test_stepped_droop_garbled_frame_fails(plates):
+    # the stepping side's input below the other one
+    table = dict(plates)
+    inside = (table["time"] > START + 19 * FRAME) & (table["time"] < START + 20 * FRAME)
+    table["v(src_p)"] = np.where(inside, 1.0, table["v(src_p)"])
+    with pytest.raises(MeasurementError):
+        ch.stepped_droop_samples(table, "n")
+
+    # a plate reading that is not a number
+    table = dict(plates)
+    inside = (table["time"] > START + 20 * FRAME + 8 * CLOCK) & (table["time"] < START + 20 * FRAME + 9 * CLOCK)
+    table["v(top_p)"] = np.where(inside, np.nan, table["v(top_p)"])
+    with pytest.raises(MeasurementError):
+        ch.stepped_droop(ch.stepped_droop_samples(table, "p"))
+
+
+def test_droop_by_last_decision():
+    values = {f"droop_{side}_{order}": 0.0 for side in "pn" for order in range(3)}
+    values.update({"droop_p_0": -4e3, "droop_n_0": 3e3, "droop_step_p": 2e3, "droop_step_n": 0.0})
+    # p: -4 mV/us for a period, then +2 mV/us for 9.5 periods; n: +3 mV/us for 10.5 periods
+    expected = (-4e3 * CLOCK + 2e3 * 9.5 * CLOCK) - 3e3 * 10.5 * CLOCK
+    assert ch.droop_by_last_decision(values, 1.0) == pytest.approx(expected, rel=1e-9)
+    still = -4e3 * 10.5 * CLOCK - 3e3 * 10.5 * CLOCK
+    assert ch.droop_by_last_decision(values, 1.0, stepped=False) == pytest.approx(still, rel=1e-9)
+    # the level enters through the still polynomials, n taken at the mirror
+    values.update({"droop_p_1": 1e4, "droop_n_1": 2e4})
+    moved = (-4e3 + 1e4 * 0.25) * CLOCK + 2e3 * 9.5 * CLOCK - (3e3 - 2e4 * 0.25) * 10.5 * CLOCK
+    assert ch.droop_by_last_decision(values, 1.0) == pytest.approx(moved, rel=1e-9)
+
+
+# ------------------------------------------------------------------ comparator clock
+
+TIMING = """* Generated by flow/run.py (make flow, 2026-12-26); do not edit.
+.model routed_sample d_buffer rise_delay=0.8897n fall_delay=0.8895n
+.model routed_comp_clk d_buffer rise_delay=0.4163n fall_delay=0.4204n
+.model routed_dacp9 d_buffer rise_delay=0.8956n fall_delay=0.8792n
+"""
+
+
+def test_routed_clock_delay_is_the_rise():
+    assert ch.routed_clock_delay(TIMING) == pytest.approx(0.4163e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("text", [
+    TIMING.replace("routed_comp_clk", "routed_clk"),
+    TIMING + ".model routed_comp_clk d_buffer rise_delay=0.5n fall_delay=0.5n\n",
+    TIMING.replace("rise_delay=0.4163n", "rise_delay=0.41x3n"),
+    TIMING.replace("rise_delay=0.4163n", "rise_delay=9.4163n"),
+    ""])
+def test_routed_clock_delay_garbled_fails(text):
+    with pytest.raises(MeasurementError):
+        ch.routed_clock_delay(text)
+
+
+def test_project_timing_include_is_read():
+    delay = ch.routed_clock_delay((ROOT / ch.TIMING_INCLUDE).read_text())
+    assert 0.1e-9 < delay < 1e-9
+
+
+def test_clock_buffer_delay_recovered(plates):
+    # the 50 ps edges fall between the 0.1 ns time steps, hence the bound
+    assert ch.clock_buffer_delay(plates) == pytest.approx(BUFFER, abs=5e-12)
+
+
+def test_clock_buffer_missing_edge_fails(plates):
+    table = dict(plates)
+    inside = (table["time"] > START + 17 * FRAME + 5 * CLOCK) & (table["time"] < START + 17 * FRAME + 6 * CLOCK)
+    table["v(cclk_in)"] = np.where(inside, 0.0, table["v(cclk_in)"])
+    with pytest.raises(MeasurementError):
+        ch.clock_buffer_delay(table)
+    table = dict(plates)
+    del table["v(cclk_in)"]
+    with pytest.raises(MeasurementError):
+        ch.clock_buffer_delay(table)
 
 
 def test_plates_missing_vector_fails(tmp_path):

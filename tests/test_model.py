@@ -239,6 +239,24 @@ def test_late_decision_keeps_latch(binary, tmp_path):
     assert codes == [ideal_code(level) for level in levels]
 
 
+def test_clock_delay_shortens_the_deadline(binary, tmp_path):
+    # comp_clk reaches the comparator 1 ns after clk falls, so every decision
+    # must be done 1 ns sooner, and codes that the prompt table gives right
+    # now come out of the late-decision reference with the later deadline
+    levels = [0.2, -0.2993, 0.0843, -0.1486, 0.1665]
+    now = [reference_code(level, delay=slow_delay) for level in levels]
+    late = [reference_code(level, delay=lambda drive: slow_delay(drive) + 1e-9) for level in levels]
+    assert late[0] == now[0]
+    assert all(later != earlier for later, earlier in zip(late[1:], now[1:]))
+
+    clocked = dict(SLOW, clock_route=0.6e-9, clock_buffer=0.4e-9)
+    codes = model_sim.run_dc(binary, tmp_path, edited(tmp_path, clocked), levels)
+    assert codes == late
+
+    with pytest.raises(MeasurementError):
+        model_sim.run_dc(binary, tmp_path, edited(tmp_path, dict(SLOW, clock_route=-0.1e-9)), levels)
+
+
 def test_noise_is_seeded(binary, tmp_path):
     first = model_sim.run_dc(binary, tmp_path, PARAMS, [0.0005] * 40, seed=3, noise=True)
     again = model_sim.run_dc(binary, tmp_path, PARAMS, [0.0005] * 40, seed=3, noise=True)
