@@ -410,6 +410,8 @@ wrdata characterise_plates.txt v(src_p) v(src_n) v(top_p) v(top_n) v(sample_in) 
 +    v(dacp9) v(dacp8) v(dacp7) v(dacp6) v(dacp5) v(dacp4) v(dacp3) v(dacp2) v(dacp1) v(dacp0)
 +    v(dacn9) v(dacn8) v(dacn7) v(dacn6) v(dacn5) v(dacn4) v(dacn3) v(dacn2) v(dacn1) v(dacn0)
 
+* An AC run reads the switches as open, so both of their states conduct in it
+altermod isolate roff = 1m
 save i(vprobe_p) i(vprobe_n)
 alter rprobe_p resistance = 1m
 alter rprobe_n resistance = 1m

@@ -113,6 +113,16 @@ def test_plates_deck_tracks_with_its_parameter():
             assert f"xdrv_{side}{group}  dac{side}{group}  bot{side}{group}" in text
 
 
+def test_plates_deck_cuts_comparator_off_for_droop_only():
+    # the switches open once, at the first droop frame, and conduct again
+    # for the AC run, so the plate capacitance includes the comparator
+    text = (ROOT / ch.PLATES_DECK).read_text()
+    first = min(min(frames) for frames in ch.DROOP_FRAMES.values())
+    assert f"pwl(0 {{vdd}} {{start + {first}*frame}} {{vdd}} {{start + {first}*frame + edge}} 0)" in text
+    assert text.index("altermod isolate roff = 1m") < text.index("ac lin")
+    assert text.count("isolate") == 4
+
+
 def test_environment_must_name_header_and_netlist(monkeypatch):
     for name, value in (("SIGNOFF_HEADER", "/run/header.spice"), ("SIGNOFF_NETLIST", "/run/cells.spice"),
                         ("SIGNOFF_VREF", "0.5"), ("SIGNOFF_TEMP", "-40"), ("SIGNOFF_CORNER", "ss_cold")):
