@@ -363,7 +363,7 @@ xcmp       cin_p  cin_n  comp_clk  outp  outn  vdd  0  comparator
 
 * From frame 18 on, ideal switches cut the comparator off the plates. In
 * reset its shared source node, left above a plate that has fallen, moves
-* both plates by about 1 mV/us at ff, 1.08 V, 125 C, which is kickback and
+* both plates by 1 to 2 mV/us at ff, 1.08 V, 125 C, which is kickback and
 * not the sampler's leakage. The cut comes in tracking and never closes.
 .model isolate sw vt={vdd/2} vh=0.1 ron=1m roff=1e15
 vconnect   connect  0      pwl(0 {vdd} {start + 18*frame} {vdd} {start + 18*frame + edge} 0)

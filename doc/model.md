@@ -9,14 +9,16 @@ The model follows the converter's cycle of 14 clock periods. The plates track fo
 The sequencer's `sample`, `comp_clk`, `dac_p` and `dac_n` drive a behavioural front end:
 
 1. At the falling edge of `sample`, each side holds its input plus the sampler's held error. The error is the pedestal polynomial of the input level, less the tracking delay polynomial times the input's slope at that instant, plus a kT/C draw.
-2. The held plates droop at a rate that is a polynomial of the input level, applied over the time since sampling.
+2. Each held plate droops at its still rate, a polynomial of the input level, until its side's first group step, and at its stepped rate, one value a side, from then on.
 3. Each top plate falls by its side's measured step for the group as a `dac_p` or `dac_n` bit rises, and returns when the bit falls.
 4. At each rising edge of `comp_clk` (a falling edge of clk), the settling residue of the most recent step is added on the side that stepped, and both plates lose the charge that the comparator's input pair took from them since the last decision (the kickback, below). The comparator compares the top plates' difference against its offset, with a seeded Gaussian noise draw. The offset and the rms noise are each interpolated linearly in the plates' common mode between their values at cm_low (0.5 V) and cm_high (0.75 V), and held at those values outside.
-5. The result reaches `cmp` after the comparator's delay at that overdrive, interpolated in ln(input). The sequencer captures `cmp` at the next rising edge of clk. A decision that is not ready by that edge is lost, and `cmp` keeps the value that the SR latch held.
+5. The result reaches `cmp` after the comparator's clock delay (clock_route + clock_buffer) and its delay at that overdrive, interpolated in ln(input). The sequencer captures `cmp` at the next rising edge of clk. A decision that is not ready by that edge is lost, and `cmp` keeps the value that the SR latch held.
 
 The comparator noise is an estimate from .noise of the first stage over its integration time, because ngspice gives no device noise in a transient.
 
-The model's `comp_clk` has no path delay, so its comparator has the whole low half of clk to decide. On transistors the comparator's clock arrives about 0.5 ns after clk falls, through the sequencer's routed output and the boundary buffer, and the capture edge comes before the comparator resets. A decision that slow needs an input far below a microvolt, so the difference shows in no figure.
+The model's sequencer raises `comp_clk` at the falling edge of clk, while on transistors the comparator's clock arrives later, through the sequencer's routed output and the boundary buffer (sg13g2_buf_4). The model therefore makes each result due clock_route + clock_buffer + the comparator's delay after its `comp_clk` edge, so a decision has half a period less clock_route + clock_buffer before the capture edge. clock_route is the routed rise delay of comp_clk at the slow corner, taken from cells/sequencer_timing.sp (written by `make flow`) and used unchanged at every corner. clock_buffer is read at the run's own corner and sample.
+
+A plate held still near the top of the range sits above its input by the pedestal. It is then the source of its own signal pMOS and of the replica pMOS from the other side, both less than 0.1 V short of conduction at 1.08 V, and it loses charge at up to 3.3 mV/us at ff, 1.08 V, 125 C. Once the side's first group has stepped, the plate sits below its input. Its own gate then leaks charge in from the input, at about the rate at which the other plate gains charge through its replica, so the two plates drift together. The model switches from the still rate to the stepped rate at the first rising `dac_p` or `dac_n` bit of that side after the sampling instant.
 
 The kickback term follows the comparator's shared source node. In reset that node follows the higher top plate but cannot follow it down, so after every fall of the higher plate the next evaluation and reset take charge from both plates. The model keeps the highest plate of the previous decision and, at each decision, takes from each plate its coefficient times the fall of the highest plate since then. The plate that was the higher one at the previous decision uses its kick_lead coefficient and the other plate its kick_lag coefficient. The losses add up over a conversion and are cleared at the sampling instant. At ss_cold the characterisation gives 2.35e-3 for the lag and 1.46e-3 to 1.57e-3 for the lead coefficients (model_agreement at ss_cold, Model against transistors: attempts, section 4), so an input of 0.45 V leaves the trailing plate about 0.4 mV lower than the leading one by the last decision.
 
@@ -58,25 +60,32 @@ The names are listed in the following table.
 | settle_p_K, settle_n_K | part of that step not yet done when the comparator fires (V, positive while the plate is still above its settled level) |
 | held_p_0 to held_p_3, held_n_0 to held_n_3 | held error with a DC input, h0 + h1 x + h2 x^2 + h3 x^3 (V) |
 | tau_p_0 to tau_p_2, tau_n_0 to tau_n_2 | tracking delay t0 + t1 x + t2 x^2 (s); the held error adds minus the delay times the input's slope |
-| droop_p_0 to droop_p_2, droop_n_0 to droop_n_2 | droop rate of the held plate against x (V/s) |
+| droop_p_0 to droop_p_2, droop_n_0 to droop_n_2 | still rate, the droop rate of a held plate before its side's first step, against x (V/s) |
+| droop_step_p, droop_step_n | stepped rate, the droop rate of that side's plate from its first step on (V/s) |
 | ktc_p, ktc_n | rms sampled noise of each side (V) |
 | kick_lead_p, kick_lead_n | fall of that side's plate per volt of fall of the higher plate while that side was the higher one at the previous decision (V/V) |
 | kick_lag_p, kick_lag_n | fall of that side's plate per volt of fall of the higher plate while the other side was the higher one (V/V) |
 | cm_high, offset_high, noise_high | comparator offset (V) and input-referred rms noise (V, an estimate from .noise) at common mode cm_high |
 | cm_low, offset_low, noise_low | the same at common mode cm_low |
 | delay_input_K, delay_K (K = 0 to 3) | comparator delay (s) from its clk port to the SR latch output at input delay_input_K (V), rising |
+| clock_route | rise delay of the routed comp_clk output from the falling edge of clk (s), slow corner |
+| clock_buffer | rise delay of the comparator's clock buffer (s) |
 
 The comparator's `cmp` is high when the top plates' difference plus the noise draw is above the offset. tests/cases/model_params.txt is a hand-written example with ideal steps and no error.
 
-The `model` and `model_agreement` benches write the file with measure/characterise.py, from three decks run at the bench's corner and mismatch sample through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. A deck that fails, or a reading that cannot be taken, stops the bench. Every deck with a tracking window takes it from its parameter `track`, three clock periods. The decks are listed in the following table.
+The `model` and `model_agreement` benches write the file with measure/characterise.py, from three decks run at the bench's corner and mismatch sample through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and from cells/sequencer_timing.sp. A deck that fails, or a reading that cannot be taken, stops the bench. Every deck with a tracking window takes it from its parameter `track`, three clock periods. The decks are listed in the following table.
 
 | Deck | Names | Runs |
 |---|---|---|
 | benches/characterise_comparator.sp | offset_high, offset_low, delay_input_K, delay_K | bisection of the offset at 0.75 and 0.5 V; eight decisions of +/-1, 3, 10 and 30 mV past the offset at 0.5 V, the slower polarity of each taken; one 1 mV decision at 0.75 V that follows a decision at 0.5 V by a tracking window and a period, as decision 0 follows decision 10 |
 | benches/characterise_noise.sp | noise_high, noise_low | .noise of the first stage with its nodes held halfway through the integration of the 1 mV decision at 0.75 V and at 0.5 V, up to half the inverse integration time |
-| benches/characterise_plates.sp | step, settle, held, tau, droop, ktc, kick | both samplers on their arrays with the drivers, the boundary cells and the comparator as load; 13 frames of DC levels and ramps, one frame a side in which the ten groups step with the comparator in reset, and one a side in which they step from the higher plate while the comparator takes 11 decisions |
+| benches/characterise_plates.sp | step, settle, held, tau, droop, droop_step, ktc, kick, clock_buffer | both samplers on their arrays with the drivers, the boundary cells and the comparator as load; 13 frames of DC levels and ramps, one frame a side in which the ten groups step with the comparator in reset, one a side in which they step from the higher plate while the comparator takes 11 decisions, and two a side in which they step from the higher plate at 1.0 V over 0.5 V and at 0.965 V over 0.535 V with the comparator cut off |
 
-Each step is the difference of two lines fitted through the plate before and after the driver edge, and each settling residue is read 6 ns after that edge. The held error is read from a line through the plate from decision 0 to decision 10, and ktc is the square root of kT over the plate capacitance from an AC run.
+Each step is the difference of two lines fitted through the plate before and after the driver edge, and each settling residue is read 6 ns after that edge. The held error and the still rate are read from a line through the plate from decision 0 to decision 10, and ktc is the square root of kT over the plate capacitance from an AC run.
+
+The stepped rate is read in the four frames with the comparator cut off. In reset the comparator's shared source node, left above a plate that has fallen, moves both plates by 1 to 2 mV/us at ff, 1.08 V, 125 C, which belongs to the kickback terms and would hide the sampler's leakage, so ideal switches disconnect it from frame 18 on. In each frame a line is fitted through the stepping plate from 8 ns after each driver edge to 0.6 ns before the next, and its slope is taken for the whole period from that edge to the next. The droop so summed from the first step to decision 10, over that time, is the frame's rate, and droop_step is the mean of the side's two frames. One value serves every level. At ff, 1.08 V, 125 C the rate was +2.41 to +2.50 mV/us from 1.0 V and +1.69 to +1.76 mV/us from 0.965 V (model bench, section 6), and +1.49 to +1.78 mV/us in a hand run of the deck on nominal devices with three more p frames, stepped from 0.9, 0.85 and 0.8 V over 0.6, 0.65 and 0.7 V (2026-12-26). A line through the two fitted levels would reach -2.7 mV/us at mid-scale, where both plates step early in the conversion. The kickback fit takes the stepped rate off the stepping plate and the still rate off the other one.
+
+clock_buffer is the mean delay from the input of the comparator's clock buffer to the comparator's clk port, both rising through half the supply, over the 22 comparator clocks of the plates deck. The buffer has the same cell and wire load as in the converter, but its input edge comes from a 100 ps source through 50 ohm instead of the routed net.
 
 ## 4 Testbench and runner
 
@@ -137,7 +146,7 @@ The adder slip gives two failures for each forced decision 0 (the code against t
 
 ## 6 Results
 
-The figures in this section are figures of the model. Each run characterised the blocks at its own corner and mismatch sample, on the schematics with the extracted comparator, and fed the model with the result. The model figures come from `signoff sim signoff/mikrosar.toml model --corner CORNER --samples 5 -j 2`, which runs nominal devices and mismatch samples 1 to 5, and the agreement from `signoff sim signoff/mikrosar.toml model_agreement --corner CORNER --samples 0 -j 2`, all on 2026-12-26. ff_hot_low is the project's own corner at fast, 1.08 V and 125 C.
+The figures in this section are figures of the model. Each run characterised the blocks at its own corner and mismatch sample, on the schematics with the extracted comparator, and fed the model with the result. The model figures come from `signoff sim signoff/mikrosar.toml model --corner CORNER --samples 5 -j 2`, which runs nominal devices and mismatch samples 1 to 5, and the agreement from `signoff sim signoff/mikrosar.toml model_agreement --corner CORNER --samples 0 -j 2`, all on 2026-12-26. ff_hot_low is the project's own corner at fast, 1.08 V and 125 C. The tables below come from the model as it was before the stepped droop and the comparator's clock delay, and the runs with them are given at the end of this section.
 
 The model's SNDR (dB) is given in the following table, for a tone at -0.5 dBFS of each run's own range.
 
@@ -181,9 +190,42 @@ The lowest SNDR at every corner is sample 2's, with the third harmonic its large
 | ff_cold | 231 | 193 |
 | ff_hot_low | 425 | 342 |
 
-The estimate at 0.75 V is the larger because the first stage integrates for 0.26 ns there against 0.57 ns at 0.5 V (tt), so its noise bandwidth is wider. With noise_low in place of noise_high, the same tone at ss_hot reads 57.76 dB instead of 57.60 dB on nominal devices and 57.05 dB instead of 56.99 dB in sample 2 (runs of measure/model_sim.py on those parameter files), so the higher noise of the early decisions costs at most 0.15 dB. At ff_hot_low the SNDR row is met by 0.05 dB in sample 2. The comparator's noise sets it there, and the distortion stays at -64.9 to -70.1 dBc. The plates deck reads a droop of -3.3 mV/us on the p plate held at 0.99 V at that corner (0.49 mV over 150 ns), and its quadratic droop fit gives -2.3 mV/us there. The tone reaches 0.965 V a side.
+The estimate at 0.75 V is the larger because the first stage integrates for 0.26 ns there against 0.57 ns at 0.5 V (tt), so its noise bandwidth is wider. With noise_low in place of noise_high, the same tone at ss_hot reads 57.76 dB instead of 57.60 dB on nominal devices and 57.05 dB instead of 56.99 dB in sample 2 (runs of measure/model_sim.py on those parameter files), so the higher noise of the early decisions costs at most 0.15 dB. At ff_hot_low the SNDR row was met by 0.05 dB in sample 2, with the comparator's noise setting it and the distortion at -64.9 to -70.1 dBc. The plates deck reads a still rate of -3.3 mV/us on the p plate held at 0.99 V at that corner (0.49 mV over 150 ns), and its quadratic fit gives -2.3 mV/us there. The tone reaches 0.965 V a side.
 
 The model agrees with the transistors within 1 LSB (code_error_lsb = 1) at tt, ss_hot, ss_cold and ff_cold (Model against transistors: attempts, section 4). With the planted sampler fault applied to a copy of the tree, `signoff sim signoff/mikrosar.toml model --corner tt --samples 0 -j 2` read 45.87 dB against the 56 dB of sndr_nominal.
+
+The runs with the stepped droop and the comparator's clock delay were made with the same commands on 2026-12-26 at commit 0f88c28, and runs of the earlier model at fb83d21 the same day. Their SNDR (dB) is given in the following table.
+
+| Corner, commit | Nominal | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
+|---|---|---|---|---|---|---|
+| ff_hot_low, fb83d21 | 56.72 | 56.60 | 56.05 | 56.59 | 56.24 | 56.43 |
+| ff_hot_low, 0f88c28 | 56.77 | 56.62 | 55.98 | 56.55 | 56.16 | 56.60 |
+| ss_hot, fb83d21 | 57.60 | 57.54 | 56.99 | 57.52 | 57.24 | 57.55 |
+| ss_hot, 0f88c28 | 57.56 | 57.43 | 56.84 | 57.39 | 57.11 | 57.50 |
+
+The DNL (LSB) of the same runs is given in the following table. None of them has a missing code.
+
+| Corner, commit | Nominal | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
+|---|---|---|---|---|---|---|
+| ff_hot_low, fb83d21 | 0.60 | 0.65 | 0.75 | 0.70 | 0.60 | 0.70 |
+| ff_hot_low, 0f88c28 | 0.55 | 0.55 | 0.45 | 0.65 | 0.50 | 0.55 |
+| ss_hot, fb83d21 | 0.70 | 0.70 | 0.45 | 0.60 | 0.50 | 0.55 |
+| ss_hot, 0f88c28 | 0.60 | 0.50 | 0.40 | 0.60 | 0.45 | 0.50 |
+
+The sndr_ff_hot_low row is missed in sample 2, at 55.98 dB (doc/failures/model_sndr_ff_hot_low.md). Runs of measure/model_sim.py on that sample's parameter file, with one term exchanged at a time, separate the changes. The clock delay moves no code of the tone at either corner. The stepped droop with the earlier kickback coefficients reads 56.06 dB. The stepping plate's kickback coefficient, which the fit now reads with the stepped rate taken off, rises from 0.166 % to 0.248 % of the fall and costs 0.08 dB. At ss_hot the same coefficient of sample 2 moves from 0.147 % to 0.164 % and costs 0.005 dB, and the stepped droop costs 0.15 dB, with THD from -65.4 to -64.6 dBc. The earlier file with every droop term set to zero also reads 56.99 dB there, so the still rate over the whole conversion had left the SNDR as without droop.
+
+The droop figures of the model bench are given in the following table. Each is top_p less top_n at decision 10 (LSB), from the fitted rates, with the p input at the level and the n input mirrored about 0.75 V, over nominal devices and samples 1 to 5.
+
+| Figure | ff_hot_low | ss_hot |
+|---|---|---|
+| droop_step_p, droop_step_n (mV/us) | +2.05 to +2.13 | +0.90 |
+| droop_1000mv_lsb, stepped | -0.109 to -0.131 | -0.130 to -0.132 |
+| droop_965mv_lsb, stepped | -0.050 to -0.070 | -0.080 to -0.083 |
+| droop_still_965mv_lsb, still rate throughout | -0.614 to -0.629 | -0.211 to -0.219 |
+| clock_buffer (ns) | 0.092 to 0.097 | 0.130 to 0.137 |
+| clock_route (ns), slow corner | 0.416 | 0.416 |
+
+The agreement at ss_cold is unchanged, with the same eight codes on both sides and code_error_lsb = 1 (`signoff sim signoff/mikrosar.toml model_agreement --corner ss_cold --samples 0 -j 2`, 0f88c28 and fb83d21, 2026-12-26). Its clock_buffer is 0.134 ns on nominal devices, so the comparator's clock arrives 0.550 ns after clk falls in the model there.
 
 The CPU time of one run is given in the following table, with two runs sharing the machine's cores. The model figure is the mean of the six runs of each corner, and the agreement run includes the converter on transistors.
 
@@ -195,7 +237,7 @@ The CPU time of one run is given in the following table, with two runs sharing t
 | ff_cold | 175 | 338 |
 | ff_hot_low | 150 | not run |
 
-At tt a model run spent 44 s in the comparator deck, 1 s in the two noise runs, 83 s in the plates deck and 30 s in Icarus. In the whole sign-off run at c519e5f (clean clone, 2026-12-26, eight runs at a time) the 26 model runs took 101 s each on average and the 4 agreement runs 202 s, by the file times of their run folders, and a model run at tt alone (`signoff sim signoff/mikrosar.toml model --corner tt --samples 0 -j 1`, same machine) spent 31 s in the comparator deck, 1 s in the noise runs, 52 s in the plates deck and 22 s in Icarus. The plates deck of nine groups took 78 s in a hand run on the same machine beside 85 s for the present deck.
+At tt a model run spent 44 s in the comparator deck, 1 s in the two noise runs, 83 s in the plates deck and 30 s in Icarus. In the whole sign-off run at c519e5f (clean clone, 2026-12-26, eight runs at a time) the 26 model runs took 101 s each on average and the 4 agreement runs 202 s, by the file times of their run folders, and a model run at tt alone (`signoff sim signoff/mikrosar.toml model --corner tt --samples 0 -j 1`, same machine) spent 31 s in the comparator deck, 1 s in the noise runs, 52 s in the plates deck and 22 s in Icarus. The plates deck of nine groups took 78 s in a hand run on the same machine beside 85 s for the deck of ten groups. The four droop frames lengthened the plates deck at ss_cold on nominal devices from 48.5 s to 60.9 s of CPU time, in one hand run of each deck through the header and netlist of the model_agreement run (2026-12-26, decks of fb83d21 and 0f88c28, with other simulations sharing the machine).
 
 The hand-written example file (tests/cases/model_params.txt) gives 61.99 dB with +ideal and 59.95 dB with its own noise for a 0.4995 V tone, and 0.41 LSB of DNL and 0.27 LSB of INL over a 20000-conversion ramp across +/-0.52 V (runs of measure/model_sim.py, 2026-12-26).
 
