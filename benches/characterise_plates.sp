@@ -16,7 +16,7 @@ sampler and array characterisation, held error, droop, group steps, kickback and
 .param slope  = 3.5e6
 .param lead   = 20n
 .param tail   = 1n
-.param stop   = {start + 21*frame + track + 11*period}
+.param stop   = {start + 19*frame + track + 11*period}
 
 * ------------------------------------------------------------------ supplies
 vvdd   vdd       0  {vdd}
@@ -31,12 +31,13 @@ rvref  vref_src  vref  10
 *                    lead before the sampling edge and tail after it
 *   frames 14, 15    both inputs at high, then the p groups step (frame 14)
 *                    and the n groups (frame 15) one clock apart
-*   frames 16, 17    one input at high and the other at low, and the high
-*                    side's groups step with the comparator deciding between
-*                    them, so that its plate stays the higher one throughout
-*   frames 18 to 21  the high side's groups step from high over low (18, 19)
-*                    and from peak over trough (20, 21), with the comparator
-*                    cut off, for the droop of a plate that has stepped
+*   frames 16 to 19  one input at high and the other at low (16, 17), then
+*                    at peak and trough (18, 19), and the high side's groups
+*                    step with the comparator deciding between them, so that
+*                    its plate stays the higher one throughout, as in a
+*                    conversion of a large input. From peak only b9, b8 and
+*                    b7 step, because b6 would take the plate below trough,
+*                    and decisions 3 to 10 see the plate held
 * The input only moves in the first ns of tracking, or along a ramp, so the
 * hold is free of input feedthrough.
 vsrc_p  src_p  0  pwl(
@@ -84,13 +85,9 @@ vsrc_p  src_p  0  pwl(
 + {start + 17*frame + 2n}           {high}
 + {start + 17*frame + 2n + 0.5n}    {low}
 + {start + 18*frame + 2n}           {low}
-+ {start + 18*frame + 2n + 0.5n}    {high}
-+ {start + 19*frame + 2n}           {high}
-+ {start + 19*frame + 2n + 0.5n}    {low}
-+ {start + 20*frame + 2n}           {low}
-+ {start + 20*frame + 2n + 0.5n}    {peak}
-+ {start + 21*frame + 2n}           {peak}
-+ {start + 21*frame + 2n + 0.5n}    {trough}
++ {start + 18*frame + 2n + 0.5n}    {peak}
++ {start + 19*frame + 2n}           {peak}
++ {start + 19*frame + 2n + 0.5n}    {trough}
 + )
 vsrc_n  src_n  0  pwl(
 + {0}                               {vcm}
@@ -139,13 +136,9 @@ vsrc_n  src_n  0  pwl(
 + {start + 17*frame + 2n}           {low}
 + {start + 17*frame + 2n + 0.5n}    {high}
 + {start + 18*frame + 2n}           {high}
-+ {start + 18*frame + 2n + 0.5n}    {low}
-+ {start + 19*frame + 2n}           {low}
-+ {start + 19*frame + 2n + 0.5n}    {high}
-+ {start + 20*frame + 2n}           {high}
-+ {start + 20*frame + 2n + 0.5n}    {trough}
-+ {start + 21*frame + 2n}           {trough}
-+ {start + 21*frame + 2n + 0.5n}    {peak}
++ {start + 18*frame + 2n + 0.5n}    {trough}
++ {start + 19*frame + 2n}           {trough}
++ {start + 19*frame + 2n + 0.5n}    {peak}
 + )
 
 rsrc_p  src_p  inp  100
@@ -170,117 +163,82 @@ xarr_n  top_n  botn9 botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0  vref
 * Group b of a side goes to ground 10 - b clock periods after that frame's
 * sampling edge, as after decisions 0 to 9, and every plate returns to vref
 * 11 periods after it, when tracking starts again. The p groups step in
-* the even frames from 14 to 20, the n groups in the odd ones.
+* the even frames from 14 to 18, the n groups in the odd ones, and in
+* frames 18 and 19 only b9 to b7.
 .param stepp = {start + 14*frame + track}
 .param stepn = {start + 15*frame + track}
 .param leadp = {start + 16*frame + track}
 .param leadn = {start + 17*frame + track}
-.param highp = {start + 18*frame + track}
-.param highn = {start + 19*frame + track}
-.param peakp = {start + 20*frame + track}
-.param peakn = {start + 21*frame + track}
+.param peakp = {start + 18*frame + track}
+.param peakn = {start + 19*frame + track}
 
 vdp9  dp9_src  0  pwl(0 0
 + {stepp + 1*period} 0 {stepp + 1*period + edge} {vdd} {stepp + 11*period} {vdd} {stepp + 11*period + edge} 0
 + {leadp + 1*period} 0 {leadp + 1*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0
-+ {highp + 1*period} 0 {highp + 1*period + edge} {vdd} {highp + 11*period} {vdd} {highp + 11*period + edge} 0
 + {peakp + 1*period} 0 {peakp + 1*period + edge} {vdd} {peakp + 11*period} {vdd} {peakp + 11*period + edge} 0)
 vdp8  dp8_src  0  pwl(0 0
 + {stepp + 2*period} 0 {stepp + 2*period + edge} {vdd} {stepp + 11*period} {vdd} {stepp + 11*period + edge} 0
 + {leadp + 2*period} 0 {leadp + 2*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0
-+ {highp + 2*period} 0 {highp + 2*period + edge} {vdd} {highp + 11*period} {vdd} {highp + 11*period + edge} 0
 + {peakp + 2*period} 0 {peakp + 2*period + edge} {vdd} {peakp + 11*period} {vdd} {peakp + 11*period + edge} 0)
 vdp7  dp7_src  0  pwl(0 0
 + {stepp + 3*period} 0 {stepp + 3*period + edge} {vdd} {stepp + 11*period} {vdd} {stepp + 11*period + edge} 0
 + {leadp + 3*period} 0 {leadp + 3*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0
-+ {highp + 3*period} 0 {highp + 3*period + edge} {vdd} {highp + 11*period} {vdd} {highp + 11*period + edge} 0
 + {peakp + 3*period} 0 {peakp + 3*period + edge} {vdd} {peakp + 11*period} {vdd} {peakp + 11*period + edge} 0)
 vdp6  dp6_src  0  pwl(0 0
 + {stepp + 4*period} 0 {stepp + 4*period + edge} {vdd} {stepp + 11*period} {vdd} {stepp + 11*period + edge} 0
-+ {leadp + 4*period} 0 {leadp + 4*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0
-+ {highp + 4*period} 0 {highp + 4*period + edge} {vdd} {highp + 11*period} {vdd} {highp + 11*period + edge} 0
-+ {peakp + 4*period} 0 {peakp + 4*period + edge} {vdd} {peakp + 11*period} {vdd} {peakp + 11*period + edge} 0)
++ {leadp + 4*period} 0 {leadp + 4*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0)
 vdp5  dp5_src  0  pwl(0 0
 + {stepp + 5*period} 0 {stepp + 5*period + edge} {vdd} {stepp + 11*period} {vdd} {stepp + 11*period + edge} 0
-+ {leadp + 5*period} 0 {leadp + 5*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0
-+ {highp + 5*period} 0 {highp + 5*period + edge} {vdd} {highp + 11*period} {vdd} {highp + 11*period + edge} 0
-+ {peakp + 5*period} 0 {peakp + 5*period + edge} {vdd} {peakp + 11*period} {vdd} {peakp + 11*period + edge} 0)
++ {leadp + 5*period} 0 {leadp + 5*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0)
 vdp4  dp4_src  0  pwl(0 0
 + {stepp + 6*period} 0 {stepp + 6*period + edge} {vdd} {stepp + 11*period} {vdd} {stepp + 11*period + edge} 0
-+ {leadp + 6*period} 0 {leadp + 6*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0
-+ {highp + 6*period} 0 {highp + 6*period + edge} {vdd} {highp + 11*period} {vdd} {highp + 11*period + edge} 0
-+ {peakp + 6*period} 0 {peakp + 6*period + edge} {vdd} {peakp + 11*period} {vdd} {peakp + 11*period + edge} 0)
++ {leadp + 6*period} 0 {leadp + 6*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0)
 vdp3  dp3_src  0  pwl(0 0
 + {stepp + 7*period} 0 {stepp + 7*period + edge} {vdd} {stepp + 11*period} {vdd} {stepp + 11*period + edge} 0
-+ {leadp + 7*period} 0 {leadp + 7*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0
-+ {highp + 7*period} 0 {highp + 7*period + edge} {vdd} {highp + 11*period} {vdd} {highp + 11*period + edge} 0
-+ {peakp + 7*period} 0 {peakp + 7*period + edge} {vdd} {peakp + 11*period} {vdd} {peakp + 11*period + edge} 0)
++ {leadp + 7*period} 0 {leadp + 7*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0)
 vdp2  dp2_src  0  pwl(0 0
 + {stepp + 8*period} 0 {stepp + 8*period + edge} {vdd} {stepp + 11*period} {vdd} {stepp + 11*period + edge} 0
-+ {leadp + 8*period} 0 {leadp + 8*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0
-+ {highp + 8*period} 0 {highp + 8*period + edge} {vdd} {highp + 11*period} {vdd} {highp + 11*period + edge} 0
-+ {peakp + 8*period} 0 {peakp + 8*period + edge} {vdd} {peakp + 11*period} {vdd} {peakp + 11*period + edge} 0)
++ {leadp + 8*period} 0 {leadp + 8*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0)
 vdp1  dp1_src  0  pwl(0 0
 + {stepp + 9*period} 0 {stepp + 9*period + edge} {vdd} {stepp + 11*period} {vdd} {stepp + 11*period + edge} 0
-+ {leadp + 9*period} 0 {leadp + 9*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0
-+ {highp + 9*period} 0 {highp + 9*period + edge} {vdd} {highp + 11*period} {vdd} {highp + 11*period + edge} 0
-+ {peakp + 9*period} 0 {peakp + 9*period + edge} {vdd} {peakp + 11*period} {vdd} {peakp + 11*period + edge} 0)
++ {leadp + 9*period} 0 {leadp + 9*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0)
 vdp0  dp0_src  0  pwl(0 0
 + {stepp + 10*period} 0 {stepp + 10*period + edge} {vdd} {stepp + 11*period} {vdd} {stepp + 11*period + edge} 0
-+ {leadp + 10*period} 0 {leadp + 10*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0
-+ {highp + 10*period} 0 {highp + 10*period + edge} {vdd} {highp + 11*period} {vdd} {highp + 11*period + edge} 0
-+ {peakp + 10*period} 0 {peakp + 10*period + edge} {vdd} {peakp + 11*period} {vdd} {peakp + 11*period + edge} 0)
++ {leadp + 10*period} 0 {leadp + 10*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0)
 
 vdn9  dn9_src  0  pwl(0 0
 + {stepn + 1*period} 0 {stepn + 1*period + edge} {vdd} {stepn + 11*period} {vdd} {stepn + 11*period + edge} 0
 + {leadn + 1*period} 0 {leadn + 1*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0
-+ {highn + 1*period} 0 {highn + 1*period + edge} {vdd} {highn + 11*period} {vdd} {highn + 11*period + edge} 0
 + {peakn + 1*period} 0 {peakn + 1*period + edge} {vdd} {peakn + 11*period} {vdd} {peakn + 11*period + edge} 0)
 vdn8  dn8_src  0  pwl(0 0
 + {stepn + 2*period} 0 {stepn + 2*period + edge} {vdd} {stepn + 11*period} {vdd} {stepn + 11*period + edge} 0
 + {leadn + 2*period} 0 {leadn + 2*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0
-+ {highn + 2*period} 0 {highn + 2*period + edge} {vdd} {highn + 11*period} {vdd} {highn + 11*period + edge} 0
 + {peakn + 2*period} 0 {peakn + 2*period + edge} {vdd} {peakn + 11*period} {vdd} {peakn + 11*period + edge} 0)
 vdn7  dn7_src  0  pwl(0 0
 + {stepn + 3*period} 0 {stepn + 3*period + edge} {vdd} {stepn + 11*period} {vdd} {stepn + 11*period + edge} 0
 + {leadn + 3*period} 0 {leadn + 3*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0
-+ {highn + 3*period} 0 {highn + 3*period + edge} {vdd} {highn + 11*period} {vdd} {highn + 11*period + edge} 0
 + {peakn + 3*period} 0 {peakn + 3*period + edge} {vdd} {peakn + 11*period} {vdd} {peakn + 11*period + edge} 0)
 vdn6  dn6_src  0  pwl(0 0
 + {stepn + 4*period} 0 {stepn + 4*period + edge} {vdd} {stepn + 11*period} {vdd} {stepn + 11*period + edge} 0
-+ {leadn + 4*period} 0 {leadn + 4*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0
-+ {highn + 4*period} 0 {highn + 4*period + edge} {vdd} {highn + 11*period} {vdd} {highn + 11*period + edge} 0
-+ {peakn + 4*period} 0 {peakn + 4*period + edge} {vdd} {peakn + 11*period} {vdd} {peakn + 11*period + edge} 0)
++ {leadn + 4*period} 0 {leadn + 4*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0)
 vdn5  dn5_src  0  pwl(0 0
 + {stepn + 5*period} 0 {stepn + 5*period + edge} {vdd} {stepn + 11*period} {vdd} {stepn + 11*period + edge} 0
-+ {leadn + 5*period} 0 {leadn + 5*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0
-+ {highn + 5*period} 0 {highn + 5*period + edge} {vdd} {highn + 11*period} {vdd} {highn + 11*period + edge} 0
-+ {peakn + 5*period} 0 {peakn + 5*period + edge} {vdd} {peakn + 11*period} {vdd} {peakn + 11*period + edge} 0)
++ {leadn + 5*period} 0 {leadn + 5*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0)
 vdn4  dn4_src  0  pwl(0 0
 + {stepn + 6*period} 0 {stepn + 6*period + edge} {vdd} {stepn + 11*period} {vdd} {stepn + 11*period + edge} 0
-+ {leadn + 6*period} 0 {leadn + 6*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0
-+ {highn + 6*period} 0 {highn + 6*period + edge} {vdd} {highn + 11*period} {vdd} {highn + 11*period + edge} 0
-+ {peakn + 6*period} 0 {peakn + 6*period + edge} {vdd} {peakn + 11*period} {vdd} {peakn + 11*period + edge} 0)
++ {leadn + 6*period} 0 {leadn + 6*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0)
 vdn3  dn3_src  0  pwl(0 0
 + {stepn + 7*period} 0 {stepn + 7*period + edge} {vdd} {stepn + 11*period} {vdd} {stepn + 11*period + edge} 0
-+ {leadn + 7*period} 0 {leadn + 7*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0
-+ {highn + 7*period} 0 {highn + 7*period + edge} {vdd} {highn + 11*period} {vdd} {highn + 11*period + edge} 0
-+ {peakn + 7*period} 0 {peakn + 7*period + edge} {vdd} {peakn + 11*period} {vdd} {peakn + 11*period + edge} 0)
++ {leadn + 7*period} 0 {leadn + 7*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0)
 vdn2  dn2_src  0  pwl(0 0
 + {stepn + 8*period} 0 {stepn + 8*period + edge} {vdd} {stepn + 11*period} {vdd} {stepn + 11*period + edge} 0
-+ {leadn + 8*period} 0 {leadn + 8*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0
-+ {highn + 8*period} 0 {highn + 8*period + edge} {vdd} {highn + 11*period} {vdd} {highn + 11*period + edge} 0
-+ {peakn + 8*period} 0 {peakn + 8*period + edge} {vdd} {peakn + 11*period} {vdd} {peakn + 11*period + edge} 0)
++ {leadn + 8*period} 0 {leadn + 8*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0)
 vdn1  dn1_src  0  pwl(0 0
 + {stepn + 9*period} 0 {stepn + 9*period + edge} {vdd} {stepn + 11*period} {vdd} {stepn + 11*period + edge} 0
-+ {leadn + 9*period} 0 {leadn + 9*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0
-+ {highn + 9*period} 0 {highn + 9*period + edge} {vdd} {highn + 11*period} {vdd} {highn + 11*period + edge} 0
-+ {peakn + 9*period} 0 {peakn + 9*period + edge} {vdd} {peakn + 11*period} {vdd} {peakn + 11*period + edge} 0)
++ {leadn + 9*period} 0 {leadn + 9*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0)
 vdn0  dn0_src  0  pwl(0 0
 + {stepn + 10*period} 0 {stepn + 10*period + edge} {vdd} {stepn + 11*period} {vdd} {stepn + 11*period + edge} 0
-+ {leadn + 10*period} 0 {leadn + 10*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0
-+ {highn + 10*period} 0 {highn + 10*period + edge} {vdd} {highn + 11*period} {vdd} {highn + 11*period + edge} 0
-+ {peakn + 10*period} 0 {peakn + 10*period + edge} {vdd} {peakn + 11*period} {vdd} {peakn + 11*period + edge} 0)
++ {leadn + 10*period} 0 {leadn + 10*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0)
 
 rdp9  dp9_src  dp9_in  50
 rdp8  dp8_src  dp8_in  50
@@ -352,23 +310,16 @@ xdrv_n0  dacn0  botn0  vref  0  dac_driver  fingers=1
 
 * ------------------------------------------------------------------ comparator
 * Held in reset in frames 1 to 15, so that it loads the plates as it
-* does between decisions. In those two frames it decides 11 times in the
+* does between decisions. In frames 16 to 19 it decides 11 times in the
 * low half of the clock, as in a conversion, so that the charge its input
 * pair takes from the plates as they step is in their readings.
-vcclk_p    cclk_src  cclk_mid  pulse(0 {vdd} {leadp + 0.5*period} {edge} {edge} {period/2 - edge} {period} 11)
-vcclk_n    cclk_mid  0         pulse(0 {vdd} {leadn + 0.5*period} {edge} {edge} {period/2 - edge} {period} 11)
+vcclk_p    cclk_src  cclk_1  pulse(0 {vdd} {leadp + 0.5*period} {edge} {edge} {period/2 - edge} {period} 11)
+vcclk_n    cclk_1    cclk_2  pulse(0 {vdd} {leadn + 0.5*period} {edge} {edge} {period/2 - edge} {period} 11)
+vcclk_hp   cclk_2    cclk_3  pulse(0 {vdd} {peakp + 0.5*period} {edge} {edge} {period/2 - edge} {period} 11)
+vcclk_hn   cclk_3    0       pulse(0 {vdd} {peakn + 0.5*period} {edge} {edge} {period/2 - edge} {period} 11)
 rcclk      cclk_src  cclk_in   50
 xbuf_cclk  comp_clk  cclk_in  vddd  0  sg13g2_buf_4
-xcmp       cin_p  cin_n  comp_clk  outp  outn  vdd  0  comparator
-
-* From frame 18 on, ideal switches cut the comparator off the plates. In
-* reset its shared source node, left above a plate that has fallen, moves
-* both plates by 1 to 2 mV/us at ff, 1.08 V, 125 C, which is kickback and
-* not the sampler's leakage. The cut comes in tracking and never closes.
-.model isolate sw vt={vdd/2} vh=0.1 ron=1m roff=1e15
-vconnect   connect  0      pwl(0 {vdd} {start + 18*frame} {vdd} {start + 18*frame + edge} 0)
-sconnect_p top_p    cin_p  connect  0  isolate
-sconnect_n top_n    cin_n  connect  0  isolate
+xcmp       top_p  top_n  comp_clk  outp  outn  vdd  0  comparator
 xbuf_cmp   cmp_p  outp  vddd  0  sg13g2_buf_1
 xbuf_cmpn  cmp_n  outn  vddd  0  sg13g2_buf_1
 
@@ -410,8 +361,6 @@ wrdata characterise_plates.txt v(src_p) v(src_n) v(top_p) v(top_n) v(sample_in) 
 +    v(dacp9) v(dacp8) v(dacp7) v(dacp6) v(dacp5) v(dacp4) v(dacp3) v(dacp2) v(dacp1) v(dacp0)
 +    v(dacn9) v(dacn8) v(dacn7) v(dacn6) v(dacn5) v(dacn4) v(dacn3) v(dacn2) v(dacn1) v(dacn0)
 
-* An AC run reads the switches as open, so both of their states conduct in it
-altermod isolate roff = 1m
 save i(vprobe_p) i(vprobe_n)
 alter rprobe_p resistance = 1m
 alter rprobe_n resistance = 1m

@@ -36,11 +36,10 @@ DELAY_INPUTS = (0.001, -0.001, 0.003, -0.003, 0.01, -0.01, 0.03, -0.03)
 # 15 step the p and n groups, 16 and 17 step them again from the higher
 # plate with the comparator deciding, and 18 to 21 step them from the
 # higher plate at two levels with the comparator cut off.
-FRAMES       = 22
+FRAMES       = 20
 HELD_FRAMES  = range(1, 14)
 STEP_FRAMES  = {"p": 14, "n": 15}
-KICK_FRAMES  = {"p": 16, "n": 17}
-DROOP_FRAMES = {"p": (18, 20), "n": (19, 21)}
+KICK_FRAMES  = {"p": (16, 18), "n": (17, 19)}
 GROUPS       = range(9, -1, -1)         # bit lines in the order they step
 DECISIONS    = 11                       # a conversion's decisions
 HOLD         = 11 * CLOCK               # s from the sampling edge to tracking
@@ -324,59 +323,21 @@ def group_steps(table, side):
     return steps, settles
 
 
-def stepped_droop_samples(table, side):
-    """Level and droop rate from the first step on, one a droop frame of the side.
-
-    In each frame the side's input is the higher one and its groups step as
-    in a conversion. Once a step has settled the plate drifts in a straight
-    line until the next, and each line's slope is taken for the whole period
-    from its step to the next. The rate is the droop so summed from the
-    first step to decision 10, over that time.
-    """
-    other = "n" if side == "p" else "p"
-    time = column(table, "time")
-    plate = column(table, f"v(top_{side})")
-    sampling = frame_edges(table)
-    samples = []
-    for frame in DROOP_FRAMES[side]:
-        begin = sampling[frame]
-        levels = {}
-        for name in (side, other):
-            source = column(table, f"v(src_{name})")
-            levels[name] = value_at(time, source, begin)
-            drift = (value_at(time, source, begin + HOLD_STOP) - levels[name]) / HOLD_STOP
-            if abs(drift) > DC_SLOPE:
-                raise MeasurementError(f"input {name} moves during droop frame {frame}")
-        if levels[side] <= levels[other]:
-            raise MeasurementError(f"input {side} is not the higher one in droop frame {frame}")
-
-        edges = driver_edges(table, side, begin) + [begin + HOLD]
-        stop = begin + HOLD_STOP
-        droop = 0.0
-        for index in range(len(GROUPS)):
-            rate, _ = line_through(time, plate, edges[index] + SETTLED_FROM,
-                                   edges[index + 1] - STEP_GUARD)
-            droop += rate * (min(edges[index + 1], stop) - edges[index])
-        samples.append({"x": levels[side] - SIDE_LEVEL, "rate": droop / (stop - edges[0])})
-    return samples
-
-
 def stepped_droop(samples):
-    """One droop rate from the first step on, the mean over the side's droop frames.
+    """One droop rate from the first step on, the mean over the side's kick frames.
 
-    The rate is taken as independent of level. At ff, 1.08 V, 125 C it was
-    2.4 mV/us from 1.0 V and 1.7 mV/us from 0.965 V, and 1.5 to 1.8 mV/us
-    with the groups stepped from 0.8 to 0.9 V, so a line through the two
-    levels would reach -2.7 mV/us at mid-scale, where the plates step too.
+    The rate is taken as independent of level, because a line through two
+    levels near full scale does not hold down to mid-scale, where the plates
+    step as well.
     """
     if len(samples) < 2:
-        raise MeasurementError(f"the stepped droop needs two droop frames, got {len(samples)}")
+        raise MeasurementError(f"the stepped droop needs two kick frames, got {len(samples)}")
     levels = [sample["x"] for sample in samples]
     rates = [sample["rate"] for sample in samples]
     if not all(math.isfinite(value) for value in levels + rates):
-        raise MeasurementError("a droop frame gave a value that is not finite")
+        raise MeasurementError("a kick frame gave a value that is not finite")
     if len(set(round(level, 4) for level in levels)) != len(levels):
-        raise MeasurementError("two droop frames hold the same level")
+        raise MeasurementError("two kick frames hold the same level")
     return float(np.mean(rates))
 
 
@@ -402,7 +363,7 @@ def clock_buffer_delay(table):
     half = 0.5 * float(np.median(column(table, "v(vdd)")))
     inputs = crossings(time, column(table, "v(cclk_in)"), half, +1)
     outputs = crossings(time, column(table, "v(comp_clk)"), half, +1)
-    expected = DECISIONS * len(KICK_FRAMES)
+    expected = DECISIONS * sum(len(frames) for frames in KICK_FRAMES.values())
     if len(inputs) != expected or len(outputs) != expected:
         raise MeasurementError(f"{len(inputs)} clock edges into the comparator's buffer and "
                                f"{len(outputs)} out of it, expected {expected}")
@@ -413,55 +374,110 @@ def clock_buffer_delay(table):
     return float(np.mean(delays))
 
 
-def kickback(table, side, steps, droop, stepped):
-    """Charge the comparator takes from both plates as the higher one steps.
+def stepped_groups(table, side, other, decisions):
+    """Groups of side that step between decisions 0 and 10, which must run from b9 down.
 
-    In the side's kick frame its plate stays the higher one while its groups
-    step and the comparator decides between them. Each plate is read just
-    before every decision. The stepping plate's fall beyond its group step
-    and the other plate's fall are fitted against the fall of the higher
-    plate, over decisions 1 to 10, because decision 0 also carries the
-    charge of the first evaluation after tracking. The deck's decisions come
+    Group b steps between decisions 9 - b and 10 - b, so each driver input is
+    read just before decision 10, and the other side's drivers must all be low.
+    """
+    time = column(table, "time")
+    supply = float(np.median(column(table, "v(vdd)")))
+    read = decisions[-1] - READ_AHEAD
+    stepped = []
+    for group in GROUPS:
+        for name in (side, other):
+            level = value_at(time, column(table, f"v(dac{name}{group})"), read)
+            if 0.2 * supply < level < 0.8 * supply:
+                raise MeasurementError(f"dac{name}{group} sits between logic levels in a kick frame")
+            if level > 0.5 * supply:
+                if name == other:
+                    raise MeasurementError(f"group b{group} of side {other} steps in a kick frame of side {side}")
+                stepped.append(group)
+    if stepped != list(GROUPS)[:len(stepped)] or len(stepped) < 3:
+        raise MeasurementError(f"the {side} groups of a kick frame do not step from b9 down through b7")
+    return stepped
+
+
+def kickback(table, side, steps, droop):
+    """Charge the comparator takes from both plates as the higher one steps, and the stepped droop.
+
+    In each of the side's kick frames its plate stays the higher one while
+    its groups step and the comparator decides between them, as in a
+    conversion of a large input, from b9 down to b7 at least. Each plate is
+    read just before every decision, over decisions 1 to 10, because
+    decision 0 also carries the charge of the first evaluation after
+    tracking. The deck's decisions come
     7.1 ns after the driver edges, where a step has settled to a few uV, so
-    no settling residue is taken off. The stepping plate's droop is its
-    stepped rate and the other plate's its still rate. Returns (lead of this
-    side, lag of the other side), each a fall per volt of the higher plate's
-    fall.
+    no settling residue is taken off.
+
+    The stepping plate's fall beyond its group step is fitted by least
+    squares as one coefficient of the higher plate's fall, shared by the
+    frames, less a droop rate of each frame's own. The falls run from a
+    quarter volt down to a millivolt, or none where no group steps, while
+    every interval is one period, so the two terms separate. A plate that
+    rises where no group steps has no fall, as in the model. The other plate's fall, less its still droop,
+    is fitted against the same falls. Returns the lead of this side, the lag
+    of the other side, each a fall per volt of the higher plate's fall, and
+    the level and rate of each frame.
     """
     other = "n" if side == "p" else "p"
     time = column(table, "time")
     half = 0.5 * float(np.median(column(table, "v(vdd)")))
     own_plate = column(table, f"v(top_{side})")
     other_plate = column(table, f"v(top_{other})")
-    begin = frame_edges(table)[KICK_FRAMES[side]]
-    decisions = crossings(time, column(table, "v(comp_clk)"), half, +1)
-    decisions = decisions[(decisions > begin) & (decisions < begin + HOLD)]
-    if len(decisions) != DECISIONS:
-        raise MeasurementError(f"{len(decisions)} decisions in the {side} kick frame, "
-                               f"expected {DECISIONS}")
+    clock = crossings(time, column(table, "v(comp_clk)"), half, +1)
+    sampling = frame_edges(table)
+    frames = KICK_FRAMES[side]
 
-    levels = {name: value_at(time, column(table, f"v(src_{name})"), begin) - SIDE_LEVEL
-              for name in (side, other)}
-    own = np.array([value_at(time, own_plate, at - READ_AHEAD) for at in decisions])
-    theirs = np.array([value_at(time, other_plate, at - READ_AHEAD) for at in decisions])
-    if np.any(own <= theirs):
-        raise MeasurementError(f"the {side} plate fell below the other in its kick frame")
+    falls, own_excess, other_excess, spans, levels = [], [], [], [], []
+    for number, frame in enumerate(frames):
+        begin = sampling[frame]
+        decisions = clock[(clock > begin) & (clock < begin + HOLD)]
+        if len(decisions) != DECISIONS:
+            raise MeasurementError(f"{len(decisions)} decisions in kick frame {frame}, expected {DECISIONS}")
+        level = {}
+        for name in (side, other):
+            source = column(table, f"v(src_{name})")
+            level[name] = value_at(time, source, begin) - SIDE_LEVEL
+            drift = (value_at(time, source, begin + HOLD_STOP) - level[name] - SIDE_LEVEL) / HOLD_STOP
+            if abs(drift) > DC_SLOPE:
+                raise MeasurementError(f"input {name} moves during kick frame {frame}")
+        if level[side] <= level[other]:
+            raise MeasurementError(f"input {side} is not the higher one in kick frame {frame}")
+        levels.append(level[side])
 
-    falls, own_excess, other_excess = [], [], []
-    for index in range(1, DECISIONS - 1):
-        group = 9 - index
-        span = decisions[index + 1] - decisions[index]
-        own_fall = own[index] - own[index + 1] + stepped[side] * span
-        other_fall = theirs[index] - theirs[index + 1] + evaluate(droop[other], levels[other]) * span
-        falls.append(own[index] - own[index + 1])
-        own_excess.append(own_fall - steps[side][group])
-        other_excess.append(other_fall)
+        own = np.array([value_at(time, own_plate, at - READ_AHEAD) for at in decisions])
+        theirs = np.array([value_at(time, other_plate, at - READ_AHEAD) for at in decisions])
+        if not np.all(np.isfinite(own)) or not np.all(np.isfinite(theirs)):
+            raise MeasurementError(f"a plate reading of kick frame {frame} is not a number")
+        if np.any(own <= theirs):
+            raise MeasurementError(f"the {side} plate fell below the other in kick frame {frame}")
+        stepped = stepped_groups(table, side, other, decisions)
+        for index in range(1, DECISIONS - 1):
+            group = 9 - index
+            span = decisions[index + 1] - decisions[index]
+            fall = own[index] - own[index + 1]
+            if group in stepped:
+                if fall <= 0:
+                    raise MeasurementError(f"the {side} plate does not fall as b{group} steps "
+                                           f"in kick frame {frame}")
+                own_excess.append(fall - steps[side][group])
+            else:
+                own_excess.append(fall)
+                fall = max(fall, 0.0)
+            falls.append(fall)
+            other_excess.append(theirs[index] - theirs[index + 1]
+                                + evaluate(droop[other], level[other]) * span)
+            spans.append([-span if column == number else 0.0 for column in range(len(frames))])
+
     falls = np.array(falls)
-    if np.any(falls <= 0):
-        raise MeasurementError(f"the {side} plate does not fall at every step of its kick frame")
-    weight = float(np.dot(falls, falls))
-    return (float(np.dot(falls, own_excess)) / weight,
-            float(np.dot(falls, other_excess)) / weight)
+    design = np.column_stack([falls, np.array(spans)])
+    solution, _, rank, _ = np.linalg.lstsq(design, np.array(own_excess), rcond=None)
+    if rank < design.shape[1] or not np.all(np.isfinite(solution)):
+        raise MeasurementError(f"the {side} kick frames do not fix a lead and a droop rate each")
+    lag = float(np.dot(falls, other_excess) / np.dot(falls, falls))
+    rates = [{"x": level, "rate": float(rate)} for level, rate in zip(levels, solution[1:])]
+    return float(solution[0]), lag, rates
 
 
 def droop_by_last_decision(values, level, stepped=True):
@@ -590,7 +606,7 @@ def characterise(folder, root="."):
                       render(read_bench(root, PLATES_DECK), header, netlist))
     table = read_table(os.path.join(folder, "characterise_plates.txt"))
     kelvin = setting["temperature"] + CELSIUS
-    steps, settles, droops, stepped, frames = {}, {}, {}, {}, {}
+    steps, settles, droops, frames = {}, {}, {}, {}
     for side in "pn":
         capacitance = echoed(output, f"plate_capacitance_{side}")
         if capacitance <= 0:
@@ -605,9 +621,6 @@ def characterise(folder, root="."):
         for order, value in enumerate(droop):
             values[f"droop_{side}_{order}"] = value
         droops[side] = droop
-        frames[side] = stepped_droop_samples(table, side)
-        stepped[side] = stepped_droop(frames[side])
-        values[f"droop_step_{side}"] = stepped[side]
 
         steps[side], settles[side] = group_steps(table, side)
         for group in GROUPS:
@@ -617,9 +630,10 @@ def characterise(folder, root="."):
             values[f"settle_{side}_{group}"] = settles[side][group]
 
     for side, other in (("p", "n"), ("n", "p")):
-        lead, lag = kickback(table, side, steps, droops, stepped)
+        lead, lag, frames[side] = kickback(table, side, steps, droops)
         values[f"kick_lead_{side}"] = lead
         values[f"kick_lag_{other}"] = lag
+        values[f"droop_step_{side}"] = stepped_droop(frames[side])
 
     values["clock_route"] = routed_clock_delay(read_bench(root, TIMING_INCLUDE))
     values["clock_buffer"] = clock_buffer_delay(table)

@@ -107,20 +107,22 @@ def test_plates_deck_tracks_with_its_parameter():
     text = (ROOT / ch.PLATES_DECK).read_text()
     assert "pulse(0 {vdd} {start} {edge} {edge} {track - edge} {frame})" in text
     # 11 comparator clocks in each kick frame, ten groups a side
-    assert text.count("{period} 11)") == 2
+    assert text.count("{period} 11)") == 4
     for side in "pn":
         for group in range(10):
             assert f"xdrv_{side}{group}  dac{side}{group}  bot{side}{group}" in text
 
 
-def test_plates_deck_cuts_comparator_off_for_droop_only():
-    # the switches open once, at the first droop frame, and conduct again
-    # for the AC run, so the plate capacitance includes the comparator
+def test_plates_deck_clocks_every_kick_frame():
+    # one comparator clock source of 11 pulses for each kick frame, starting
+    # half a period after that frame's sampling edge, with the comparator on
+    # the plates throughout
     text = (ROOT / ch.PLATES_DECK).read_text()
-    first = min(min(frames) for frames in ch.DROOP_FRAMES.values())
-    assert f"pwl(0 {{vdd}} {{start + {first}*frame}} {{vdd}} {{start + {first}*frame + edge}} 0)" in text
-    assert text.index("altermod isolate roff = 1m") < text.index("ac lin")
-    assert text.count("isolate") == 4
+    starts = dict(re.findall(r"^\.param (\w+) = \{start \+ (\d+)\*frame \+ track\}$", text, re.MULTILINE))
+    clocked = re.findall(r"pulse\(0 \{vdd\} \{(\w+) \+ 0\.5\*period\}.*\{period\} 11\)", text)
+    frames = sorted(int(starts[name]) for name in clocked)
+    assert frames == sorted(frame for side in "pn" for frame in ch.KICK_FRAMES[side])
+    assert "xcmp       top_p  top_n  comp_clk" in text
 
 
 def test_environment_must_name_header_and_netlist(monkeypatch):
@@ -335,15 +337,10 @@ LEVELS = [0, -0.24, 0.24, -0.16, 0.16, -0.08, 0.08, 0, -0.16, -0.16, 0, 0, 0.16,
 SLOPES = [0] * 8 + [3.5e6, -3.5e6] * 3
 
 
-def kick_level(side, frame):
-    stepping = [name for name, number in ch.KICK_FRAMES.items() if number == frame][0]
-    return 1.0 if side == stepping else 0.5
-
-
-def droop_levels(swap=False):
-    """Stepping side, its level and the other side's level in each droop frame."""
+def kick_levels(swap=False):
+    """Stepping side and its level in each kick frame, the other side at the mirror."""
     high, peak = (0.965, 1.0) if swap else (1.0, 0.965)
-    return {18: ("p", high), 19: ("n", high), 20: ("p", peak), 21: ("n", peak)}
+    return {16: ("p", high), 17: ("n", high), 18: ("p", peak), 19: ("n", peak)}
 
 
 def plates_table(path, leave_out=None, overstep=0.0, swap=False, change=None):
@@ -355,7 +352,7 @@ def plates_table(path, leave_out=None, overstep=0.0, swap=False, change=None):
     buffered = np.zeros_like(time)
     columns = {"time": time}
     instants = [START + frame * FRAME + 3 * CLOCK for frame in range(frames)]
-    for frame in ch.KICK_FRAMES.values():
+    for frame in [frame for side in "pn" for frame in ch.KICK_FRAMES[side]]:
         for decision in range(11):
             rise = instants[frame] + (decision + 0.5) * CLOCK
             clock += edge(time, rise - EDGE / 2, 0, SUPPLY) - edge(time, rise + CLOCK / 2, 0, SUPPLY)
@@ -363,7 +360,7 @@ def plates_table(path, leave_out=None, overstep=0.0, swap=False, change=None):
                          - edge(time, rise - BUFFER + CLOCK / 2, 0, SUPPLY))
     columns["v(comp_clk)"] = clock
     columns["v(cclk_in)"] = buffered
-    droops = droop_levels(swap)
+    kicks = kick_levels(swap)
     for frame in range(frames):
         rise = START + frame * FRAME
         drive += edge(time, rise, 0, SUPPLY) - edge(time, instants[frame] - EDGE / 2, 0, SUPPLY)
@@ -381,10 +378,8 @@ def plates_table(path, leave_out=None, overstep=0.0, swap=False, change=None):
                 level, slope = 0.75 + sign * LEVELS[frame], sign * SLOPES[frame]
             elif frame < 16:
                 level, slope = 1.0, 0.0
-            elif frame < 18:
-                level, slope = kick_level(side, frame), 0.0
             else:
-                stepping, high = droops[frame]
+                stepping, high = kicks[frame]
                 level, slope = (high if side == stepping else 1.5 - high), 0.0
             source[inside] = level + slope * (time[inside] - instant)
             x = level - 0.75
@@ -393,17 +388,13 @@ def plates_table(path, leave_out=None, overstep=0.0, swap=False, change=None):
             hold = inside & (time >= instant)
             plate[inside] = source[inside]
             plate[hold] = held + np.polynomial.polynomial.polyval(x, DROOP) * (time[hold] - instant)
-            if frame in droops and droops[frame][0] == side:
+            if frame in kicks and kicks[frame][0] == side:
                 # the still droop runs to the first step, the stepped rate after it
                 first = instant + CLOCK
                 moved = hold & (time >= first)
                 rate = STEPPED[side][level] if change is None else change(STEPPED[side][level])
                 plate[moved] = (held + np.polynomial.polynomial.polyval(x, DROOP) * CLOCK
                                 + rate * (time[moved] - first))
-                for group in ch.GROUPS:
-                    switched = instant + (10 - group) * CLOCK
-                    after = hold & (time >= switched)
-                    plate[after] -= STEPS[group] * (1 - np.exp(-(time[after] - switched) / (SETTLING / 4)))
             if frame == ch.STEP_FRAMES[side]:
                 for group in ch.GROUPS:
                     switched = instant + (10 - group) * CLOCK
@@ -412,10 +403,9 @@ def plates_table(path, leave_out=None, overstep=0.0, swap=False, change=None):
             # the stepping plate falls by its step and its lead share of
             # that fall, the other plate by its lag share, both settled by
             # the next decision as in the deck
-            for stepping, number in ch.KICK_FRAMES.items():
-                if frame != number:
-                    continue
-                for group in ch.GROUPS:
+            if frame in kicks:
+                stepping, high = kicks[frame]
+                for group in ch.GROUPS if high == 1.0 else (9, 8, 7):
                     switched = instant + (10 - group) * CLOCK
                     after = hold & (time >= switched)
                     fall = STEPS[group] / (1 - LEAD[stepping])
@@ -425,7 +415,9 @@ def plates_table(path, leave_out=None, overstep=0.0, swap=False, change=None):
         columns[f"v(top_{side})"] = plate
         for group in range(10):
             columns[f"v(dac{side}{group})"] = np.zeros_like(time)
-            for frame in (ch.STEP_FRAMES[side], ch.KICK_FRAMES[side]) + ch.DROOP_FRAMES[side]:
+            for frame in (ch.STEP_FRAMES[side],) + ch.KICK_FRAMES[side]:
+                if frame in kicks and kicks[frame][1] != 1.0 and group < 7:
+                    continue
                 switched = instants[frame] + (10 - group) * CLOCK
                 columns[f"v(dac{side}{group})"] += (edge(time, switched - EDGE / 2, 0, SUPPLY)
                                                     - edge(time, instants[frame] + 11 * CLOCK, 0, SUPPLY))
@@ -463,13 +455,11 @@ def test_group_steps_and_residuals_recovered(plates, side):
 
 
 def kickback_terms(table):
-    steps, droops, stepped = {}, {}, {}
+    steps, droops = {}, {}
     for side in "pn":
         droops[side] = ch.sampler_fits(ch.held_samples(table, side))[2]
         steps[side] = ch.group_steps(table, side)[0]
-        # the synthetic kick frames droop at the still rate of 1.0 V throughout
-        stepped[side] = float(np.polynomial.polynomial.polyval(0.25, DROOP))
-    return {side: ch.kickback(table, side, steps, droops, stepped) for side in "pn"}
+    return {side: ch.kickback(table, side, steps, droops) for side in "pn"}
 
 
 def test_kickback_recovered(plates):
@@ -497,22 +487,26 @@ def test_kickback_needs_higher_plate_and_clock(tmp_path):
 
 # ------------------------------------------------------------------ droop of a stepped plate
 
+def stepped_rates(table, side):
+    return {round(sample["x"] + 0.75, 3): sample["rate"] for sample in kickback_terms(table)[side][2]}
+
+
 @pytest.mark.parametrize("side", ["p", "n"])
 def test_stepped_droop_recovered(plates, side):
-    samples = ch.stepped_droop_samples(plates, side)
-    found = {round(sample["x"] + 0.75, 3): sample["rate"] for sample in samples}
-    assert found == pytest.approx(STEPPED[side], rel=0.01)
+    assert stepped_rates(plates, side) == pytest.approx(STEPPED[side], rel=0.02)
     mean = 0.5 * (STEPPED[side][1.0] + STEPPED[side][0.965])
-    assert ch.stepped_droop(samples) == pytest.approx(mean, rel=0.01)
+    assert ch.stepped_droop(kickback_terms(plates)[side][2]) == pytest.approx(mean, rel=0.02)
 
 
 @pytest.mark.parametrize("change", [lambda rate: 2 * rate, lambda rate: -rate])
 def test_stepped_droop_catches_factor_and_sign(tmp_path, change):
     path = tmp_path / "plates.txt"
     plates_table(path, change=change)
-    rate = ch.stepped_droop(ch.stepped_droop_samples(read_table(str(path)), "p"))
-    expected = change(0.5 * (STEPPED["p"][1.0] + STEPPED["p"][0.965]))
-    assert rate == pytest.approx(expected, rel=0.01)
+    table = read_table(str(path))
+    found = stepped_rates(table, "p")
+    assert found == pytest.approx({level: change(rate) for level, rate in STEPPED["p"].items()}, rel=0.02)
+    # the lead is fitted beside the rates and stays put
+    assert kickback_terms(table)["p"][0] == pytest.approx(LEAD["p"], abs=1e-4)
 
 
 def test_stepped_droop_in_either_order(tmp_path):
@@ -520,11 +514,10 @@ def test_stepped_droop_in_either_order(tmp_path):
     plates_table(path, swap=True)
     table = read_table(str(path))
     for side in "pn":
-        samples = ch.stepped_droop_samples(table, side)
+        samples = kickback_terms(table)[side][2]
         # the frame at 0.965 V now comes first
         assert [round(sample["x"] + 0.75, 3) for sample in samples] == [0.965, 1.0]
-        found = {round(sample["x"] + 0.75, 3): sample["rate"] for sample in samples}
-        assert found == pytest.approx(STEPPED[side], rel=0.01)
+        assert stepped_rates(table, side) == pytest.approx(STEPPED[side], rel=0.02)
 
 
 def test_stepped_droop_needs_two_levels():
@@ -537,19 +530,20 @@ def test_stepped_droop_needs_two_levels():
 
 
 def test_stepped_droop_missing_frame_fails(plates):
-    # the last droop frame is never sampled
+    # the last kick frame is never sampled
     table = dict(plates)
-    table["v(sample_in)"] = np.where(table["time"] > START + 20.5 * FRAME, SUPPLY, table["v(sample_in)"])
+    table["v(sample_in)"] = np.where(table["time"] > START + 18.5 * FRAME, SUPPLY, table["v(sample_in)"])
     with pytest.raises(MeasurementError):
-        ch.stepped_droop_samples(table, "n")
+        kickback_terms(table)
 
 
-def test_stepped_droop_missing_step_fails(plates):
+def test_stepped_droop_missing_decision_fails(plates):
     table = dict(plates)
-    inside = table["time"] > START + 20 * FRAME
-    table["v(dacp4)"] = np.where(inside, 0.0, table["v(dacp4)"])
+    # decision 4 of frame 18, high from 7.5 to 8 periods after the frame starts
+    inside = (table["time"] > START + 18 * FRAME + 7.25 * CLOCK) & (table["time"] < START + 18 * FRAME + 8.25 * CLOCK)
+    table["v(comp_clk)"] = np.where(inside, 0.0, table["v(comp_clk)"])
     with pytest.raises(MeasurementError):
-        ch.stepped_droop_samples(table, "p")
+        kickback_terms(table)
 
 
 def test_stepped_droop_garbled_frame_fails(plates):
@@ -558,14 +552,31 @@ def test_stepped_droop_garbled_frame_fails(plates):
     inside = (table["time"] > START + 19 * FRAME) & (table["time"] < START + 20 * FRAME)
     table["v(src_p)"] = np.where(inside, 1.0, table["v(src_p)"])
     with pytest.raises(MeasurementError):
-        ch.stepped_droop_samples(table, "n")
+        kickback_terms(table)
 
     # a plate reading that is not a number
     table = dict(plates)
-    inside = (table["time"] > START + 20 * FRAME + 8 * CLOCK) & (table["time"] < START + 20 * FRAME + 9 * CLOCK)
+    inside = (table["time"] > START + 18 * FRAME + 8 * CLOCK) & (table["time"] < START + 18 * FRAME + 9 * CLOCK)
     table["v(top_p)"] = np.where(inside, np.nan, table["v(top_p)"])
     with pytest.raises(MeasurementError):
-        ch.stepped_droop(ch.stepped_droop_samples(table, "p"))
+        kickback_terms(table)
+
+
+def test_other_side_stepping_in_a_kick_frame_fails(plates):
+    table = dict(plates)
+    inside = (table["time"] > START + 18 * FRAME + 6 * CLOCK) & (table["time"] < START + 18 * FRAME + 14 * CLOCK)
+    table["v(dacn7)"] = np.where(inside, SUPPLY, table["v(dacn7)"])
+    with pytest.raises(MeasurementError):
+        kickback_terms(table)
+
+
+def test_kick_frame_skipping_a_group_fails(plates):
+    # b8 left out of the p frame at 1.0 V while b7 steps
+    table = dict(plates)
+    inside = (table["time"] > START + 16 * FRAME) & (table["time"] < START + 17 * FRAME)
+    table["v(dacp8)"] = np.where(inside, 0.0, table["v(dacp8)"])
+    with pytest.raises(MeasurementError):
+        kickback_terms(table)
 
 
 def test_droop_by_last_decision():
