@@ -47,4 +47,4 @@ The settling rows hold with a margin of at least eight at every crossing. Agains
 
 The sampler misses its -66 dBc line at fs, 1.08 V, -40 C by 1.0 dB. The fast nMOS outweighs the slow pMOS near mid-range there, and a wider pMOS that restores the balance costs the same margin at ss_hot (doc/sampler_attempts.md, section 4). It is listed in signoff/pending rather than kept as a row, because no gate size of the plain transmission gate met both.
 
-The sampler's hold droop at ff, 1.08 V, 125 C read 1.7 LSB at 1.0 V and 4.4 LSB at 1.05 V over 140 ns in a hand run of the sampler deck with DC inputs, with the plate held still (doc/sampler_attempts.md, section 4). In a conversion the higher plate steps below its input one period after sampling, and the plates deck, which steps the groups that way, gives -0.11 to -0.13 LSB with 1.0 V a side and -0.05 to -0.07 LSB with 0.965 V by decision 10 (model bench at ff_hot_low, nominal devices and samples 1 to 5, 2026-12-26, commit 0f88c28). That is within the 0.25 LSB that the budget allows each error when the comparator fires, and the model carries it. The model's SNDR at that crossing reads 55.98 dB in sample 2 of the same run, below its 56 dB row, because the kickback coefficient read with the stepped droop is higher (doc/failures/model_sndr_ff_hot_low.md).
+The sampler's hold droop at ff, 1.08 V, 125 C read 1.7 LSB at 1.0 V and 4.4 LSB at 1.05 V over 140 ns in a hand run of the sampler deck with DC inputs, with the plate held still (doc/sampler_attempts.md, section 4). In a conversion the higher plate steps below its input one period after sampling, and the plates deck, which steps the groups that way with the comparator deciding, gives -0.09 to -0.11 LSB with 1.0 V a side and -0.03 to -0.05 LSB with 0.965 V by decision 10 (model bench at ff_hot_low, nominal devices and samples 1 to 5, 2026-12-26, commit 3e24898). That is within the 0.25 LSB that the budget allows each error when the comparator fires, and the model carries it. The model's SNDR at that crossing reads 55.94 dB in sample 2 of the same run, below its 56 dB row, because the kickback coefficient fitted beside the stepped droop is higher (doc/failures/model_sndr_ff_hot_low.md).

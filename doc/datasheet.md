@@ -177,7 +177,7 @@ The sampler's figures at each corner are given in the following table. THD, pede
 | ff_cold | -70.9 | 4.17 | 23.7 | 676 | 16.6 | +0.11 / -0.07 / +0.01 |
 | ff_hot_low | no row | no row | no row | 1061 | 18.4 | +0.34 / +0.00 / -0.31 |
 
-The THD over the corners is plotted below (doc/sampler_thd.png). The gate misses its -66 dBc line at fs, 1.08 V and -40 C (-65.0 dBc, doc/crossings.md), listed in section 13. At ff, 1.08 V and 125 C its hold droop is largest. With the plate held still, a hand run with DC inputs read 1.7 LSB at 1.0 V over 140 ns (doc/sampler_attempts.md), and the plates deck, whose levels reach 0.99 V a side, fits the 0.31 LSB above; the two were not reconciled. In a conversion the higher plate steps below its input one period after sampling and then rises at about the rate at which the other plate rises through its replica. From the plates deck's frames stepped that way, the droop of top_p less top_n by decision 10 is -0.11 to -0.13 LSB with 1.0 V a side and -0.05 to -0.07 LSB with 0.965 V, against -0.61 to -0.63 LSB for the still rate over the whole conversion (model bench at ff_hot_low, nominal devices and samples 1 to 5, 2026-12-26, commit 0f88c28). The model carries it, and its SNDR row at that corner judges it (section 9).
+The THD over the corners is plotted below (doc/sampler_thd.png). The gate misses its -66 dBc line at fs, 1.08 V and -40 C (-65.0 dBc, doc/crossings.md), listed in section 13. At ff, 1.08 V and 125 C its hold droop is largest. With the plate held still, a hand run with DC inputs read 1.7 LSB at 1.0 V over 140 ns (doc/sampler_attempts.md), and the plates deck, whose levels reach 0.99 V a side, fits the 0.31 LSB above; the two were not reconciled. In a conversion the higher plate steps below its input one period after sampling and then rises at about the rate at which the other plate rises through its replica. From the plates deck's frames stepped that way with the comparator deciding, the droop of top_p less top_n by decision 10 is -0.09 to -0.11 LSB with 1.0 V a side and -0.03 to -0.05 LSB with 0.965 V, against -0.62 to -0.63 LSB for the still rate over the whole conversion (model bench at ff_hot_low, nominal devices and samples 1 to 5, 2026-12-26, commit 3e24898). The model carries it, and its SNDR row at that corner judges it (section 9).
 
 ![Sampler THD over the corners](sampler_thd.png)
 
@@ -191,7 +191,7 @@ Outside CI, `make midscale` converts nine DC inputs 1 LSB apart across each mism
 
 ## 9 Model
 
-The real-number model (model/mikrosar_model.sv, doc/model.md) serves the radio's chip simulations. It has the converter's ports, with the input as real values, and runs the sequencer of rtl/sar_sequencer.sv unchanged inside a behavioural front end. Its parameters come from three characterisation decks (benches/characterise_comparator.sp, characterise_noise.sp and characterise_plates.sp) that the `model` and `model_agreement` benches run at the corner and mismatch sample of each run, through the same header and netlist as every other bench, so the extracted comparator and the sample's mismatch reach them. The model steps the ten groups by the steps measured on the plates, takes 11 decisions, and drops a decision that the comparator has not made by the sequencer's capture edge. Each held plate droops at its still rate until its side's first step and at its stepped rate from then on. The comparator's clock is taken to arrive after clk falls by the routed comp_clk delay, 0.416 ns from the slow corner at every corner, plus its buffer's delay, which is 0.092 to 0.097 ns at ff_hot_low, 0.130 to 0.137 ns at ss_hot and 0.134 ns at ss_cold (model runs of 2026-12-26, commit 0f88c28).
+The real-number model (model/mikrosar_model.sv, doc/model.md) serves the radio's chip simulations. It has the converter's ports, with the input as real values, and runs the sequencer of rtl/sar_sequencer.sv unchanged inside a behavioural front end. Its parameters come from three characterisation decks (benches/characterise_comparator.sp, characterise_noise.sp and characterise_plates.sp) that the `model` and `model_agreement` benches run at the corner and mismatch sample of each run, through the same header and netlist as every other bench, so the extracted comparator and the sample's mismatch reach them. The model steps the ten groups by the steps measured on the plates, takes 11 decisions, and drops a decision that the comparator has not made by the sequencer's capture edge. Each held plate droops at its still rate until its side's first step and at its stepped rate from then on. The comparator's clock is taken to arrive after clk falls by the routed comp_clk delay, 0.416 ns from the slow corner at every corner, plus its buffer's delay, which is 0.092 to 0.097 ns at ff_hot_low and 0.130 to 0.137 ns at ss_hot (model runs of 2026-12-26, commit 3e24898).
 
 The model's parameters and figures at each corner are given in the following table, as the range over the five mismatch samples of the sign-off run.
 
@@ -212,7 +212,7 @@ The model's parameters and figures at each corner are given in the following tab
 | DNL, code density (LSB) | 0.40 to 0.50 | 0.45 to 0.70 | 0.35 to 0.45 | 0.40 to 0.45 | 0.60 to 0.75 |
 | INL, code density (LSB) | 0.55 to 0.93 | 0.64 to 0.89 | 0.39 to 0.75 | 0.46 to 0.96 | 0.85 to 1.04 |
 
-The worst SNDR of the locked corners, 56.99 dB, is at ss_hot in sample 2, and the worst of all, 56.05 dB, at ff_hot_low in sample 2, where the comparator's noise estimate is highest. These figures predate the stepped droop and the clock delay. With them, `signoff sim signoff/mikrosar.toml model --corner CORNER --samples 5 -j 2` (2026-12-26, commit 0f88c28) read 56.84 to 57.50 dB at ss_hot and 55.98 to 56.62 dB at ff_hot_low, where sample 2 misses the 56 dB row (doc/failures/model_sndr_ff_hot_low.md), with DNL of 0.40 to 0.60 and 0.45 to 0.65 LSB and no missing code (doc/model.md, section 6). That run's spectrum and its DNL and INL over all codes are plotted below (doc/model_spectrum.png and doc/model_linearity.png). No code is missing in any of the 25 runs, and the DNL has no peak at mid-scale.
+The worst SNDR of the locked corners, 56.99 dB, is at ss_hot in sample 2, and the worst of all, 56.05 dB, at ff_hot_low in sample 2, where the comparator's noise estimate is highest. These figures predate the stepped droop and the clock delay. With them, `signoff sim signoff/mikrosar.toml model --corner CORNER --samples 5 -j 6` (2026-12-26, commit 3e24898) read 56.83 to 57.56 dB at ss_hot and 55.94 to 56.77 dB at ff_hot_low, where sample 2 misses the 56 dB row (doc/failures/model_sndr_ff_hot_low.md), with DNL of 0.40 to 0.60 and 0.45 to 0.65 LSB and no missing code (doc/model.md, section 6). That run's spectrum and its DNL and INL over all codes are plotted below (doc/model_spectrum.png and doc/model_linearity.png). No code is missing in any of the 25 runs, and the DNL has no peak at mid-scale.
 
 ![Model spectrum at the worst corner](model_spectrum.png)
 

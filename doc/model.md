@@ -18,7 +18,7 @@ The comparator noise is an estimate from .noise of the first stage over its inte
 
 The model's sequencer raises `comp_clk` at the falling edge of clk, while on transistors the comparator's clock arrives later, through the sequencer's routed output and the boundary buffer (sg13g2_buf_4). The model therefore makes each result due clock_route + clock_buffer + the comparator's delay after its `comp_clk` edge, so a decision has half a period less clock_route + clock_buffer before the capture edge. clock_route is the routed rise delay of comp_clk at the slow corner, taken from cells/sequencer_timing.sp (written by `make flow`) and used unchanged at every corner. clock_buffer is read at the run's own corner and sample.
 
-A plate held still near the top of the range sits above its input by the pedestal. It is then the source of its own signal pMOS and of the replica pMOS from the other side, both less than 0.1 V short of conduction at 1.08 V, and it loses charge at up to 3.3 mV/us at ff, 1.08 V, 125 C. Once the side's first group has stepped, the plate sits below its input. Its own gate then leaks charge in from the input, at about the rate at which the other plate gains charge through its replica, so the two plates drift together. The model switches from the still rate to the stepped rate at the first rising `dac_p` or `dac_n` bit of that side after the sampling instant.
+A plate held still near the top of the range sits above its input by the pedestal. It is then the source of its own signal pMOS and of the replica pMOS from the other side, both less than 0.1 V short of conduction at 1.08 V, and it loses charge at up to 3.3 mV/us at ff, 1.08 V, 125 C. Once the side's first group has stepped, the plate sits below its input, and its own gate leaks charge in from the input. The model switches from the still rate to the stepped rate at the first rising `dac_p` or `dac_n` bit of that side after the sampling instant.
 
 The kickback term follows the comparator's shared source node. In reset that node follows the higher top plate but cannot follow it down, so after every fall of the higher plate the next evaluation and reset take charge from both plates. The model keeps the highest plate of the previous decision and, at each decision, takes from each plate its coefficient times the fall of the highest plate since then. The plate that was the higher one at the previous decision uses its kick_lead coefficient and the other plate its kick_lag coefficient. The losses add up over a conversion and are cleared at the sampling instant. At ss_cold the characterisation gives 2.35e-3 for the lag and 1.46e-3 to 1.57e-3 for the lead coefficients (model_agreement at ss_cold, Model against transistors: attempts, section 4), so an input of 0.45 V leaves the trailing plate about 0.4 mV lower than the leading one by the last decision.
 
@@ -79,13 +79,13 @@ The `model` and `model_agreement` benches write the file with measure/characteri
 |---|---|---|
 | benches/characterise_comparator.sp | offset_high, offset_low, delay_input_K, delay_K | bisection of the offset at 0.75 and 0.5 V; eight decisions of +/-1, 3, 10 and 30 mV past the offset at 0.5 V, the slower polarity of each taken; one 1 mV decision at 0.75 V that follows a decision at 0.5 V by a tracking window and a period, as decision 0 follows decision 10 |
 | benches/characterise_noise.sp | noise_high, noise_low | .noise of the first stage with its nodes held halfway through the integration of the 1 mV decision at 0.75 V and at 0.5 V, up to half the inverse integration time |
-| benches/characterise_plates.sp | step, settle, held, tau, droop, droop_step, ktc, kick, clock_buffer | both samplers on their arrays with the drivers, the boundary cells and the comparator as load; 13 frames of DC levels and ramps, one frame a side in which the ten groups step with the comparator in reset, one a side in which they step from the higher plate while the comparator takes 11 decisions, and two a side in which they step from the higher plate at 1.0 V over 0.5 V and at 0.965 V over 0.535 V with the comparator cut off |
+| benches/characterise_plates.sp | step, settle, held, tau, droop, droop_step, ktc, kick, clock_buffer | both samplers on their arrays with the drivers, the boundary cells and the comparator as load; 13 frames of DC levels and ramps, one frame a side in which the ten groups step with the comparator in reset, and two a side in which the groups step from the higher plate while the comparator takes 11 decisions, from 1.0 V over 0.5 V and from 0.965 V over 0.535 V |
 
 Each step is the difference of two lines fitted through the plate before and after the driver edge, and each settling residue is read 6 ns after that edge. The held error and the still rate are read from a line through the plate from decision 0 to decision 10, and ktc is the square root of kT over the plate capacitance from an AC run.
 
-The stepped rate is read in the four frames with the comparator cut off. In reset the comparator's shared source node, left above a plate that has fallen, moves both plates by 1 to 2 mV/us at ff, 1.08 V, 125 C, which belongs to the kickback terms and would hide the sampler's leakage, so ideal switches disconnect it from frame 18 on. In each frame a line is fitted through the stepping plate from 8 ns after each driver edge to 0.6 ns before the next, and its slope is taken for the whole period from that edge to the next. The droop so summed from the first step to decision 10, over that time, is the frame's rate, and droop_step is the mean of the side's two frames. One value serves every level. At ff, 1.08 V, 125 C the rate was +2.41 to +2.50 mV/us from 1.0 V and +1.69 to +1.76 mV/us from 0.965 V (model bench, section 6), and +1.49 to +1.78 mV/us in a hand run of the deck on nominal devices with three more p frames, stepped from 0.9, 0.85 and 0.8 V over 0.6, 0.65 and 0.7 V (2026-12-26). A line through the two fitted levels would reach -2.7 mV/us at mid-scale, where both plates step early in the conversion. The kickback fit takes the stepped rate off the stepping plate and the still rate off the other one.
+The kickback coefficients and the stepped rate come from the kick frames, in which the side's plate stays the higher one while its groups step and the comparator decides as in a conversion of a large input. From 1.0 V all ten groups step. From 0.965 V only b9, b8 and b7 step, because b6 would take the plate below 0.535 V, and decisions 3 to 10 see the plate held. Each plate is read just before decisions 1 to 10. The stepping plate's fall in each period, less its group step, is fitted by least squares as kick_lead times the fall (none where no group steps and the plate rises) less a droop rate of that frame's own times the period. The falls run from a quarter volt to none while every period is the same, so the two terms separate. droop_step is the mean of the side's two rates, and one value serves every level, because a line through two levels near full scale does not hold down to mid-scale, where the plates step as well. The stepped rate holds the sampler's leakage and whatever drift the comparator gives a plate between decisions that the fall does not explain. The other plate's fall, less its still rate, gives kick_lag against the same falls.
 
-clock_buffer is the mean delay from the input of the comparator's clock buffer to the comparator's clk port, both rising through half the supply, over the 22 comparator clocks of the plates deck. The buffer has the same cell and wire load as in the converter, but its input edge comes from a 100 ps source through 50 ohm instead of the routed net.
+clock_buffer is the mean delay from the input of the comparator's clock buffer to the comparator's clk port, both rising through half the supply, over the 44 comparator clocks of the plates deck. The buffer has the same cell and wire load as in the converter, but its input edge comes from a 100 ps source through 50 ohm instead of the routed net.
 
 ## 4 Testbench and runner
 
@@ -146,7 +146,7 @@ The adder slip gives two failures for each forced decision 0 (the code against t
 
 ## 6 Results
 
-The figures in this section are figures of the model. Each run characterised the blocks at its own corner and mismatch sample, on the schematics with the extracted comparator, and fed the model with the result. The model figures come from `signoff sim signoff/mikrosar.toml model --corner CORNER --samples 5 -j 2`, which runs nominal devices and mismatch samples 1 to 5, and the agreement from `signoff sim signoff/mikrosar.toml model_agreement --corner CORNER --samples 0 -j 2`, all on 2026-12-26. ff_hot_low is the project's own corner at fast, 1.08 V and 125 C. The tables below come from the model as it was before the stepped droop and the comparator's clock delay, and the runs with them are given at the end of this section.
+The figures in this section are figures of the model. Each run characterised the blocks at its own corner and mismatch sample, on the schematics with the extracted comparator, and fed the model with the result. The model figures come from `signoff sim signoff/mikrosar.toml model --corner CORNER --samples 5 -j 2`, which runs nominal devices and mismatch samples 1 to 5, and the agreement from `signoff sim signoff/mikrosar.toml model_agreement --corner CORNER --samples 0 -j 2`, all on 2026-12-26. ff_hot_low is the project's own corner at fast, 1.08 V and 125 C. The tables below come from the model as it was before the stepped droop and the comparator's clock delay, and the runs with them are given after them.
 
 The model's SNDR (dB) is given in the following table, for a tone at -0.5 dBFS of each run's own range.
 
@@ -194,38 +194,38 @@ The estimate at 0.75 V is the larger because the first stage integrates for 0.26
 
 The model agrees with the transistors within 1 LSB (code_error_lsb = 1) at tt, ss_hot, ss_cold and ff_cold (Model against transistors: attempts, section 4). With the planted sampler fault applied to a copy of the tree, `signoff sim signoff/mikrosar.toml model --corner tt --samples 0 -j 2` read 45.87 dB against the 56 dB of sndr_nominal.
 
-The runs with the stepped droop and the comparator's clock delay were made with the same commands on 2026-12-26 at commit 0f88c28, and runs of the earlier model at fb83d21 the same day. Their SNDR (dB) is given in the following table.
+The runs with the stepped droop and the comparator's clock delay were made on 2026-12-26 at commit 3e24898 with `signoff sim signoff/mikrosar.toml model --corner CORNER --samples 5 -j 6`, and runs of the earlier model at fb83d21 the same day with the commands above. Their SNDR (dB) is given in the following table.
 
 | Corner, commit | Nominal | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
 |---|---|---|---|---|---|---|
 | ff_hot_low, fb83d21 | 56.72 | 56.60 | 56.05 | 56.59 | 56.24 | 56.43 |
-| ff_hot_low, 0f88c28 | 56.77 | 56.62 | 55.98 | 56.55 | 56.16 | 56.60 |
+| ff_hot_low, 3e24898 | 56.77 | 56.65 | 55.94 | 56.57 | 56.10 | 56.65 |
 | ss_hot, fb83d21 | 57.60 | 57.54 | 56.99 | 57.52 | 57.24 | 57.55 |
-| ss_hot, 0f88c28 | 57.56 | 57.43 | 56.84 | 57.39 | 57.11 | 57.50 |
+| ss_hot, 3e24898 | 57.56 | 57.46 | 56.83 | 57.40 | 57.07 | 57.50 |
 
 The DNL (LSB) of the same runs is given in the following table. None of them has a missing code.
 
 | Corner, commit | Nominal | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
 |---|---|---|---|---|---|---|
 | ff_hot_low, fb83d21 | 0.60 | 0.65 | 0.75 | 0.70 | 0.60 | 0.70 |
-| ff_hot_low, 0f88c28 | 0.55 | 0.55 | 0.45 | 0.65 | 0.50 | 0.55 |
+| ff_hot_low, 3e24898 | 0.55 | 0.55 | 0.45 | 0.65 | 0.50 | 0.55 |
 | ss_hot, fb83d21 | 0.70 | 0.70 | 0.45 | 0.60 | 0.50 | 0.55 |
-| ss_hot, 0f88c28 | 0.60 | 0.50 | 0.40 | 0.60 | 0.45 | 0.50 |
+| ss_hot, 3e24898 | 0.60 | 0.50 | 0.40 | 0.55 | 0.50 | 0.50 |
 
-The sndr_ff_hot_low row is missed in sample 2, at 55.98 dB (doc/failures/model_sndr_ff_hot_low.md). Runs of measure/model_sim.py on that sample's parameter file, with one term exchanged at a time, separate the changes. The clock delay moves no code of the tone at either corner. The stepped droop with the earlier kickback coefficients reads 56.06 dB. The stepping plate's kickback coefficient, which the fit now reads with the stepped rate taken off, rises from 0.166 % to 0.248 % of the fall and costs 0.08 dB. At ss_hot the same coefficient of sample 2 moves from 0.147 % to 0.164 % and costs 0.005 dB, and the stepped droop costs 0.15 dB, with THD from -65.4 to -64.6 dBc. The earlier file with every droop term set to zero also reads 56.99 dB there, so the still rate over the whole conversion had left the SNDR as without droop.
+The sndr_ff_hot_low row is missed in sample 2, at 55.94 dB, where its THD is -63.2 dBc (doc/failures/model_sndr_ff_hot_low.md). The earlier fit took the still rate of a plate at 1.0 V off the stepping plate of the kick frame, about -2.2 mV/us, where the plate in fact rises after its first step. The kickback coefficient then absorbed the difference, at 0.166 % of the fall in sample 2. Fitted beside a rate of its own, kick_lead reads 0.254 to 0.260 % at ff_hot_low and 0.167 to 0.171 % at ss_hot, and sample 2 at ff_hot_low falls from 56.05 to 55.94 dB with it. The clock delay moves no code of the tone at either corner.
 
-The droop figures of the model bench are given in the following table. Each is top_p less top_n at decision 10 (LSB), from the fitted rates, with the p input at the level and the n input mirrored about 0.75 V, over nominal devices and samples 1 to 5.
+The droop figures of the same runs are given in the following table. Each droop is top_p less top_n at decision 10 (LSB), from the fitted rates, with the p input at the level and the n input mirrored about 0.75 V, over nominal devices and samples 1 to 5.
 
 | Figure | ff_hot_low | ss_hot |
 |---|---|---|
-| droop_step_p, droop_step_n (mV/us) | +2.05 to +2.13 | +0.90 |
-| droop_1000mv_lsb, stepped | -0.109 to -0.131 | -0.130 to -0.132 |
-| droop_965mv_lsb, stepped | -0.050 to -0.070 | -0.080 to -0.083 |
-| droop_still_965mv_lsb, still rate throughout | -0.614 to -0.629 | -0.211 to -0.219 |
+| droop_step_p, droop_step_n (mV/us) | +2.24 to +2.30 | +1.03 to +1.04 |
+| droop_1000mv_lsb, stepped | -0.086 to -0.108 | -0.113 to -0.115 |
+| droop_965mv_lsb, stepped | -0.026 to -0.047 | -0.063 to -0.065 |
+| droop_still_965mv_lsb, still rate throughout | -0.615 to -0.627 | -0.211 to -0.218 |
 | clock_buffer (ns) | 0.092 to 0.097 | 0.130 to 0.137 |
 | clock_route (ns), slow corner | 0.416 | 0.416 |
 
-The agreement at ss_cold is unchanged, with the same eight codes on both sides and code_error_lsb = 1 (`signoff sim signoff/mikrosar.toml model_agreement --corner ss_cold --samples 0 -j 2`, 0f88c28 and fb83d21, 2026-12-26). Its clock_buffer is 0.134 ns on nominal devices, so the comparator's clock arrives 0.550 ns after clk falls in the model there.
+At ff_hot_low the rate of each frame was +2.76 to +2.82 mV/us from 1.0 V and +1.73 to +1.78 mV/us from 0.965 V, over both sides, nominal devices and the five samples. The agreement at ss_cold stays at code_error_lsb = 1 (`signoff sim signoff/mikrosar.toml model_agreement --corner ss_cold --samples 0`, 3e24898, 2026-12-26), with codes 582, 19, 863, 300, 1004, 441, 722 and 160 in the model against 582, 19, 864, 300, 1005, 441, 723 and 159 on transistors.
 
 The CPU time of one run is given in the following table, with two runs sharing the machine's cores. The model figure is the mean of the six runs of each corner, and the agreement run includes the converter on transistors.
 
@@ -237,7 +237,7 @@ The CPU time of one run is given in the following table, with two runs sharing t
 | ff_cold | 175 | 338 |
 | ff_hot_low | 150 | not run |
 
-At tt a model run spent 44 s in the comparator deck, 1 s in the two noise runs, 83 s in the plates deck and 30 s in Icarus. In the whole sign-off run at c519e5f (clean clone, 2026-12-26, eight runs at a time) the 26 model runs took 101 s each on average and the 4 agreement runs 202 s, by the file times of their run folders, and a model run at tt alone (`signoff sim signoff/mikrosar.toml model --corner tt --samples 0 -j 1`, same machine) spent 31 s in the comparator deck, 1 s in the noise runs, 52 s in the plates deck and 22 s in Icarus. The plates deck of nine groups took 78 s in a hand run on the same machine beside 85 s for the deck of ten groups. The four droop frames lengthened the plates deck at ss_cold on nominal devices from 48.5 s to 60.9 s of CPU time, in one hand run of each deck through the header and netlist of the model_agreement run (2026-12-26, decks of fb83d21 and 0f88c28, with other simulations sharing the machine).
+At tt a model run spent 44 s in the comparator deck, 1 s in the two noise runs, 83 s in the plates deck and 30 s in Icarus. In the whole sign-off run at c519e5f (clean clone, 2026-12-26, eight runs at a time) the 26 model runs took 101 s each on average and the 4 agreement runs 202 s, by the file times of their run folders, and a model run at tt alone (`signoff sim signoff/mikrosar.toml model --corner tt --samples 0 -j 1`, same machine) spent 31 s in the comparator deck, 1 s in the noise runs, 52 s in the plates deck and 22 s in Icarus. The plates deck of nine groups took 78 s in a hand run on the same machine beside 85 s for the deck of ten groups. The two kick frames at 0.965 V lengthen the plates deck from 18 to 20 frames.
 
 The hand-written example file (tests/cases/model_params.txt) gives 61.99 dB with +ideal and 59.95 dB with its own noise for a 0.4995 V tone, and 0.41 LSB of DNL and 0.27 LSB of INL over a 20000-conversion ramp across +/-0.52 V (runs of measure/model_sim.py, 2026-12-26).
 

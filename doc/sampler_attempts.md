@@ -131,12 +131,12 @@ Hold droop was measured at ff, 1.08 V and 125 C with DC inputs, as the slope of 
 
 With both replicas removed, the gate with a 12 um pMOS still drooped by -1.03 LSB at 1.0 V (top_p -0.96 LSB), against -0.28 LSB for the first cut without replicas, and read the same with the nMOS body on vss. A probe of that run showed the plate 25 mV above its 1.0 V input after the pedestal, with the n-well at vdd. The signal pMOS is then only 55 mV short of conduction, with the plate as its source, and its subthreshold current drains the plate back towards the input. In the converter the first bit step moves the higher plate down by 0.25 V, which this static run does not show. Every figure here is above the 0.25 LSB that the budget allows each error when the comparator fires.
 
-In a conversion the higher plate steps below its input one period after sampling. Its own pMOS then leaks charge in from the input, at about the rate at which the lower plate gains charge through its replica, and the leak from the plate stops. The plates deck steps the higher side's groups from 1.0 V over 0.5 V and from 0.965 V over 0.535 V with the comparator cut off (Real-number model, section 3). The model bench at ff_hot_low (`signoff sim signoff/mikrosar.toml model --corner ff_hot_low --samples 5 -j 2`, 2026-12-26, commit 0f88c28, schematic with the extracted comparator) read the stepped plate rising at +2.41 to +2.50 mV/us from 1.0 V and +1.69 to +1.76 mV/us from 0.965 V, over nominal devices and five mismatch samples. The fitted still rate of the other plate at 0.5 V is +2.35 mV/us on nominal devices. The differential droop by decision 10 that the model takes from these fits is given in the following table, in LSB of 0.98 mV, with the p input at the level and the n input mirrored about 0.75 V.
+In a conversion the higher plate steps below its input one period after sampling, and its own pMOS then leaks charge in from the input. The plates deck steps the higher side's groups from 1.0 V over 0.5 V and from 0.965 V over 0.535 V with the comparator deciding on the plates, and fits each frame's droop rate beside the kickback (Real-number model, section 3). The model bench at ff_hot_low (`signoff sim signoff/mikrosar.toml model --corner ff_hot_low --samples 5 -j 6`, 2026-12-26, commit 3e24898, schematic with the extracted comparator) read the stepped plate rising at +2.76 to +2.82 mV/us from 1.0 V and +1.73 to +1.78 mV/us from 0.965 V, over nominal devices and five mismatch samples. The fitted still rate of the other plate at 0.5 V is +2.36 mV/us on nominal devices, so the two plates drift nearly together. The differential droop by decision 10 that the model takes from these fits is given in the following table, in LSB of 0.98 mV, with the p input at the level and the n input mirrored about 0.75 V.
 
 | p input (V) | Stepped plate, as in a conversion | Still plate, fitted rate over the conversion |
 |---|---|---|
-| 1.0 | -0.11 to -0.13 | -0.72 to -0.73 |
-| 0.965 | -0.05 to -0.07 | -0.61 to -0.63 |
+| 1.0 | -0.09 to -0.11 | -0.72 to -0.73 |
+| 0.965 | -0.03 to -0.05 | -0.62 to -0.63 |
 
 The 1.7 LSB of the DC runs above is the droop of a plate held still. In a conversion the droop stays within the 0.25 LSB that the budget allows each error.
 

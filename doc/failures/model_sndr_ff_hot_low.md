@@ -2,14 +2,14 @@
 
 ## Failure
 
-With the droop of a stepped plate in the model, `signoff sim signoff/mikrosar.toml model --corner ff_hot_low --samples 5 -j 2` read 55.98 dB in mismatch sample 2 against the 56 dB of sndr_ff_hot_low (2026-12-26, commit 0f88c28). The same command at fb83d21 read 56.05 dB there. The other four samples read 56.16 to 56.62 dB and nominal devices 56.77 dB.
+With the droop of a stepped plate in the model, `signoff sim signoff/mikrosar.toml model --corner ff_hot_low --samples 5 -j 6` read 55.94 dB in mismatch sample 2 against the 56 dB of sndr_ff_hot_low (2026-12-26, commit 3e24898, schematic with the extracted comparator). The same bench at fb83d21 read 56.05 dB there. The other four samples read 56.10 to 56.65 dB and nominal devices 56.77 dB. Sample 2's THD is -63.2 dBc, the worst of the six runs, and the comparator's noise estimate at that corner is 417 to 434 uV rms at 0.75 V common mode, the highest of every corner.
 
 ## Cause
 
-The plates deck now reads the droop of a plate that has stepped below its input, +2.1 mV/us a side in sample 2, where the kickback fit used to take the still rate at 1.0 V, -2.2 mV/us, off the stepping plate. The difference, about 62 uV a decision, had been taken up by the stepping plate's kickback coefficient, which now reads 0.248 % of the fall instead of 0.166 %. With the still rate taken off, the excess falls of the kick frame at decisions 5 to 9 read -38 to -66 uV, a constant that a coefficient of the fall cannot follow. With the stepped rate they read -4 to +23 uV.
+The plates deck now fits the droop of a stepping plate in the same kick frames as the kickback, with the comparator deciding on the plates as in a conversion, from 1.0 V and from 0.965 V. The plate rises there after its first step, at +2.76 to +2.82 mV/us from 1.0 V. The earlier fit took the still rate of a plate held at 1.0 V, about -2.2 mV/us, off the stepping plate instead, and the kickback coefficient absorbed the difference, at 0.166 % of the higher plate's fall in sample 2. Fitted beside a rate of its own, the coefficient reads 0.256 % in sample 2 and 0.254 to 0.260 % over the six runs. The larger kick of the leading plate is a distortion that follows the input, and with the comparator's noise it takes sample 2 below the row.
 
-The two changes were separated with measure/model_sim.py on the run's own parameter file of sample 2. The stepped droop with the old kickback coefficient reads 56.06 dB, so the droop alone gains 0.01 dB, and the corrected coefficient costs 0.08 dB. With the stepped rate set anywhere from 1.75 to 2.45 mV/us the figure moves by 0.03 dB, and with no droop at all it reads 56.01 dB. The row is set by the comparator's noise estimate at that crossing (425 uV rms at 0.75 V on nominal devices), and the kickback's distortion decides which side of 56 dB sample 2 falls.
+A fit with frames in which ideal switches cut the comparator off the plates gave the same result (55.98 dB, kickback 0.248 %), so the miss does not come from the way the rate is separated from the kick. That deck was not kept, because it broke the comparator's load on the plates.
 
 ## Fix
 
-Not fixed. The row stays missed until the comparator's noise or its kickback at ff, 1.08 V, 125 C is lowered.
+Not fixed, and listed in signoff/pending. The row needs the comparator's noise estimate or its kickback at ff, 1.08 V, 125 C lowered, or a larger plate capacitance, which reduces both the kick and kT/C relative to the signal.
