@@ -11,10 +11,12 @@ sampler and array characterisation, held error, droop, group steps, kickback and
 .param vcm    = 0.75
 .param high   = 1.0
 .param low    = 0.5
+.param peak   = 0.965
+.param trough = 0.535
 .param slope  = 3.5e6
 .param lead   = 20n
 .param tail   = 1n
-.param stop   = {start + 17*frame + track + 11*period}
+.param stop   = {start + 19*frame + track + 11*period}
 
 * ------------------------------------------------------------------ supplies
 vvdd   vdd       0  {vdd}
@@ -29,9 +31,13 @@ rvref  vref_src  vref  10
 *                    lead before the sampling edge and tail after it
 *   frames 14, 15    both inputs at high, then the p groups step (frame 14)
 *                    and the n groups (frame 15) one clock apart
-*   frames 16, 17    one input at high and the other at low, and the high
-*                    side's groups step with the comparator deciding between
-*                    them, so that its plate stays the higher one throughout
+*   frames 16 to 19  one input at high and the other at low (16, 17), then
+*                    at peak and trough (18, 19), and the high side's groups
+*                    step with the comparator deciding between them, so that
+*                    its plate stays the higher one throughout, as in a
+*                    conversion of a large input. From peak only b9, b8 and
+*                    b7 step, because b6 would take the plate below trough,
+*                    and decisions 3 to 10 see the plate held
 * The input only moves in the first ns of tracking, or along a ramp, so the
 * hold is free of input feedthrough.
 vsrc_p  src_p  0  pwl(
@@ -78,6 +84,10 @@ vsrc_p  src_p  0  pwl(
 + {start + 14*frame + 2n + 0.5n}    {high}
 + {start + 17*frame + 2n}           {high}
 + {start + 17*frame + 2n + 0.5n}    {low}
++ {start + 18*frame + 2n}           {low}
++ {start + 18*frame + 2n + 0.5n}    {peak}
++ {start + 19*frame + 2n}           {peak}
++ {start + 19*frame + 2n + 0.5n}    {trough}
 + )
 vsrc_n  src_n  0  pwl(
 + {0}                               {vcm}
@@ -125,6 +135,10 @@ vsrc_n  src_n  0  pwl(
 + {start + 16*frame + 2n + 0.5n}    {low}
 + {start + 17*frame + 2n}           {low}
 + {start + 17*frame + 2n + 0.5n}    {high}
++ {start + 18*frame + 2n}           {high}
++ {start + 18*frame + 2n + 0.5n}    {trough}
++ {start + 19*frame + 2n}           {trough}
++ {start + 19*frame + 2n + 0.5n}    {peak}
 + )
 
 rsrc_p  src_p  inp  100
@@ -149,21 +163,27 @@ xarr_n  top_n  botn9 botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0  vref
 * Group b of a side goes to ground 10 - b clock periods after that frame's
 * sampling edge, as after decisions 0 to 9, and every plate returns to vref
 * 11 periods after it, when tracking starts again. The p groups step in
-* frames 14 and 16, the n groups in frames 15 and 17.
+* the even frames from 14 to 18, the n groups in the odd ones, and in
+* frames 18 and 19 only b9 to b7.
 .param stepp = {start + 14*frame + track}
 .param stepn = {start + 15*frame + track}
 .param leadp = {start + 16*frame + track}
 .param leadn = {start + 17*frame + track}
+.param peakp = {start + 18*frame + track}
+.param peakn = {start + 19*frame + track}
 
 vdp9  dp9_src  0  pwl(0 0
 + {stepp + 1*period} 0 {stepp + 1*period + edge} {vdd} {stepp + 11*period} {vdd} {stepp + 11*period + edge} 0
-+ {leadp + 1*period} 0 {leadp + 1*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0)
++ {leadp + 1*period} 0 {leadp + 1*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0
++ {peakp + 1*period} 0 {peakp + 1*period + edge} {vdd} {peakp + 11*period} {vdd} {peakp + 11*period + edge} 0)
 vdp8  dp8_src  0  pwl(0 0
 + {stepp + 2*period} 0 {stepp + 2*period + edge} {vdd} {stepp + 11*period} {vdd} {stepp + 11*period + edge} 0
-+ {leadp + 2*period} 0 {leadp + 2*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0)
++ {leadp + 2*period} 0 {leadp + 2*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0
++ {peakp + 2*period} 0 {peakp + 2*period + edge} {vdd} {peakp + 11*period} {vdd} {peakp + 11*period + edge} 0)
 vdp7  dp7_src  0  pwl(0 0
 + {stepp + 3*period} 0 {stepp + 3*period + edge} {vdd} {stepp + 11*period} {vdd} {stepp + 11*period + edge} 0
-+ {leadp + 3*period} 0 {leadp + 3*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0)
++ {leadp + 3*period} 0 {leadp + 3*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0
++ {peakp + 3*period} 0 {peakp + 3*period + edge} {vdd} {peakp + 11*period} {vdd} {peakp + 11*period + edge} 0)
 vdp6  dp6_src  0  pwl(0 0
 + {stepp + 4*period} 0 {stepp + 4*period + edge} {vdd} {stepp + 11*period} {vdd} {stepp + 11*period + edge} 0
 + {leadp + 4*period} 0 {leadp + 4*period + edge} {vdd} {leadp + 11*period} {vdd} {leadp + 11*period + edge} 0)
@@ -188,13 +208,16 @@ vdp0  dp0_src  0  pwl(0 0
 
 vdn9  dn9_src  0  pwl(0 0
 + {stepn + 1*period} 0 {stepn + 1*period + edge} {vdd} {stepn + 11*period} {vdd} {stepn + 11*period + edge} 0
-+ {leadn + 1*period} 0 {leadn + 1*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0)
++ {leadn + 1*period} 0 {leadn + 1*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0
++ {peakn + 1*period} 0 {peakn + 1*period + edge} {vdd} {peakn + 11*period} {vdd} {peakn + 11*period + edge} 0)
 vdn8  dn8_src  0  pwl(0 0
 + {stepn + 2*period} 0 {stepn + 2*period + edge} {vdd} {stepn + 11*period} {vdd} {stepn + 11*period + edge} 0
-+ {leadn + 2*period} 0 {leadn + 2*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0)
++ {leadn + 2*period} 0 {leadn + 2*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0
++ {peakn + 2*period} 0 {peakn + 2*period + edge} {vdd} {peakn + 11*period} {vdd} {peakn + 11*period + edge} 0)
 vdn7  dn7_src  0  pwl(0 0
 + {stepn + 3*period} 0 {stepn + 3*period + edge} {vdd} {stepn + 11*period} {vdd} {stepn + 11*period + edge} 0
-+ {leadn + 3*period} 0 {leadn + 3*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0)
++ {leadn + 3*period} 0 {leadn + 3*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0
++ {peakn + 3*period} 0 {peakn + 3*period + edge} {vdd} {peakn + 11*period} {vdd} {peakn + 11*period + edge} 0)
 vdn6  dn6_src  0  pwl(0 0
 + {stepn + 4*period} 0 {stepn + 4*period + edge} {vdd} {stepn + 11*period} {vdd} {stepn + 11*period + edge} 0
 + {leadn + 4*period} 0 {leadn + 4*period + edge} {vdd} {leadn + 11*period} {vdd} {leadn + 11*period + edge} 0)
@@ -286,12 +309,14 @@ xdrv_n1  dacn1  botn1  vref  0  dac_driver  fingers=1
 xdrv_n0  dacn0  botn0  vref  0  dac_driver  fingers=1
 
 * ------------------------------------------------------------------ comparator
-* Held in reset outside frames 16 and 17, so that it loads the plates as it
-* does between decisions. In those two frames it decides 11 times in the
+* Held in reset in frames 1 to 15, so that it loads the plates as it
+* does between decisions. In frames 16 to 19 it decides 11 times in the
 * low half of the clock, as in a conversion, so that the charge its input
 * pair takes from the plates as they step is in their readings.
-vcclk_p    cclk_src  cclk_mid  pulse(0 {vdd} {leadp + 0.5*period} {edge} {edge} {period/2 - edge} {period} 11)
-vcclk_n    cclk_mid  0         pulse(0 {vdd} {leadn + 0.5*period} {edge} {edge} {period/2 - edge} {period} 11)
+vcclk_p    cclk_src  cclk_1  pulse(0 {vdd} {leadp + 0.5*period} {edge} {edge} {period/2 - edge} {period} 11)
+vcclk_n    cclk_1    cclk_2  pulse(0 {vdd} {leadn + 0.5*period} {edge} {edge} {period/2 - edge} {period} 11)
+vcclk_hp   cclk_2    cclk_3  pulse(0 {vdd} {peakp + 0.5*period} {edge} {edge} {period/2 - edge} {period} 11)
+vcclk_hn   cclk_3    0       pulse(0 {vdd} {peakn + 0.5*period} {edge} {edge} {period/2 - edge} {period} 11)
 rcclk      cclk_src  cclk_in   50
 xbuf_cclk  comp_clk  cclk_in  vddd  0  sg13g2_buf_4
 xcmp       top_p  top_n  comp_clk  outp  outn  vdd  0  comparator
@@ -328,11 +353,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(src_p) v(src_n) v(top_p) v(top_n) v(sample_in) v(smp) v(vdd) v(comp_clk)
+save v(src_p) v(src_n) v(top_p) v(top_n) v(sample_in) v(smp) v(vdd) v(comp_clk) v(cclk_in)
 +    v(dacp9) v(dacp8) v(dacp7) v(dacp6) v(dacp5) v(dacp4) v(dacp3) v(dacp2) v(dacp1) v(dacp0)
 +    v(dacn9) v(dacn8) v(dacn7) v(dacn6) v(dacn5) v(dacn4) v(dacn3) v(dacn2) v(dacn1) v(dacn0)
 run
-wrdata characterise_plates.txt v(src_p) v(src_n) v(top_p) v(top_n) v(sample_in) v(smp) v(vdd) v(comp_clk)
+wrdata characterise_plates.txt v(src_p) v(src_n) v(top_p) v(top_n) v(sample_in) v(smp) v(vdd) v(comp_clk) v(cclk_in)
 +    v(dacp9) v(dacp8) v(dacp7) v(dacp6) v(dacp5) v(dacp4) v(dacp3) v(dacp2) v(dacp1) v(dacp0)
 +    v(dacn9) v(dacn8) v(dacn7) v(dacn6) v(dacn5) v(dacn4) v(dacn3) v(dacn2) v(dacn1) v(dacn0)
 

@@ -29,6 +29,8 @@ STEPS    = {group: 0.93e-3 * units * (1 + 0.003 * group) for group, units in UNI
 SETTLING = 0.8e-9
 LEAD     = {"p": 0.0014, "n": 0.0019}
 LAG      = {"p": 0.0021, "n": 0.0025}
+STEPPED  = {"p": {1.0: 2.41e3, 0.965: 1.69e3}, "n": {1.0: 2.49e3, 0.965: 1.76e3}}
+BUFFER   = 85e-12
 
 
 def edge(time, start, low, high):
@@ -105,10 +107,22 @@ def test_plates_deck_tracks_with_its_parameter():
     text = (ROOT / ch.PLATES_DECK).read_text()
     assert "pulse(0 {vdd} {start} {edge} {edge} {track - edge} {frame})" in text
     # 11 comparator clocks in each kick frame, ten groups a side
-    assert text.count("{period} 11)") == 2
+    assert text.count("{period} 11)") == 4
     for side in "pn":
         for group in range(10):
             assert f"xdrv_{side}{group}  dac{side}{group}  bot{side}{group}" in text
+
+
+def test_plates_deck_clocks_every_kick_frame():
+    # one comparator clock source of 11 pulses for each kick frame, starting
+    # half a period after that frame's sampling edge, with the comparator on
+    # the plates throughout
+    text = (ROOT / ch.PLATES_DECK).read_text()
+    starts = dict(re.findall(r"^\.param (\w+) = \{start \+ (\d+)\*frame \+ track\}$", text, re.MULTILINE))
+    clocked = re.findall(r"pulse\(0 \{vdd\} \{(\w+) \+ 0\.5\*period\}.*\{period\} 11\)", text)
+    frames = sorted(int(starts[name]) for name in clocked)
+    assert frames == sorted(frame for side in "pn" for frame in ch.KICK_FRAMES[side])
+    assert "xcmp       top_p  top_n  comp_clk" in text
 
 
 def test_environment_must_name_header_and_netlist(monkeypatch):
@@ -323,24 +337,31 @@ LEVELS = [0, -0.24, 0.24, -0.16, 0.16, -0.08, 0.08, 0, -0.16, -0.16, 0, 0, 0.16,
 SLOPES = [0] * 8 + [3.5e6, -3.5e6] * 3
 
 
-def kick_level(side, frame):
-    stepping = [name for name, number in ch.KICK_FRAMES.items() if number == frame][0]
-    return 1.0 if side == stepping else 0.5
+def kick_levels(swap=False):
+    """Stepping side and its level in each kick frame, the other side at the mirror."""
+    high, peak = (0.965, 1.0) if swap else (1.0, 0.965)
+    return {16: ("p", high), 17: ("n", high), 18: ("p", peak), 19: ("n", peak)}
 
 
-def plates_table(path, leave_out=None, overstep=0.0):
+def plates_table(path, leave_out=None, overstep=0.0, swap=False, change=None):
     """Sampler frames and group steps with known pedestal, delay, droop, steps and kickback."""
-    time = np.arange(0, START + 17 * FRAME + 14 * CLOCK, 0.1e-9)
+    frames = ch.FRAMES
+    time = np.arange(0, START + (frames - 1) * FRAME + 14 * CLOCK, 0.1e-9)
     drive = np.zeros_like(time)
     clock = np.zeros_like(time)
+    buffered = np.zeros_like(time)
     columns = {"time": time}
-    instants = [START + frame * FRAME + 3 * CLOCK for frame in range(18)]
-    for frame in ch.KICK_FRAMES.values():
+    instants = [START + frame * FRAME + 3 * CLOCK for frame in range(frames)]
+    for frame in [frame for side in "pn" for frame in ch.KICK_FRAMES[side]]:
         for decision in range(11):
             rise = instants[frame] + (decision + 0.5) * CLOCK
             clock += edge(time, rise - EDGE / 2, 0, SUPPLY) - edge(time, rise + CLOCK / 2, 0, SUPPLY)
+            buffered += (edge(time, rise - BUFFER - EDGE / 2, 0, SUPPLY)
+                         - edge(time, rise - BUFFER + CLOCK / 2, 0, SUPPLY))
     columns["v(comp_clk)"] = clock
-    for frame in range(18):
+    columns["v(cclk_in)"] = buffered
+    kicks = kick_levels(swap)
+    for frame in range(frames):
         rise = START + frame * FRAME
         drive += edge(time, rise, 0, SUPPLY) - edge(time, instants[frame] - EDGE / 2, 0, SUPPLY)
     columns["v(sample_in)"] = drive
@@ -350,7 +371,7 @@ def plates_table(path, leave_out=None, overstep=0.0):
     for side, sign in (("p", 1), ("n", -1)):
         source = np.full_like(time, 0.75)
         plate = np.full_like(time, 0.75)
-        for frame in range(18):
+        for frame in range(frames):
             begin, instant = START + frame * FRAME, instants[frame]
             inside = (time >= begin) & (time < begin + FRAME)
             if frame < 14:
@@ -358,7 +379,8 @@ def plates_table(path, leave_out=None, overstep=0.0):
             elif frame < 16:
                 level, slope = 1.0, 0.0
             else:
-                level, slope = kick_level(side, frame), 0.0
+                stepping, high = kicks[frame]
+                level, slope = (high if side == stepping else 1.5 - high), 0.0
             source[inside] = level + slope * (time[inside] - instant)
             x = level - 0.75
             held = (level + np.polynomial.polynomial.polyval(x, PEDESTAL)
@@ -366,6 +388,13 @@ def plates_table(path, leave_out=None, overstep=0.0):
             hold = inside & (time >= instant)
             plate[inside] = source[inside]
             plate[hold] = held + np.polynomial.polynomial.polyval(x, DROOP) * (time[hold] - instant)
+            if frame in kicks and kicks[frame][0] == side:
+                # the still droop runs to the first step, the stepped rate after it
+                first = instant + CLOCK
+                moved = hold & (time >= first)
+                rate = STEPPED[side][level] if change is None else change(STEPPED[side][level])
+                plate[moved] = (held + np.polynomial.polynomial.polyval(x, DROOP) * CLOCK
+                                + rate * (time[moved] - first))
             if frame == ch.STEP_FRAMES[side]:
                 for group in ch.GROUPS:
                     switched = instant + (10 - group) * CLOCK
@@ -374,10 +403,9 @@ def plates_table(path, leave_out=None, overstep=0.0):
             # the stepping plate falls by its step and its lead share of
             # that fall, the other plate by its lag share, both settled by
             # the next decision as in the deck
-            for stepping, number in ch.KICK_FRAMES.items():
-                if frame != number:
-                    continue
-                for group in ch.GROUPS:
+            if frame in kicks:
+                stepping, high = kicks[frame]
+                for group in ch.GROUPS if high == 1.0 else (9, 8, 7):
                     switched = instant + (10 - group) * CLOCK
                     after = hold & (time >= switched)
                     fall = STEPS[group] / (1 - LEAD[stepping])
@@ -387,7 +415,9 @@ def plates_table(path, leave_out=None, overstep=0.0):
         columns[f"v(top_{side})"] = plate
         for group in range(10):
             columns[f"v(dac{side}{group})"] = np.zeros_like(time)
-            for frame in (ch.STEP_FRAMES[side], ch.KICK_FRAMES[side]):
+            for frame in (ch.STEP_FRAMES[side],) + ch.KICK_FRAMES[side]:
+                if frame in kicks and kicks[frame][1] != 1.0 and group < 7:
+                    continue
                 switched = instants[frame] + (10 - group) * CLOCK
                 columns[f"v(dac{side}{group})"] += (edge(time, switched - EDGE / 2, 0, SUPPLY)
                                                     - edge(time, instants[frame] + 11 * CLOCK, 0, SUPPLY))
@@ -453,6 +483,160 @@ def test_kickback_needs_higher_plate_and_clock(tmp_path):
     plates_table(path, leave_out="v(comp_clk)")
     with pytest.raises(MeasurementError):
         kickback_terms(read_table(str(path)))
+
+
+# ------------------------------------------------------------------ droop of a stepped plate
+
+def stepped_rates(table, side):
+    return {round(sample["x"] + 0.75, 3): sample["rate"] for sample in kickback_terms(table)[side][2]}
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_stepped_droop_recovered(plates, side):
+    assert stepped_rates(plates, side) == pytest.approx(STEPPED[side], rel=0.02)
+    mean = 0.5 * (STEPPED[side][1.0] + STEPPED[side][0.965])
+    assert ch.stepped_droop(kickback_terms(plates)[side][2]) == pytest.approx(mean, rel=0.02)
+
+
+@pytest.mark.parametrize("change", [lambda rate: 2 * rate, lambda rate: -rate])
+def test_stepped_droop_catches_factor_and_sign(tmp_path, change):
+    path = tmp_path / "plates.txt"
+    plates_table(path, change=change)
+    table = read_table(str(path))
+    found = stepped_rates(table, "p")
+    assert found == pytest.approx({level: change(rate) for level, rate in STEPPED["p"].items()}, rel=0.02)
+    # the lead is fitted beside the rates and stays put
+    assert kickback_terms(table)["p"][0] == pytest.approx(LEAD["p"], abs=1e-4)
+
+
+def test_stepped_droop_in_either_order(tmp_path):
+    path = tmp_path / "swapped.txt"
+    plates_table(path, swap=True)
+    table = read_table(str(path))
+    for side in "pn":
+        samples = kickback_terms(table)[side][2]
+        # the frame at 0.965 V now comes first
+        assert [round(sample["x"] + 0.75, 3) for sample in samples] == [0.965, 1.0]
+        assert stepped_rates(table, side) == pytest.approx(STEPPED[side], rel=0.02)
+
+
+def test_stepped_droop_needs_two_levels():
+    with pytest.raises(MeasurementError):
+        ch.stepped_droop([{"x": 0.25, "rate": 2e3}])
+    with pytest.raises(MeasurementError):
+        ch.stepped_droop([{"x": 0.25, "rate": 2e3}, {"x": 0.25, "rate": 1e3}])
+    with pytest.raises(MeasurementError):
+        ch.stepped_droop([{"x": 0.25, "rate": 2e3}, {"x": 0.215, "rate": float("nan")}])
+
+
+def test_stepped_droop_missing_frame_fails(plates):
+    # the last kick frame is never sampled
+    table = dict(plates)
+    table["v(sample_in)"] = np.where(table["time"] > START + 18.5 * FRAME, SUPPLY, table["v(sample_in)"])
+    with pytest.raises(MeasurementError):
+        kickback_terms(table)
+
+
+def test_stepped_droop_missing_decision_fails(plates):
+    table = dict(plates)
+    # decision 4 of frame 18, high from 7.5 to 8 periods after the frame starts
+    inside = (table["time"] > START + 18 * FRAME + 7.25 * CLOCK) & (table["time"] < START + 18 * FRAME + 8.25 * CLOCK)
+    table["v(comp_clk)"] = np.where(inside, 0.0, table["v(comp_clk)"])
+    with pytest.raises(MeasurementError):
+        kickback_terms(table)
+
+
+def test_stepped_droop_garbled_frame_fails(plates):
+    # the stepping side's input below the other one
+    table = dict(plates)
+    inside = (table["time"] > START + 19 * FRAME) & (table["time"] < START + 20 * FRAME)
+    table["v(src_p)"] = np.where(inside, 1.0, table["v(src_p)"])
+    with pytest.raises(MeasurementError):
+        kickback_terms(table)
+
+    # a plate reading that is not a number
+    table = dict(plates)
+    inside = (table["time"] > START + 18 * FRAME + 8 * CLOCK) & (table["time"] < START + 18 * FRAME + 9 * CLOCK)
+    table["v(top_p)"] = np.where(inside, np.nan, table["v(top_p)"])
+    with pytest.raises(MeasurementError):
+        kickback_terms(table)
+
+
+def test_other_side_stepping_in_a_kick_frame_fails(plates):
+    table = dict(plates)
+    inside = (table["time"] > START + 18 * FRAME + 6 * CLOCK) & (table["time"] < START + 18 * FRAME + 14 * CLOCK)
+    table["v(dacn7)"] = np.where(inside, SUPPLY, table["v(dacn7)"])
+    with pytest.raises(MeasurementError):
+        kickback_terms(table)
+
+
+def test_kick_frame_skipping_a_group_fails(plates):
+    # b8 left out of the p frame at 1.0 V while b7 steps
+    table = dict(plates)
+    inside = (table["time"] > START + 16 * FRAME) & (table["time"] < START + 17 * FRAME)
+    table["v(dacp8)"] = np.where(inside, 0.0, table["v(dacp8)"])
+    with pytest.raises(MeasurementError):
+        kickback_terms(table)
+
+
+def test_droop_by_last_decision():
+    values = {f"droop_{side}_{order}": 0.0 for side in "pn" for order in range(3)}
+    values.update({"droop_p_0": -4e3, "droop_n_0": 3e3, "droop_step_p": 2e3, "droop_step_n": 0.0})
+    # p: -4 mV/us for a period, then +2 mV/us for 9.5 periods; n: +3 mV/us for 10.5 periods
+    expected = (-4e3 * CLOCK + 2e3 * 9.5 * CLOCK) - 3e3 * 10.5 * CLOCK
+    assert ch.droop_by_last_decision(values, 1.0) == pytest.approx(expected, rel=1e-9)
+    still = -4e3 * 10.5 * CLOCK - 3e3 * 10.5 * CLOCK
+    assert ch.droop_by_last_decision(values, 1.0, stepped=False) == pytest.approx(still, rel=1e-9)
+    # the level enters through the still polynomials, n taken at the mirror
+    values.update({"droop_p_1": 1e4, "droop_n_1": 2e4})
+    moved = (-4e3 + 1e4 * 0.25) * CLOCK + 2e3 * 9.5 * CLOCK - (3e3 - 2e4 * 0.25) * 10.5 * CLOCK
+    assert ch.droop_by_last_decision(values, 1.0) == pytest.approx(moved, rel=1e-9)
+
+
+# ------------------------------------------------------------------ comparator clock
+
+TIMING = """* Generated by flow/run.py (make flow, 2026-12-26); do not edit.
+.model routed_sample d_buffer rise_delay=0.8897n fall_delay=0.8895n
+.model routed_comp_clk d_buffer rise_delay=0.4163n fall_delay=0.4204n
+.model routed_dacp9 d_buffer rise_delay=0.8956n fall_delay=0.8792n
+"""
+
+
+def test_routed_clock_delay_is_the_rise():
+    assert ch.routed_clock_delay(TIMING) == pytest.approx(0.4163e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("text", [
+    TIMING.replace("routed_comp_clk", "routed_clk"),
+    TIMING + ".model routed_comp_clk d_buffer rise_delay=0.5n fall_delay=0.5n\n",
+    TIMING.replace("rise_delay=0.4163n", "rise_delay=0.41x3n"),
+    TIMING.replace("rise_delay=0.4163n", "rise_delay=9.4163n"),
+    ""])
+def test_routed_clock_delay_garbled_fails(text):
+    with pytest.raises(MeasurementError):
+        ch.routed_clock_delay(text)
+
+
+def test_project_timing_include_is_read():
+    delay = ch.routed_clock_delay((ROOT / ch.TIMING_INCLUDE).read_text())
+    assert 0.1e-9 < delay < 1e-9
+
+
+def test_clock_buffer_delay_recovered(plates):
+    # the 50 ps edges fall between the 0.1 ns time steps, hence the bound
+    assert ch.clock_buffer_delay(plates) == pytest.approx(BUFFER, abs=5e-12)
+
+
+def test_clock_buffer_missing_edge_fails(plates):
+    table = dict(plates)
+    inside = (table["time"] > START + 17 * FRAME + 5 * CLOCK) & (table["time"] < START + 17 * FRAME + 6 * CLOCK)
+    table["v(cclk_in)"] = np.where(inside, 0.0, table["v(cclk_in)"])
+    with pytest.raises(MeasurementError):
+        ch.clock_buffer_delay(table)
+    table = dict(plates)
+    del table["v(cclk_in)"]
+    with pytest.raises(MeasurementError):
+        ch.clock_buffer_delay(table)
 
 
 def test_plates_missing_vector_fails(tmp_path):
