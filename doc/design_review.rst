@@ -20,7 +20,10 @@ hand run of the converter deck at ss_cold, with the comparator extracted.
 Findings 24 to 32 come from a review of the landed converter (its netlists,
 the extracted comparator and a whole sign-off run) and of the revised plan,
 which splits the MSB group for one redundant decision and tracks for three
-cycles instead of four. The
+cycles instead of four. Findings 33 to 37 come from a review of the
+redundant conversion as landed (its netlists, sequencer, model and mid-scale
+run, a converter transient at ss_cold, a hold deck at ff, 1.08 V, 125 C,
+and .ci/run on the distribution's own Python). The
 figures in findings 1 to 9, 13 and 14 are hand estimates made from the plan,
 with nothing simulated; the figures in findings 10 to 12 and 15 are from the
 schematic runs named in each row, since no layout is drawn. Severity follows
@@ -336,8 +339,9 @@ none, the run or test that covers it, and where it stands now.
        (doc/converter_midscale.md)
      - fixed: model DNL 0.35 to 0.70 LSB with no missing code
        over 5 samples at the four corners (whole sign-off run at
-       c519e5f), and codes in order across decision 0's threshold in all
-       ten transistor samples (make midscale)
+       c519e5f), and every code present across decision 0's threshold in
+       all ten transistor samples with inputs 0.4 LSB apart (make
+       midscale, finding 33)
    * - 25
      - ff_cold, mismatch sample 5: +0.448 V converts to code 1023 and the
        INL row has no value. The gain error is 7.4 to 10.1 %, and with
@@ -434,3 +438,90 @@ none, the run or test that covers it, and where it stands now.
      - Common-centroid ABBA for every matched pair.
      - comparator_offset
      - not yet built, listed (comparator_pairs_centroid)
+   * - 33
+     - The transistor run across decision 0's threshold could not see a
+       missing code. Its inputs were 1/1024 V apart while the converter's
+       own LSB is 7.5 % smaller at the slow corners, so a 2-code step was
+       expected about once in eight, and codes 508 509 510 511 512 514 515
+       516 517, exactly what a converter without code 513 gives, were
+       recorded as a pass. The post had no limit, so a 5-code gap passed
+       as well.
+     - serious
+     - The deck converts 21 inputs 0.4 LSB apart, from 4 LSB below to
+       4 LSB above the sample's own threshold, and the post prints
+       missing_codes and fails when it is above 0, which fails make
+       midscale. Tests feed it a converter of gain 1.075 with every code
+       present and with one code removed, in rising and falling order.
+     - make midscale, recorded in doc/converter_midscale.md;
+       tests/test_midscale.py
+     - fixed: no missing code and no step above 1 code in the five
+       samples at ss_hot and at ss_cold (make midscale at 112e953,
+       52.2 CPU minutes). The run stays a make target outside CI,
+       listed (converter_midscale_row)
+   * - 34
+     - The model applied the plate's still droop rate over the whole
+       conversion, -0.62 LSB by decision 10 at ff, 1.08 V, 125 C with
+       0.965 V a side, while in a conversion the higher plate falls below
+       its input at the first group's step, about 15 ns after sampling.
+       The documents still asked for the 1.7 LSB of a static hand run.
+     - moderate
+     - The plates deck has kick frames a side from 1.0 V over 0.5 V and
+       from 0.965 V over 0.535 V, with the comparator deciding on the
+       plates, and fits each frame's droop rate beside the kickback
+       coefficient. The model switches each plate to its side's stepped
+       rate at the side's first step. The documents quote the stepped
+       figure.
+     - Row sndr_ff_hot_low; tests/test_characterise.py
+     - droop fixed: -0.09 to -0.11 LSB at 1.0 V and -0.03 to -0.05 LSB at
+       0.965 V by decision 10, stepped plates rising at +2.76 to
+       +2.82 mV/us (model bench at ff_hot_low, 3e24898). The kickback
+       coefficient, no longer absorbing a wrong droop, rose from 0.166 %
+       to 0.256 % in sample 2, whose SNDR fell from 56.05 to 55.94 dB:
+       sndr_ff_hot_low missed, listed
+       (doc/failures/model_sndr_ff_hot_low.md)
+   * - 35
+     - The threshold-step row watched decision 1, which has 15.5 LSB of
+       correction behind it, so a plate still moving or kickback there
+       could not open a code. Decision 5 is the first with no redundancy
+       behind it.
+     - moderate
+     - converter_steps converts eight inputs, two below and two above
+       each of decision 5's thresholds at +/-32 codes, inside decision 4's
+       and decision 3's thresholds, and the post reads decisions 0 to 5
+       from the b9 to b4 drivers, requires decisions 0 to 4 to agree
+       within each side and fits the jump where decision 5 goes high.
+       The rounding of the codes moves a jump by at most 0.46 LSB for
+       gains of 0.98 to 1.14 and offsets within 3 LSB (tests/test_steps.py).
+     - Row converter_steps_jump at every corner; a copy of the tree with
+       one of b4's 16 units tied to vref read 2.013 LSB at tt (hand run
+       of `signoff sim` on that copy, 2026-12-26)
+     - fixed: 0.013, 0.129, 0.258 and 0.285 LSB at tt, ss_hot, ss_cold
+       and ff_cold (`signoff sim signoff/mikrosar.toml converter_steps
+       --corner CORNER --samples 0` at aa1baa6, 2026-12-26, schematic with
+       the extracted comparator)
+   * - 36
+     - The model gave the comparator the whole low phase, 7.14 ns, before
+       the capture edge, while on transistors comp_clk reaches the
+       comparator through the routed gate and its buffer about 0.5 ns
+       late at ss_cold.
+     - minor
+     - Each decision is due the routed comp_clk rise delay (0.416 ns,
+       from cells/sequencer_timing.sp at the slow corner, used at every
+       corner) plus the buffer delay read by the plates deck at the run's
+       corner, plus the comparator's delay.
+     - Rows sndr and model_agreement; tests/test_model.py
+     - fixed: buffer 0.092 to 0.097 ns at ff_hot_low and 0.130 to
+       0.137 ns at ss_hot (model bench at 3e24898)
+   * - 37
+     - On the distribution's own Python (Debian 13, Python 3.13, PEP 668)
+       .ci/run stopped in its first second, because pip refuses to
+       install pytest into an externally managed interpreter.
+     - serious
+     - make test runs the tests on the python3 first on PATH. Where pip is
+       refused, tests/interpreter.sh puts pytest into a virtual
+       environment of that interpreter under build/venv, which keeps its
+       numpy and klayout, and .ci/run installs python3-venv with apt-get
+       where ensurepip is missing.
+     - .ci/run from a clean clone with PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin
+       and an empty HOME
+     - fixed

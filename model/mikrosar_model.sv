@@ -434,9 +434,8 @@ module mikrosar_model
     end
 
     // A plate droops at its still rate, a polynomial of its level, until its
-    // side's first step, and at its stepped rate from then on. Once the plate
-    // is below its input, the leak of its own gate roughly matches that of
-    // the other side's replica, and the replica's leak from the plate stops.
+    // side's first step, and at its stepped rate from then on, when it sits
+    // below its input and its own gate leaks charge in.
     function automatic real top_plate(input int side, input logic [9:0] bits, input real now);
         real plate;
         real still;

@@ -212,7 +212,7 @@ The DNL (LSB) of the same runs is given in the following table. None of them has
 | ss_hot, fb83d21 | 0.70 | 0.70 | 0.45 | 0.60 | 0.50 | 0.55 |
 | ss_hot, 3e24898 | 0.60 | 0.50 | 0.40 | 0.55 | 0.50 | 0.50 |
 
-The sndr_ff_hot_low row is missed in sample 2, at 55.94 dB, where its THD is -63.2 dBc (doc/failures/model_sndr_ff_hot_low.md). The earlier fit took the still rate of a plate at 1.0 V off the stepping plate of the kick frame, about -2.2 mV/us, where the plate in fact rises after its first step. The kickback coefficient then absorbed the difference, at 0.166 % of the fall in sample 2. Fitted beside a rate of its own, kick_lead reads 0.254 to 0.260 % at ff_hot_low and 0.167 to 0.171 % at ss_hot, and sample 2 at ff_hot_low falls from 56.05 to 55.94 dB with it. The clock delay moves no code of the tone at either corner.
+The sndr_ff_hot_low row is missed in sample 2, at 55.94 dB, where its THD is -63.2 dBc (doc/failures/model_sndr_ff_hot_low.md). The earlier fit took the still rate of a plate at 1.0 V off the stepping plate of the kick frame, about -2.2 mV/us, where the plate in fact rises after its first step. The kickback coefficient then absorbed the difference, at 0.166 % of the fall in sample 2. Fitted beside a rate of its own, kick_lead reads 0.254 to 0.260 % at ff_hot_low and 0.167 to 0.171 % at ss_hot, and sample 2 at ff_hot_low falls from 56.05 to 55.94 dB with it.
 
 The droop figures of the same runs are given in the following table. Each droop is top_p less top_n at decision 10 (LSB), from the fitted rates, with the p input at the level and the n input mirrored about 0.75 V, over nominal devices and samples 1 to 5.
 
