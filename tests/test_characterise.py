@@ -537,44 +537,26 @@ def test_stepped_droop_missing_frame_fails(plates):
         kickback_terms(table)
 
 
-def test_stepped_droop_missing_decision_fails(plates):
+# Each case overwrites one vector over a window, in periods from the start of
+# a frame: decision 4 of frame 18 left out, the stepping side's input below
+# the other one, a plate reading that is not a number, the other side's b7
+# stepping, and b8 left out of the p frame at 1.0 V while b7 steps.
+KICK_DAMAGE = {
+    "missing_decision":   ("v(comp_clk)", 18, 7.25, 8.25, 0.0),
+    "input_below":        ("v(src_p)",    19, 0.0, 14.0, 1.0),
+    "plate_not_a_number": ("v(top_p)",    18, 8.0, 9.0, float("nan")),
+    "other_side_steps":   ("v(dacn7)",    18, 6.0, 14.0, SUPPLY),
+    "group_skipped":      ("v(dacp8)",    16, 0.0, 14.0, 0.0),
+}
+
+
+@pytest.mark.parametrize("case", KICK_DAMAGE)
+def test_damaged_kick_frame_fails(plates, case):
+    name, frame, first, last, value = KICK_DAMAGE[case]
     table = dict(plates)
-    # decision 4 of frame 18, high from 7.5 to 8 periods after the frame starts
-    inside = (table["time"] > START + 18 * FRAME + 7.25 * CLOCK) & (table["time"] < START + 18 * FRAME + 8.25 * CLOCK)
-    table["v(comp_clk)"] = np.where(inside, 0.0, table["v(comp_clk)"])
-    with pytest.raises(MeasurementError):
-        kickback_terms(table)
-
-
-def test_stepped_droop_garbled_frame_fails(plates):
-    # the stepping side's input below the other one
-    table = dict(plates)
-    inside = (table["time"] > START + 19 * FRAME) & (table["time"] < START + 20 * FRAME)
-    table["v(src_p)"] = np.where(inside, 1.0, table["v(src_p)"])
-    with pytest.raises(MeasurementError):
-        kickback_terms(table)
-
-    # a plate reading that is not a number
-    table = dict(plates)
-    inside = (table["time"] > START + 18 * FRAME + 8 * CLOCK) & (table["time"] < START + 18 * FRAME + 9 * CLOCK)
-    table["v(top_p)"] = np.where(inside, np.nan, table["v(top_p)"])
-    with pytest.raises(MeasurementError):
-        kickback_terms(table)
-
-
-def test_other_side_stepping_in_a_kick_frame_fails(plates):
-    table = dict(plates)
-    inside = (table["time"] > START + 18 * FRAME + 6 * CLOCK) & (table["time"] < START + 18 * FRAME + 14 * CLOCK)
-    table["v(dacn7)"] = np.where(inside, SUPPLY, table["v(dacn7)"])
-    with pytest.raises(MeasurementError):
-        kickback_terms(table)
-
-
-def test_kick_frame_skipping_a_group_fails(plates):
-    # b8 left out of the p frame at 1.0 V while b7 steps
-    table = dict(plates)
-    inside = (table["time"] > START + 16 * FRAME) & (table["time"] < START + 17 * FRAME)
-    table["v(dacp8)"] = np.where(inside, 0.0, table["v(dacp8)"])
+    begin = START + frame * FRAME
+    inside = (table["time"] > begin + first * CLOCK) & (table["time"] < begin + last * CLOCK)
+    table[name] = np.where(inside, value, table[name])
     with pytest.raises(MeasurementError):
         kickback_terms(table)
 
