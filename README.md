@@ -7,7 +7,7 @@ The comparator is the part that sets the design apart. Its first stage has cross
 Every analog block is a hand-written schematic simulated with the kit's models, and the sequencer runs in ngspice through d_cosim and Verilator. The comparator with its SR latch and clock buffers is drawn (layout/comparator.py, doc/layout.md), and every bench simulates its extracted layout. A real-number SystemVerilog model of the converter, fed by block runs at each corner, serves the radio's chip simulations (doc/model.md), and the sequencer goes through the kit's stock OpenROAD flow. The datasheet is doc/datasheet.md.
 
 ```
-make convert    # converts the eight DC inputs at the typical corner
+make convert    # converts the eight DC inputs at the typical corner and prints each input with its code
 make test       # measurement and sequencer tests
 ```
 
@@ -53,7 +53,7 @@ The code is offset binary. Code 512 is a zero differential input and code 1023 t
 
 ## 3 Results
 
-The figures below come from one whole run of `bash .ci/run` on a clean clone of main on 2026-12-26 (commit c519e5f), which ran `signoff run` on both configurations and ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the converter. The comparator was simulated from its extracted layout (capacitance only) and every other block from its schematic, and model figures come from the real-number model fed by block runs at the same corner and mismatch sample. The datasheet, doc/datasheet.md, gives every figure at each corner with its source, the comparator, sampler and model parameters, the sequencer's timing, the layout and the verification.
+The figures below come from one whole run of `bash .ci/run` on a clean clone of main on 2026-12-26 (commit 3922e35, with the distribution's own Python 3.13 and an empty HOME), which ran `signoff run` on both configurations and ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the converter. The comparator was simulated from its extracted layout (capacitance only) and every other block from its schematic, and model figures come from the real-number model fed by block runs at the same corner and mismatch sample. The datasheet, doc/datasheet.md, gives every figure at each corner with its source, the comparator, sampler and model parameters, the sequencer's timing, the layout and the verification.
 
 The rows of the specification are summarised in the following table.
 
@@ -67,8 +67,8 @@ The rows of the specification are summarised in the following table.
 | Offset, untrimmed (reported) | none | -5.6 to +2.3 LSB | all corners | schematic, extracted comparator |
 | Gain error, untrimmed (reported) | none | 7.44 to 10.11 % | all corners | schematic, extracted comparator |
 | Analog power at 5 MS/s | at most 120 uW | 43.2 uW | tt | schematic, extracted comparator |
-| SNDR, 5 samples | at least 56 dB | 56.99 dB | ss_hot, sample 2 | model |
-| SNDR (stretch) | at least 58 dB | 56.99 dB, missed | ss_hot, sample 2 | model |
+| SNDR, 5 samples | at least 56 dB | 56.83 dB | ss_hot, sample 2 | model |
+| SNDR (stretch) | at least 58 dB | 56.83 dB, missed | ss_hot, sample 2 | model |
 | Model against transistors, eight DC codes | at most 1 LSB | 1 LSB | every corner | model and schematic |
 | Sequencer bench around the model, with forced wrong decisions | no failure, at least 1024 conversions | 0 failures in 1315 conversions | | model, logic |
 | Sequencer reset test, Icarus | no unknown output | 0 of 142725 output bits | | logic |
@@ -82,18 +82,18 @@ The project's own rows are summarised in the following table (same run).
 |---|---|---|---|---|
 | Top-plate error 6 ns after each group's step | at most 0.25 LSB | 0.0079 LSB | ff_cold | schematic |
 | Top-plate error after three tracking cycles, from 511 units grounded | at most 0.25 LSB | 0.0285 LSB | ff_cold | schematic |
-| Code jump at the second decision's thresholds | at most 1 LSB | 0.252 LSB | tt | schematic, extracted comparator |
+| Code jump at decision 5's thresholds | at most 1 LSB | 0.285 LSB | ff_cold | schematic, extracted comparator |
 | Sampler THD of held samples, full-scale 2.42 MHz sine | at most -66 dBc | -67.2 dBc | ss_hot | schematic, extracted comparator as load |
 | Comparator no slower than its twin | at least 0 ns | -0.17 ns, missed | ss_cold | extracted, twin with its wiring |
 | Sigma of the offset shift, 20 samples | at most 1 mV | 1.94 mV, missed | ss_cold | extracted |
 | Offset sigma at ff_hot_low, 20 samples | at most 5 mV | 4.47 mV | 0.75 V | extracted |
-| Model DNL by code density, 5 samples | at most 1 LSB | 0.70 LSB | ss_hot, sample 1 | model |
+| Model DNL by code density, 5 samples | at most 1 LSB | 0.60 LSB | tt, sample 5 | model |
 | Model codes never hit, 5 samples | none | 0 | every corner | model |
 | Model INL by code density, 5 samples (reported) | none | 0.96 LSB | ff_cold, sample 2 | model |
-| Model SNDR at ff_hot_low, 5 samples | at least 56 dB | 56.05 dB | sample 2 | model |
-| Model SNDR on nominal devices | at least 56 dB | 58.39 dB | tt | model |
+| Model SNDR at ff_hot_low, 5 samples | at least 56 dB | 55.94 dB, missed | sample 2 | model |
+| Model SNDR on nominal devices | at least 56 dB | 58.34 dB | tt | model |
 
-The conversion takes one redundant decision (section 2), so the comparator's offset at 0.75 V common mode, where decision 0 is taken, no longer opens or closes codes at mid-scale, although the offset-shift row is still missed. The model's DNL, which reached 3.75 LSB at codes 511 and 512 before the change, is within 0.75 LSB at every corner with no missing code. `make midscale` converts nine DC inputs 1 LSB apart across each mismatch sample's own threshold of decision 0 on transistors, at ss_hot and ss_cold with 5 samples; its run of 2026-12-26 gave codes in order in all ten samples with no step above 2 codes (doc/converter_midscale.md). It is a make target and not a CI row because CI has too little time left for it (section 4). The comparator is slower than its conventional twin with the same wiring, so the technique that sets the design apart does not yet pay for itself at this size (doc/comparator_attempts.md).
+The conversion takes one redundant decision (section 2), so the comparator's offset at 0.75 V common mode, where decision 0 is taken, no longer opens or closes codes at mid-scale, although the offset-shift row is still missed. The model now takes the droop of a plate after its first step and the kickback from frames stepped as in a conversion, and with it the SNDR at ff, 1.08 V, 125 C reads 55.94 dB in mismatch sample 2, below the project's 56 dB row there (doc/failures/model_sndr_ff_hot_low.md). The model's DNL, which reached 3.75 LSB at codes 511 and 512 before the change, is within 0.60 LSB at every locked corner with no missing code. `make midscale` converts 21 DC inputs 0.4 LSB apart, at most half the converter's own LSB, across each mismatch sample's own threshold of decision 0 on transistors, at ss_hot and ss_cold with 5 samples, and fails on any missing code. Its run of 2026-12-26 (commit 112e953) found every code present in all ten samples, with no step above 1 code (doc/converter_midscale.md). It is a make target and not a CI row because CI has too little time left for it (section 4). The comparator is slower than its conventional twin with the same wiring, so the technique that sets the design apart does not yet pay for itself at this size (doc/comparator_attempts.md).
 
 ![Comparator layout](doc/comparator_layout.png)
 
@@ -125,8 +125,8 @@ The benches are listed in the following table.
 
 The model's benches characterise the blocks at the corner and mismatch sample of the run, through the same header and netlist as every other bench, and write the parameter file that the model reads (doc/model.md). The comparator noise is an estimate from .noise of the first stage over its integration time, because ngspice gives no device noise in a transient. The sequencer flow runs the kit's stock OpenROAD flow on rtl/sar_sequencer.sv and times the routed netlist at the slow and the fast corner with a 5 % derate. `make flow` also writes its routed slow-corner output delays into cells/sequencer_timing.sp, which the converter includes.
 
-CI (.ci/run) installs what it uses, builds the cosim library and the comparator's GDS, runs `make test` and `make rules`, then `signoff run` on each configuration in signoff/, checks that the converter's run used the extracted comparator, and prints signoff/pending. It needs ngspice 45, Verilator, Icarus Verilog, KLayout, OpenROAD-flow-scripts with its tools under FLOW_HOME, the signoff command and the IHP SG13G2 kit under PDK_ROOT, which come with the machine. The sign-off run above took 25 min 27 s of wall time and 178.4 CPU minutes (user plus system, from `time`) on 8 cores; by the run folders' file times the comparator's two offset benches took about 61 minutes of it, the converter's 21 transients 42, the model's 26 runs 44 and its 4 agreement runs 14. The crossings run outside CI with `make crossings`, the transistor run across decision 0's threshold with `make midscale` (49.9 CPU minutes when it was recorded, and about 27 at the converter transient's speed in the sign-off run, still more than the 21.6 CPU minutes that CI has left under its 200; doc/converter_midscale.md, section 3), and `make plots` draws the datasheet's plots from a sign-off run's outputs (it installs matplotlib, which CI does not need).
+CI (.ci/run) installs what it uses, with apt-get where a package is missing, builds the cosim library and the comparator's GDS, runs `make test` and `make rules`, then `signoff run` on each configuration in signoff/, checks that the converter's run used the extracted comparator, and prints signoff/pending. `make test` runs the tests on the python3 first on PATH, which also runs every post. Where pip refuses to install pytest into that interpreter, as on a distribution's own Python (PEP 668), pytest goes into a virtual environment of it under build/venv that keeps its numpy and klayout. `make convert` keeps its run in build/convert and prints the eight inputs with their codes beside the INL, offset, gain error and analog power. It needs ngspice 45, Verilator, Icarus Verilog, KLayout, OpenROAD-flow-scripts with its tools under FLOW_HOME, the signoff command and the IHP SG13G2 kit under PDK_ROOT, which come with the machine. The sign-off run above took 25 min 10 s of wall time and 171.7 CPU minutes (user plus system, from `time`) on 8 cores, and a second whole run on a clean clone of the next commit with the machine's usual Python 3.11 took 22 min 50 s and 156.5 CPU minutes, with the same verdicts. The crossings run outside CI with `make crossings`, the transistor run across decision 0's threshold with `make midscale` (52.2 CPU minutes when it was recorded, more than the 28 CPU minutes that CI has left under its 200; doc/converter_midscale.md, section 3), and `make plots` draws the datasheet's plots from a sign-off run's outputs (it installs matplotlib, which CI does not need).
 
 ## 5 Open items
 
-signoff/pending lists every row that is not met, with its best figure and its reason. Every binding row of the specification is met. The top-plate parasitic and the sampler's pedestal give a gain error above the budget's 5 %, which leaves little range for the offset at ff_cold. The stretch rows of the comparator delay and the SNDR, and the project's own rows on the twin comparison and the offset shift, are missed. The sampler misses its line at one crossing and its own row has no mismatch run. The extracted comparator shows a larger neutraliser junction than the drawing, and its second-stage pairs are not yet common-centroid. The transistor run across decision 0's threshold is a make target, not a CI row. Design failures met so far are described under doc/failures/, and doc/design_review.rst keeps the review table.
+signoff/pending lists every row that is not met, with its best figure and its reason. Every binding row of the specification is met. The top-plate parasitic and the sampler's pedestal give a gain error above the budget's 5 %, which leaves little range for the offset at ff_cold. The stretch rows of the comparator delay and the SNDR, and the project's own rows on the twin comparison, the offset shift and the model's SNDR at ff_hot_low, are missed. The sampler misses its line at one crossing and its own row has no mismatch run. The extracted comparator shows a larger neutraliser junction than the drawing, and its second-stage pairs are not yet common-centroid. The transistor run across decision 0's threshold is a make target, not a CI row. Design failures met so far are described under doc/failures/, and doc/design_review.rst keeps the review table.

@@ -38,7 +38,7 @@ The codes of every sample are given in the following table. The threshold is in 
 | ss_cold | 4 | -0.25 | 508 509 509 510 510 510 511 511 512 512 513 513 513 514 514 515 515 516 516 516 517 | 0 | 1 | 0 |
 | ss_cold | 5 | -2.75 | 506 507 507 508 508 508 509 509 510 510 511 511 511 512 512 513 513 514 514 514 515 | 0 | 1 | 0 |
 
-No code is missing in any of the ten samples, every step is 0 or 1 code, and no code falls as the input rises. Every code between the lowest and the highest is hit by two or three inputs, as a gain of about 1.075 gives at this spacing. The driver inputs saved with the run, read by hand, show decision 0 changing exactly once along each ladder, between the input at the threshold and its neighbour, so the search and the conversions see the same threshold. The code at that change does not follow the threshold, which spreads from -3.35 to +7.35 LSB, because the converter's offset is set by the later decisions.
+No code is missing in any of the ten samples, every step is 0 or 1 code, and no code falls as the input rises. Every code between the lowest and the highest is hit by two or three inputs, as a gain of about 1.075 gives at this spacing. The driver inputs saved with the run, read by a short script that is not kept in the project, show decision 0 changing exactly once along each ladder, between the input at the threshold and its neighbour, so the search and the conversions see the same threshold. The code at that change does not follow the threshold, which spreads from -3.35 to +7.35 LSB, because the converter's offset is set by the later decisions.
 
 The codes 508 509 510 511 512 514 515 516 517 that the earlier ladder of nine inputs 1 LSB apart gave for ss_hot sample 4 did not mark a missing code, because at 0.4 LSB the same sample gives code 513 at two inputs. The threshold of ss_hot sample 5 is -3.35 LSB here, against -4.85 LSB in that earlier run at commit 5952462, while the other nine samples agree within 0.05 LSB. The routed sequencer delays were regenerated between the two runs, and the difference was not traced further.
 
@@ -53,4 +53,4 @@ Each sample ran single-threaded on its own core, four at a time. The CPU time of
 
 The ten ngspice runs took 3089 CPU seconds in all. The whole target took 52.2 CPU minutes (user plus system, from `time`, posts and netlisting included) and 21 min 28 s of wall time on four cores.
 
-CI's budget is 200 CPU minutes, and the whole sign-off run at c519e5f (clean clone, 2026-12-26) took 178.4 of them, which leaves 21.6. The run is therefore kept as this make target rather than a row, and its bench in signoff/mikrosar.toml is read by no row.
+CI's budget is 200 CPU minutes, and the whole sign-off run at 3922e35 (clean clone, 2026-12-26) took 171.7 of them, which leaves 28.3. The run is therefore kept as this make target rather than a row, and its bench in signoff/mikrosar.toml is read by no row.

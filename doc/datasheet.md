@@ -106,7 +106,7 @@ The first decision is made on the sampled input without switching, so the top pl
 
 ## 5 Electrical characteristics
 
-Every figure in this section comes from one whole run of `bash .ci/run` on a clean clone of main on 2026-12-26 (commit c519e5f, referred to below as the sign-off run), which ran `signoff run` on both configurations. The comparator was simulated from its extracted layout (capacitance only) and every other block from its schematic, with the sequencer in Verilator through d_cosim and the routed slow-corner output delays in its bridges. signoff's own tables label every row of the converter's configuration "schematic" (listed in section 13). Model figures come from the real-number model in Icarus, fed by block characterisations that the same run made at that corner and mismatch sample. Mismatch rows use the kit's mismatch models with signoff's fixed seeds.
+Every figure in this section comes from one whole run of `bash .ci/run` on a clean clone of main on 2026-12-26 (commit 3922e35, with the distribution's own Python 3.13 and an empty HOME, referred to below as the sign-off run), which ran `signoff run` on both configurations. The comparator was simulated from its extracted layout (capacitance only) and every other block from its schematic, with the sequencer in Verilator through d_cosim and the routed slow-corner output delays in its bridges. signoff's own tables label every row of the converter's configuration "schematic" (listed in section 13). Model figures come from the real-number model in Icarus, fed by block characterisations that the same run made at that corner and mismatch sample. Mismatch rows use the kit's mismatch models with signoff's fixed seeds.
 
 The rows of the specification are given in the following table. Where a row has mismatch samples, the worst sample is given.
 
@@ -119,7 +119,7 @@ The rows of the specification are given in the following table. Where a row has 
 | Offset, untrimmed | 5 samples | reported | -5.0 to +1.8 LSB | -4.9 to +2.3 LSB | -5.6 to +2.0 LSB | -4.9 to +1.6 LSB | schematic, extracted comparator |
 | Gain error, untrimmed | 5 samples | reported | 8.68 to 8.73 % | 7.44 to 7.51 % | 7.44 to 7.57 % | 10.07 to 10.11 % | schematic, extracted comparator |
 | Analog power | 5 MS/s, vdd, vref and vddd | at most 120 uW | 43.2 uW | | | | schematic, extracted comparator |
-| SNDR | -0.5 dBFS of the own range, 2.433 MHz, 5 samples | at least 56 dB (58 dB stretch) | 57.49 dB | 56.99 dB | 58.96 dB | 58.07 dB | model |
+| SNDR | -0.5 dBFS of the own range, 2.433 MHz, 5 samples | at least 56 dB (58 dB stretch) | 57.39 dB | 56.83 dB | 58.91 dB | 57.97 dB | model |
 | Model against transistors | eight DC codes, nominal devices, noise off | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and schematic |
 
 The analog power at 1.2 V and 27 C splits into 30.0 uW from vdd and vref and 13.2 uW from vddd, which feeds only the kit cells at the sequencer's boundary that charge the gates of the 20 DAC drivers, the comparator clock and the samplers. The other corners were not held to a power row (34.4 to 34.5 uW at ss_hot, 30.6 to 30.8 uW at ss_cold and 56.9 to 57.1 uW at ff_cold, 5 samples each).
@@ -132,17 +132,17 @@ The project's own rows are given in the following table (same run).
 |---|---|---|---|---|---|---|
 | Top-plate error 6 ns after each group's step | at most 0.25 LSB | 0.0065 LSB | 0.0039 LSB | 0.0013 LSB | 0.0079 LSB | schematic |
 | Top-plate error after three tracking cycles, from 511 units grounded | at most 0.25 LSB | 0.0064 LSB | 0.0000 LSB | 0.0014 LSB | 0.0285 LSB | schematic |
-| Code jump at the second decision's thresholds | at most 1 LSB | 0.252 LSB | 0.046 LSB | 0.004 LSB | 0.063 LSB | schematic, extracted comparator |
+| Code jump at decision 5's thresholds | at most 1 LSB | 0.013 LSB | 0.129 LSB | 0.258 LSB | 0.285 LSB | schematic, extracted comparator |
 | Sampler THD, held samples, full-scale 2.42 MHz | at most -66 dBc | -67.8 dBc | -67.2 dBc | -74.7 dBc | -70.9 dBc | schematic, extracted comparator as load |
 | Comparator no slower than its twin | at least 0 ns | no row | -0.13 ns, missed | -0.17 ns, missed | no row | extracted, twin with the same wiring |
 | Offset shift sigma, 0.75 V less 0.5 V, 20 samples | at most 1 mV | 1.44 mV, missed | 1.87 mV, missed | 1.94 mV, missed | 1.22 mV, missed | extracted |
-| Model DNL, slow ramp, 5 samples | at most 1 LSB | 0.40 to 0.50 LSB | 0.45 to 0.70 LSB | 0.35 to 0.45 LSB | 0.40 to 0.45 LSB | model |
+| Model DNL, slow ramp, 5 samples | at most 1 LSB | 0.40 to 0.60 LSB | 0.40 to 0.55 LSB | 0.40 to 0.45 LSB | 0.40 to 0.45 LSB | model |
 | Model codes never hit, slow ramp, 5 samples | none | 0 | 0 | 0 | 0 | model |
-| Model INL, slow ramp, 5 samples (reported) | none | 0.55 to 0.93 LSB | 0.64 to 0.89 LSB | 0.39 to 0.75 LSB | 0.46 to 0.96 LSB | model |
+| Model INL, slow ramp, 5 samples (reported) | none | 0.55 to 0.93 LSB | 0.54 to 0.89 LSB | 0.40 to 0.75 LSB | 0.49 to 0.96 LSB | model |
 
-Three own rows are not in the table above. The offset sigma at ff_hot_low (ff, 1.08 V, 125 C) reads 3.52 mV at 0.5 V and 4.47 mV at 0.75 V over 20 samples, within 5 mV. The model's SNDR there is 56.05 to 56.60 dB over 5 samples, within 56 dB by 0.05 dB, so the sampler's hold droop at that crossing is judged. The model's SNDR on nominal devices at tt, the row that the planted sampler fault aims at, is 58.39 dB.
+Three own rows are not in the table above. The offset sigma at ff_hot_low (ff, 1.08 V, 125 C) reads 3.52 mV at 0.5 V and 4.47 mV at 0.75 V over 20 samples, within 5 mV. The model's SNDR there is 55.94 to 56.65 dB over 5 samples and misses 56 dB in sample 2 (listed in section 13, doc/failures/model_sndr_ff_hot_low.md). The model's SNDR on nominal devices at tt, the row that the planted sampler fault aims at, is 58.34 dB.
 
-The code jump is the mean code's departure from a straight line through four DC codes on each side of the second decision's threshold. The offset shift still misses its row, but it no longer opens or closes codes: decision 0 sees the offset at 0.75 V and the redundancy corrects it, so the model's DNL stays within 0.70 LSB at the four locked corners (0.75 LSB at ff_hot_low) with no missing code, where it reached 3.75 LSB at codes 511 and 512 before (doc/design_review.rst, findings 17 and 24). The transistor run across decision 0's threshold (section 8) shows the same.
+The code jump is the step in the codes where decision 5 goes high, beyond one straight line fitted through four DC codes on each side of its thresholds at +/-32 codes. Decision 5 is the first decision with no redundancy behind it, so a plate error there opens or closes codes. A copy of the design with one of b4's 16 units tied to vref read 2.01 LSB at tt. The offset shift still misses its row, but it no longer opens or closes codes: decision 0 sees the offset at 0.75 V and the redundancy corrects it, so the model's DNL stays within 0.60 LSB at the four locked corners with no missing code, where it reached 3.75 LSB at codes 511 and 512 before (doc/design_review.rst, findings 17 and 24). The transistor run across decision 0's threshold (section 8) shows the same.
 
 ## 6 Comparator
 
@@ -197,22 +197,25 @@ The model's parameters and figures at each corner are given in the following tab
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold | ff_hot_low |
 |---|---|---|---|---|---|
-| Lowest code transition (mV differential) | -467.8 to -454.9 | -472.9 to -459.4 | -473.1 to -460.2 | -461.7 to -448.6 | -464.3 to -450.2 |
-| Highest code transition (mV differential) | +451.9 to +465.0 | +456.7 to +470.3 | +456.9 to +469.8 | +446.3 to +459.6 | +448.2 to +462.4 |
-| Gain error from the end transitions (%) | 8.49 to 8.51 | 7.34 to 7.36 | 7.29 to 7.32 | 9.90 to 9.92 | 9.36 to 9.38 |
-| Comparator offset at 0.75 V (mV) | -7.87 to +6.82 | -8.15 to +8.07 | -7.95 to +6.78 | -7.68 to +6.86 | -8.57 to +9.00 |
+| Lowest code transition (mV differential) | -467.9 to -455.0 | -473.0 to -459.4 | -473.2 to -460.3 | -461.8 to -448.6 | -464.1 to -450.1 |
+| Highest code transition (mV differential) | +452.0 to +465.0 | +456.7 to +470.3 | +457.0 to +469.9 | +446.3 to +459.6 | +448.1 to +462.3 |
+| Gain error from the end transitions (%) | 8.48 to 8.50 | 7.35 to 7.36 | 7.29 to 7.31 | 9.89 to 9.91 | 9.40 to 9.42 |
+| Comparator offset at 0.75 V (mV) | -7.87 to +6.82 | -8.14 to +8.07 | -7.95 to +6.78 | -7.68 to +6.86 | -8.57 to +9.00 |
 | Comparator offset at 0.5 V (mV) | -8.18 to +5.06 | -8.30 to +5.37 | -8.30 to +4.79 | -8.03 to +5.61 | -8.18 to +6.04 |
-| Comparator noise at 0.75 / 0.5 V, estimate (uV rms) | 275 to 283 / 215 to 218 | 357 to 370 / 285 to 290 | 226 to 233 / 166 to 171 | 228 to 234 / 187 to 192 | 417 to 434 / 339 to 347 |
+| Comparator noise at 0.75 / 0.5 V, estimate (uV rms) | 275 to 283 / 215 to 218 | 357 to 370 / 285 to 290 | 226 to 233 / 165 to 171 | 228 to 234 / 187 to 192 | 417 to 434 / 339 to 347 |
 | Sampled kT/C a side (uV rms) | 59.6 | 65.8 | 50.4 | 55.0 | 71.9 |
-| Pedestal gain, p side (%) | 3.38 to 3.40 | 2.55 to 2.57 | 2.46 to 2.48 | 4.26 to 4.29 | 3.66 to 3.69 |
+| Pedestal gain, p side (%) | 3.38 to 3.40 | 2.55 to 2.57 | 2.45 to 2.48 | 4.26 to 4.29 | 3.66 to 3.69 |
 | Tracking delay at 0.75 V (ps) | 1119 to 1131 | 1715 to 1732 | 1546 to 1560 | 668 to 676 | 1050 to 1061 |
-| Kickback, higher plate / other plate, p side (% of the fall) | 0.20 / 0.28 | 0.15 / 0.27 | 0.15 / 0.24 | 0.22 / 0.29 | 0.16 to 0.17 / 0.32 to 0.33 |
-| SNDR (dB) | 57.49 to 58.52 | 56.99 to 57.55 | 58.96 to 59.46 | 58.07 to 59.05 | 56.05 to 56.60 |
-| THD (dBc) | -68.8 to -63.4 | -71.3 to -65.4 | -75.7 to -67.3 | -71.6 to -64.4 | -70.1 to -64.9 |
-| DNL, code density (LSB) | 0.40 to 0.50 | 0.45 to 0.70 | 0.35 to 0.45 | 0.40 to 0.45 | 0.60 to 0.75 |
-| INL, code density (LSB) | 0.55 to 0.93 | 0.64 to 0.89 | 0.39 to 0.75 | 0.46 to 0.96 | 0.85 to 1.04 |
+| Kickback, higher plate / other plate, p side (% of the fall) | 0.20 / 0.27 | 0.17 / 0.26 | 0.14 to 0.15 / 0.23 | 0.22 / 0.28 | 0.25 to 0.26 / 0.32 to 0.33 |
+| Droop rate after the first step, p side (mV/us) | -0.12 to -0.11 | +1.03 to +1.04 | -0.16 to -0.14 | -0.18 to -0.17 | +2.25 to +2.28 |
+| Droop by decision 10 at 1.0 / 0.965 V a side (LSB) | -0.065 to -0.072 / -0.033 to -0.038 | -0.113 to -0.115 / -0.063 to -0.065 | -0.058 to -0.064 / -0.033 to -0.038 | -0.065 to -0.074 / -0.035 to -0.042 | -0.086 to -0.108 / -0.027 to -0.047 |
+| Comparator clock buffer delay (ns) | 0.091 to 0.096 | 0.130 to 0.137 | 0.133 to 0.140 | 0.069 to 0.072 | 0.092 to 0.097 |
+| SNDR (dB) | 57.39 to 58.35 | 56.83 to 57.50 | 58.91 to 59.50 | 57.97 to 59.04 | 55.94 to 56.65 |
+| THD (dBc) | -68.2 to -63.0 | -70.2 to -64.5 | -74.9 to -67.0 | -70.3 to -64.0 | -69.4 to -63.2 |
+| DNL, code density (LSB) | 0.40 to 0.60 | 0.40 to 0.55 | 0.40 to 0.45 | 0.40 to 0.45 | 0.45 to 0.65 |
+| INL, code density (LSB) | 0.55 to 0.93 | 0.54 to 0.89 | 0.40 to 0.75 | 0.49 to 0.96 | 0.75 to 0.95 |
 
-The worst SNDR of the locked corners, 56.99 dB, is at ss_hot in sample 2, and the worst of all, 56.05 dB, at ff_hot_low in sample 2, where the comparator's noise estimate is highest. These figures predate the stepped droop and the clock delay. With them, `signoff sim signoff/mikrosar.toml model --corner CORNER --samples 5 -j 6` (2026-12-26, commit 3e24898) read 56.83 to 57.56 dB at ss_hot and 55.94 to 56.77 dB at ff_hot_low, where sample 2 misses the 56 dB row (doc/failures/model_sndr_ff_hot_low.md), with DNL of 0.40 to 0.60 and 0.45 to 0.65 LSB and no missing code (doc/model.md, section 6). That run's spectrum and its DNL and INL over all codes are plotted below (doc/model_spectrum.png and doc/model_linearity.png). No code is missing in any of the 25 runs, and the DNL has no peak at mid-scale.
+The worst SNDR of the locked corners, 56.83 dB, is at ss_hot in sample 2, and the worst of all, 55.94 dB, at ff_hot_low in sample 2, where the comparator's noise estimate is highest and the leading plate's kickback largest. That sample misses the project's 56 dB row at ff_hot_low (doc/failures/model_sndr_ff_hot_low.md). The comparator's clock reaches it 0.416 ns (routed, slow corner) plus the buffer delay above after clk falls. That run's spectrum and its DNL and INL over all codes are plotted below (doc/model_spectrum.png and doc/model_linearity.png). No code is missing in any of the 25 runs, and the DNL has no peak at mid-scale.
 
 ![Model spectrum at the worst corner](model_spectrum.png)
 
@@ -229,7 +232,7 @@ The model agrees with the transistor converter within 1 LSB at each corner, with
 | +0.448 | 1010 / 1009 | 1005 / 1004 | 1005 / 1004 | 1016 / 1015 |
 | -0.064 | 440 / 440 | 441 / 441 | 441 / 441 | 439 / 439 |
 | +0.192 | 725 / 725 | 723 / 723 | 723 / 722 | 728 / 727 |
-| -0.320 | 155 / 156 | 159 / 159 | 159 / 160 | 151 / 151 |
+| -0.320 | 155 / 155 | 159 / 159 | 159 / 160 | 151 / 151 |
 
 The agreement needed a kickback term. In reset the comparator's input-pair sources follow the higher top plate but cannot follow it down, so every fall of the higher plate costs both plates charge at the next evaluation (doc/failures/model_kickback.md, doc/model_attempts.md).
 
@@ -275,7 +278,7 @@ The adder slip gives the ideal code for every conversion without a forced error,
 
 Each block's shortest bench was also run outside CI at the crossings that the operating range allows (slow and cold, fast and hot at 1.08 V, sf and fs at 1.08 V and -40 C, and passives against transistors), with the results in doc/crossings.md. Every delay and settling figure held there, and the sampler missed its line at fs, 1.08 V, -40 C. The review of the plan, of the first cut and of the redundant conversion is kept in doc/design_review.rst, and every design failure met is described under doc/failures/.
 
-The sign-off run took 25 min 27 s of wall time and 178.4 CPU minutes (177.5 user and 0.9 system) on 8 cores, of which the planted faults of the converter's configuration took 99 s of wall time. By the file times of the run folders, each run single-threaded, the comparator's two offset benches took about 61 minutes (280 runs), the converter's 21 transients 42, the model's 26 runs 44 and its 4 agreement runs 14.
+The sign-off run took 25 min 10 s of wall time and 171.7 CPU minutes (170.7 user and 1.0 system) on 8 cores, of which the planted faults of the converter's configuration took 96 s of wall time. A second whole run of `bash .ci/run` on a clean clone of commit f94d271, which differs only in a test, with the machine's usual Python 3.11 and an empty HOME, ended with the same verdicts and figures in 22 min 50 s and 156.5 CPU minutes.
 
 ## 13 Open items
 
@@ -287,10 +290,11 @@ signoff/pending lists every row that is not met, with its best figure and reason
 | Comparator no slower than its twin (own row) | -0.13 ns | faster sizes miss the 5 mV offset row at 0.75 V |
 | Offset shift sigma (own row) | 1.22 mV | the switching pair saturates at 0.75 V; the redundancy keeps it out of the codes |
 | Comparator delay at tt (stretch) | 1.72 ns against 1.2 ns | the extracted wiring adds about 0.5 ns |
-| SNDR (stretch) | 56.99 dB against 58 dB | comparator noise at ss_hot |
+| SNDR (stretch) | 56.83 dB against 58 dB | comparator noise at ss_hot |
+| Model SNDR at ff_hot_low (own row) | 55.94 dB against 56 dB | comparator noise and the leading plate's kickback at that crossing |
 | Sampler at fs, 1.08 V, -40 C | -65.0 dBc against -66 dBc | the pMOS width trades it against ss_hot |
 | Sampler mismatch | | the sampler's own row runs on nominal devices |
 | Neutraliser junction in the extraction | 7.93 um2 against 0.51 um2 drawn | the layout is not yet redrawn |
 | Second-stage pairs drawn ABAB | | not yet redrawn common-centroid |
-| Transistor run across decision 0's threshold | largest step 2 codes | a make target, not a CI row, for CI's time |
+| Transistor run across decision 0's threshold | every code present, largest step 1 code | a make target, not a CI row, for CI's time |
 | signoff's labels | | tool: every row of the converter's configuration is labelled schematic, although the comparator is extracted |

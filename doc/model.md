@@ -227,6 +227,8 @@ The droop figures of the same runs are given in the following table. Each droop 
 
 At ff_hot_low the rate of each frame was +2.76 to +2.82 mV/us from 1.0 V and +1.73 to +1.78 mV/us from 0.965 V, over both sides, nominal devices and the five samples. The agreement at ss_cold stays at code_error_lsb = 1 (`signoff sim signoff/mikrosar.toml model_agreement --corner ss_cold --samples 0`, 3e24898, 2026-12-26), with codes 582, 19, 863, 300, 1004, 441, 722 and 160 in the model against 582, 19, 864, 300, 1005, 441, 723 and 159 on transistors.
 
+In the whole sign-off run at 3922e35 (2026-12-26), the model with the stepped droop and the clock delay read an SNDR of 57.39 to 58.35 dB at tt, 56.83 to 57.50 dB at ss_hot, 58.91 to 59.50 dB at ss_cold, 57.97 to 59.04 dB at ff_cold and 55.94 to 56.65 dB at ff_hot_low over samples 1 to 5, a DNL of 0.40 to 0.65 LSB and no missing code, and agreed with the transistors within 1 LSB at all four locked corners (datasheet, section 9).
+
 The CPU time of one run is given in the following table, with two runs sharing the machine's cores. The model figure is the mean of the six runs of each corner, and the agreement run includes the converter on transistors.
 
 | Corner | model run (CPU s) | model_agreement run (CPU s) |
