@@ -34,8 +34,8 @@ DELAY_INPUTS = (0.001, -0.001, 0.003, -0.003, 0.01, -0.01, 0.03, -0.03)
 
 # Plates deck: frame 0 settles, 1 to 13 hold DC levels and ramps, 14 and
 # 15 step the p and n groups, 16 and 17 step them again from the higher
-# plate with the comparator deciding, and 18 to 21 step them from the
-# higher plate at two levels with the comparator cut off.
+# plate with the comparator deciding, from 1.0 V, and 18 and 19 do the
+# same from 0.965 V.
 FRAMES       = 20
 HELD_FRAMES  = range(1, 14)
 STEP_FRAMES  = {"p": 14, "n": 15}
@@ -285,11 +285,14 @@ def sampler_fits(samples):
     return held, tau, droop
 
 
-def driver_edges(table, side, begin):
-    """Rising driver edge of each group in the frame sampled at begin, b9 first."""
+def group_steps(table, side):
+    """Settled fall of each group's step and its part left at the decision, b9 first."""
     time = column(table, "time")
+    plate = column(table, f"v(top_{side})")
     half = 0.5 * float(np.median(column(table, "v(vdd)")))
+    begin = frame_edges(table)[STEP_FRAMES[side]]
     finish = begin + HOLD
+
     edges = []
     for group in GROUPS:
         rising = crossings(time, column(table, f"v(dac{side}{group})"), half, +1)
@@ -299,16 +302,6 @@ def driver_edges(table, side, begin):
         edges.append(float(rising[0]))
     if np.any(np.diff(edges) <= 0):
         raise MeasurementError(f"the {side} groups do not step in order from b9 to b0")
-    return edges
-
-
-def group_steps(table, side):
-    """Settled fall of each group's step and its part left at the decision, b9 first."""
-    time = column(table, "time")
-    plate = column(table, f"v(top_{side})")
-    begin = frame_edges(table)[STEP_FRAMES[side]]
-    finish = begin + HOLD
-    edges = driver_edges(table, side, begin)
 
     steps, settles = {}, {}
     bounds = [begin] + edges + [finish]
@@ -406,17 +399,16 @@ def kickback(table, side, steps, droop):
     conversion of a large input, from b9 down to b7 at least. Each plate is
     read just before every decision, over decisions 1 to 10, because
     decision 0 also carries the charge of the first evaluation after
-    tracking. The deck's decisions come
-    7.1 ns after the driver edges, where a step has settled to a few uV, so
-    no settling residue is taken off.
+    tracking. The deck's decisions come 7.1 ns after the driver edges, where
+    a step has settled to a few uV, so no settling residue is taken off.
 
     The stepping plate's fall beyond its group step is fitted by least
     squares as one coefficient of the higher plate's fall, shared by the
     frames, less a droop rate of each frame's own. The falls run from a
     quarter volt down to a millivolt, or none where no group steps, while
     every interval is one period, so the two terms separate. A plate that
-    rises where no group steps has no fall, as in the model. The other plate's fall, less its still droop,
-    is fitted against the same falls. Returns the lead of this side, the lag
+    rises where no group steps has no fall, as in the model. The other
+    plate's fall, less its still droop, is fitted against the same falls. Returns the lead of this side, the lag
     of the other side, each a fall per volt of the higher plate's fall, and
     the level and rate of each frame.
     """

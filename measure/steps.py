@@ -1,5 +1,5 @@
 # ==============================================================================
-# steps.py : code jumps at the sixth decision's thresholds
+# steps.py : code jumps at decision 5's thresholds
 # ==============================================================================
 
 import os
