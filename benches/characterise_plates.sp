@@ -324,8 +324,8 @@ xbuf_cmp   cmp_p  outp  vddd  0  sg13g2_buf_1
 xbuf_cmpn  cmp_n  outn  vddd  0  sg13g2_buf_1
 
 * ------------------------------------------------------------------ estimated wire loads
-cw_top_p    top_p     0  15f
-cw_top_n    top_n     0  15f
+cw_top_p    top_p     0  32f
+cw_top_n    top_n     0  32f
 cw_cclk     comp_clk  0  10f
 cw_outp     outp      0  3f
 cw_outn     outn      0  3f

@@ -44,7 +44,7 @@ xsample_buf smp         sample_in  vddd  0  sg13g2_buf_1
 xsampler    inp  top  inn  smp  vdd  0  sampler
 
 * comparator input and top-plate wiring
-ctop  top  0  20f
+ctop  top  0  48f
 
 * ------------------------------------------------------------------ array
 xarray  top  b9  b8  b7  b6  b5  b4  b3  b2  b1  b0  vref  dac_array

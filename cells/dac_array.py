@@ -7,7 +7,7 @@ import os
 
 # units per bit line, b9 first, in switching order
 GROUPS = {9: 240, 8: 128, 7: 64, 6: 32, 5: 16, 4: 16, 3: 8, 2: 4, 1: 2, 0: 1}
-WIDTH  = "1.15u"
+WIDTH  = "1.6u"
 OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "dac_array.sp")
 RULE   = "* " + "=" * 78
 
@@ -29,7 +29,9 @@ def netlist():
         f".subckt dac_array top {ports} vref",
         "",
         "* One instance per unit, so that each unit draws its own mismatch.",
-        "* A 1.15 um square is the smallest unit that passes MIM.f (1.30 um2).",
+        "* A 1.6 um square, 4.10 fF, about 2.10 pF a side. The wiring, the sampler",
+        "* and the comparator on the top plate then take half the share of the array",
+        "* that they took of the smallest legal unit (1.15 um), and so does kT/C.",
         "* PLUS is the MIM top plate and goes to top, MINUS (Metal5) to the bit line.",
         "* The 256 units of the binary MSB are wired as b9 (240) and b4 (16),",
         "* and b4 switches again after b5, which gives the first five decisions",

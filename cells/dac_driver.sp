@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------ pull-down
 * With full logic swing on the gate, 0.3 um a finger grounds the plate
 * within about a nanosecond at ss_cold.
-xdn   out  in  vss   vss   sg13_lv_nmos  w={fingers*0.3u}  l=0.13u  ng={fingers}
+xdn   out  in  vss   vss   sg13_lv_nmos  w={fingers*0.57u}  l=0.13u  ng={fingers}
 
 * ------------------------------------------------------------------ pull-up
 * Only 0.5 V of gate drive, so at ss_cold this device runs below threshold
@@ -18,6 +18,6 @@ xdn   out  in  vss   vss   sg13_lv_nmos  w={fingers*0.3u}  l=0.13u  ng={fingers}
 * step to 0.001 LSB in 6 ns there, but lets the plates at vref yield to the
 * comparator's kick at the start of each decision, which bent the codes at
 * the second decision's threshold by 1.6 LSB. 4 um a finger leaves 0.3 LSB.
-xup   out  in  vref  vref  sg13_lv_pmos  w={fingers*4u}    l=0.3u   ng={fingers}
+xup   out  in  vref  vref  sg13_lv_pmos  w={fingers*7.6u}  l=0.3u   ng={fingers}
 
 .ends dac_driver

@@ -110,8 +110,8 @@ xcmp  top_p  top_n  comp_clk  outp  outn  vdd  vss  comparator
 * ------------------------------------------------------------------ estimated wire loads
 * Top plates run across the array to the comparator, about 300 um of Metal5
 * each. Clock nets span the comparator and the two samplers.
-cw_top_p    top_p     vss  15f
-cw_top_n    top_n     vss  15f
+cw_top_p    top_p     vss  32f
+cw_top_n    top_n     vss  32f
 cw_cclk     comp_clk  vss  10f
 cw_smp      smp       vss  15f
 cw_outp     outp      vss  3f

@@ -50,6 +50,7 @@ HOLD_START   = 0.5 * CLOCK              # s after the sampling edge, decision 0
 HOLD_STOP    = 10.5 * CLOCK             # s after the sampling edge, decision 10
 SETTLED_FROM = 8e-9                     # s after a step
 STEP_GUARD   = 0.6e-9                   # s before the next edge
+DRIVE_START  = 0.1                      # of the supply, a driver input leaving ground
 DECISION     = 6e-9                     # s from a driver edge to the decision
 READ_AHEAD   = 50e-12                   # s before a comparator clock edge
 FIT_POINTS   = 8
@@ -293,23 +294,33 @@ def group_steps(table, side):
     begin = frame_edges(table)[STEP_FRAMES[side]]
     finish = begin + HOLD
 
-    edges = []
+    # A driver input loaded by many fingers rises slowly, and the plate
+    # moves with it before it reaches half supply, so each window ends
+    # before the input first leaves ground.
+    edges, starts = [], []
     for group in GROUPS:
-        rising = crossings(time, column(table, f"v(dac{side}{group})"), half, +1)
+        drive = column(table, f"v(dac{side}{group})")
+        rising = crossings(time, drive, half, +1)
         rising = rising[(rising > begin) & (rising < finish)]
         if len(rising) != 1:
             raise MeasurementError(f"dac{side}{group}: {len(rising)} rising edges in its frame, expected 1")
+        leaving = crossings(time, drive, DRIVE_START * 2 * half, +1)
+        leaving = leaving[(leaving > begin) & (leaving <= rising[0])]
+        if len(leaving) != 1:
+            raise MeasurementError(f"dac{side}{group}: its rise does not start once in its frame")
         edges.append(float(rising[0]))
+        starts.append(float(leaving[0]))
     if np.any(np.diff(edges) <= 0):
         raise MeasurementError(f"the {side} groups do not step in order from b9 to b0")
 
     steps, settles = {}, {}
     bounds = [begin] + edges + [finish]
+    ends = starts + [finish]
     for index, group in enumerate(GROUPS):
-        previous, edge, following = bounds[index], bounds[index + 1], bounds[index + 2]
+        previous, edge = bounds[index], bounds[index + 1]
         before = line_through(time, plate, max(previous + SETTLED_FROM, edge - CLOCK + SETTLED_FROM),
-                              edge - STEP_GUARD)
-        after = line_through(time, plate, edge + SETTLED_FROM, following - STEP_GUARD)
+                              ends[index] - STEP_GUARD)
+        after = line_through(time, plate, edge + SETTLED_FROM, ends[index + 1] - STEP_GUARD)
         steps[group] = (before[1] + before[0] * edge) - (after[1] + after[0] * edge)
         instant = edge + DECISION
         settles[group] = value_at(time, plate, instant) - (after[1] + after[0] * instant)

@@ -23,7 +23,11 @@ def code_from_bits(bits):
 
 
 def best_fit(inputs, codes):
-    """Least-squares line through (input, code); returns INL, offset and gain error."""
+    """Least-squares line through (input, code); returns INL, offset, gain error and range.
+
+    The range ends are the inputs at which the line reaches codes 0 and
+    1023, its transitions at 0.5 and 1022.5.
+    """
     inputs = np.asarray(inputs, dtype=float)
     codes = np.asarray(codes, dtype=float)
     if inputs.shape != codes.shape or inputs.size < 3:
@@ -40,4 +44,6 @@ def best_fit(inputs, codes):
         "inl_lsb":        float(np.max(np.abs(residual))),
         "offset_lsb":     float(intercept - IDEAL_OFFSET),
         "gain_error_pct": float((slope - 1.0) * 100.0),
+        "range_low_mv":   float((0.5 - intercept) / slope * LSB * 1e3),
+        "range_high_mv":  float((2**BITS - 1.5 - intercept) / slope * LSB * 1e3),
     }

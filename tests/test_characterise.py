@@ -31,6 +31,7 @@ LEAD     = {"p": 0.0014, "n": 0.0019}
 LAG      = {"p": 0.0021, "n": 0.0025}
 STEPPED  = {"p": {1.0: 2.41e3, 0.965: 1.69e3}, "n": {1.0: 2.49e3, 0.965: 1.76e3}}
 BUFFER   = 85e-12
+BUMP     = 0.02
 
 
 def edge(time, start, low, high):
@@ -343,8 +344,17 @@ def kick_levels(swap=False):
     return {16: ("p", high), 17: ("n", high), 18: ("p", peak), 19: ("n", peak)}
 
 
-def plates_table(path, leave_out=None, overstep=0.0, swap=False, change=None):
-    """Sampler frames and group steps with known pedestal, delay, droop, steps and kickback."""
+def ramp(time, start, width, low, high):
+    return low + (high - low) * np.clip((time - start) / width, 0.0, 1.0)
+
+
+def plates_table(path, leave_out=None, overstep=0.0, swap=False, change=None, slow_drive=None):
+    """Sampler frames and group steps with known pedestal, delay, droop, steps and kickback.
+
+    slow_drive, a rise time, makes each driver input of the step frames rise
+    that slowly about its half-supply instant, and the plate lift by BUMP
+    while it rises, as a heavily loaded driver input does.
+    """
     frames = ch.FRAMES
     time = np.arange(0, START + (frames - 1) * FRAME + 14 * CLOCK, 0.1e-9)
     drive = np.zeros_like(time)
@@ -400,6 +410,10 @@ def plates_table(path, leave_out=None, overstep=0.0, swap=False, change=None):
                     switched = instant + (10 - group) * CLOCK
                     after = hold & (time >= switched)
                     plate[after] -= STEPS[group] * (1 - np.exp(-(time[after] - switched) / SETTLING))
+                    if slow_drive:
+                        rising = ramp(time, switched - slow_drive / 2, slow_drive / 2, 0, BUMP)
+                        falling = ramp(time, switched, slow_drive / 2, BUMP, 0)
+                        plate += np.where(time < switched, rising, falling)
             # the stepping plate falls by its step and its lead share of
             # that fall, the other plate by its lag share, both settled by
             # the next decision as in the deck
@@ -419,8 +433,11 @@ def plates_table(path, leave_out=None, overstep=0.0, swap=False, change=None):
                 if frame in kicks and kicks[frame][1] != 1.0 and group < 7:
                     continue
                 switched = instants[frame] + (10 - group) * CLOCK
-                columns[f"v(dac{side}{group})"] += (edge(time, switched - EDGE / 2, 0, SUPPLY)
-                                                    - edge(time, instants[frame] + 11 * CLOCK, 0, SUPPLY))
+                if slow_drive and frame == ch.STEP_FRAMES[side]:
+                    rise = ramp(time, switched - slow_drive / 2, slow_drive, 0, SUPPLY)
+                else:
+                    rise = edge(time, switched - EDGE / 2, 0, SUPPLY)
+                columns[f"v(dac{side}{group})"] += (rise - edge(time, instants[frame] + 11 * CLOCK, 0, SUPPLY))
     if leave_out:
         del columns[leave_out]
     write_columns(path, columns)
@@ -452,6 +469,28 @@ def test_group_steps_and_residuals_recovered(plates, side):
     left = STEPS[9] * math.exp(-(ch.DECISION - EDGE / 2) / SETTLING)
     assert settles[9] == pytest.approx(left, rel=0.15)
     assert settles[9] > settles[5] > 0
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_group_steps_with_slow_driver_inputs(tmp_path, side):
+    # the plate lifts by 20 mV while each driver input rises over 2 ns,
+    # which a window ending 0.6 ns before half supply would take in
+    path = tmp_path / "plates.txt"
+    plates_table(path, slow_drive=2e-9)
+    steps = ch.group_steps(read_table(str(path)), side)[0]
+    for group in ch.GROUPS:
+        assert steps[group] == pytest.approx(STEPS[group], rel=1e-3)
+
+
+def test_group_steps_need_the_start_of_each_rise(plates):
+    # a driver input that already sits at a fifth of the supply when its
+    # frame begins has no start of rise inside the frame
+    table = dict(plates)
+    begin = ch.frame_edges(table)[ch.STEP_FRAMES["p"]]
+    lifted = np.where(table["time"] > begin - 1e-9, 0.2 * SUPPLY, 0.0)
+    table["v(dacp3)"] = np.maximum(table["v(dacp3)"], lifted)
+    with pytest.raises(MeasurementError):
+        ch.group_steps(table, "p")
 
 
 def kickback_terms(table):

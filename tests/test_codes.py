@@ -37,6 +37,18 @@ def test_gain_error_in_percent():
     assert best_fit(INPUTS, ideal(INPUTS, gain=0.97))["gain_error_pct"] == pytest.approx(-3.0)
 
 
+def test_range_ends_follow_gain_and_offset():
+    fit = best_fit(INPUTS, ideal(INPUTS))
+    assert fit["range_low_mv"] == pytest.approx(-511 * LSB * 1e3)
+    assert fit["range_high_mv"] == pytest.approx(511 * LSB * 1e3)
+
+    # a gain of 1.1 shrinks both ends by that factor, an offset of +2 LSB
+    # moves both down by 2 LSB of input over that gain
+    fit = best_fit(INPUTS, ideal(INPUTS, offset=2.0, gain=1.1))
+    assert fit["range_low_mv"] == pytest.approx(-513 / 1.1 * LSB * 1e3)
+    assert fit["range_high_mv"] == pytest.approx(509 / 1.1 * LSB * 1e3)
+
+
 def test_bow_is_seen_whole():
     fit = best_fit(INPUTS, ideal(INPUTS) + 0.7 * BOW)
     assert fit["inl_lsb"] == pytest.approx(0.7)
