@@ -43,7 +43,7 @@ rsample     sample_src  sample_in  50
 xsample_buf smp         sample_in  vddd  0  sg13g2_buf_1
 xsampler    inp  top  inn  smp  vdd  0  sampler
 
-* comparator input and top-plate wiring
+* comparator input (15.5 fF at 0.75 V) and top-plate wiring (32 fF)
 ctop  top  0  48f
 
 * ------------------------------------------------------------------ array

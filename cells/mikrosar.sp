@@ -108,8 +108,9 @@ xdrv_n0  dacn0  botn0  vref  vss  dac_driver  fingers=1
 xcmp  top_p  top_n  comp_clk  outp  outn  vdd  vss  comparator
 
 * ------------------------------------------------------------------ estimated wire loads
-* Top plates run across the array to the comparator, about 300 um of Metal5
-* each. Clock nets span the comparator and the two samplers.
+* Each top plate has about 29 fF of strips over its array at a 3.5 um unit
+* pitch and 3 fF of exit route to the comparator. Clock nets span the
+* comparator and the two samplers.
 cw_top_p    top_p     vss  32f
 cw_top_n    top_n     vss  32f
 cw_cclk     comp_clk  vss  10f

@@ -18,14 +18,14 @@ xdel_p   smpd  smpb  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u
 * ------------------------------------------------------------------ transmission gate
 * Both bodies follow the input while tracking, so neither threshold moves
 * with body effect. The nMOS sits in an isolated p-well (isolbox), because
-* its channel charge with body effect set the pedestal's cubic term. The
-* pedestal also grows with the nMOS gate area (at tt, 4/1 um read -65 dBc
-* and 3/0.7 um -68). 0.7 um lowers its threshold to meet the pMOS near
-* mid-range at ss_cold, where 0.5 um of width moves THD by about 6 dB.
-* The pMOS width trades ss_hot against fs at 1.08 V and -40 C (12 um read
-* -68.7 and -63.2 dBc there, 13 um -67.0 and -65.2, 14 um -65.5 and -66.9).
-xtg_n    out   smp   in   pwell  sg13_lv_nmos  w=3u    l=0.7u
-xtg_p    out   smpb  in   well   sg13_lv_pmos  w=13u   l=0.5u
+* its channel charge with body effect set the pedestal's cubic term.
+* Short channels give the conductance for the least channel charge, which
+* is the pedestal's gain. Two fingers put the plate on the shared inner
+* drain, so the plate sees half the drain junction. The nMOS length sets
+* its threshold against the pMOS near mid-range at ss_cold, and the pMOS
+* width trades ss_hot against fs at 1.08 V and -40 C.
+xtg_n    out   smp   in   pwell  sg13_lv_nmos  w=5.2u  l=0.55u  ng=2
+xtg_p    out   smpb  in   well   sg13_lv_pmos  w=16u   l=0.3u   ng=2
 
 * ------------------------------------------------------------------ body switches
 * n-well: to the input while tracking, to vdd in hold, so the drain junction
@@ -46,8 +46,8 @@ xiso     pwell  vdd   vss  isolbox  w=10u  l=6u
 * leakage and clock feedthrough appear on both top plates alike. Their bodies
 * sit at the rails, as the main gate's do in hold. A body at the other side's
 * input would forward-bias the junction on this plate while tracking.
-xoff_n   out   vss   xin  vss  sg13_lv_nmos  w=3u    l=0.7u
-xoff_p   out   vdd   xin  vdd  sg13_lv_pmos  w=13u   l=0.5u
+xoff_n   out   vss   xin  vss  sg13_lv_nmos  w=5.2u  l=0.55u  ng=2
+xoff_p   out   vdd   xin  vdd  sg13_lv_pmos  w=16u   l=0.3u   ng=2
 
 * ------------------------------------------------------------------ wire loads
 * The n-well to substrate capacitance has no model in the kit's library and

@@ -188,10 +188,14 @@ def own_range(binary, folder, params):
     low = first_above(codes, inputs, 0)
     high = last_below(codes, inputs, CODES - 1) + step
 
-    codes, inputs = ramp(binary, folder, params, low - step, low, FINE_STEPS, noise=False)
-    low = first_above(codes, inputs, 0)
-    codes, inputs = ramp(binary, folder, params, high - step, high, FINE_STEPS, noise=False)
-    below = last_below(codes, inputs, CODES - 1)
+    # A decision near an end can depend on the conversion before it, so a
+    # slow ramp may cross up to a coarse step away from the coarse one. The
+    # fine ramps run from two coarse steps below to one above.
+    fine = 3 * FINE_STEPS - 2
+    codes, inputs = ramp(binary, folder, params, low - 2 * step, low + step, fine, noise=False)
+    low = first_above(codes, inputs, 0) if codes[0] == 0 else None
+    codes, inputs = ramp(binary, folder, params, high - 2 * step, high + step, fine, noise=False)
+    below = last_below(codes, inputs, CODES - 1) if codes[-1] == CODES - 1 else None
     if low is None or below is None:
         raise MeasurementError("the fine ramps did not find the end transitions again")
     high = below + step / (FINE_STEPS - 1)

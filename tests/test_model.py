@@ -77,6 +77,36 @@ def test_ideal_range(binary, tmp_path):
     assert high == pytest.approx(511 * LSB, abs=1e-5)
 
 
+def shifted_ramps(shift):
+    """Ramps whose transitions sit at +/-0.4503 V, moved by shift (V) on every ramp but the first."""
+    calls = []
+
+    def ramp(binary, folder, params, start, stop, conversions, seed=1, noise=True):
+        inputs = np.linspace(start, stop, conversions)
+        edge = 0.4503 + (shift if calls else 0.0)
+        calls.append((start, stop))
+        codes = np.where(inputs < -edge, 0, np.where(inputs < edge, 512, 1023))
+        return list(codes), list(inputs)
+    return ramp
+
+
+@pytest.mark.parametrize("shift", [0.9e-3, 0.4e-3, -0.4e-3, -0.9e-3])
+def test_range_found_when_a_slow_ramp_crosses_elsewhere(monkeypatch, tmp_path, shift):
+    # the fine ramps find transitions up to 0.9 mV either side of the
+    # coarse ones, which lie on a 1 mV grid
+    monkeypatch.setattr(model_sim, "ramp", shifted_ramps(shift))
+    low, high = model_sim.own_range(None, tmp_path, None)
+    assert low == pytest.approx(-0.4503 - shift, abs=10e-6)
+    assert high == pytest.approx(0.4503 + shift, abs=10e-6)
+
+
+def test_range_fails_when_a_fine_ramp_misses(monkeypatch, tmp_path):
+    # moved by more than two coarse steps, no fine ramp holds a transition
+    monkeypatch.setattr(model_sim, "ramp", shifted_ramps(2.5e-3))
+    with pytest.raises(MeasurementError):
+        model_sim.own_range(None, tmp_path, None)
+
+
 # ------------------------------------------------------------------ parameter file
 
 def test_example_file_matches_ideal(binary, tmp_path):
