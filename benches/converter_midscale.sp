@@ -14,10 +14,19 @@ mikrosar converter, DC inputs 0.4 LSB apart across the first decision's threshol
 * a time, so that neighbouring inputs are never converted one after the
 * other and a conversion that remembers the one before it breaks the order
 * of the codes.
+*
+* Two conversions at -0.5 V and +0.5 V come first, codes 0 and 1023, and
+* are not judged. After the search's resets the first two codes of one
+* sample disagreed with the decisions that the same conversions put on the
+* plates, while a run without the search converted them right, so no code
+* is read before every code bit has toggled both ways.
 .param lsb    = {1/1024}
 .param trial  = 0
 .param centre = 0
 .param ladder = 0
+.param warm   = 512
+.param w0  = {(trial + ladder*(-warm - trial))*lsb}
+.param w1  = {(trial + ladder*(warm - trial))*lsb}
 .param d0  = {(trial + ladder*(centre + 0.0 - trial))*lsb}
 .param d1  = {(trial + ladder*(centre + 3.2 - trial))*lsb}
 .param d2  = {(trial + ladder*(centre - 2.0 - trial))*lsb}
@@ -60,29 +69,33 @@ mikrosar converter, DC inputs 0.4 LSB apart across the first decision's threshol
 .param move17 = {249.3*period}
 .param move18 = {263.3*period}
 .param move19 = {277.3*period}
+.param move20 = {291.3*period}
+.param move21 = {305.3*period}
 
-vinp  src_p  0  pwl(0 {vcm+d0/2}
-+  {move0} {vcm+d0/2} {move0+edge} {vcm+d1/2}  {move1} {vcm+d1/2} {move1+edge} {vcm+d2/2}
-+  {move2} {vcm+d2/2} {move2+edge} {vcm+d3/2}  {move3} {vcm+d3/2} {move3+edge} {vcm+d4/2}
-+  {move4} {vcm+d4/2} {move4+edge} {vcm+d5/2}  {move5} {vcm+d5/2} {move5+edge} {vcm+d6/2}
-+  {move6} {vcm+d6/2} {move6+edge} {vcm+d7/2}  {move7} {vcm+d7/2} {move7+edge} {vcm+d8/2}
-+  {move8} {vcm+d8/2} {move8+edge} {vcm+d9/2}  {move9} {vcm+d9/2} {move9+edge} {vcm+d10/2}
-+  {move10} {vcm+d10/2} {move10+edge} {vcm+d11/2}  {move11} {vcm+d11/2} {move11+edge} {vcm+d12/2}
-+  {move12} {vcm+d12/2} {move12+edge} {vcm+d13/2}  {move13} {vcm+d13/2} {move13+edge} {vcm+d14/2}
-+  {move14} {vcm+d14/2} {move14+edge} {vcm+d15/2}  {move15} {vcm+d15/2} {move15+edge} {vcm+d16/2}
-+  {move16} {vcm+d16/2} {move16+edge} {vcm+d17/2}  {move17} {vcm+d17/2} {move17+edge} {vcm+d18/2}
-+  {move18} {vcm+d18/2} {move18+edge} {vcm+d19/2}  {move19} {vcm+d19/2} {move19+edge} {vcm+d20/2})
-vinn  src_n  0  pwl(0 {vcm-d0/2}
-+  {move0} {vcm-d0/2} {move0+edge} {vcm-d1/2}  {move1} {vcm-d1/2} {move1+edge} {vcm-d2/2}
-+  {move2} {vcm-d2/2} {move2+edge} {vcm-d3/2}  {move3} {vcm-d3/2} {move3+edge} {vcm-d4/2}
-+  {move4} {vcm-d4/2} {move4+edge} {vcm-d5/2}  {move5} {vcm-d5/2} {move5+edge} {vcm-d6/2}
-+  {move6} {vcm-d6/2} {move6+edge} {vcm-d7/2}  {move7} {vcm-d7/2} {move7+edge} {vcm-d8/2}
-+  {move8} {vcm-d8/2} {move8+edge} {vcm-d9/2}  {move9} {vcm-d9/2} {move9+edge} {vcm-d10/2}
-+  {move10} {vcm-d10/2} {move10+edge} {vcm-d11/2}  {move11} {vcm-d11/2} {move11+edge} {vcm-d12/2}
-+  {move12} {vcm-d12/2} {move12+edge} {vcm-d13/2}  {move13} {vcm-d13/2} {move13+edge} {vcm-d14/2}
-+  {move14} {vcm-d14/2} {move14+edge} {vcm-d15/2}  {move15} {vcm-d15/2} {move15+edge} {vcm-d16/2}
-+  {move16} {vcm-d16/2} {move16+edge} {vcm-d17/2}  {move17} {vcm-d17/2} {move17+edge} {vcm-d18/2}
-+  {move18} {vcm-d18/2} {move18+edge} {vcm-d19/2}  {move19} {vcm-d19/2} {move19+edge} {vcm-d20/2})
+vinp  src_p  0  pwl(0 {vcm+w0/2}
++  {move0} {vcm+w0/2} {move0+edge} {vcm+w1/2}  {move1} {vcm+w1/2} {move1+edge} {vcm+d0/2}
++  {move2} {vcm+d0/2} {move2+edge} {vcm+d1/2}  {move3} {vcm+d1/2} {move3+edge} {vcm+d2/2}
++  {move4} {vcm+d2/2} {move4+edge} {vcm+d3/2}  {move5} {vcm+d3/2} {move5+edge} {vcm+d4/2}
++  {move6} {vcm+d4/2} {move6+edge} {vcm+d5/2}  {move7} {vcm+d5/2} {move7+edge} {vcm+d6/2}
++  {move8} {vcm+d6/2} {move8+edge} {vcm+d7/2}  {move9} {vcm+d7/2} {move9+edge} {vcm+d8/2}
++  {move10} {vcm+d8/2} {move10+edge} {vcm+d9/2}  {move11} {vcm+d9/2} {move11+edge} {vcm+d10/2}
++  {move12} {vcm+d10/2} {move12+edge} {vcm+d11/2}  {move13} {vcm+d11/2} {move13+edge} {vcm+d12/2}
++  {move14} {vcm+d12/2} {move14+edge} {vcm+d13/2}  {move15} {vcm+d13/2} {move15+edge} {vcm+d14/2}
++  {move16} {vcm+d14/2} {move16+edge} {vcm+d15/2}  {move17} {vcm+d15/2} {move17+edge} {vcm+d16/2}
++  {move18} {vcm+d16/2} {move18+edge} {vcm+d17/2}  {move19} {vcm+d17/2} {move19+edge} {vcm+d18/2}
++  {move20} {vcm+d18/2} {move20+edge} {vcm+d19/2}  {move21} {vcm+d19/2} {move21+edge} {vcm+d20/2}
+vinn  src_n  0  pwl(0 {vcm-w0/2}
++  {move0} {vcm-w0/2} {move0+edge} {vcm-w1/2}  {move1} {vcm-w1/2} {move1+edge} {vcm-d0/2}
++  {move2} {vcm-d0/2} {move2+edge} {vcm-d1/2}  {move3} {vcm-d1/2} {move3+edge} {vcm-d2/2}
++  {move4} {vcm-d2/2} {move4+edge} {vcm-d3/2}  {move5} {vcm-d3/2} {move5+edge} {vcm-d4/2}
++  {move6} {vcm-d4/2} {move6+edge} {vcm-d5/2}  {move7} {vcm-d5/2} {move7+edge} {vcm-d6/2}
++  {move8} {vcm-d6/2} {move8+edge} {vcm-d7/2}  {move9} {vcm-d7/2} {move9+edge} {vcm-d8/2}
++  {move10} {vcm-d8/2} {move10+edge} {vcm-d9/2}  {move11} {vcm-d9/2} {move11+edge} {vcm-d10/2}
++  {move12} {vcm-d10/2} {move12+edge} {vcm-d11/2}  {move13} {vcm-d11/2} {move13+edge} {vcm-d12/2}
++  {move14} {vcm-d12/2} {move14+edge} {vcm-d13/2}  {move15} {vcm-d13/2} {move15+edge} {vcm-d14/2}
++  {move16} {vcm-d14/2} {move16+edge} {vcm-d15/2}  {move17} {vcm-d15/2} {move17+edge} {vcm-d16/2}
++  {move18} {vcm-d16/2} {move18+edge} {vcm-d17/2}  {move19} {vcm-d17/2} {move19+edge} {vcm-d18/2}
++  {move20} {vcm-d18/2} {move20+edge} {vcm-d19/2}  {move21} {vcm-d19/2} {move21+edge} {vcm-d20/2}
 
 * ------------------------------------------------------------------ run
 * The search halves a window of +/-25.6 LSB nine times, to 0.1 LSB. Each
@@ -129,8 +142,8 @@ alterparam centre = $&found
 alterparam ladder = 1
 reset
 
-* 21 conversions; the run stops a period after the last code is loaded,
-* at 14 periods a conversion plus 3 (297 periods). The plates, comparator
+* 23 conversions; the run stops a period after the last code is loaded,
+* at 14 periods a conversion plus 3 (325 periods). The plates, comparator
 * outputs and driver inputs go to a file of their own, which the post does
 * not read, so that a missing code can be traced to its decision.
 save v(src_p) v(src_n) v(xdut.smp) v(valid)
@@ -141,7 +154,7 @@ save v(src_p) v(src_n) v(xdut.smp) v(valid)
 +    v(xdut.dacp4) v(xdut.dacp3) v(xdut.dacp2) v(xdut.dacp1) v(xdut.dacp0)
 +    v(xdut.dacn9) v(xdut.dacn8) v(xdut.dacn7) v(xdut.dacn6) v(xdut.dacn5)
 +    v(xdut.dacn4) v(xdut.dacn3) v(xdut.dacn2) v(xdut.dacn1) v(xdut.dacn0)
-tran 100p 4242.9n 0 1n uic
+tran 100p 4642.9n 0 1n uic
 wrdata midscale.txt v(src_p) v(src_n) v(xdut.smp) v(valid)
 +    v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 +    v(vdd) i(vvdd) v(vref_src) i(vvref) i(vvddd)

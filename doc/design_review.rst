@@ -23,7 +23,10 @@ which splits the MSB group for one redundant decision and tracks for three
 cycles instead of four. Findings 33 to 37 come from a review of the
 redundant conversion as landed (its netlists, sequencer, model and mid-scale
 run, a converter transient at ss_cold, a hold deck at ff, 1.08 V, 125 C,
-and .ci/run on the distribution's own Python). The
+and .ci/run on the distribution's own Python). Findings 38 to 42 come from a
+review, by reading and hand calculation, of the plan's work beyond the
+specification: the arrays and samplers drawn, a bootstrapped-sampler mode
+and a 12-bit study. The
 figures in findings 1 to 9, 13 and 14 are hand estimates made from the plan,
 with nothing simulated; the figures in findings 10 to 12 and 15 are from the
 schematic runs named in each row, since no layout is drawn. Severity follows
@@ -349,13 +352,17 @@ none, the run or test that covers it, and where it stands now.
        1.0 V peak-to-peak.
      - serious
      - The gain error is budgeted at 7 % or less (4 % of top-plate
-       parasitic, 3 % of pedestal gain), to be reached by the array unit,
-       the sampler gate's channel charge and the plate's load, with three
-       recorded attempts.
-     - converter_inl_corners; an own gain-error row at every corner
-     - converter_inl_corners met in all 20 runs at c519e5f (new draws,
-       outer codes 2 to 8 and 1012 to 1018 at ff_cold); the gain error
-       is not yet reduced, listed (top_plate_parasitic)
+       parasitic, 3 % of pedestal gain). Three recorded attempts
+       (doc/range_attempts.md) took the array to a 1.6 um unit (2.10 pF
+       a side) with the drivers widened with it, the sampler gate to
+       short channels, and its signal and replica devices to two fingers
+       with the plate on the shared drain.
+     - converter_inl_corners; row converter_gain_error_max at every
+       corner with 5 samples
+     - fixed: gain error 4.28 to 6.05 %, parasitic 3.2 to 3.9 %, pedestal
+       gain 0.9 to 2.0 %, outer codes 21 to 27 and 993 to 1000 at
+       ff_cold (whole sign-off run at 9bc77a6, with 32 fF of estimated
+       wiring, finding 40)
    * - 26
      - The extracted comparator gives both kickback neutralisers a source
        junction of 7.93 um2 and 75.8 um against the drawn 0.51 um2 and
@@ -477,8 +484,9 @@ none, the run or test that covers it, and where it stands now.
        +2.82 mV/us (model bench at ff_hot_low, 3e24898). The kickback
        coefficient, no longer absorbing a wrong droop, rose from 0.166 %
        to 0.256 % in sample 2, whose SNDR fell from 56.05 to 55.94 dB:
-       sndr_ff_hot_low missed, listed
-       (doc/failures/model_sndr_ff_hot_low.md)
+       sndr_ff_hot_low missed then; met at 56.63 to 57.05 dB since the
+       array doubled (whole sign-off run at 9bc77a6,
+       doc/failures/model_sndr_ff_hot_low.md)
    * - 35
      - The threshold-step row watched decision 1, which has 15.5 LSB of
        correction behind it, so a plate still moving or kickback there
@@ -525,3 +533,58 @@ none, the run or test that covers it, and where it stands now.
      - .ci/run from a clean clone with PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin
        and an empty HOME
      - fixed
+   * - 38
+     - A second configuration for the bootstrapped mode that includes the
+       locked rows runs every locked bench again, about 125 CPU minutes
+       on top of the 174 of a whole run, so CI would take about 290 CPU
+       minutes against 200.
+     - serious
+     - The mode's whole sign-off is to be a recorded make target with a
+       configuration outside signoff/, and CI is to carry only the mode's
+       own sampler bench and one nominal model run.
+     - CI time in each closing note; make boot, not yet written
+     - open, the mode is not built
+   * - 39
+     - The sampler holds the kit's isolbox, which Magic cannot extract, so
+       a drawn sampler with a layout key fails every bench that holds it,
+       and one n-well for all its bodies would short the input-following
+       well to the isolbox ring and the replica at vdd.
+     - serious
+     - The build is to write the sampler's extracted netlist (Magic's
+       capacitance with the isolbox added), and the sampler is to be
+       drawn with three wells.
+     - The sampler's configuration of kind analog, not yet written
+     - open, the sampler is not drawn
+   * - 40
+     - The drawn array's own top-plate parasitic comes to about 29 fF in
+       an estimate from the kit's coefficients at a 3.5 um pitch, before
+       the exit route, against the 15 fF that the converter estimated, which hides
+       about 1.3 % of gain error at ff_cold.
+     - serious
+     - The wiring estimate is 32 fF a side in cells/mikrosar.sp and in
+       every bench that stands in for the converter's front end, and the
+       unit capacitor was chosen with it (1.6 um, doc/range_attempts.md).
+       The array's own row from a one-column extraction waits for the
+       drawn array.
+     - Row converter_gain_error_max; the array's row, not yet written
+     - estimate raised; the array is not drawn
+   * - 41
+     - A bootstrapped gate at 1.0 V input and 1.32 V supply sits near
+       2.2 V while tracking, so an uncascoded discharge path sees 2.2 V,
+       and after power-up the empty boost capacitor samples through an
+       open switch while valid is raised.
+     - serious
+     - Every path from a boosted node is to carry a cascode with its gate
+       at vdd, with an own row on the largest terminal-pair voltage, and
+       valid is to stay low for the first conversion after reset.
+     - Own voltage row and power-up run, not yet written
+     - open, the mode is not built
+   * - 42
+     - The mode's row of 58 dB at every corner cannot be met at the
+       comparator's present noise, so as a binding row it would block
+       every release.
+     - serious
+     - 56 dB is to bind the mode, as the locked row does, and 58 dB is to
+       be its stretch.
+     - sndr in the mode's configuration, not yet written
+     - open, the mode is not built

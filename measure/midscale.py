@@ -14,6 +14,7 @@ from measure.waveform import MeasurementError, print_figure, read_table
 SEARCH_FILE  = "midscale_search.txt"
 DATA_FILE    = "midscale.txt"
 CONVERSIONS  = 21
+WARMUP_CODES = (0, 2**BITS - 1)         # the two conversions before the ladder
 SPACING      = 0.4                      # LSB between neighbouring inputs
 RESOLUTION   = 0.2                      # LSB, widest window the search may leave
 SPACING_TOL  = 0.02                     # LSB, on the spacing
@@ -82,6 +83,14 @@ def code_steps(inputs, codes, centre):
     return inputs - centre, codes, np.diff(codes)
 
 
+def ladder(results):
+    """The conversions after the two that set every code bit both ways, which must read 0 and 1023."""
+    warmup = tuple(code for _, code in results[:len(WARMUP_CODES)])
+    if warmup != WARMUP_CODES:
+        raise MeasurementError(f"the conversions before the ladder read {warmup}, expected {WARMUP_CODES}")
+    return results[len(WARMUP_CODES):]
+
+
 def missing_codes(codes):
     """Codes absent between the lowest and the highest code of the ladder."""
     codes = np.asarray(codes, dtype=int)
@@ -92,7 +101,9 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         centre, width = threshold(read_search(os.path.join(folder, SEARCH_FILE)))
-        results, _ = conversions(read_table(os.path.join(folder, DATA_FILE)), CONVERSIONS)
+        results, _ = conversions(read_table(os.path.join(folder, DATA_FILE)),
+                                 len(WARMUP_CODES) + CONVERSIONS)
+        results = ladder(results)
         offsets, codes, steps = code_steps([x for x, _ in results], [c for _, c in results], centre)
         for offset, code in zip(offsets, codes):
             print(f"input {offset:+.2f} LSB from the threshold: code {code}")

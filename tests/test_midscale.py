@@ -50,10 +50,11 @@ def remove_code(codes, missing, width=1):
     return [code + width if code >= missing else code for code in codes]
 
 
-def write_run(folder, codes, order=ORDER, offsets=OFFSETS, centre=CENTRE):
+def write_run(folder, codes, order=ORDER, offsets=OFFSETS, centre=CENTRE, warmup=(0, 1023)):
+    """The search and the conversions, after the two at -0.5 V and +0.5 V that the deck puts first."""
     write_search(folder)
-    inputs = [(centre + offsets[index]) * LSB for index in order]
-    write_table(folder / midscale.DATA_FILE, [codes[index] for index in order], inputs=inputs)
+    inputs = [-0.5, 0.5][:len(warmup)] + [(centre + offsets[index]) * LSB for index in order]
+    write_table(folder / midscale.DATA_FILE, list(warmup) + [codes[index] for index in order], inputs=inputs)
 
 
 def run(folder, monkeypatch, capsys):
@@ -162,6 +163,16 @@ def test_reversed_code_is_counted(tmp_path, monkeypatch, capsys):
     assert found["reversed_steps"] == 1
     assert found["max_step_codes"] == 1
     assert found["missing_codes"] == 0
+
+
+@pytest.mark.parametrize("warmup", [(1, 1023), (0, 1022), (1023, 0), (0,), ()])
+def test_stale_or_missing_warmup_fails(tmp_path, monkeypatch, capsys, warmup):
+    # a code bit that never toggled reads its old level, and a run without
+    # the two conversions before the ladder has no way to show that
+    write_run(tmp_path, ideal_codes(), warmup=warmup)
+    status, found = run(tmp_path, monkeypatch, capsys)
+    assert status != 0
+    assert found == {}
 
 
 # ------------------------------------------------------------------ bad input

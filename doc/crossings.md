@@ -30,21 +30,21 @@ The comparator's delay (1 mV at 0.5 V common mode) and offset sigma are given in
 
 Every delay is within the 2.5 ns row. The five-sample sigmas are above 5 mV at every corner, the locked ss_cold included, because seeds 1 to 5 hold two samples near -8 mV. Over 20 samples the same bench reads 3.52 mV at 0.5 V and 4.47 mV at 0.75 V at ff_hot_low (`signoff sim signoff/mikrosar.toml comparator_offset --corner ff_hot_low --samples 20`, same date, extracted comparator), within the row that the project keeps at that corner.
 
-The DAC settling and sampler figures come from a rerun of both benches at each crossing on 2026-12-26 (`signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0`, same cells), with three tracking cycles and all ten groups stepped through the converter's boundary cells. They are given in the following table.
+The DAC settling and sampler figures come from a rerun of both benches at each crossing after the range work, on 2026-12-26 (`signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0` on a clean clone of commit 9bc77a6), with the 1.6 um array unit, the widened drivers, the short-channel sampler gate, three tracking cycles and all ten groups stepped through the converter's boundary cells. They are given in the following table.
 
 | Corner | Settling error 6 ns after a step (LSB) | Plate return error (LSB) | Sampler THD (dBc) | Pedestal gain (%) |
 |---|---|---|---|---|
-| ss_cold | 0.001 | 0.001 | -74.7 | 2.39 |
-| ff_hot_low | 0.013 | 0.007 | -68.2 | 3.52 |
-| sf_cold_low | 0.006 | 0.002 | -75.9 | 2.73 |
-| fs_cold_low | 0.002 | 0.004 | -65.0 | 2.67 |
-| ss_hot_bcs | 0.015 | 0.002 | -67.0 | 2.88 |
-| ff_cold_wcs | 0.003 | 0.030 | -72.0 | 3.50 |
+| ss_cold | 0.007 | 0.001 | -71.3 | 0.91 |
+| ff_hot_low | 0.003 | 0.003 | -71.1 | 1.59 |
+| sf_cold_low | 0.002 | 0.002 | -76.6 | 1.09 |
+| fs_cold_low | 0.003 | 0.003 | -63.4 | 1.10 |
+| ss_hot_bcs | 0.004 | 0.001 | -71.5 | 1.21 |
+| ff_cold_wcs | 0.002 | 0.024 | -75.8 | 1.64 |
 
-The settling rows hold with a margin of at least eight at every crossing. Against the earlier runs with four tracking periods, the sampler's THD moved by at most 0.1 dB.
+The settling rows hold with a margin of at least ten at every crossing. Before the range work the same benches read a sampler THD of -74.7, -68.2, -75.9, -65.0, -67.0 and -72.0 dBc at these six corners in this order, with the earlier gate on the 1.11 pF array.
 
 ## 3 Misses
 
-The sampler misses its -66 dBc line at fs, 1.08 V, -40 C by 1.0 dB. The fast nMOS outweighs the slow pMOS near mid-range there, and a wider pMOS that restores the balance costs the same margin at ss_hot (doc/sampler_attempts.md, section 4). It is listed in signoff/pending rather than kept as a row, because no gate size of the plain transmission gate met both.
+The sampler misses its -66 dBc line at fs, 1.08 V, -40 C by 2.6 dB (1.0 dB with the earlier gate). The fast nMOS outweighs the slow pMOS near mid-range there, and every gate of the range work's sweep that restored the balance there stood within a dB of the row at ss_hot or missed it (doc/range_attempts.md, section 5). It is listed in signoff/pending rather than kept as a row, because the one size that met both (-66.5 dBc there and -66.7 dBc at ss_hot) stood 0.7 dB from the row at ss_hot, where five mismatch samples spread the kept gate's THD over 0.9 dB.
 
-The sampler's hold droop at ff, 1.08 V, 125 C read 1.7 LSB at 1.0 V and 4.4 LSB at 1.05 V over 140 ns in a hand run of the sampler deck with DC inputs, with the plate held still (doc/sampler_attempts.md, section 4). In a conversion the higher plate steps below its input one period after sampling, and the plates deck, which steps the groups that way with the comparator deciding, gives -0.09 to -0.11 LSB with 1.0 V a side and -0.03 to -0.05 LSB with 0.965 V by decision 10 (model bench at ff_hot_low, nominal devices and samples 1 to 5, 2026-12-26, commit 3e24898). That is within the 0.25 LSB that the budget allows each error when the comparator fires, and the model carries it. The model's SNDR at that crossing reads 55.94 dB in sample 2 of the same run, below its 56 dB row, because the kickback coefficient fitted beside the stepped droop is higher (doc/failures/model_sndr_ff_hot_low.md).
+The sampler's hold droop at ff, 1.08 V, 125 C read 1.7 LSB at 1.0 V and 4.4 LSB at 1.05 V over 140 ns in a hand run of the sampler deck with DC inputs, with the plate held still and the earlier gate on the 1.11 pF array (doc/sampler_attempts.md, section 4). In a conversion the higher plate steps below its input one period after sampling, and the plates deck, which steps the groups that way with the comparator deciding, gives -0.03 to -0.05 LSB with 1.0 V a side and -0.00 to +0.01 LSB with 0.965 V by decision 10 for the kept design (whole sign-off run at 9bc77a6, ff_hot_low, samples 1 to 5). That is within the 0.25 LSB that the budget allows each error when the comparator fires, and the model carries it. The model's SNDR at that crossing reads 56.63 to 57.05 dB in the same run, within its 56 dB row.

@@ -81,7 +81,7 @@ The `model` and `model_agreement` benches write the file with measure/characteri
 | benches/characterise_noise.sp | noise_high, noise_low | .noise of the first stage with its nodes held halfway through the integration of the 1 mV decision at 0.75 V and at 0.5 V, up to half the inverse integration time |
 | benches/characterise_plates.sp | step, settle, held, tau, droop, droop_step, ktc, kick, clock_buffer | both samplers on their arrays with the drivers, the boundary cells and the comparator as load; 13 frames of DC levels and ramps, one frame a side in which the ten groups step with the comparator in reset, and two a side in which the groups step from the higher plate while the comparator takes 11 decisions, from 1.0 V over 0.5 V and from 0.965 V over 0.535 V |
 
-Each step is the difference of two lines fitted through the plate before and after the driver edge, and each settling residue is read 6 ns after that edge. The held error and the still rate are read from a line through the plate from decision 0 to decision 10, and ktc is the square root of kT over the plate capacitance from an AC run.
+Each step is the difference of two lines fitted through the plate before and after the driver edge, taken at the instant the driver input crosses half the supply. Each line's window ends 0.6 ns before the next driver input first leaves ground (a tenth of the supply), because a heavily loaded input rises slowly and the plate lifts with it before half supply (doc/failures/model_step_window.md). Each settling residue is read 6 ns after the edge. The held error and the still rate are read from a line through the plate from decision 0 to decision 10, and ktc is the square root of kT over the plate capacitance from an AC run.
 
 The kickback coefficients and the stepped rate come from the kick frames, in which the side's plate stays the higher one while its groups step and the comparator decides as in a conversion of a large input. From 1.0 V all ten groups step. From 0.965 V only b9, b8 and b7 step, because b6 would take the plate below 0.535 V, and decisions 3 to 10 see the plate held. Each plate is read just before decisions 1 to 10. The stepping plate's fall in each period, less its group step, is fitted by least squares as kick_lead times the fall (none where no group steps and the plate rises) less a droop rate of that frame's own times the period. The falls run from a quarter volt to none while every period is the same, so the two terms separate. droop_step is the mean of the side's two rates, and one value serves every level, because a line through two levels near full scale does not hold down to mid-scale, where the plates step as well. The stepped rate holds the sampler's leakage and whatever drift the comparator gives a plate between decisions that the fall does not explain. The other plate's fall, less its still rate, gives kick_lag against the same falls.
 
@@ -101,7 +101,7 @@ The stimuli are listed in the following table.
 
 With the eighth-period grid the linear interpolation lowers a 2.43 MHz tone by 1e-4 of its amplitude, which changes no SNDR figure.
 
-measure/model_sim.py compiles the model with its testbench once (`compile_model`) and runs it (`run_dc`, `run_sine`, `run_ramp`, `own_range`). Each raises MeasurementError when vvp fails, prints $fatal or an error, or writes a wrong count of codes. `own_range` finds the first and last code transitions on a noiseless ramp over +/-0.75 V and refines each on a fine ramp to 5 uV.
+measure/model_sim.py compiles the model with its testbench once (`compile_model`) and runs it (`run_dc`, `run_sine`, `run_ramp`, `own_range`). Each raises MeasurementError when vvp fails, prints $fatal or an error, or writes a wrong count of codes. `own_range` finds the first and last code transitions on a noiseless ramp over +/-0.75 V in 1 mV steps and refines each on a fine ramp to 5 uV, from two coarse steps below the coarse transition to one above, because a decision near an end can depend on the conversion before it and a slow ramp may cross up to a step away from the coarse one.
 
 measure/histogram.py takes DNL and INL from a slow ramp by code density. The lowest and highest codes seen hold the overrange and are dropped, and a run with fewer than 16 hits a code on average over the rest fails. The INL is the running sum of the DNL, taken against the end-point line through the lower edge of the first counted code and the upper edge of the last. A counted code with no hit is a missing code, whose DNL reads exactly -1 LSB. `python3 -m measure.histogram FILE` prints `dnl_lsb` and `inl_lsb` as the largest magnitudes, and `missing_codes`.
 
@@ -246,3 +246,18 @@ The hand-written example file (tests/cases/model_params.txt) gives 61.99 dB with
 ## 7 Simulator limits
 
 Icarus Verilog 13 shows three faults that the code works around. $isunknown of a concatenation gives wrong answers that depend on its width, so the benches test unknown bits by reduction XOR or bit by bit. Some comparisons of a byte with a one-letter string literal are misread, so the file readers compare ASCII codes. A case statement on a string and unpacked array parameters are not supported. Verilator's $sscanf returns -1 when a trailing conversion finds nothing, so the file readers count words themselves.
+
+### 6.1 With the range work
+
+The range work moved the array to a 1.6 um unit (2.10 pF a side) and the sampler to a short-channel gate in two fingers (doc/range_attempts.md). The whole sign-off run at 9bc77a6 (2026-12-26, schematic with the extracted comparator) then read the model's SNDR (dB) given in the following table. The nominal run at tt read 58.78 dB.
+
+| Corner | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
+|---|---|---|---|---|---|
+| tt | 58.91 | 58.34 | 58.65 | 58.41 | 58.78 |
+| ss_hot | 57.91 | 57.61 | 57.96 | 57.85 | 57.95 |
+| ss_cold | 59.09 | 59.12 | 59.31 | 59.19 | 59.36 |
+| ff_cold | 59.32 | 59.02 | 59.23 | 59.05 | 59.34 |
+| ff_hot_low | 57.05 | 56.68 | 57.04 | 56.63 | 56.90 |
+
+Against the run at 3922e35 the worst sample gains 0.7 to 1.1 dB at every corner but ss_cold, where it gains 0.2 dB. The kickback coefficients halved (0.07 to 0.14 % of the fall for the higher plate, against 0.14 to 0.26 %), and the sampled kT/C fell from 50 to 72 uV to 37 to 53 uV a side, because both are shared with twice the plate capacitance. The comparator's noise estimate is unchanged, and it now holds the stretch at ss_hot alone. The other parameters of this run are in the datasheet, section 9.
+

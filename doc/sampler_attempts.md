@@ -8,9 +8,9 @@ Both bodies follow the input while tracking and return to the rails in hold. The
 
 | Device | Size (um) | Body | Gate | Role |
 |---|---|---|---|---|
-| xtg_n | 3 / 0.7 | pwell | smp | signal nMOS |
-| xtg_p | 13 / 0.5 | well | smpb | signal pMOS |
-| xoff_n, xoff_p | 3 / 0.7, 13 / 0.5 | vss, vdd | vss, vdd | off replica from xin |
+| xtg_n | 5.2 / 0.55, two fingers | pwell | smp | signal nMOS |
+| xtg_p | 16 / 0.3, two fingers | well | smpb | signal pMOS |
+| xoff_n, xoff_p | as xtg_n and xtg_p | vss, vdd | vss, vdd | off replica from xin |
 | xinv_n, xinv_p | 3 / 0.13, 6 / 0.13 | rails | smp | smpb inverter |
 | xdel_n, xdel_p | 0.5 / 0.13, 1 / 0.13 | rails | smpb | smpd, late copy of smp |
 | xwell_n, xwell_p | 0.5 / 0.13, 1 / 0.13 | vss, well | smp, smpb | n-well to the input while tracking |
@@ -21,7 +21,9 @@ Both bodies follow the input while tracking and return to the rails in hold. The
 
 The n-well reaches vdd only after smpb has turned the pMOS off, so its hold switch never overlaps its track switches. The replica's bodies stay at the rails. A replica body at the other side's input would forward-bias the replica's junction on this plate while the two inputs differ. The n-well to substrate capacitance has no model in the kit's library, and 20 fF is assumed.
 
-The gate meets the row at the four locked corners. The figures are given in the following table, each from one run of `signoff sim signoff/mikrosar.toml sampler --corner CORNER --samples 0` (and `sampler_load` for the plate load) on 2026-12-25, on the schematics.
+The signal and replica devices were resized by the range work, which moved the array to a 1.6 um unit (2.10 pF a side) and cut the pedestal's gain with short channels and the plate's junctions with two fingers (doc/range_attempts.md). Until then the gate had an nMOS of 3/0.7 um and a pMOS of 13/0.5 um, one finger each, on the 1.11 pF array, and every figure below, through section 4, belongs to that gate. The kept gate's figures are in doc/range_attempts.md and the datasheet.
+
+That earlier gate met the row at the four locked corners. The figures are given in the following table, each from one run of `signoff sim signoff/mikrosar.toml sampler --corner CORNER --samples 0` (and `sampler_load` for the plate load) on 2026-12-25, on the schematics.
 
 | Corner | THD (dBc) | SNDR (dB) | Pedestal gain (%) | Plate load (fF) | Share of 1.11 pF |
 |---|---|---|---|---|---|
@@ -142,6 +144,6 @@ The 1.7 LSB of the DC runs above is the droop of a plate held still. In a conver
 
 ## 5 Open items
 
-- THD at fs, 1.08 V, -40 C is -65.2 dBc against -66 dBc.
+- THD at fs, 1.08 V, -40 C is -63.4 dBc against -66 dBc with the kept gate (-65.2 dBc with the earlier one).
 - The isolbox size (10 x 6 um) and the n-well capacitance are estimates until the gate is drawn.
-- Mismatch was not run. The balance at ss_cold moves by 6 dB for 0.5 um of nMOS width, so a mismatch run of the sampler row is needed.
+- The sampler row now also runs with 5 mismatch samples at ss_hot (row sampler_thd_mismatch).

@@ -15,3 +15,7 @@ Not mended yet. The pedestal gain is set by the channel charge of the gate, whic
 ## Since the redundant conversion
 
 The whole sign-off runs at the redundant conversion (clean clones of commits c80200b and c519e5f, 2026-12-26, extracted comparator) met converter_inl_corners in all 20 runs, and the row left the pending list. Nothing in the range was mended. With the new netlist no sample's offset took an input past full scale: at ff_cold the outer inputs convert to codes 2 to 8 at -0.448 V and 1012 to 1018 at +0.448 V, at a gain error of 10.07 to 10.11 %. The margin for the comparator's offset is still about 7 LSB at ff_cold, and the gain error stays in signoff/pending as top_plate_parasitic.
+
+## Since the range work
+
+The range was recovered by a larger array unit (1.6 um, 2.10 pF a side), drivers widened with it, and a sampler gate with short channels in two fingers, which cut the plate's parasitic to 3.2 to 3.8 % and the pedestal's gain to 0.9 to 2.0 % with the wiring estimate raised to 32 fF (doc/range_attempts.md). The converter's own row now holds the gain error at 7 % at every corner with 5 samples. The figures of the whole sign-off run are in the datasheet, section 8.

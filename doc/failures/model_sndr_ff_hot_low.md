@@ -13,3 +13,7 @@ A fit with frames in which ideal switches cut the comparator off the plates gave
 ## Fix
 
 Not fixed, and listed in signoff/pending. The row needs the comparator's noise estimate or its kickback at ff, 1.08 V, 125 C lowered, or a larger plate capacitance, which reduces both the kick and kT/C relative to the signal.
+
+## Since the range work
+
+The range work doubled the array's capacitance (1.6 um unit, 2.10 pF a side), which halves the share of the comparator's kickback and of the sampled kT/C on the plates. The whole sign-off run at 9bc77a6 (2026-12-26, model) read 56.63 to 57.05 dB at ff_hot_low over the 5 samples, with a leading-plate kickback coefficient of 0.135 to 0.139 %, and the row left signoff/pending. The comparator's noise estimate there is unchanged (417 to 434 uV at 0.75 V) and is now the largest term.
