@@ -463,8 +463,11 @@ none, the run or test that covers it, and where it stands now.
        tests/test_midscale.py
      - fixed: no missing code and no step above 1 code in the five
        samples at ss_hot and at ss_cold (make midscale at 112e953,
-       52.2 CPU minutes). The run stays a make target outside CI,
-       listed (converter_midscale_row)
+       52.2 CPU minutes, and again on a clean clone of e1a8f8a after
+       the range work, 56.5 CPU minutes, with two full-scale
+       conversions first, doc/failures/midscale_stale_codes.md). The
+       run stays a make target outside CI, listed
+       (converter_midscale_row)
    * - 34
      - The model applied the plate's still droop rate over the whole
        conversion, -0.62 LSB by decision 10 at ff, 1.08 V, 125 C with

@@ -95,7 +95,7 @@ The project's own rows are summarised in the following table (same run).
 | Model SNDR at ff_hot_low, 5 samples | at least 56 dB | 56.63 dB | sample 4 | model |
 | Model SNDR on nominal devices | at least 56 dB | 58.78 dB | tt | model |
 
-The conversion takes one redundant decision (section 2), so the comparator's offset at 0.75 V common mode, where decision 0 is taken, no longer opens or closes codes at mid-scale, although the offset-shift row is still missed. The model takes the droop of a plate after its first step and the kickback from frames stepped as in a conversion. With twice the array capacitance the kickback and kT/C weigh half as much, and the SNDR at ff, 1.08 V, 125 C reads 56.63 dB or more in every sample, within the project's 56 dB row there (doc/failures/model_sndr_ff_hot_low.md). The model's DNL, which reached 3.75 LSB at codes 511 and 512 before the change, is within 0.60 LSB at every locked corner with no missing code. `make midscale` converts 21 DC inputs 0.4 LSB apart, at most half the converter's own LSB, across each mismatch sample's own threshold of decision 0 on transistors, at ss_hot and ss_cold with 5 samples, and fails on any missing code. Its run of 2026-12-26 (commit 112e953) found every code present in all ten samples, with no step above 1 code (doc/converter_midscale.md). It is a make target and not a CI row because CI has too little time left for it (section 4). The comparator is slower than its conventional twin with the same wiring, so the technique that sets the design apart does not yet pay for itself at this size (doc/comparator_attempts.md).
+The conversion takes one redundant decision (section 2), so the comparator's offset at 0.75 V common mode, where decision 0 is taken, no longer opens or closes codes at mid-scale, although the offset-shift row is still missed. The model takes the droop of a plate after its first step and the kickback from frames stepped as in a conversion. With twice the array capacitance the kickback and kT/C weigh half as much, and the SNDR at ff, 1.08 V, 125 C reads 56.63 dB or more in every sample, within the project's 56 dB row there (doc/failures/model_sndr_ff_hot_low.md). The model's DNL, which reached 3.75 LSB at codes 511 and 512 before the change, is within 0.60 LSB at every locked corner with no missing code. `make midscale` converts 21 DC inputs 0.4 LSB apart, at most half the converter's own LSB, across each mismatch sample's own threshold of decision 0 on transistors, at ss_hot and ss_cold with 5 samples, and fails on any missing code. Its run of 2026-12-26 on a clean clone of commit e1a8f8a, with the range work in, found every code present in all ten samples, with no step above 1 code (doc/converter_midscale.md). A first run at 9bc77a6 read stale codes in the first conversions after the deck's threshold search, so the ladder now starts with two full-scale conversions that set every code bit both ways (doc/failures/midscale_stale_codes.md). It is a make target and not a CI row because CI has too little time left for it (section 4). The comparator is slower than its conventional twin with the same wiring, so the technique that sets the design apart does not yet pay for itself at this size (doc/comparator_attempts.md).
 
 ![Comparator layout](doc/comparator_layout.png)
 
@@ -127,7 +127,7 @@ The benches are listed in the following table.
 
 The model's benches characterise the blocks at the corner and mismatch sample of the run, through the same header and netlist as every other bench, and write the parameter file that the model reads (doc/model.md). The comparator noise is an estimate from .noise of the first stage over its integration time, because ngspice gives no device noise in a transient. The sequencer flow runs the kit's stock OpenROAD flow on rtl/sar_sequencer.sv and times the routed netlist at the slow and the fast corner with a 5 % derate. `make flow` also writes its routed slow-corner output delays into cells/sequencer_timing.sp, which the converter includes.
 
-CI (.ci/run) installs what it uses, with apt-get where a package is missing, builds the cosim library and the comparator's GDS, runs `make test` and `make rules`, then `signoff run` on each configuration in signoff/, checks that the converter's run used the extracted comparator, and prints signoff/pending. `make test` runs the tests on the python3 first on PATH, which also runs every post. Where pip refuses to install pytest into that interpreter, as on a distribution's own Python (PEP 668), pytest goes into a virtual environment of it under build/venv that keeps its numpy and klayout. `make convert` keeps its run in build/convert and prints the eight inputs with their codes beside the INL, offset, gain error and analog power. It needs ngspice 45, Verilator, Icarus Verilog, KLayout, OpenROAD-flow-scripts with its tools under FLOW_HOME, the signoff command and the IHP SG13G2 kit under PDK_ROOT, which come with the machine. The sign-off run above took 28 min 28 s of wall time and 186.9 CPU minutes (user plus system, from `time`) on 8 cores. The crossings run outside CI with `make crossings`, the transistor run across decision 0's threshold with `make midscale` (52.2 CPU minutes when it was recorded, more than the 13 CPU minutes that CI has left under its 200; doc/converter_midscale.md, section 3), and `make plots` draws the datasheet's plots from a sign-off run's outputs (it installs matplotlib, which CI does not need).
+CI (.ci/run) installs what it uses, with apt-get where a package is missing, builds the cosim library and the comparator's GDS, runs `make test` and `make rules`, then `signoff run` on each configuration in signoff/, checks that the converter's run used the extracted comparator, and prints signoff/pending. `make test` runs the tests on the python3 first on PATH, which also runs every post. Where pip refuses to install pytest into that interpreter, as on a distribution's own Python (PEP 668), pytest goes into a virtual environment of it under build/venv that keeps its numpy and klayout. `make convert` keeps its run in build/convert and prints the eight inputs with their codes beside the INL, offset, gain error and analog power. It needs ngspice 45, Verilator, Icarus Verilog, KLayout, OpenROAD-flow-scripts with its tools under FLOW_HOME, the signoff command and the IHP SG13G2 kit under PDK_ROOT, which come with the machine. The sign-off run above took 28 min 28 s of wall time and 186.9 CPU minutes (user plus system, from `time`) on 8 cores. The crossings run outside CI with `make crossings`, the transistor run across decision 0's threshold with `make midscale` (56.5 CPU minutes when it was recorded, more than the 13 CPU minutes that CI has left under its 200; doc/converter_midscale.md, section 3), and `make plots` draws the datasheet's plots from a sign-off run's outputs (it installs matplotlib, which CI does not need).
 
 ## 5 Open items
 

@@ -6,7 +6,7 @@ Decision 0 is taken on the sampled input alone, at 0.75 V common mode, so its th
 
 The testbench (benches/converter_midscale.sp) is the whole converter on the converter fixture, with the sequencer in d_cosim. Its control block first finds the threshold of decision 0 for the run's own mismatch sample by bisection. Each of nine steps is a transient to 3 ns after the edge that captures decision 0 (88.71 ns), which reads whether the b9 driver input went high on the positive or the negative side. The window starts at +/-25.6 LSB and ends 0.1 LSB wide.
 
-The same run, with its mismatch kept, then converts 21 DC inputs from 4 LSB below to 4 LSB above that threshold, 0.4 LSB apart, in one transient of 297 periods. The LSB here is 1/1024 V. The converter's own LSB is smaller by its gain error (7.4 to 10.1 % over the corners), so the step is 0.43 of the converter's LSB at a gain of 1.075 and at most half of it up to a gain of 1.25. Every code therefore gets at least one input, and a missing code shows as a gap. The inputs are converted eight ladder steps apart in time (slot t takes input (10 + 8t) mod 21), so neighbouring inputs never follow one another. Each input is moved 6.3 periods after the sampling instant of the conversion before it, while the samplers hold. The plates, the comparator outputs and the driver inputs are written to midscale_decisions.txt beside the codes, so that a missing code can be traced to its decision without a second run.
+The same run, with its mismatch kept, then converts two full-scale inputs, -0.5 V and +0.5 V, and 21 DC inputs from 4 LSB below to 4 LSB above that threshold, 0.4 LSB apart, in one transient of 325 periods. The two full-scale conversions must read codes 0 and 1023 and are not judged. They make every code bit toggle both ways before a code is read, because the first codes after the search's resets were once stale (doc/failures/midscale_stale_codes.md). The LSB here is 1/1024 V. The converter's own LSB is smaller by its gain error (4.3 to 6.0 % over the corners), so the step is 0.42 of the converter's LSB at a gain of 1.044 and at most half of it up to a gain of 1.25. Every code therefore gets at least one input, and a missing code shows as a gap. The inputs are converted eight ladder steps apart in time (slot t takes input (10 + 8t) mod 21), so neighbouring inputs never follow one another. Each input is moved 6.3 periods after the sampling instant of the conversion before it, while the samplers hold. The plates, the comparator outputs and the driver inputs are written to midscale_decisions.txt beside the codes, so that a missing code can be traced to its decision without a second run.
 
 measure/midscale.py prints every input's code in order of input and the figures of the following table.
 
@@ -17,9 +17,9 @@ measure/midscale.py prints every input's code in order of input and the figures 
 | reversed_steps | steps in which the code falls as the input rises | none |
 | missing_codes | codes absent between the lowest and the highest code | 0 |
 
-The post exits non-zero after printing when missing_codes is above 0. It also fails when the search file or the conversion table is missing or garbled, when the search did not close to 0.2 LSB, or when the inputs are not 0.4 +/- 0.02 LSB apart or are centred more than 0.1 LSB off the threshold. `make midscale` prints every sample's codes and figures from its post log and fails when a post fails or a sample has no post log.
+The post exits non-zero after printing when missing_codes is above 0. It also fails when the two full-scale conversions do not read 0 and 1023, when the search file or the conversion table is missing or garbled, when the search did not close to 0.2 LSB, or when the inputs are not 0.4 +/- 0.02 LSB apart or are centred more than 0.1 LSB off the threshold. `make midscale` prints every sample's codes and figures from its post log and fails when a post fails or a sample has no post log.
 
-The figures below come from `make midscale` on 2026-12-26 at commit 112e953, which ran `signoff sim signoff/mikrosar.toml converter_midscale --corner CORNER --samples 5 -j 4 --out build/midscale/CORNER` at ss_hot and ss_cold. The comparator was simulated from its extracted layout (capacitance only) and every other block from its schematic.
+The figures below come from `make midscale` on 2026-12-26 on a clean clone of commit e1a8f8a, with the 1.6 um array unit and the short-channel sampler gate, which ran `signoff sim signoff/mikrosar.toml converter_midscale --corner CORNER --samples 5 -j 4 --out build/midscale/CORNER` at ss_hot and ss_cold. The comparator was simulated from its extracted layout (capacitance only) and every other block from its schematic.
 
 ## 2 Results
 
@@ -27,30 +27,25 @@ The codes of every sample are given in the following table. The threshold is in 
 
 | Corner | Sample | Threshold (LSB) | Codes | Missing codes | Largest step | Reversed steps |
 |---|---|---|---|---|---|---|
-| ss_hot | 1 | -1.65 | 505 505 506 506 507 507 507 508 508 509 509 509 510 510 511 511 512 512 513 513 513 | 0 | 1 | 0 |
-| ss_hot | 2 | +6.05 | 509 509 510 510 510 511 511 512 512 513 513 514 514 514 515 515 516 516 517 517 517 | 0 | 1 | 0 |
+| ss_hot | 1 | -1.45 | 505 506 506 506 507 507 508 508 508 509 509 510 510 510 511 511 512 512 513 513 513 | 0 | 1 | 0 |
+| ss_hot | 2 | +6.05 | 509 509 510 510 510 511 511 512 512 513 513 513 514 514 515 515 516 516 516 517 517 | 0 | 1 | 0 |
 | ss_hot | 3 | +0.35 | 506 507 507 507 508 508 509 509 510 510 510 511 511 512 512 512 513 513 514 514 514 | 0 | 1 | 0 |
-| ss_hot | 4 | -0.25 | 508 509 509 509 510 510 511 511 512 512 512 513 513 514 514 515 515 515 516 516 517 | 0 | 1 | 0 |
-| ss_hot | 5 | -3.35 | 506 506 507 507 508 508 508 509 509 510 510 511 511 511 512 512 513 513 514 514 514 | 0 | 1 | 0 |
-| ss_cold | 1 | -0.05 | 505 506 506 507 507 508 508 508 509 509 510 510 510 511 511 512 512 513 513 514 514 | 0 | 1 | 0 |
-| ss_cold | 2 | +7.35 | 509 510 510 511 511 512 512 512 513 513 514 514 515 515 516 516 516 517 517 518 518 | 0 | 1 | 0 |
-| ss_cold | 3 | +0.15 | 506 506 507 507 508 508 509 509 510 510 510 511 511 512 512 512 513 513 514 514 514 | 0 | 1 | 0 |
-| ss_cold | 4 | -0.25 | 508 509 509 510 510 510 511 511 512 512 513 513 513 514 514 515 515 516 516 516 517 | 0 | 1 | 0 |
-| ss_cold | 5 | -2.75 | 506 507 507 508 508 508 509 509 510 510 511 511 511 512 512 513 513 514 514 514 515 | 0 | 1 | 0 |
+| ss_hot | 4 | -0.35 | 508 509 509 509 510 510 511 511 512 512 512 513 513 514 514 514 515 515 516 516 517 | 0 | 1 | 0 |
+| ss_hot | 5 | -3.65 | 506 506 507 507 508 508 508 509 509 510 510 510 511 511 512 512 513 513 513 514 514 | 0 | 1 | 0 |
+| ss_cold | 1 | +0.05 | 506 506 506 507 507 508 508 508 509 509 510 510 510 511 511 512 512 513 513 513 514 | 0 | 1 | 0 |
+| ss_cold | 2 | +7.35 | 510 510 510 511 511 512 512 513 513 513 514 514 515 515 515 516 516 517 517 518 518 | 0 | 1 | 0 |
+| ss_cold | 3 | +0.15 | 506 507 507 507 508 508 509 509 510 510 510 511 511 512 512 512 513 513 513 514 514 | 0 | 1 | 0 |
+| ss_cold | 4 | -0.25 | 508 509 509 510 510 511 511 511 512 512 513 513 513 514 514 515 515 516 516 516 517 | 0 | 1 | 0 |
+| ss_cold | 5 | -3.05 | 506 507 507 508 508 508 509 509 510 510 510 511 511 512 512 513 513 513 514 514 515 | 0 | 1 | 0 |
 
-No code is missing in any of the ten samples, every step is 0 or 1 code, and no code falls as the input rises. Every code between the lowest and the highest is hit by two or three inputs, as a gain of about 1.075 gives at this spacing. The driver inputs saved with the run, read by a short script that is not kept in the project, show decision 0 changing exactly once along each ladder, between the input at the threshold and its neighbour, so the search and the conversions see the same threshold. The code at that change does not follow the threshold, which spreads from -3.35 to +7.35 LSB, because the converter's offset is set by the later decisions.
+No code is missing in any of the ten samples, every step is 0 or 1 code, and no code falls as the input rises. Every code between the lowest and the highest is hit by two or three inputs, as a gain of about 1.04 gives at this spacing. The code at decision 0's threshold does not follow the threshold, which spreads from -3.65 to +7.35 LSB, because the converter's offset is set by the later decisions. The first run of this deck at 9bc77a6, without the two full-scale conversions, read a wrong code in the first one or two conversions of sample 5 at both corners, while the decisions and the plates of those conversions gave the right codes (doc/failures/midscale_stale_codes.md).
 
-The codes 508 509 510 511 512 514 515 516 517 that the earlier ladder of nine inputs 1 LSB apart gave for ss_hot sample 4 did not mark a missing code, because at 0.4 LSB the same sample gives code 513 at two inputs. The threshold of ss_hot sample 5 is -3.35 LSB here, against -4.85 LSB in that earlier run at commit 5952462, while the other nine samples agree within 0.05 LSB. The routed sequencer delays were regenerated between the two runs, and the difference was not traced further.
+In the earlier run at commit 112e953, on the 1.15 um array and the earlier sampler gate, every code was present too, with thresholds from -3.35 to +7.35 LSB. Its driver inputs, read by a short script that is not kept in the project, showed decision 0 changing exactly once along each ladder, between the input at the threshold and its neighbour, so the search and the conversions see the same threshold.
+
+The codes 508 509 510 511 512 514 515 516 517 that the earlier ladder of nine inputs 1 LSB apart gave for ss_hot sample 4 did not mark a missing code, because at 0.4 LSB the same sample gives code 513 at two inputs. The threshold of ss_hot sample 5 was -3.35 LSB in the run at 112e953, against -4.85 LSB in that earlier run at commit 5952462, while the other nine samples agreed within 0.05 LSB. The routed sequencer delays were regenerated between the two runs, and the difference was not traced further.
 
 ## 3 Run time
 
-Each sample ran single-threaded on its own core, four at a time. The CPU time of its ngspice run, read from the process every 5 s and so up to 5 s short, is given in the following table, with the time from the deck's start to its post log.
+Each sample ran single-threaded on its own core, four at a time. The whole target took 56.5 CPU minutes (56.4 user and 0.2 system, from `time`, posts and netlisting included) and 22 min 27 s of wall time on four cores. The earlier run at 112e953, with 21 conversions and the 1.15 um array, took 52.2 CPU minutes.
 
-| Corner | CPU time a sample (s) | Deck to post (s) | Search steps (s) |
-|---|---|---|---|
-| ss_hot | 281 to 303 | 310 to 320 | 31 to 34 |
-| ss_cold | 307 to 340 | 313 to 351 | 34 to 44 |
-
-The ten ngspice runs took 3089 CPU seconds in all. The whole target took 52.2 CPU minutes (user plus system, from `time`, posts and netlisting included) and 21 min 28 s of wall time on four cores.
-
-CI's budget is 200 CPU minutes, and the whole sign-off run at 3922e35 (clean clone, 2026-12-26) took 171.7 of them, which leaves 28.3. The run is therefore kept as this make target rather than a row, and its bench in signoff/mikrosar.toml is read by no row.
+CI's budget is 200 CPU minutes, and the whole sign-off run at 9bc77a6 (clean clone, 2026-12-26) took 186.9 of them, which leaves 13.1. The run is therefore kept as this make target rather than a row, and its bench in signoff/mikrosar.toml is read by no row.

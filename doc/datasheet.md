@@ -191,7 +191,7 @@ The eight DC inputs of the converter bench lie at ±0.064, ±0.192, ±0.320 and 
 
 ![Eight codes against the best-fit line](converter_codes.png)
 
-Outside CI, `make midscale` converts 21 DC inputs 0.4 LSB apart, from 4 LSB below to 4 LSB above each mismatch sample's own threshold of decision 0, which the same deck first finds by bisection, at ss_hot and ss_cold with 5 samples (doc/converter_midscale.md, `make midscale`, 2026-12-26, commit 112e953, schematic with the extracted comparator). The step is at most half the converter's own LSB, and the post fails on any missing code. The thresholds lay between -3.35 and +7.35 LSB, and all ten samples gave every code in order, with no step above 1 code.
+Outside CI, `make midscale` converts 21 DC inputs 0.4 LSB apart, from 4 LSB below to 4 LSB above each mismatch sample's own threshold of decision 0, which the same deck first finds by bisection, at ss_hot and ss_cold with 5 samples (doc/converter_midscale.md, `make midscale` on a clean clone of commit e1a8f8a, 2026-12-26, schematic with the extracted comparator). Two full-scale conversions come first and are not judged, so that every code bit has toggled before a code is read (doc/failures/midscale_stale_codes.md). The step is at most half the converter's own LSB, and the post fails on any missing code. The thresholds lay between -3.65 and +7.35 LSB, and all ten samples gave every code in order, with no step above 1 code.
 
 ## 9 Model
 
