@@ -282,7 +282,7 @@ The adder slip gives the ideal code for every conversion without a forced error,
 
 Each block's shortest bench was also run outside CI at the crossings that the operating range allows (slow and cold, fast and hot at 1.08 V, sf and fs at 1.08 V and -40 C, and passives against transistors), with the results in doc/crossings.md. Every delay and settling figure held there, and the sampler missed its line at fs, 1.08 V, -40 C. The review of the plan, of the first cut and of the redundant conversion is kept in doc/design_review.rst, and every design failure met is described under doc/failures/.
 
-The sign-off run took 28 min 28 s of wall time and 186.9 CPU minutes (185.7 user and 1.2 system, from `time`) on 8 cores, of which the planted faults of the converter's configuration took 88 s of wall time. Before the range work it took 25 min 10 s and 171.7 CPU minutes (commit 3922e35). A converter transient at ss_cold on nominal devices took 99 CPU seconds before the range work (commit 5eb7d20) and 109 after it (commit 9bc77a6), the two run side by side on the same machine, so the larger array and the wider sampler cost about a tenth more simulation time in every converter run, and the sampler's new mismatch row adds five sampler runs.
+The sign-off run took 28 min 28 s of wall time and 186.9 CPU minutes (185.7 user and 1.2 system, from `time`) on 8 cores, of which the planted faults of the converter's configuration took 88 s of wall time. Before the range work it took 25 min 10 s and 171.7 CPU minutes (commit 3922e35). A second whole run of `bash .ci/run` on a clean clone of commit e2d893c, which adds documents and the mid-scale deck's two full-scale conversions, with the distribution's own Python 3.13 and an empty HOME, ended with the same verdicts and a values.csv identical to the sign-off run's in 25 min 14 s and 174.7 CPU minutes (173.7 user and 1.0 system). A converter transient at ss_cold on nominal devices took 99 CPU seconds before the range work (commit 5eb7d20) and 109 after it (commit 9bc77a6), the two run side by side on the same machine, so the larger array and the wider sampler cost about a tenth more simulation time in every converter run, and the sampler's new mismatch row adds five sampler runs.
 
 ## 13 Open items
 
