@@ -21,7 +21,7 @@ Each attempt was run from its own copy of the tree on 2026-12-26, with `signoff 
 | Hold droop | model at ff_hot_low | differential droop by decision 10 with 1.0 V and 0.965 V a side, stepped as in a conversion |
 | Analog power | converter at tt | mean power from vdd, vref and vddd over the eight conversions |
 
-The gain error of one nominal run is read from integer codes, so two designs a tenth of a percent apart can read alike. The model's MSB step of attempt 1 first read 232.7 mV instead of 227.0 mV, because the wider drivers slowed the edges that the step's fit window ended on. That fit was mended before any figure below was taken (doc/failures/model_step_window.md).
+The gain error of one nominal run is read from integer codes, so two designs a tenth of a percent apart can read alike. The model's MSB step of attempt 1 first read 232.7 mV instead of 227.0 mV, because the wider drivers slowed the edges that the step's fit window ended on. That fit was mended before the figures of attempts 1 to 3 were taken (doc/failures/model_step_window.md). The starting point's figures come from the old fit, which reads the first cut's steps within 0.01 mV of the mended one.
 
 ## 3 Attempts
 

@@ -8,7 +8,7 @@
 
 The decisions were right. The run's second file holds the plates, the comparator's outputs and the driver inputs, and in the ss_hot sample the comparator decided 0, 1, 1, 1, 1, 0, 1, 1, 1, 1, 0 in the first conversion and 1, 0, 0, 0, 0, 1, 0, 0, 0, 0, 1 in the second, the plates stepped as those decisions ask, and the codes they give are 510 and 513. The sequencer forms its code from the same register that drives the plates, so a code that disagrees with the plates is not a property of the logic or of the circuit.
 
-Both conversions were the first after the deck's threshold search, which runs nine short transients, each after an ngspice `reset`, before the ladder's own `reset`. The same deck for the same sample, run once with the search's threshold typed in and no search or `reset` (ngspice 45, by hand, 2026-12-26), read 510 and 513 for those two inputs and every code from 506 to 514 in order. The co-simulated sequencer's outputs therefore cannot be trusted in the first conversions after the search. Why some code bits kept a wrong level was not traced further.
+Both conversions were the first after the deck's threshold search, which runs nine short transients, each after an ngspice `reset`, before the ladder's own `reset`. The same deck for the same sample, run once directly in ngspice 45 with the search's threshold set as a parameter and no search or `reset` (2026-12-26, same netlist and mismatch seed), read 510 and 513 for those two inputs and every code from 506 to 514 in order. The co-simulated sequencer's outputs therefore cannot be trusted in the first conversions after the search. Why some code bits kept a wrong level was not traced further.
 
 ## Fix
 

@@ -2,7 +2,7 @@
 
 ## Failure
 
-With the 1.6 um array unit and the drivers widened with it, the model bench read an SNDR of 42.2 dB at ss_hot and 48.6 dB at ss_cold, with HD3 at -45.7 dBc and an INL of 6 LSB at code 512 (`signoff sim signoff/mikrosar.toml model --corner ss_hot --samples 0`, 2026-12-26, nominal devices, the first cut's sampler on the new array). The transistor converter at the same corners read an INL of 0.39 to 0.40 LSB on its eight inputs, so the codes of the circuit were sound and the model's parameters were not.
+With the 1.6 um array unit and the drivers widened with it, the model bench read an SNDR of 42.2 dB at ss_hot and 48.6 dB at ss_cold, with HD3 at -45.7 dBc and an INL of 6 LSB at code 512 (`signoff sim signoff/mikrosar.toml model --corner ss_hot --samples 0` on the cells of commit 1b5bf32 with measure/characterise.py as it was before that commit, 2026-12-26, nominal devices, model fed by the schematic with the extracted comparator, the first cut's sampler on the new array). The transistor converter at the same corners read an INL of 0.39 to 0.40 LSB on its eight inputs, so the codes of the circuit were sound and the model's parameters were not.
 
 ## Cause
 
