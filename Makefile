@@ -41,8 +41,9 @@ $(COSIM_LIB): $(RTL)
 
 # ------------------------------------------------------------------ layout
 
-# The drawn comparator, from the kit's PCells in KLayout
-layout: $(GDS_DIR)/comparator.gds
+# The drawn comparator and its conventional twin, from the kit's PCells in
+# KLayout, by one script
+layout: $(GDS_DIR)/comparator.gds $(GDS_DIR)/comparator_twin.gds
 
 $(GDS_DIR)/comparator.gds: layout/comparator.py
 	rm -f $@
@@ -50,9 +51,16 @@ $(GDS_DIR)/comparator.gds: layout/comparator.py
 	COMPARATOR_GDS=$@ klayout -zz -r layout/comparator.py
 	@test -f $@ || (echo "no $@ was drawn"; exit 1)
 
+$(GDS_DIR)/comparator_twin.gds: layout/comparator.py
+	rm -f $@
+	mkdir -p $(GDS_DIR)
+	COMPARATOR_VARIANT=twin COMPARATOR_GDS=$@ klayout -zz -r layout/comparator.py
+	@test -f $@ || (echo "no $@ was drawn"; exit 1)
+
 # The project's own measurement of LU.b and the wide-metal spacing rules
-rules: $(GDS_DIR)/comparator.gds
-	python3 layout/kit_rules.py $<
+rules: $(GDS_DIR)/comparator.gds $(GDS_DIR)/comparator_twin.gds
+	python3 layout/kit_rules.py $(GDS_DIR)/comparator.gds
+	python3 layout/kit_rules.py $(GDS_DIR)/comparator_twin.gds
 
 # The picture of the layout under doc/, committed with its script
 layout-plot: $(GDS_DIR)/comparator.gds

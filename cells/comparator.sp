@@ -64,10 +64,13 @@ xrst_p   latch_p   stage1_p  vss  vss  sg13_lv_nmos  w=3u  l=0.3u
 xrst_n   latch_n   stage1_n  vss  vss  sg13_lv_nmos  w=3u  l=0.3u
 
 * kickback neutralisers: each carries the overlap capacitance of one reset
-* device (drain and source tied, half its width) from the opposite latch
-* node, so a second-stage decision no longer pushes the first stage apart
-xkick_p  latch_p   stage1_n  latch_p  vss  sg13_lv_nmos  w=1.5u  l=0.13u
-xkick_n  latch_n   stage1_p  latch_n  vss  sg13_lv_nmos  w=1.5u  l=0.13u
+* device from the opposite latch node, so a second-stage decision no longer
+* pushes the first stage apart. Only the source overlaps the latch node, so
+* the width is the reset device's own. The drain is a node of its own: with
+* drain and source on one net, extraction merges both diffusions into one
+* junction that takes the latch node's whole Metal1.
+xkick_p  kd_p      stage1_n  latch_p  vss  sg13_lv_nmos  w=3u    l=0.13u
+xkick_n  kd_n      stage1_p  latch_n  vss  sg13_lv_nmos  w=3u    l=0.13u
 
 * cross-coupled latch: 0.6 um2 each against mismatch (1.3 mV of offset at
 * minimum size); regeneration stays within the delay budget at this size

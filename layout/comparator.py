@@ -2,14 +2,25 @@
 # comparator.py : drawn comparator with SR latch and clock buffers
 # ==============================================================================
 
+import itertools
 import os
+import sys
 
 import pya
+
+
+
+def fail(message):
+    # KLayout drops the message of a SystemExit and exits 0
+    print("comparator.py: %s" % message, file=sys.stderr)
+    sys.exit(1)
+
 
 # ------------------------------------------------------------------ devices
 # One line a schematic device: kind, total width and length in um, fingers,
 # then drain, gate and source. Bodies are vss for nMOS and vdd for pMOS.
-# Every finger is a separate single-gate PCell of width W / fingers.
+# Every finger is a separate single-gate PCell of width W / fingers. Pairs
+# drawn in common centroid need an even number of fingers.
 
 DEVICES = {
     # clock buffers
@@ -33,8 +44,8 @@ DEVICES = {
     "tail2":   ("pmos", 2.0,  0.13, 2, "tail2",    "ckb",      "vdd"),
     "rst_p":   ("nmos", 3.0,  0.3,  2, "latch_p",  "stage1_p", "vss"),
     "rst_n":   ("nmos", 3.0,  0.3,  2, "latch_n",  "stage1_n", "vss"),
-    "kick_p":  ("nmos", 1.5,  0.13, 1, "latch_p",  "stage1_n", "latch_p"),
-    "kick_n":  ("nmos", 1.5,  0.13, 1, "latch_n",  "stage1_p", "latch_n"),
+    "kick_p":  ("nmos", 3.0,  0.13, 1, "kd_p",     "stage1_n", "latch_p"),
+    "kick_n":  ("nmos", 3.0,  0.13, 1, "kd_n",     "stage1_p", "latch_n"),
     "lat_pp":  ("pmos", 2.0,  0.3,  2, "latch_p",  "latch_n",  "tail2"),
     "lat_pn":  ("pmos", 2.0,  0.3,  2, "latch_n",  "latch_p",  "tail2"),
     "lat_np":  ("nmos", 2.0,  0.3,  2, "latch_p",  "latch_n",  "vss"),
@@ -51,46 +62,82 @@ DEVICES = {
     "srn_n2":  ("nmos", 0.5,  0.13, 1, "outn",     "outp",     "vss"),
 }
 
-# ------------------------------------------------------------------ floorplan
-# Rows from bottom to top, each a list of groups placed left to right:
-#   ("centroid", a, b)     fingers of a and b as ABBA BAAB ...
-#   ("pair", a, b)         ABAB ..., interdigitated
-#   ("centroid", a, b, 1)  the first half of that sequence, 2 the second,
-#                          so that other devices can sit at its centre
-#   ("dummies", a, b)      a centroid with a dummy of a's finger at each end
-#   ("split", a)           half of a's fingers here, the rest at the next
-#                          ("split", a) of the row
-#   ("single", a ...)      every finger of each device in turn
-# A substrate or well tie closes both ends of every row, at the cell's edges.
+# The twin is the conventional double tail: no control or switching pair,
+# and the input pair's sources on the first tail.
+TWIN = os.environ.get("COMPARATOR_VARIANT", "") == "twin"
+if TWIN:
+    for name in ("ctl_p", "ctl_n", "sw_p", "sw_n"):
+        del DEVICES[name]
+    for name in ("in_p", "in_n"):
+        DEVICES[name] = DEVICES[name][:6] + ("tail1",)
+CELL = "comparator_twin" if TWIN else "comparator"
+OUTPUT = os.environ.get("COMPARATOR_GDS", "build/gds/%s.gds" % CELL)
 
-ROWS = [
-    [("centroid", "sw_p", "sw_n", 1), ("single", "tail1"),
-     ("centroid", "sw_p", "sw_n", 2)],
-    [("dummies", "in_p", "in_n")],
-    [("pair", "rst_p", "rst_n", 1), ("single", "kick_p", "kick_n"),
-     ("pair", "rst_p", "rst_n", 2)],
-    [("single", "clk_an", "clk_bn")],
-    [("single", "clk_ap", "clk_bp")],
-    [("pair", "ctl_p", "ctl_n", 1), ("single", "pre_p", "pre_n"),
-     ("pair", "ctl_p", "ctl_n", 2)],
-    [("pair", "lat_pp", "lat_pn", 1), ("single", "tail2"),
-     ("pair", "lat_pp", "lat_pn", 2)],
-    [("pair", "lat_np", "lat_nn")],
-    [("single", "srp_n1", "srp_n2", "srn_n2", "srn_n1")],
-    [("single", "srp_p1", "srp_p2", "srn_p2", "srn_p1")],
+# ------------------------------------------------------------------ floorplan
+# Rows of one kind of transistor and the channels between them, from the
+# bottom up. A row lists its groups left to right:
+#   ("centroid", a, b, middle...)  a and b as ABBA BAAB ..., split in two
+#                                  halves around the middle groups
+#   ("dummies", group)             a poly stripe at each end of the group
+#   ("mirror", a, b)               a, then b as its mirror image
+#   ("single", a ...)              every finger of each device in turn
+# and the nets strapped in Metal2 over its fingers, bottom to top. A channel
+# lists its tracks bottom to top, None for a free one. Gates reach a Metal1 line in the channel
+# next to the row that holds their net, sources and drains a strap over the
+# row or else a Metal2 track in a neighbouring channel. Nets named together
+# in one track share it side by side.
+
+
+PLAN = [
+    ("channel", [("clk", "ckb"), "stage1_p", "ck", "stage1_n"]),
+    ("row", "nmos", [("single", "clk_bn", "clk_an"),
+                     ("centroid", "sw_p", "sw_n", ("single", "tail1"))],
+     ["vss", "ck", "ckb"] + ([] if TWIN else ["tail1"])),
+    ("channel", ["tail1"] if TWIN else ["src_p", None, "src_n"]),
+    ("row", "nmos", [("dummies", ("centroid", "in_p", "in_n"))],
+     ["stage1_n", "stage1_p"]),
+    ("channel", ["inp", "inn", "ck", "ckb", "clk"]),
+    ("row", "pmos", [("single", "clk_bp", "clk_ap"),
+                     ("centroid", "ctl_p", "ctl_n", ("mirror", "pre_p", "pre_n"))],
+     ["stage1_n", "ck", "vdd", "ckb", "stage1_p"]),
+    ("channel", ["stage1_p", None, "stage1_n"]),
+    ("row", "nmos", [("mirror", "kick_p", None), ("centroid", "rst_p", "rst_n"),
+                     ("mirror", None, "kick_n")],
+     ["latch_p", "vss", "latch_n"]),
+    ("channel", []),
+    ("row", "nmos", [("centroid", "lat_np", "lat_nn")],
+     ["latch_n", "vss", "latch_p"]),
+    ("channel", ["latch_n", None, "latch_p"]),
+    ("row", "pmos", [("single", "tail2"), ("centroid", "lat_pp", "lat_pn")],
+     [("vdd", "latch_p"), "tail2", "latch_n"]),
+    ("channel", ["ckb"]),
+    ("row", "pmos", [("single", "srp_p1", "srp_p2"), ("mirror", None, "srn_p2", "srn_p1")],
+     ["vdd", ("srp_mid", "srn_mid"), "outp", "outn"]),
+    ("channel", [("latch_n", "outn", "outp", "latch_p")]),
+    ("row", "nmos", [("single", "srp_n1", "srp_n2"), ("mirror", None, "srn_n2", "srn_n1")],
+     ["vss", "outn", "outp"]),
+    ("channel", []),
 ]
 
-# Nets drawn as mirror images about the cell's centre line
+# Vertical Metal3 for nets on more than one track: an offset from the cell's
+# centre line in um, the gate of a device's first finger, or ("edge", x) from
+# the cell's left edge. The clock rises beside the rows, clear of the latch.
+VERTICALS = {
+    "stage1_p": -1.6, "stage1_n": 1.6,
+    "latch_n": "srp_p1", "latch_p": "srn_p1",
+    "outn": "srp_p2", "outp": "srn_p2",
+    "tail1": 0.0, "tail2": 0.0,
+    "clk": "clk_an", "ckb": ("edge", 1.5), "ck": ("edge", 2.3),
+}
+
+# Nets drawn as mirror images, whose wires in one row or channel are equally long
 PAIRS = [("stage1_p", "stage1_n"), ("latch_p", "latch_n"), ("src_p", "src_n"),
          ("inp", "inn"), ("outp", "outn"), ("srp_mid", "srn_mid")]
-PAIRED = [net for pair in PAIRS for net in pair]
 
-# Metal3 trunks from the middle outwards: the first net on the centre line,
-# then pairs mirrored about it, each as near the middle as the trunks
-# already placed allow. An unpaired net named twice gets two mirrored
-# trunks, so that it loads both halves alike.
-TRUNKS = ["ck", ("stage1_p", "stage1_n"), ("latch_p", "latch_n"), ("ckb", "ckb"),
-          ("src_p", "src_n"), ("outp", "outn"), ("clk", "clk")]
+# Weight of a boundary between fingers of different nets, by net: the source
+# nodes are the most sensitive to it, then the latch nodes
+QUIET = {"src_p": 3.0, "src_n": 3.0, "latch_p": 2.0, "latch_n": 2.0,
+         "stage1_p": 1.0, "stage1_n": 1.0}
 
 PORTS = ["inp", "inn", "clk", "outp", "outn", "vdd", "vss"]
 LABELLED = PORTS + ["stage1_p", "stage1_n", "latch_p", "latch_n"]
@@ -100,27 +147,29 @@ SUPPLIES = ["vss", "vdd"]
 # Dimensions in um. Signal wires are minimum width; supply wires stay below
 # 0.39 um so that no wide-metal spacing rule applies.
 
-UNIT_GAP    = 0.25      # active to active between fingers
-TIE_GAP     = 1.00      # tie to device, clear of the tie's buried layer
-TIE_WIDTH   = 1.00      # NBL.a asks 1 um for an ntap1
-STRAP_PITCH = 0.50      # Metal2 straps over a row
-LINE_PITCH  = 0.60      # Metal1 gate lines under a row
-TRUNK_PITCH = 0.60      # Metal3 trunks
-TRUNK_STEP  = 1.20      # between signal trunks
-WIRE        = 0.20
-SUPPLY_WIRE = 0.38
-VIA         = 0.19
-CONT        = 0.16
-ROW_GAP     = 0.60
-
-OUTPUT = os.environ.get("COMPARATOR_GDS", "build/gds/comparator.gds")
+LIKE_GAP     = 0.25     # active to active, same net on both sides
+UNLIKE_GAP   = 0.60     # active to active, different nets facing
+TIE_GAP      = 1.00     # tie to device, clear of the tie's buried layer
+TIE_WIDTH    = 1.00     # NBL.a asks 1 um for an ntap1
+TRACK_PITCH  = 0.60     # channel tracks
+TRACK_MARGIN = 0.55     # row to first channel track
+STRAP_PITCH  = 0.50     # least pitch of straps over a row
+EDGE         = 0.12     # outermost strap to the edge of the fingers
+SAME_GAP     = 0.60     # rows of one kind without tracks between them
+WELL_GAP     = 1.00     # rows of different kinds without tracks between them
+WIRE         = 0.20
+LINE         = 0.26
+SUPPLY_WIRE  = 0.38
+VIA          = 0.19
+CONT         = 0.16
+POLY_PAD     = 0.30
 
 # ------------------------------------------------------------------ layers
 
 ly = pya.Layout()
 ly.technology_name = "sg13g2"
 ly.dbu = 0.001
-top = ly.create_cell("comparator")
+top = ly.create_cell(CELL)
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
@@ -150,6 +199,11 @@ def square(layer, x, y, size):
     box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
+def label(layer, net, x, y):
+    box(layer + ".pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    top.shapes(L[layer + ".text"]).insert(pya.Text(net, pya.Trans(pya.Point(dbu(x), dbu(y)))))
+
+
 # ------------------------------------------------------------------ PCells
 
 _pcells = {}
@@ -160,7 +214,7 @@ def pcell(name, **params):
     if key not in _pcells:
         cell = ly.create_cell(name, "SG13_dev", params)
         if cell is None:
-            raise SystemExit("no PCell %s in SG13_dev" % name)
+            fail("no PCell %s in SG13_dev" % name)
         _pcells[key] = cell
     return _pcells[key]
 
@@ -186,30 +240,26 @@ def finger_width(name):
     kind, width, length, fingers = DEVICES[name][:4]
     each = round(width / fingers, 3)
     if abs(each * fingers - width) > 1e-9 or abs(each * 100 - round(each * 100)) > 1e-6:
-        raise SystemExit("%s: %g um in %d fingers is off the 10 nm grid" % (name, width, fingers))
+        fail("%s: %g um in %d fingers is off the 10 nm grid" % (name, width, fingers))
     return each
 
 
 # ------------------------------------------------------------------ units
-# A unit is one finger or one tie, placed by the lower left corner of its
-# active area. It reports its pins: ("strip", x, bottom, top, net) for a
-# source, drain or tie, ("gate", x, y, half width, net) for a gate, where y
-# is the lower end of the PCell's poly.
+# A unit is one finger, or the poly stripe of a dummy, with its active area
+# at x0 and its left and right strips on the nets in `sides`.
 
 class Unit:
-    def __init__(self, kind, width, length, nets):
-        self.kind = kind
-        self.nets = nets
-        if kind in ("nmos", "pmos"):
-            self.cell = pcell(kind, w="%gu" % width, l="%gu" % length, ng="1")
-            self.active = bbox_of(self.cell, "Activ")
-
-    def tie(self):
-        return self.kind in ("ptap1", "ntap1")
-
-    def size_tie(self, height):
-        self.cell = pcell(self.kind, w="%gu" % TIE_WIDTH, l="%gu" % height)
+    def __init__(self, name, dummy=False):
+        kind, width, length, fingers, drain, gate, source = DEVICES[name]
+        self.name, self.kind, self.dummy = name, kind, dummy
+        self.cell = pcell(kind, w="%gu" % finger_width(name), l="%gu" % length, ng="1")
         self.active = bbox_of(self.cell, "Activ")
+        self.poly = bbox_of(self.cell, "GatPoly")
+        strips = shapes_of(self.cell, "Metal1")
+        self.strips = [um(strips[0]), um(strips[-1])]
+        self.nets = (source, drain)
+        self.gate = "vss" if dummy else gate
+        self.flipped = False
 
     def width(self):
         return self.active[2] - self.active[0]
@@ -217,324 +267,462 @@ class Unit:
     def height(self):
         return self.active[3] - self.active[1]
 
-    def place(self, x, y, mirror=False):
-        # a mirrored unit is flipped about its vertical axis
-        dy = y - self.active[1]
-        if mirror:
-            dx = x + self.active[2]
-            trans = pya.Trans(pya.Trans.M90, dbu(dx), dbu(dy))
-        else:
-            dx = x - self.active[0]
-            trans = pya.Trans(pya.Point(dbu(dx), dbu(dy)))
-        top.insert(pya.CellInstArray(self.cell.cell_index(), trans))
+    def sides(self):
+        if self.dummy:
+            return (None, None)
+        return self.nets[::-1] if self.flipped else self.nets
 
-        def at(left, right):
-            return dx - (left + right) / 2 if mirror else dx + (left + right) / 2
-
-        if self.tie():
-            metal = bbox_of(self.cell, "Metal1")
-            return [("strip", at(metal[0], metal[2]), metal[1] + dy, metal[3] + dy,
-                     self.nets[0])]
-        strips = shapes_of(self.cell, "Metal1")
-        source, drain = um(strips[0]), um(strips[-1])
-        poly = bbox_of(self.cell, "GatPoly")
-        pins = []
-        for strip, net in ((source, self.nets[2]), (drain, self.nets[0])):
-            pins.append(("strip", at(strip[0], strip[2]), strip[1] + dy, strip[3] + dy, net))
-        pins.append(("gate", at(poly[0], poly[2]), poly[1] + dy,
-                     (poly[2] - poly[0]) / 2, self.nets[1]))
-        return pins
+    def local_x(self, x):
+        # position in the cell of an x given in the PCell's frame
+        return self.x0 + (self.active[2] - x if self.flipped else x - self.active[0])
 
 
-def centroid_order(a, b, count):
-    pattern = []
-    for k in range(count // 2):
-        pattern += [a, b, b, a] if k % 2 == 0 else [b, a, a, b]
-    if count % 2:
-        pattern += [a, b]
-    return pattern
-
-
-def expand(group, taken):
+def expand(group):
     kind, names = group[0], group[1:]
-    if kind in ("centroid", "pair", "dummies"):
-        a, b = names[:2]
-        if DEVICES[a][3] != DEVICES[b][3]:
-            raise SystemExit("%s and %s differ in fingers" % (a, b))
-        count = DEVICES[a][3]
-        if kind == "pair":
-            order = [x for k in range(count) for x in (a, b)]
-        else:
-            order = centroid_order(a, b, count)
-        if len(names) == 3:
-            half = len(order) // 2
-            order = order[:half] if names[2] == 1 else order[half:]
-        if kind == "dummies":
-            order = ["dummy:" + a] + order + ["dummy:" + a]
-        return order
-    if kind == "split":
-        fingers = DEVICES[names[0]][3]
-        share = fingers // 2 if names[0] not in taken else fingers - fingers // 2
-        taken.add(names[0])
-        return [names[0]] * share
     if kind == "single":
-        return [n for n in names for k in range(DEVICES[n][3])]
-    raise SystemExit("unknown group %s" % kind)
+        return [n for n in names if n in DEVICES for k in range(DEVICES[n][3])]
+    if kind == "mirror":
+        order = []
+        for n in names:
+            order += [n] * DEVICES[n][3] if n in DEVICES else []
+        return order
+    if kind == "dummies":
+        inner = expand(names[0])
+        return ["dummy:" + inner[0]] + inner + ["dummy:" + inner[-1]]
+    if kind == "centroid":
+        a, b, middle = names[0], names[1], names[2:]
+        inner = [t for g in middle for t in expand(g)]
+        if a not in DEVICES:
+            return inner
+        count = DEVICES[a][3]
+        if DEVICES[b][3] != count or count % 2:
+            fail("%s and %s need one even finger count" % (a, b))
+        order = []
+        for k in range(count // 2):
+            order += [a, b, b, a] if k % 2 == 0 else [b, a, a, b]
+        half = len(order) // 2
+        return order[:half] + inner + order[half:]
+    fail("unknown group %s" % kind)
 
 
-def make_unit(token):
-    if token.startswith("dummy:"):
-        kind, width, length = DEVICES[token[6:]][:3]
-        tied = "vss" if kind == "nmos" else "vdd"
-        return Unit(kind, finger_width(token[6:]), length, (tied, tied, tied))
-    kind, width, length, fingers, drain, gate, source = DEVICES[token]
-    return Unit(kind, finger_width(token), length, (drain, gate, source))
-
-
-def ordered(nets, supply):
-    # Pair members mirror each other about the middle of the stack, so that
-    # both nets of a pair see the same neighbours. The middle holds a lone
-    # unpaired net where the supply has no pin in the row, else the
-    # unpaired nets between two supply wires, or the supply alone.
-    firsts = [a for a, b in PAIRS if a in nets]
-    seconds = [b for a, b in PAIRS if b in nets]
-    others = [n for n in nets if n not in firsts + seconds + [supply]]
-    if not firsts:
-        return others + ([supply] if supply in nets else [])
-    if len(others) == 1 and supply not in nets:
-        middle = others
-    else:
-        middle = [supply] + others + [supply] if others else [supply]
-    return firsts + middle + seconds[::-1]
+def orient(units):
+    # Turn fingers over so that as many neighbours as possible face each
+    # other with one net, weighting the quiet nets, while every device keeps
+    # as many fingers one way as the other.
+    fingers = [u for u in units if not u.dummy]
+    count = len(fingers)
+    if count > 18:
+        for k, u in enumerate(fingers):
+            u.flipped = bool(k % 2)
+        return
+    best = None
+    for choice in itertools.product((False, True), repeat=count):
+        cost = 0.0
+        turned = {}
+        for u, flip in zip(fingers, choice):
+            turned[u.name] = turned.get(u.name, 0) + (1 if flip else -1)
+        cost += 0.6 * sum(abs(v) for v in turned.values())
+        for (u, fu), (v, fv) in zip(zip(fingers, choice), zip(fingers[1:], choice[1:])):
+            right = u.nets[0] if fu else u.nets[1]
+            left = v.nets[1] if fv else v.nets[0]
+            if right != left:
+                cost += 0.2 + QUIET.get(right, 0.2) + QUIET.get(left, 0.2)
+        if best is None or cost < best[0] - 1e-9:
+            best = (cost, choice)
+    for u, flip in zip(fingers, best[1]):
+        u.flipped = flip
 
 
 # ------------------------------------------------------------------ rows
 
-rows = []
-placed = {name: 0 for name in DEVICES}
-for number, groups in enumerate(ROWS):
-    taken = set()
-    tokens = [t for g in groups for t in expand(g, taken)]
-    for t in tokens:
-        if not t.startswith("dummy:"):
-            placed[t] += 1
-    units = [make_unit(t) for t in tokens]
-    kinds = {u.kind for u in units}
-    if len(kinds) != 1:
-        raise SystemExit("row mixes %s" % sorted(kinds))
-    kind = kinds.pop()
-    supply = "vss" if kind == "nmos" else "vdd"
-    drains = [n for u in units for n in (u.nets[2], u.nets[0])] + [supply]
-    gates = [u.nets[1] for u in units]
-    straps = ordered(list(dict.fromkeys(drains)), supply)
-    lines = ordered(list(dict.fromkeys(gates)), supply)
-    # The net of a pair that lies nearer the fingers is loaded differently
-    # from the one farther off, so the stacks turn over from row to row.
-    if number % 2 == 0:
-        straps, lines = straps[::-1], lines[::-1]
-    # the straps are centred on the tallest finger, so that the nets of a
-    # pair lie alike over the devices
-    tallest = max(u.height() for u in units)
-    first = max(0.05, (tallest - (len(straps) - 1) * STRAP_PITCH) / 2)
-    zone = max(tallest, first + (len(straps) - 1) * STRAP_PITCH + 0.25)
-    ties = [Unit("ptap1" if kind == "nmos" else "ntap1", 0, 0, (supply,)) for k in range(2)]
-    for t in ties:
-        t.size_tie(zone)
-    rows.append({"kind": kind, "units": units, "ties": ties, "supply": supply, "first": first,
-                 "straps": straps, "lines": lines, "zone": zone})
+rows, channels = [], []
+for entry in PLAN:
+    if entry[0] == "channel":
+        channels.append([() if t is None else t if isinstance(t, tuple) else (t,)
+                         for t in entry[1]])
+        continue
+    kind, groups, over = entry[1:]
+    tokens = [t for g in groups for t in expand(g)]
+    units = [Unit(t[6:], dummy=True) if t.startswith("dummy:") else Unit(t) for t in tokens]
+    if {u.kind for u in units} != {kind}:
+        fail("a %s row holds %s" % (kind, sorted({u.kind for u in units})))
+    orient(units)
+    rows.append({"kind": kind, "units": units,
+                 "over": [t if isinstance(t, tuple) else (t,) for t in over]})
 
-for name, count in placed.items():
-    if count != DEVICES[name][3]:
-        raise SystemExit("%s: %d fingers placed, %d in the table" % (name, count, DEVICES[name][3]))
+# tracks of nets that no neighbouring row holds, as in the twin, are left out
+for number, row in enumerate(rows):
+    row["nets"] = {n for u in row["units"] if not u.dummy for n in u.sides() + (u.gate,)}
+    row["over"] = [tuple(n for n in names if n in row["nets"]) for names in row["over"]]
+    row["over"] = [t for t in row["over"] if t]
+for number, channel in enumerate(channels):
+    near = set().union(*[r["nets"] for r in rows[max(number - 1, 0):number + 1]])
+    channels[number] = [tuple(n for n in names if n in near) if names else () for names in channel]
+    channels[number] = [t for t, names in zip(channels[number], channel) if t or not names]
+
+placed = {}
+for row in rows:
+    for u in row["units"]:
+        if not u.dummy:
+            placed[u.name] = placed.get(u.name, 0) + 1
+for name in DEVICES:
+    if placed.get(name, 0) != DEVICES[name][3]:
+        fail("%s: %d fingers placed, %d in the table"
+                         % (name, placed.get(name, 0), DEVICES[name][3]))
+
+# Gates of a row go to the channel below or above, whichever holds the
+# net; fingers stand at that edge of the row, so that short fingers among
+# tall ones need no long poly.
+for number, row in enumerate(rows):
+    below, above = channels[number], channels[number + 1]
+    for u in row["units"]:
+        if u.dummy:
+            u.down = True
+            continue
+        in_below = any(u.gate in t for t in below)
+        in_above = any(u.gate in t for t in above)
+        if in_below == in_above:
+            fail("%s: gate net %s needs one channel next to its row" % (u.name, u.gate))
+        u.down = in_below
+
+
+def gap(left, right):
+    a, b = left.sides()[1], right.sides()[0]
+    if left.dummy or right.dummy or a == b:
+        return LIKE_GAP
+    return UNLIKE_GAP
 
 
 def row_width(row):
-    inner = sum(u.width() for u in row["units"]) + UNIT_GAP * (len(row["units"]) - 1)
+    units = row["units"]
+    inner = sum(u.width() for u in units) + sum(gap(a, b) for a, b in zip(units, units[1:]))
     return inner + 2 * (TIE_WIDTH + TIE_GAP)
 
 
 cell_width = max(row_width(r) for r in rows)
 centre = grid(cell_width / 2) * ly.dbu
 
-# ------------------------------------------------------------------ placement
-# Sources, drains and ties reach Metal2 straps laid over the row; gates run
-# down in poly to Metal1 lines under it. Fingers right of the centre line
-# are mirrored, so that the right half of the cell is the mirror image of
-# the left and each device of a pair has half its fingers each way. Paired
-# nets' strips and gates run the full depth, so that both nets of a pair
-# cross the same wires.
+# ------------------------------------------------------------------ heights
+# A row's zone spans its tallest finger, or more where its straps need the
+# room. Channels take their tracks at a fixed pitch, or the least gap
+# between rows.
 
-wires = []            # [layer, y, net, xs]
-y = 0.0
 for row in rows:
-    lines, straps = row["lines"], row["straps"]
-    base = y + 0.25 + len(lines) * LINE_PITCH
-    # ties stand in two columns at the cell's edges, devices centred
-    row["tie_x"] = (0.0, cell_width - TIE_WIDTH)
-    pins = row["ties"][0].place(row["tie_x"][0], base)
-    pins += row["ties"][1].place(row["tie_x"][1], base)
-    x = (cell_width - row_width(row)) / 2 + TIE_WIDTH + TIE_GAP
-    first = x
-    for unit in row["units"]:
-        pins += unit.place(x, base, mirror=x + unit.width() / 2 > centre + 0.01)
-        x += unit.width() + UNIT_GAP
-    last = x - UNIT_GAP
-    row["base"] = base
+    tallest = max(u.height() for u in row["units"])
+    count = len(row["over"])
+    need = 2 * EDGE + (count - 1) * STRAP_PITCH if count > 1 else tallest
+    row["zone"] = max(tallest, need)
+    row["strap_pitch"] = (row["zone"] - 2 * EDGE) / (count - 1) if count > 1 else 0
 
-    strap_y, line_y, row["wires"] = {}, {}, []
-    for k, net in enumerate(straps):
-        sy = base + row["first"] + k * STRAP_PITCH
-        strap_y.setdefault(net, sy)
-        row["wires"].append(["Metal2", sy, net, []])
-    for k, net in enumerate(lines):
-        gy = base - 0.55 - k * LINE_PITCH
-        line_y.setdefault(net, gy)
-        row["wires"].append(["Metal1", gy, net, []])
-    wires += row["wires"]
-    strap_top = max([strap_y[n] for n in strap_y if n in PAIRED], default=None)
-    line_bottom = min([line_y[n] for n in line_y if n in PAIRED], default=None)
-    index = {(w[0], w[1]): w for w in row["wires"]}
+y = 0.0
+tracks = []           # [layer, y, net, xs, channel or row]
+for number, row in enumerate(rows):
+    below = channels[number]
+    if below:
+        first = y if number == 0 else y + TRACK_MARGIN
+        for k, names in enumerate(below):
+            for net in names:
+                tracks.append({"y": first + k * TRACK_PITCH, "net": net, "xs": [],
+                               "where": ("channel", number), "layer": "Metal1", "slot": names})
+        y = first + (len(below) - 1) * TRACK_PITCH + TRACK_MARGIN
+    elif number > 0:
+        y += SAME_GAP if rows[number - 1]["kind"] == row["kind"] else WELL_GAP
+    row["base"] = y
+    for k, names in enumerate(row["over"]):
+        sy = y + (EDGE + k * row["strap_pitch"] if len(row["over"]) > 1 else row["zone"] / 2)
+        for net in names:
+            tracks.append({"y": sy, "net": net, "xs": [], "where": ("row", number),
+                           "layer": "Metal2", "slot": names})
+    y += row["zone"]
+last = channels[len(rows)]
+for k, names in enumerate(last):
+    for net in names:
+        tracks.append({"y": y + TRACK_MARGIN + k * TRACK_PITCH, "net": net, "xs": [],
+                       "where": ("channel", len(rows)), "layer": "Metal1", "slot": names})
+cell_top = y + (TRACK_MARGIN + (len(last) - 1) * TRACK_PITCH + 0.2 if last else 0.0)
 
-    for pin in pins:
-        if pin[0] == "strip":
-            kind, px, bottom, top_, net = pin
-            sy = strap_y[net]
-            reach = strap_top if net in PAIRED else sy
-            if reach + 0.105 > top_:
-                box("Metal1", px - 0.08, top_ - 0.1, px + 0.08, reach + 0.105)
-            box("Metal1", px - 0.145, sy - 0.105, px + 0.145, sy + 0.105)
-            square("Via1", px, sy, VIA)
-            index[("Metal2", sy)][3].append(px)
+
+def find(net, where):
+    for t in tracks:
+        if t["net"] == net and t["where"] == where:
+            return t
+    return None
+
+
+# ------------------------------------------------------------------ placement
+# Fingers from the left tie to the right one, centred in the cell. Sources
+# and drains take a Metal2 strap over the row, else a track in a channel
+# next to it, reached by the strip in Metal1. Gates run out in poly to a
+# contact on their Metal1 line.
+
+solo = {}
+for spec in DEVICES.values():
+    for net in (spec[4], spec[6]):
+        solo[net] = solo.get(net, 0) + 1
+solo = {net for net, count in solo.items() if count == 1}
+
+def place(number, shift):
+    row = rows[number]
+    units = row["units"]
+    x = (cell_width - row_width(row)) / 2 + TIE_WIDTH + TIE_GAP + shift
+    row["first"] = x
+    for k, u in enumerate(units):
+        u.x0 = x
+        u.y0 = row["base"] if u.down else row["base"] + row["zone"] - u.height()
+        u.px = u.local_x((u.poly[0] + u.poly[2]) / 2)
+        u.reach = max(u.poly[2] - u.poly[0], POLY_PAD) / 2
+        x += u.width() + (gap(u, units[k + 1]) if k + 1 < len(units) else 0)
+    row["last"] = x
+
+
+def risers(number, channel):
+    # poly and Metal1 that leave a row for a track in a channel: layer, x,
+    # half width, lowest and highest y, net
+    row, found = rows[number], []
+    for u in row["units"]:
+        if u.dummy:
+            continue
+        upward = channel == number + 1
+        if u.down != upward:
+            track = find(u.gate, ("channel", channel))
+            if track:
+                edge = u.y0 - 0.18 if u.down else u.y0 + u.height() + 0.18
+                ends = sorted((edge, track["y"] + (POLY_PAD / 2 if upward else -POLY_PAD / 2)))
+                found.append(("poly", u.px, u.reach, ends[0], ends[1], u.gate))
+        for k, net in enumerate(u.sides()):
+            if find(net, ("row", number)):
+                continue
+            track = find(net, ("channel", channel))
+            if track:
+                strip = u.strips[k] if not u.flipped else u.strips[1 - k]
+                sx = u.local_x((strip[0] + strip[2]) / 2)
+                edge = u.y0 + u.height() if upward else u.y0
+                ends = sorted((edge, track["y"] + (0.105 if upward else -0.105)))
+                found.append(("metal", sx, 0.145, ends[0], ends[1], net))
+    return found
+
+
+def crossings(number):
+    # shapes of this row and the row below that meet in the channel between
+    found = 0
+    for a in risers(number - 1, number):
+        for b in risers(number, number):
+            if a[0] != b[0] or a[5] == b[5]:
+                continue
+            if abs(a[1] - b[1]) < a[2] + b[2] + 0.18 and b[3] < a[4] + 0.18:
+                found += 1
+    return found
+
+
+# A row that shares a channel with the row below is moved sideways in 50 nm
+# steps until none of its poly or strips crosses one of the other row.
+for number in range(len(rows)):
+    for step in [0] + [s * k for k in range(1, 13) for s in (1, -1)]:
+        place(number, 0.05 * step)
+        if number == 0 or crossings(number) == 0:
+            break
+    else:
+        fail("row %d: gates cross the row below in every position" % number)
+    rows[number]["shift"] = 0.05 * step
+
+# a row moved sideways widens the cell
+wider = max(row_width(r) + 2 * abs(r["shift"]) for r in rows)
+if wider > cell_width:
+    cell_width = wider
+    centre = grid(cell_width / 2) * ly.dbu
+    for number, row in enumerate(rows):
+        place(number, row["shift"])
+
+gate_x = {}
+for number, row in enumerate(rows):
+    units = row["units"]
+    for u in units:
+        dy = u.y0 - u.active[1]
+        px = u.px
+        half = (u.poly[2] - u.poly[0]) / 2
+        if u.dummy:
+            # poly stripe at the finger pitch, tied to vss at its middle
+            box("GatPoly", px - half, u.poly[1] + dy, px + half, u.poly[3] + dy)
+            my = u.y0 + u.height() / 2
+            box("GatPoly", px - max(half, POLY_PAD / 2), my - POLY_PAD / 2,
+                px + max(half, POLY_PAD / 2), my + POLY_PAD / 2)
+            square("Cont", px, my, CONT)
+            edge = 0.5 if px < centre else cell_width - 0.5
+            box("Metal1", px, my - LINE / 2, edge, my + LINE / 2)
+            continue
+        if u.flipped:
+            trans = pya.Trans(pya.Trans.M90, dbu(u.x0 + u.active[2]), dbu(dy))
         else:
-            kind, px, py, half, net = pin
-            ly_ = line_y[net]
-            reach = line_bottom if net in PAIRED else ly_
-            box("GatPoly", px - half, reach - 0.15, px + half, py + 0.01)
-            square("GatPoly", px, ly_, 0.30)
-            square("Cont", px, ly_, CONT)
-            index[("Metal1", ly_)][3].append(px)
+            trans = pya.Trans(pya.Point(dbu(u.x0 - u.active[0]), dbu(dy)))
+        top.insert(pya.CellInstArray(u.cell.cell_index(), trans))
+        gate_x.setdefault(u.name, px)
+
+        # sources and drains
+        for strip, net in zip(u.strips if not u.flipped else u.strips[::-1], u.sides()):
+            sx = u.local_x((strip[0] + strip[2]) / 2)
+            track = find(net, ("row", number)) or find(net, ("channel", number)) \
+                or find(net, ("channel", number + 1))
+            if track is None:
+                if net in solo:
+                    continue
+                fail("%s: no track for %s next to its row" % (u.name, net))
+            if track["layer"] == "Metal1":
+                track["layer"] = "Metal2"
+            sy = track["y"]
+            low, high = strip[1] + dy, strip[3] + dy
+            if sy + 0.105 > high:
+                box("Metal1", sx - 0.08, high - 0.1, sx + 0.08, sy + 0.105)
+            if sy - 0.105 < low:
+                box("Metal1", sx - 0.08, sy - 0.105, sx + 0.08, low + 0.1)
+            box("Metal1", sx - 0.145, sy - 0.105, sx + 0.145, sy + 0.105)
+            square("Via1", sx, sy, VIA)
+            track["xs"].append(sx)
+
+        # gate
+        track = find(u.gate, ("channel", number + (0 if u.down else 1)))
+        gy = track["y"]
+        end = u.poly[1] + dy if u.down else u.poly[3] + dy
+        box("GatPoly", px - half, gy, px + half, end + (0.01 if u.down else -0.01))
+        box("GatPoly", px - max(half, POLY_PAD / 2), gy - POLY_PAD / 2,
+            px + max(half, POLY_PAD / 2), gy + POLY_PAD / 2)
+        square("Cont", px, gy, CONT)
+        track.setdefault("gates", []).append(px)
+        track["xs"].append(px)
 
     if row["kind"] == "pmos":
         # one pSD over the row: the PCells' own leave notches under pSD.b
-        tallest = max(u.height() for u in row["units"])
-        box("pSD", first - 0.18, base - 0.30, last + 0.18, base + tallest + 0.30)
-        row["well"] = (-0.5, base - 0.62, cell_width + 0.5, base + row["zone"] + 0.62)
+        box("pSD", row["first"] - 0.18, row["base"] - 0.30, row["last"] + 0.18,
+            row["base"] + row["zone"] + 0.30)
+        row["well"] = (-0.5, row["base"] - 0.62, cell_width + 0.5, row["base"] + row["zone"] + 0.62)
         box("NWell", *row["well"])
-    y = base + row["zone"] + ROW_GAP
-
-cell_height = y - ROW_GAP
 
 # Wells of neighbouring pMOS rows are joined, to avoid a gap under NW.b,
 # and so are the buried layers that the ntap1 PCell draws under its ties,
 # which would otherwise break NBL.b.
 for lower, upper in zip(rows, rows[1:]):
     if "well" in lower and "well" in upper:
-        box("NWell", max(lower["well"][0], upper["well"][0]), lower["well"][3],
-            min(lower["well"][2], upper["well"][2]), upper["well"][1])
-        for x_tie in lower["tie_x"]:
+        box("NWell", -0.5, lower["well"][3], cell_width + 0.5, upper["well"][1])
+        for x_tie in (0.0, cell_width - TIE_WIDTH):
             box("nBuLay", x_tie - 0.24, lower["base"] + lower["zone"],
                 x_tie + TIE_WIDTH + 0.24, upper["base"])
 
-# ------------------------------------------------------------------ trunks
-# Nets on more than one wire rise on Metal3, in the order of TRUNKS.
-# Supplies have a trunk at each side of the cell.
+# ------------------------------------------------------------------ verticals
+
+for t in tracks:
+    if not t["xs"]:
+        fail("track of %s at %.2f um reaches no pin" % (t["net"], t["y"]))
 
 by_net = {}
-for w in wires:
-    by_net.setdefault(w[2], []).append(w)
+for t in tracks:
+    by_net.setdefault(t["net"], []).append(t)
 
-trunks = {"vss": [-TRUNK_PITCH, cell_width + TRUNK_PITCH],
-          "vdd": [-2 * TRUNK_PITCH, cell_width + 2 * TRUNK_PITCH]}
-routed = [n for n in by_net if n not in SUPPLIES and len(by_net[n]) > 1]
-# A trunk takes the innermost step that is free over its height.
-spans = {}
+verticals = {}
 for net, found in by_net.items():
-    spans[net] = (min(w[1] for w in found) - 1.0, max(w[1] for w in found) + 1.0)
-busy = {}
-for entry in TRUNKS:
-    names = entry if isinstance(entry, tuple) else (entry,)
-    names = [n for n in names if n in routed]
-    if not names:
+    if net in SUPPLIES or len(found) < 2:
         continue
-    low = min(spans[n][0] for n in names)
-    high = max(spans[n][1] for n in names)
-    step = 0 if not isinstance(entry, tuple) else 1
-    while any(low < b and a < high for a, b in busy.get(step, [])):
-        step += 1
-    busy.setdefault(step, []).append((low, high))
-    if not isinstance(entry, tuple):
-        trunks[entry] = [centre + step * TRUNK_STEP]
-        continue
-    trunks.setdefault(entry[0], []).append(centre - step * TRUNK_STEP)
-    trunks.setdefault(entry[1], []).append(centre + step * TRUNK_STEP)
-missing = [n for n in routed if n not in trunks]
-if missing:
-    raise SystemExit("no trunk for %s" % ", ".join(missing))
-for net, xs in trunks.items():
-    if net not in SUPPLIES and not 0 < min(xs) <= max(xs) < cell_width:
-        raise SystemExit("trunk of %s falls outside the cell" % net)
+    where = VERTICALS.get(net)
+    if where is None:
+        fail("%s runs on %d tracks and has no vertical" % (net, len(found)))
+    if isinstance(where, str):
+        x = gate_x[where]
+    elif isinstance(where, tuple):
+        x = where[1]
+    else:
+        x = centre + where
+    verticals[net] = (grid(x) * ly.dbu, min(t["y"] for t in found), max(t["y"] for t in found))
+for (a, xa), (b, xb) in itertools.combinations(verticals.items(), 2):
+    if abs(xa[0] - xb[0]) < WIRE + 0.3 and xa[1] < xb[2] + 0.5 and xb[1] < xa[2] + 0.5:
+        fail("verticals of %s and %s collide" % (a, b))
+
+# ------------------------------------------------------------------ supplies
+# A tie at each end of every row. Supplies rise on Metal3 over the tie
+# columns, and a supply strap runs from its pins to the nearer one.
+
+trunk_x = {"vss": (0.19, cell_width - 0.19), "vdd": (0.81, cell_width - 0.81)}
+for number, row in enumerate(rows):
+    supply = "vss" if row["kind"] == "nmos" else "vdd"
+    tie = pcell("ptap1" if row["kind"] == "nmos" else "ntap1",
+                w="%gu" % TIE_WIDTH, l="%gu" % row["zone"])
+    active = bbox_of(tie, "Activ")
+    strap = find(supply, ("row", number))
+    sy = strap["y"] if strap else row["base"] + row["zone"] / 2
+    for x_tie in (0.0, cell_width - TIE_WIDTH):
+        top.insert(pya.CellInstArray(tie.cell_index(), pya.Trans(
+            pya.Point(dbu(x_tie - active[0]), dbu(row["base"] - active[1])))))
+    for tx in trunk_x[supply]:
+        square("Via1", tx, sy, VIA)
+        box("Metal2", tx - 0.145, sy - 0.25, tx + 0.145, sy + 0.25)
+        square("Via2", tx, sy, VIA)
+
+for net, xs in trunk_x.items():
+    for tx in xs:
+        box("Metal3", tx - SUPPLY_WIRE / 2, 0.0, tx + SUPPLY_WIRE / 2, cell_top)
 
 # ------------------------------------------------------------------ wires
-# Supply wires run from trunk to trunk. The two nets of a pair share one
-# extent in each row, so that they are equally long.
+# Each track spans its pins and its net's vertical. The wires of a pair in
+# one row or channel share one extent.
 
-for w in wires:
-    ends = w[3] + trunks.get(w[2], [])
-    if w[2] in SUPPLIES:
-        ends = trunks[w[2]]
-    w.append([min(ends) - 0.2, max(ends) + 0.2])
-for row in rows:
-    for a, b in PAIRS:
-        for layer in ("Metal1", "Metal2"):
-            found = [w for w in row["wires"] if w[0] == layer and w[2] in (a, b)]
-            if len(found) == 2:
-                left = min(w[4][0] for w in found)
-                right = max(w[4][1] for w in found)
-                for w in found:
-                    w[4] = [left, right]
+for t in tracks:
+    xs = t["xs"] + ([verticals[t["net"]][0]] if t["net"] in verticals else [])
+    if t["net"] in SUPPLIES:
+        # to the trunk on the side of the pins only
+        pins = [x for x in t["xs"] if x not in trunk_x[t["net"]]]
+        side = 0 if sum(pins) / len(pins) < centre else 1
+        xs = pins + [trunk_x[t["net"]][side]]
+    t["span"] = [min(xs) - 0.2, max(xs) + 0.2]
+    if t["span"][1] - t["span"][0] < 0.8:
+        middle = sum(t["span"]) / 2
+        t["span"] = [middle - 0.4, middle + 0.4]
+for a, b in PAIRS:
+    for ta in by_net.get(a, []):
+        tb = find(b, ta["where"])
+        if tb and len(ta["slot"]) == 1 and len(tb["slot"]) == 1:
+            span = [min(ta["span"][0], tb["span"][0]), max(ta["span"][1], tb["span"][1])]
+            ta["span"], tb["span"] = span, list(span)
 
-for layer, wy, net, xs, (left, right) in wires:
-    width = SUPPLY_WIRE if net in SUPPLIES else WIRE
-    if layer == "Metal1":
-        width = max(width, 0.26)
-    if right - left < 0.8:
-        middle = (left + right) / 2
-        left, right = middle - 0.4, middle + 0.4
-    box(layer, left, wy - width / 2, right, wy + width / 2)
-    for tx in trunks.get(net, []):
-        if net not in routed and net not in SUPPLIES:
-            continue
-        if layer == "Metal1":
-            square("Via1", tx, wy, VIA)
-            box("Metal2", tx - 0.145, wy - 0.25, tx + 0.145, wy + 0.25)
-        square("Via2", tx, wy, VIA)
+for t in tracks:
+    for u in tracks:
+        if u is not t and u["y"] == t["y"] and u["where"] == t["where"]:
+            if t["span"][0] < u["span"][1] + 0.25 and u["span"][0] < t["span"][1] + 0.25:
+                fail("%s and %s overlap on one track" % (t["net"], u["net"]))
 
-for net, xs in trunks.items():
-    if net not in routed and net not in SUPPLIES:
-        continue
-    ys = [w[1] for w in by_net[net]]
-    width = SUPPLY_WIRE if net in SUPPLIES else WIRE
-    for tx in xs:
-        box("Metal3", tx - width / 2, min(ys) - 0.15, tx + width / 2, max(ys) + 0.15)
+for t in tracks:
+    width = SUPPLY_WIRE if t["net"] in SUPPLIES else (WIRE if t["layer"] == "Metal2" else LINE)
+    box(t["layer"], t["span"][0], t["y"] - width / 2, t["span"][1], t["y"] + width / 2)
+    if t["layer"] == "Metal2":
+        for gx in t.get("gates", []):
+            box("Metal1", gx - 0.145, t["y"] - LINE / 2, gx + 0.145, t["y"] + LINE / 2)
+            square("Via1", gx, t["y"], VIA)
+    if t["net"] in verticals:
+        vx = verticals[t["net"]][0]
+        if t["layer"] == "Metal1":
+            square("Via1", vx, t["y"], VIA)
+            box("Metal2", vx - 0.145, t["y"] - 0.25, vx + 0.145, t["y"] + 0.25)
+        square("Via2", vx, t["y"], VIA)
+
+for net, (vx, low, high) in verticals.items():
+    box("Metal3", vx - WIRE / 2, low - 0.15, vx + WIRE / 2, high + 0.15)
 
 # ------------------------------------------------------------------ labels
-# Every port and the probed inner nets, on their trunk or else on the
-# lowest wire that carries them
+# Every port and the probed inner nets, on their vertical or else on their
+# only track
 
 for net in LABELLED:
-    if net not in by_net:
-        raise SystemExit("net %s is not drawn" % net)
-    wire = min(by_net[net], key=lambda w: w[1])
-    if net in trunks and (net in routed or net in SUPPLIES):
-        layer, lx, ly_ = "Metal3", trunks[net][0], wire[1]
+    if net in SUPPLIES:
+        label("Metal3", net, trunk_x[net][0], cell_top / 2)
+    elif net in verticals:
+        vx, low, high = verticals[net]
+        label("Metal3", net, vx, low)
+    elif net in by_net:
+        t = by_net[net][0]
+        xs = sorted(t["xs"])
+        label(t["layer"], net, xs[len(xs) // 2], t["y"])
     else:
-        layer, lx, ly_ = wire[0], sorted(wire[3])[len(wire[3]) // 2], wire[1]
-    box(layer + ".pin", lx - 0.1, ly_ - 0.1, lx + 0.1, ly_ + 0.1)
-    top.shapes(L[layer + ".text"]).insert(pya.Text(net, pya.Trans(pya.Point(dbu(lx), dbu(ly_)))))
+        fail("net %s is not drawn" % net)
 
 # ------------------------------------------------------------------ output
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 ly.write(OUTPUT)
 size = top.dbbox()
-print("comparator: %.2f um x %.2f um, %s" % (size.width(), size.height(), OUTPUT))
+print("%s: %.2f um x %.2f um, %s" % (CELL, size.width(), size.height(), OUTPUT))
