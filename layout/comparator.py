@@ -89,18 +89,16 @@ OUTPUT = os.environ.get("COMPARATOR_GDS", "build/gds/%s.gds" % CELL)
 
 
 PLAN = [
-    ("channel", [("clk", "ckb"), "stage1_p", "ck", "stage1_n"]),
-    ("row", "nmos", [("single", "clk_bn", "clk_an"),
-                     ("centroid", "sw_p", "sw_n", ("single", "tail1"))],
-     ["vss", "ck", "ckb"] + ([] if TWIN else ["tail1"])),
-    ("channel", ["tail1"] if TWIN else ["src_p", None, "src_n"]),
+    ("channel", ["inp", "inn"]),
     ("row", "nmos", [("dummies", ("centroid", "in_p", "in_n"))],
-     ["stage1_n", "stage1_p"]),
-    ("channel", ["inp", "inn", "ck", "ckb", "clk"]),
-    ("row", "pmos", [("single", "clk_bp", "clk_ap"),
-                     ("centroid", "ctl_p", "ctl_n", ("mirror", "pre_p", "pre_n"))],
-     ["stage1_n", "ck", "vdd", "ckb", "stage1_p"]),
-    ("channel", ["stage1_p", None, "stage1_n"]),
+     ["stage1_p", "stage1_n"]),
+    ("channel", ["tail1"] if TWIN else [None, None, "src_p", "src_n"]),
+    ("row", "nmos", [("centroid", "sw_p", "sw_n", ("single", "tail1"))],
+     ["vss"] + ([] if TWIN else ["tail1"])),
+    ("channel", ["stage1_p", "ck", "stage1_n"]),
+    ("row", "pmos", [("centroid", "ctl_p", "ctl_n", ("mirror", "pre_p", "pre_n"))],
+     ["stage1_p", "vdd", "stage1_n"]),
+    ("channel", ["stage1_n", None, "stage1_p"]),
     ("row", "nmos", [("mirror", "kick_p", None), ("centroid", "rst_p", "rst_n"),
                      ("mirror", None, "kick_n")],
      ["latch_p", "vss", "latch_n"]),
@@ -117,17 +115,22 @@ PLAN = [
     ("row", "nmos", [("single", "srp_n1", "srp_n2"), ("mirror", None, "srn_n2", "srn_n1")],
      ["vss", "outn", "outp"]),
     ("channel", []),
+    ("row", "nmos", [("single", "clk_bn", "clk_an")], ["vss", "ck", "ckb"]),
+    ("channel", ["ckb", "clk"]),
+    ("row", "pmos", [("single", "clk_bp", "clk_ap")], ["ck", "ckb", "vdd"]),
+    ("channel", []),
 ]
 
 # Vertical Metal3 for nets on more than one track: an offset from the cell's
 # centre line in um, the gate of a device's first finger, or ("edge", x) from
-# the cell's left edge. The clock rises beside the rows, clear of the latch.
+# the cell's left edge. The clock ck runs down the centre line, so that it
+# couples alike into both sides; ckb rises beside the rows.
 VERTICALS = {
     "stage1_p": -1.6, "stage1_n": 1.6,
     "latch_n": "srp_p1", "latch_p": "srn_p1",
     "outn": "srp_p2", "outp": "srn_p2",
     "tail1": 0.0, "tail2": 0.0,
-    "clk": "clk_an", "ckb": ("edge", 1.5), "ck": ("edge", 2.3),
+    "ckb": ("edge", 1.5), "ck": 0.0,
 }
 
 # Nets drawn as mirror images, whose wires in one row or channel are equally long
@@ -352,9 +355,11 @@ for entry in PLAN:
 
 # tracks of nets that no neighbouring row holds, as in the twin, are left out
 for number, row in enumerate(rows):
-    row["nets"] = {n for u in row["units"] if not u.dummy for n in u.sides() + (u.gate,)}
-    row["over"] = [tuple(n for n in names if n in row["nets"]) for names in row["over"]]
+    sides = {n for u in row["units"] if not u.dummy for n in u.sides()}
+    row["over"] = [tuple(n for n in names if n in sides) for names in row["over"]]
     row["over"] = [t for t in row["over"] if t]
+    row["nets"] = {u.gate for u in row["units"] if not u.dummy}
+    row["nets"] |= sides - {n for names in row["over"] for n in names}
 for number, channel in enumerate(channels):
     near = set().union(*[r["nets"] for r in rows[max(number - 1, 0):number + 1]])
     channels[number] = [tuple(n for n in names if n in near) if names else () for names in channel]
@@ -370,7 +375,7 @@ for name in DEVICES:
         fail("%s: %d fingers placed, %d in the table"
                          % (name, placed.get(name, 0), DEVICES[name][3]))
 
-# Gates of a row go to the channel below or above, whichever holds the
+# Gates of a row go to the channel below, or else above, that holds the
 # net; fingers stand at that edge of the row, so that short fingers among
 # tall ones need no long poly.
 for number, row in enumerate(rows):
@@ -381,8 +386,8 @@ for number, row in enumerate(rows):
             continue
         in_below = any(u.gate in t for t in below)
         in_above = any(u.gate in t for t in above)
-        if in_below == in_above:
-            fail("%s: gate net %s needs one channel next to its row" % (u.name, u.gate))
+        if not (in_below or in_above):
+            fail("%s: no channel next to its row holds gate net %s" % (u.name, u.gate))
         u.down = in_below
 
 
@@ -548,7 +553,8 @@ for number, row in enumerate(rows):
                 px + max(half, POLY_PAD / 2), my + POLY_PAD / 2)
             square("Cont", px, my, CONT)
             edge = 0.5 if px < centre else cell_width - 0.5
-            box("Metal1", px, my - LINE / 2, edge, my + LINE / 2)
+            inner = px + 0.15 if px < centre else px - 0.15
+            box("Metal1", inner, my - LINE / 2, edge, my + LINE / 2)
             continue
         if u.flipped:
             trans = pya.Trans(pya.Trans.M90, dbu(u.x0 + u.active[2]), dbu(dy))
@@ -574,8 +580,15 @@ for number, row in enumerate(rows):
                 box("Metal1", sx - 0.08, high - 0.1, sx + 0.08, sy + 0.105)
             if sy - 0.105 < low:
                 box("Metal1", sx - 0.08, sy - 0.105, sx + 0.08, low + 0.1)
-            box("Metal1", sx - 0.145, sy - 0.105, sx + 0.145, sy + 0.105)
-            square("Via1", sx, sy, VIA)
+            close = [x for x in track["xs"] if abs(x - sx) < 0.6]
+            if close:
+                # a strip from the other row lands next to this one: join
+                # the two in Metal1 on one via
+                box("Metal1", min(sx, close[0]) - 0.145, sy - 0.105,
+                    max(sx, close[0]) + 0.145, sy + 0.105)
+            else:
+                box("Metal1", sx - 0.145, sy - 0.105, sx + 0.145, sy + 0.105)
+                square("Via1", sx, sy, VIA)
             track["xs"].append(sx)
 
         # gate
@@ -583,10 +596,16 @@ for number, row in enumerate(rows):
         gy = track["y"]
         end = u.poly[1] + dy if u.down else u.poly[3] + dy
         box("GatPoly", px - half, gy, px + half, end + (0.01 if u.down else -0.01))
-        box("GatPoly", px - max(half, POLY_PAD / 2), gy - POLY_PAD / 2,
-            px + max(half, POLY_PAD / 2), gy + POLY_PAD / 2)
-        square("Cont", px, gy, CONT)
-        track.setdefault("gates", []).append(px)
+        close = [x for x in track.get("gates", []) if abs(x - px) < 0.6]
+        reach = max(half, POLY_PAD / 2)
+        if close:
+            # a gate of the other row lands next to this one: one contact
+            box("GatPoly", min(px, close[0]) - reach, gy - POLY_PAD / 2,
+                max(px, close[0]) + reach, gy + POLY_PAD / 2)
+        else:
+            box("GatPoly", px - reach, gy - POLY_PAD / 2, px + reach, gy + POLY_PAD / 2)
+            square("Cont", px, gy, CONT)
+            track.setdefault("gates", []).append(px)
         track["xs"].append(px)
 
     if row["kind"] == "pmos":
@@ -645,18 +664,32 @@ for number, row in enumerate(rows):
                 w="%gu" % TIE_WIDTH, l="%gu" % row["zone"])
     active = bbox_of(tie, "Activ")
     strap = find(supply, ("row", number))
-    sy = strap["y"] if strap else row["base"] + row["zone"] / 2
+    middle = row["base"] + row["zone"] / 2
+    ty = middle if row["zone"] < 1.0 else min(max(strap["y"] if strap else middle,
+                                                  row["base"] + 0.5),
+                                              row["base"] + row["zone"] - 0.5)
     for x_tie in (0.0, cell_width - TIE_WIDTH):
         top.insert(pya.CellInstArray(tie.cell_index(), pya.Trans(
             pya.Point(dbu(x_tie - active[0]), dbu(row["base"] - active[1])))))
     for tx in trunk_x[supply]:
-        square("Via1", tx, sy, VIA)
-        box("Metal2", tx - 0.145, sy - 0.25, tx + 0.145, sy + 0.25)
-        square("Via2", tx, sy, VIA)
+        # the via to the tie stays clear of the ends of the tie's Metal1
+        square("Via1", tx, ty, VIA)
+        box("Metal2", tx - 0.145, ty - 0.25, tx + 0.145, ty + 0.25)
+        if not strap or abs(strap["y"] - ty) > 0.45:
+            square("Via2", tx, ty, VIA)
+        if strap:
+            square("Via2", tx, strap["y"], VIA)
+            box("Metal2", tx - 0.145, min(ty, strap["y"]) - 0.1, tx + 0.145, max(ty, strap["y"]) + 0.1)
 
+# The trunks of each supply are joined by a Metal2 bar at the foot (vss)
+# or the head (vdd) of the cell, since the straps reach one side only.
+bars = {"vss": -0.85, "vdd": cell_top + 0.65}
 for net, xs in trunk_x.items():
     for tx in xs:
-        box("Metal3", tx - SUPPLY_WIRE / 2, 0.0, tx + SUPPLY_WIRE / 2, cell_top)
+        box("Metal3", tx - SUPPLY_WIRE / 2, min(0.0, bars[net] - 0.25),
+            tx + SUPPLY_WIRE / 2, max(cell_top, bars[net] + 0.25))
+        square("Via2", tx, bars[net], VIA)
+    box("Metal2", xs[0] - 0.2, bars[net] - SUPPLY_WIRE / 2, xs[1] + 0.2, bars[net] + SUPPLY_WIRE / 2)
 
 # ------------------------------------------------------------------ wires
 # Each track spans its pins and its net's vertical. The wires of a pair in
