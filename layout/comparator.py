@@ -81,8 +81,8 @@ OUTPUT = os.environ.get("COMPARATOR_GDS", "build/gds/%s.gds" % CELL)
 #   ("dummies", group)             a poly stripe at each end of the group
 #   ("mirror", a, b)               a, then b as its mirror image
 #   ("single", a ...)              every finger of each device in turn
-# and the nets strapped in Metal2 over its fingers, bottom to top. A channel
-# lists its tracks bottom to top, None for a free one. Gates reach a Metal1 line in the channel
+# and the nets strapped in Metal2 over its fingers, bottom to top. Channels
+# list their tracks bottom to top. None leaves a track free. Gates reach a Metal1 line in the channel
 # next to the row that holds their net, sources and drains a strap over the
 # row or else a Metal2 track in a neighbouring channel. Nets named together
 # in one track share it side by side.
@@ -92,12 +92,12 @@ PLAN = [
     ("channel", ["inp", "inn"]),
     ("row", "nmos", [("dummies", ("centroid", "in_p", "in_n"))],
      ["stage1_p", "stage1_n"]),
-    ("channel", ["tail1"] if TWIN else [None, None, "src_p", "src_n"]),
+    ("channel", ["tail1"] if TWIN else [None, None, "src_p", "src_n", None, None]),
     ("row", "nmos", [("centroid", "sw_p", "sw_n", ("single", "tail1"))],
      ["vss"] + ([] if TWIN else ["tail1"])),
-    ("channel", ["stage1_p", "ck", "stage1_n"]),
+    ("channel", [None, "stage1_p", "ck", "stage1_n"]),
     ("row", "pmos", [("centroid", "ctl_p", "ctl_n", ("mirror", "pre_p", "pre_n"))],
-     ["stage1_p", "vdd", "stage1_n"]),
+     [None, "stage1_p", "vdd", "stage1_n", None]),
     ("channel", ["stage1_n", None, "stage1_p"]),
     ("row", "nmos", [("mirror", "kick_p", None), ("centroid", "rst_p", "rst_n"),
                      ("mirror", None, "kick_n")],
@@ -136,6 +136,9 @@ VERTICALS = {
 # Nets drawn as mirror images, whose wires in one row or channel are equally long
 PAIRS = [("stage1_p", "stage1_n"), ("latch_p", "latch_n"), ("src_p", "src_n"),
          ("inp", "inn"), ("outp", "outn"), ("srp_mid", "srn_mid")]
+
+# Single fingers drawn as mirror images of each other
+MIRRORED = [("pre_p", "pre_n"), ("kick_p", "kick_n")]
 
 # Weight of a boundary between fingers of different nets, by net: the source
 # nodes are the most sensitive to it, then the latch nodes
@@ -324,6 +327,8 @@ def orient(units):
         turned = {}
         for u, flip in zip(fingers, choice):
             turned[u.name] = turned.get(u.name, 0) + (1 if flip else -1)
+        if any(a in turned and b in turned and turned[a] == turned[b] for a, b in MIRRORED):
+            continue
         cost += 0.6 * sum(abs(v) for v in turned.values())
         for (u, fu), (v, fv) in zip(zip(fingers, choice), zip(fingers[1:], choice[1:])):
             right = u.nets[0] if fu else u.nets[1]
@@ -351,13 +356,14 @@ for entry in PLAN:
         fail("a %s row holds %s" % (kind, sorted({u.kind for u in units})))
     orient(units)
     rows.append({"kind": kind, "units": units,
-                 "over": [t if isinstance(t, tuple) else (t,) for t in over]})
+                 "over": [() if t is None else t if isinstance(t, tuple) else (t,) for t in over]})
 
 # tracks of nets that no neighbouring row holds, as in the twin, are left out
 for number, row in enumerate(rows):
     sides = {n for u in row["units"] if not u.dummy for n in u.sides()}
-    row["over"] = [tuple(n for n in names if n in sides) for names in row["over"]]
-    row["over"] = [t for t in row["over"] if t]
+    row["over"] = [() if not names else tuple(n for n in names if n in sides) or None
+                   for names in row["over"]]
+    row["over"] = [t for t in row["over"] if t is not None]
     row["nets"] = {u.gate for u in row["units"] if not u.dummy}
     row["nets"] |= sides - {n for names in row["over"] for n in names}
 for number, channel in enumerate(channels):
