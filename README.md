@@ -131,4 +131,4 @@ CI (.ci/run) installs what it uses, with apt-get where a package is missing, bui
 
 ## 5 Open items
 
-signoff/pending lists every row that is not met, with its best figure and its reason. Every binding row of the specification is met. The stretch rows of the comparator delay and the SNDR, and the project's own rows on the twin comparison and the offset shift, are missed. The sampler misses its line at one crossing. The extracted comparator shows a larger neutraliser junction than the drawing, and its second-stage pairs are not yet common-centroid. The transistor run across decision 0's threshold is a make target, not a CI row. Design failures met so far are described under doc/failures/, and doc/design_review.rst keeps the review table.
+signoff/pending lists every row that is not met, with its best figure and its reason. Every binding row of the specification is met. The stretch rows of the comparator delay and the SNDR, and the project's own rows on the twin comparison and the offset shift, are missed. The sampler misses its line at one crossing. The transistor run across decision 0's threshold is a make target, not a CI row. Design failures met so far are described under doc/failures/, and doc/design_review.rst keeps the review table.
