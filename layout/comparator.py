@@ -129,7 +129,6 @@ VERTICALS = {
     "stage1_p": -1.6, "stage1_n": 1.6,
     "latch_n": "srp_p1", "latch_p": "srn_p1",
     "outn": "srp_p2", "outp": "srn_p2",
-    "tail1": 0.0, "tail2": 0.0,
     "ckb": ("edge", 1.5), "ck": 0.0,
 }
 
