@@ -21,30 +21,28 @@ xclk_bn  ck   ckb  vss  vss  sg13_lv_nmos  w=0.8u  l=0.13u
 xclk_bp  ck   ckb  vdd  vdd  sg13_lv_pmos  w=1.8u  l=0.13u
 
 * ------------------------------------------------------------------ first stage
-* tail: minimum length for speed; 4 um feeds the enlarged input pair and
-* switching devices, and its current flows only until the decision
-xtail1   tail1     ck        vss  vss  sg13_lv_nmos  w=4u    l=0.13u
+* Sized for noise, which falls with the integration capacitance on stage1_p/n
+* and with the input pair's gm/I (recorded comparator attempts, section 5).
 
-* switching transistors, each gated by the opposite first-stage node: they
-* open the loser's path once the winner falls. In series with the input pair
-* their mismatch adds directly to the offset (2.35 mV alone at 3u/0.13u),
-* hence 3 um2 of gate. Longer channels lower their threshold, and at 0.6 um
-* both first-stage nodes hung near 0.4 V at ss_hot and 0.75 V common mode
-* before resolving, which tripled the weight of this pair's mismatch.
-xsw_p    src_p     stage1_n  tail1  vss  sg13_lv_nmos  w=10u  l=0.3u
-xsw_n    src_n     stage1_p  tail1  vss  sg13_lv_nmos  w=10u  l=0.3u
+* tail: narrow, so the pair runs at low current density and integrates longer
+xtail1   tail1     ck        vss  vss  sg13_lv_nmos  w=2.2u  l=0.13u
 
-* input pair: 0.5 um channels lower the threshold in this kit, which keeps
-* headroom at 0.5 V common mode. The gate area is held to 4 um2 because the
-* channel charge that forms when the tail turns on is drawn from the
-* floating top plates. At 12 um2 that kick shifted the second decision of
-* the converter by about 6 LSB at ss_cold.
-xin_p    stage1_p  inp       src_p  vss  sg13_lv_nmos  w=8u  l=0.5u
-xin_n    stage1_n  inn       src_n  vss  sg13_lv_nmos  w=8u  l=0.5u
+* switching transistors: wide and short for little series noise. At 0.13 um
+* their mismatch in saturation gave 10 mV of offset sigma at 0.75 V, and at
+* 20 um a 1 mV decision after a preset went the wrong way at ff_cold.
+xsw_p    src_p     stage1_n  tail1  vss  sg13_lv_nmos  w=16u   l=0.2u
+xsw_n    src_n     stage1_p  tail1  vss  sg13_lv_nmos  w=16u   l=0.2u
 
-* precharge: only has to lift two nodes of a few fF to vdd in half a period
-xpre_p   stage1_p  ck        vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.13u
-xpre_n   stage1_n  ck        vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.13u
+* input pair: wide for gm. The short channel keeps the gate area near the
+* former 4 um2 (channel charge drawn from the floating top plates) and the
+* load on each top plate in reset 9 fF above the former 8u/0.5u.
+xin_p    stage1_p  inp       src_p  vss  sg13_lv_nmos  w=17u   l=0.25u
+xin_n    stage1_n  inn       src_n  vss  sg13_lv_nmos  w=17u   l=0.25u
+
+* precharge: wide for the clock's overlap charge, which starts the
+* integration above vdd, and for drain capacitance on the first-stage nodes
+xpre_p   stage1_p  ck        vdd  vdd  sg13_lv_pmos  w=7u    l=0.13u
+xpre_n   stage1_n  ck        vdd  vdd  sg13_lv_pmos  w=7u    l=0.13u
 
 * control pair: pulls the loser back to vdd. At 6u/0.4u (low threshold) both
 * pMOS turned on with both nodes near 0.45 V and held them there for about
@@ -63,11 +61,12 @@ xtail2   tail2     ckb       vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u
 xrst_p   latch_p   stage1_p  vss  vss  sg13_lv_nmos  w=3u  l=0.3u
 xrst_n   latch_n   stage1_n  vss  vss  sg13_lv_nmos  w=3u  l=0.3u
 
-* kickback neutralisers: each carries the overlap capacitance of one reset
-* device (drain and source tied, half its width) from the opposite latch
-* node, so a second-stage decision no longer pushes the first stage apart
-xkick_p  latch_p   stage1_n  latch_p  vss  sg13_lv_nmos  w=1.5u  l=0.13u
-xkick_n  latch_n   stage1_p  latch_n  vss  sg13_lv_nmos  w=1.5u  l=0.13u
+* kickback neutralisers: each couples the overlap charge of one reset device
+* from the opposite latch node, so a second-stage decision no longer pushes
+* the first stage apart. The drain is left on a node of its own because
+* Magic mis-extracts a device whose drain and source are one net.
+xkick_p  kd_p      stage1_n  latch_p  vss  sg13_lv_nmos  w=3u    l=0.13u
+xkick_n  kd_n      stage1_p  latch_n  vss  sg13_lv_nmos  w=3u    l=0.13u
 
 * cross-coupled latch: 0.6 um2 each against mismatch (1.3 mV of offset at
 * minimum size); regeneration stays within the delay budget at this size

@@ -47,3 +47,85 @@ Changing the second stage moves both comparators. With reset devices of 2 um / 0
 ## 4 Status
 
 The comparator_twin_margin row is missed. With the kept sizes it reads -0.18 ns at ss_hot and -0.11 ns at ss_cold. The best figures at sizes that keep the offset row at every corner with some margin are those of attempt 6, -0.11 ns and -0.06 ns. The row stays pending with these attempts.
+
+## 5 First-stage sizing for noise
+
+The comparator's noise estimate is the .noise run of the first stage held halfway through the integration of a 1 mV decision, integrated up to half the inverse integration time (section 6 of the datasheet). On the extracted layout of the sign-off run it read 285 to 290 uV at ss_hot and 0.5 V common mode, against about 200 uV for the 58 dB SNDR of the model. The input pair, first tail, switching pair and precharge devices were resized to bring it within 200 uV, with the offset sigma, the delay, the load on the top plates and the decisions of the characterisation held.
+
+### 5.1 How the attempts were run
+
+Every figure in this section is from the schematic, on 2026-12-26, with lumped capacitors to vss added inside a scratch copy of the comparator as an estimate of the compact layout's wiring. They are given in the following table. Each attempt changed only the sizes named, in scratch copies of run folders of the project's benches, with the kick neutralisers on floating drains as committed.
+
+| Net | Wiring estimate (fF) |
+|---|---|
+| stage1_p, stage1_n | 6 each |
+| latch_p, latch_n | 5 each |
+| src_p, src_n | 3 each |
+| tail1 | 3 |
+| ck | 3 |
+| ckb | 5 |
+| outp, outn | 3 each |
+
+The run folders came from `signoff sim signoff/mikrosar.toml comparator_delay --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --samples 0 --schematic` and `signoff sim signoff/mikrosar.toml comparator_offset --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --samples 20 --at vcm=0.5,0.75 --schematic`, with the comparator's subcircuit replaced in each folder's cells.spice and ngspice run by hand on one thread. The delay is that of the comparator_delay deck with nominal devices. The noise comes from the characterise_comparator.sp and characterise_noise.sp decks run through measure/characterise.py on mismatch sample 1 (seed 1), because with nominal devices the bisection of the comparator deck lands on exactly zero input and can stay undecided. The offset sigma is over the 20 mismatch samples of the comparator_offset deck (seeds 1 to 20), as signoff computes it. The input capacitance is that of an AC run at 10 MHz into inp with inn at the same common mode, clock held low (reset, the phase in which the bottom plates switch and which sets the gain error). In evaluation the first-stage nodes were held at the level of the noise run.
+
+### 5.2 Attempts
+
+All figures in the following table are at ss_hot. The sizes are width / length in um, and the control (6 / 0.3), reset (3 / 0.3) and neutraliser (3 / 0.13) devices are unchanged unless named.
+
+| Attempt | Input pair | Switching pair | First tail | Precharge | Also changed | Noise at 0.5 / 0.75 V (uV) | Delay (ns) | Offset sigma at 0.75 V (mV) | Input capacitance in reset (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| start | 8 / 0.5 | 10 / 0.3 | 4 | 0.5 | | 295 / 370 | 1.94 | 3.70 | 13.1 |
+| 1 | 16 / 0.5 | 10 / 0.3 | 4 | 0.5 | | 267 / 371 | 1.73 | not run | 25.4 |
+| 2 | 16 / 0.5 | 10 / 0.3 | 8 | 0.5 | | 278 / 396 | 1.68 | not run | 25.5 |
+| 3 | 8 / 0.5 | 10 / 0.3 | 2 | 0.5 | | 288 / 336 | 2.11 | not run | 13.1 |
+| 4 | 8 / 0.5 | 10 / 0.3 | 4 | 0.5 | control 3 / 0.3 | 302 / 364 | 1.85 | not run | 13.1 |
+| 5 | 8 / 0.5 | 10 / 0.3 | 4 | 0.5 | reset 6 / 0.3 | 348 / 531 | 2.34 | not run | 13.1 |
+| 6 | 8 / 0.5 | 20 / 0.3 | 4 | 0.5 | | 273 / 306 | 2.09 | not run | 13.2 |
+| 7 | 24 / 0.3 | 10 / 0.3 | 4 | 0.5 | | 263 / 518 | 1.63 | not run | 31.9 |
+| 8 | 14 / 0.5 | 20 / 0.15 | 4 | 0.5 | | 229 / 257 | 1.65 | not run | 22.4 |
+| 9 | 14 / 0.5 | 30 / 0.13 | 4 | 0.5 | | 221 / 237 | 1.71 | not run | 22.6 |
+| 10 | 16 / 0.3 | 40 / 0.13 | 4 | 0.5 | | 206 / 221 | 1.66 | 10.19 | 22.0 |
+| 11 | 16 / 0.3 | 20 / 0.15 | 4 | 0.5 | | 221 / 312 | 1.54 | 6.92 | 21.8 |
+| 12 | 16 / 0.3 | 20 / 0.2 | 4 | 0.5 | | 225 / 287 | 1.59 | 4.18 | 21.9 |
+| 13 | 16 / 0.3 | 20 / 0.2 | 4 | 0.5 | neutralisers 6 / 0.3 | 204 / 676 | 1.70 | not run | 21.9 |
+| 14 | 16 / 0.3 | 20 / 0.2 | 4 | 3 | | 209 / 250 | 1.64 | not run | 21.9 |
+| 15 | 16 / 0.3 | 20 / 0.2 | 3 | 5 | | 201 / 234 | 1.73 | 3.57 | 21.9 |
+| 16 | 17 / 0.25 | 20 / 0.2 | 2.5 | 5 | | 190 / 226 | 1.76 | 3.65 | 22.2 |
+| 17 | 17 / 0.25 | 16 / 0.2 | 2.5 | 5 | | 207 / 248 | 1.74 | not run | 22.1 |
+| 18 | 17 / 0.25 | 16 / 0.2 | 2.5 | 7 | | 195 / 240 | 1.78 | not run | 22.1 |
+| kept | 17 / 0.25 | 16 / 0.2 | 2.2 | 7 | | 198 / 231 | 1.82 | 3.60 | 22.1 |
+
+The noise falls with the integration capacitance on the first-stage nodes and with the input pair's gm/I, while the switching pair adds its own channel noise in series with the pair. At the start the input pair gave 63 % of the noise density at 100 MHz, the switching pair 23 %, the control pair 10 % and the bench's 100 ohm sources 4 %. A wider input pair is faster, because it draws more current, but its gate loads the top plates in reset by about 1.5 fF per um of width at 0.5 um length and 1.3 fF per um at 0.25 um. The short channel of the kept pair gives most of the width that the 10 fF budget allows with a gate area (4.25 um2) near the former 4 um2, so its channel charge on the floating plates stays about as before. A smaller first tail alone (attempt 3) lowers gm with the current and gains little. Short switching transistors cost offset at 0.75 V common mode, where their mismatch in saturation reaches the input almost undivided (section 3). At 0.13 um they gave 10.19 mV at ss_hot and 7.58 mV at ff_hot_low (attempt 10), and at 0.2 um 4.18 mV, which the wide precharge devices of attempts 15 and later brought down to about 3.6 mV. These devices couple more of the clock edge into the first-stage nodes, so the integration starts above vdd and lasts longer, and the level at which the noise run holds the nodes rose from 0.72 V to about 0.80 V. Wider neutralisers (attempt 13) lowered the noise at 0.5 V but raised it to 676 uV at 0.75 V, and larger reset devices (attempt 5) hold the second stage until the first-stage nodes are low, where the input pair loses its gm.
+
+### 5.3 Decision after a preset
+
+Attempt 16 met every figure at ss_hot, but at ff_cold the characterisation's delay run went the wrong way in mismatch samples 4 and 5. The 1 mV decision past the bisected offset, which follows a decision on a 50 mV preset, did not flip the latch. The starting sizes (with the same wiring estimate) fail in the same two samples. The bisection starts each decision from the operating point, where the floating sources of the input pair sit near 0.89 V, while in a sequence of decisions they recharge only to about 0.47 V after the tail has pulled them down. The offset therefore differs between the two cases, and by more than 1 mV at ff_cold in those samples. With the input pair, tail and precharge of attempt 16, the switching pairs of 10 / 0.3, 14 / 0.25 and 16 / 0.2 decided correctly in all of samples 1 to 10 at ff_cold, and 12 / 0.3, 16 / 0.3 and 20 / 0.25 failed in one or both of samples 4 and 5. The kept sizes decided correctly in samples 1 to 10 as well.
+
+### 5.4 Kept sizes
+
+The kept sizes were run at every corner. The noise is the range over mismatch samples 1 to 5 of the characterisation decks, the delay is from the comparator_delay deck with nominal devices, and the offset sigma is over 20 samples of the comparator_offset deck, all on the schematic with the wiring estimate, as given in the following table.
+
+| Corner | Noise at 0.5 V (uV) | Noise at 0.75 V (uV) | Delay, start (ns) | Delay, kept (ns) | Offset sigma at 0.5 / 0.75 V (mV) |
+|---|---|---|---|---|---|
+| tt | 148 to 158 | 176 to 185 | 1.40 | 1.28 | 3.19 / 3.28 |
+| ss_hot | 195 to 198 | 228 to 234 | 1.94 | 1.82 | 3.20 / 3.60 |
+| ss_cold | 118 to 128 | 143 to 151 | 1.77 | 1.82 | 3.23 / 3.69 |
+| ff_cold | 126 to 131 | 155 to 159 | 1.18 | 1.07 | 3.23 / 3.23 |
+| ff_hot_low | 214 to 217 | 272 to 288 | 1.51 | 1.31 | 3.16 / 3.47 |
+
+With the starting sizes the same decks gave 288 to 308 / 364 to 372 uV at ss_hot, 218 to 231 / 282 to 287 uV at tt, 172 to 176 / 224 to 227 uV at ss_cold and 331 to 341 / 417 to 433 uV at ff_hot_low (0.5 / 0.75 V). At ff_cold they gave 185 to 195 / 235 to 240 uV in the three samples that decided correctly. The decision past the offset in the same runs took 1.84 to 1.92 ns at ss_hot and 1.82 to 1.97 ns at ss_cold. In every offset run each bisection step reached a settled decision.
+
+The input capacitance of one input is given in the following table (ss_hot unless named, AC at 10 MHz as in section 5.1).
+
+| Condition | Start (fF) | Kept (fF) |
+|---|---|---|
+| reset, 0.5 V | 13.1 | 22.1 |
+| reset, 0.75 V | 12.8 | 21.7 |
+| reset, 0.5 V, tt | 13.3 | 22.5 |
+| reset, 0.5 V, ff_cold | 13.2 | 22.4 |
+| evaluation, first stage held at the noise run's level, 0.5 V | 25.5 | 26.2 |
+| evaluation, first stage held at the noise run's level, 0.75 V | 22.5 | 22.7 |
+
+The plates deck of the model bench (`signoff sim signoff/mikrosar.toml model --corner ss_hot,ff_cold --samples 0 --schematic`, no wiring estimate) read 2.3739 pF a plate at ss_hot against 2.3649 pF with the sizes before this section, and the model's gain error rose from 4.16 % to 4.56 % there. The converter bench was not run. At the 6.05 % of the sign-off run at ff_cold, 9 fF more a side is expected to give about 6.5 %, within the 7 % row.
+
+The committed schematic without the wiring estimate gave the following figures. `signoff sim signoff/mikrosar.toml comparator_offset --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --samples 20 --at vcm=0.5,0.75 -j 4 --schematic` read 3.17 to 3.76 mV (ss_cold at 0.75 V the widest, 3.54 mV at ff_hot_low and 0.75 V). The comparator_delay bench read 1.12 ns at tt, 1.57 ns at ss_hot and 1.56 ns at ss_cold. The comparator_twin bench read margins of 0.30, 0.72 and 0.61 ns at tt, ss_hot and ss_cold, with 496, 379 and 342 fJ a decision against 452, 336 and 270 fJ with the sizes before this section. The model bench gave 207 / 244 uV and 59.3 dB SNDR at ss_hot, nominal devices. The twin in its bench keeps the former input pair, tail and precharge sizes.
