@@ -14,7 +14,7 @@
 * ------------------------------------------------------------------ clock buffers
 * ckb is the clock complement for the second-stage tail, ck the internal clock.
 * Two stages present one small gate to the sequencer's clock cell; the second
-* drives the 4 um tail and precharge gates within about 100 ps.
+* drives the first tail and both precharge gates.
 xclk_an  ckb  clk  vss  vss  sg13_lv_nmos  w=0.6u  l=0.13u
 xclk_ap  ckb  clk  vdd  vdd  sg13_lv_pmos  w=1.4u  l=0.13u
 xclk_bn  ck   ckb  vss  vss  sg13_lv_nmos  w=0.8u  l=0.13u
