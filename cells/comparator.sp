@@ -21,30 +21,30 @@ xclk_bn  ck   ckb  vss  vss  sg13_lv_nmos  w=0.8u  l=0.13u
 xclk_bp  ck   ckb  vdd  vdd  sg13_lv_pmos  w=1.8u  l=0.13u
 
 * ------------------------------------------------------------------ first stage
-* tail: minimum length for speed; 4 um feeds the enlarged input pair and
+* tail: minimum length for speed; 2.5 um feeds the enlarged input pair and
 * switching devices, and its current flows only until the decision
-xtail1   tail1     ck        vss  vss  sg13_lv_nmos  w=4u    l=0.13u
+xtail1   tail1     ck        vss  vss  sg13_lv_nmos  w=2.5u  l=0.13u
 
 * switching transistors, each gated by the opposite first-stage node: they
 * open the loser's path once the winner falls. In series with the input pair
 * their mismatch adds directly to the offset (2.35 mV alone at 3u/0.13u),
-* hence 3 um2 of gate. Longer channels lower their threshold, and at 0.6 um
-* both first-stage nodes hung near 0.4 V at ss_hot and 0.75 V common mode
-* before resolving, which tripled the weight of this pair's mismatch.
-xsw_p    src_p     stage1_n  tail1  vss  sg13_lv_nmos  w=10u  l=0.3u
-xsw_n    src_n     stage1_p  tail1  vss  sg13_lv_nmos  w=10u  l=0.3u
+* hence about 3 um2 of gate. Longer channels lower their threshold, and at
+* 0.6 um both first-stage nodes hung near 0.4 V at ss_hot and 0.75 V common
+* mode before resolving, which tripled the weight of this pair's mismatch.
+xsw_p    src_p     stage1_n  tail1  vss  sg13_lv_nmos  w=16u  l=0.2u
+xsw_n    src_n     stage1_p  tail1  vss  sg13_lv_nmos  w=16u  l=0.2u
 
-* input pair: 0.5 um channels lower the threshold in this kit, which keeps
-* headroom at 0.5 V common mode. The gate area is held to 4 um2 because the
+* input pair: longer channels lower the threshold in this kit, which keeps
+* headroom at 0.5 V common mode. The gate area is held near 4 um2 because the
 * channel charge that forms when the tail turns on is drawn from the
 * floating top plates. At 12 um2 that kick shifted the second decision of
 * the converter by about 6 LSB at ss_cold.
-xin_p    stage1_p  inp       src_p  vss  sg13_lv_nmos  w=8u  l=0.5u
-xin_n    stage1_n  inn       src_n  vss  sg13_lv_nmos  w=8u  l=0.5u
+xin_p    stage1_p  inp       src_p  vss  sg13_lv_nmos  w=17u  l=0.25u
+xin_n    stage1_n  inn       src_n  vss  sg13_lv_nmos  w=17u  l=0.25u
 
 * precharge: only has to lift two nodes of a few fF to vdd in half a period
-xpre_p   stage1_p  ck        vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.13u
-xpre_n   stage1_n  ck        vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.13u
+xpre_p   stage1_p  ck        vdd  vdd  sg13_lv_pmos  w=5u    l=0.13u
+xpre_n   stage1_n  ck        vdd  vdd  sg13_lv_pmos  w=5u    l=0.13u
 
 * control pair: pulls the loser back to vdd. At 6u/0.4u (low threshold) both
 * pMOS turned on with both nodes near 0.45 V and held them there for about

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import itertools
+import math
 import os
 import sys
 
@@ -20,25 +21,26 @@ def fail(message):
 # One line a schematic device: kind, total width and length in um, fingers,
 # then drain, gate and source. Bodies are vss for nMOS and vdd for pMOS.
 # Every finger is a separate single-gate PCell of width W / fingers. Pairs
-# drawn in common centroid need an even number of fingers.
+# drawn in common centroid need a multiple of four fingers, interleaved
+# pairs an even number.
 
 DEVICES = {
     # clock buffers
-    "clk_an":  ("nmos", 0.6,  0.13, 1, "ckb",      "clk",      "vss"),
-    "clk_ap":  ("pmos", 1.4,  0.13, 1, "ckb",      "clk",      "vdd"),
-    "clk_bn":  ("nmos", 0.8,  0.13, 1, "ck",       "ckb",      "vss"),
-    "clk_bp":  ("pmos", 1.8,  0.13, 1, "ck",       "ckb",      "vdd"),
+    "clk_an":  ("nmos", 0.6,  0.13, 2, "ckb",      "clk",      "vss"),
+    "clk_ap":  ("pmos", 1.4,  0.13, 2, "ckb",      "clk",      "vdd"),
+    "clk_bn":  ("nmos", 0.8,  0.13, 2, "ck",       "ckb",      "vss"),
+    "clk_bp":  ("pmos", 1.8,  0.13, 2, "ck",       "ckb",      "vdd"),
 
     # first stage
-    "tail1":   ("nmos", 4.0,  0.13, 2, "tail1",    "ck",       "vss"),
-    "sw_p":    ("nmos", 10.0, 0.3,  4, "src_p",    "stage1_n", "tail1"),
-    "sw_n":    ("nmos", 10.0, 0.3,  4, "src_n",    "stage1_p", "tail1"),
-    "in_p":    ("nmos", 8.0,  0.5,  4, "stage1_p", "inp",      "src_p"),
-    "in_n":    ("nmos", 8.0,  0.5,  4, "stage1_n", "inn",      "src_n"),
-    "pre_p":   ("pmos", 0.5,  0.13, 1, "stage1_p", "ck",       "vdd"),
-    "pre_n":   ("pmos", 0.5,  0.13, 1, "stage1_n", "ck",       "vdd"),
-    "ctl_p":   ("pmos", 6.0,  0.3,  2, "stage1_p", "stage1_n", "vdd"),
-    "ctl_n":   ("pmos", 6.0,  0.3,  2, "stage1_n", "stage1_p", "vdd"),
+    "tail1":   ("nmos", 2.5,  0.13, 2, "tail1",    "ck",       "vss"),
+    "sw_p":    ("nmos", 16.0, 0.2,  4, "src_p",    "stage1_n", "tail1"),
+    "sw_n":    ("nmos", 16.0, 0.2,  4, "src_n",    "stage1_p", "tail1"),
+    "in_p":    ("nmos", 17.0, 0.25, 4, "stage1_p", "inp",      "src_p"),
+    "in_n":    ("nmos", 17.0, 0.25, 4, "stage1_n", "inn",      "src_n"),
+    "pre_p":   ("pmos", 5.0,  0.13, 1, "stage1_p", "ck",       "vdd"),
+    "pre_n":   ("pmos", 5.0,  0.13, 1, "stage1_n", "ck",       "vdd"),
+    "ctl_p":   ("pmos", 6.0,  0.3,  4, "stage1_p", "stage1_n", "vdd"),
+    "ctl_n":   ("pmos", 6.0,  0.3,  4, "stage1_n", "stage1_p", "vdd"),
 
     # second stage
     "tail2":   ("pmos", 2.0,  0.13, 2, "tail2",    "ckb",      "vdd"),
@@ -75,69 +77,84 @@ OUTPUT = os.environ.get("COMPARATOR_GDS", "build/gds/%s.gds" % CELL)
 
 # ------------------------------------------------------------------ floorplan
 # Rows of one kind of transistor and the channels between them, from the
-# bottom up. A row lists its groups left to right:
-#   ("centroid", a, b, middle...)  a and b as ABBA BAAB ..., split in two
-#                                  halves around the middle groups
-#   ("dummies", group)             a poly stripe at each end of the group
-#   ("mirror", a, b)               a, then b as its mirror image
-#   ("single", a ...)              every finger of each device in turn
-# and the nets strapped in Metal2 over its fingers, bottom to top. Channels
-# list their tracks bottom to top. None leaves a track free. Gates reach a Metal1 line in the channel
-# next to the row that holds their net, sources and drains a strap over the
-# row or else a Metal2 track in a neighbouring channel. Nets named together
-# in one track share it side by side.
-
+# bottom up. A row lists the groups of its left half, from the left edge to
+# the centre line, and its right half is the mirror image with every device
+# and net exchanged for its twin:
+#   ("centroid", a, b)  a and b as ABBA, so that the row reads ABBA BAAB
+#   ("alternate", a, b) a and b as AB, so that the row reads ABAB
+#   ("half", a ...)     every finger of a device whose twin is another
+#                       device, half the fingers of one that is its own twin
+#   ("dummy", a)        a poly stripe at the pitch of a's fingers
+# and the nets strapped in Metal2 over its fingers, bottom to top, packed
+# against the edge where the fingers stand. Channels list their tracks
+# bottom to top. None leaves a track free. Gates reach a line in the
+# channel next to the row that holds their net, sources and drains a strap
+# over the row or else a track in a neighbouring channel. Nets named
+# together in one track share it side by side, mirror images about the
+# centre line. The two nets of a pair on neighbouring tracks are twisted at
+# the centre line, and a channel that lists a pair twice twists it once
+# each way round. A row's gates take the nearest track of their net.
 
 PLAN = [
     ("channel", ["inp", "inn"]),
-    ("row", "nmos", [("dummies", ("centroid", "in_p", "in_n"))],
-     ["stage1_p", "stage1_n"]),
-    ("channel", ["tail1"] if TWIN else [None, None, "src_p", "src_n", None, None]),
-    ("row", "nmos", [("centroid", "sw_p", "sw_n", ("single", "tail1"))],
+    ("row", "nmos", [("dummy", "in_p"), ("centroid", "in_p", "in_n")],
+     ["stage1_p", None, "stage1_n"]),
+    ("channel", ["tail1"] if TWIN else ["src_p", "src_n"]),
+    ("row", "nmos", [("centroid", "sw_p", "sw_n"), ("half", "tail1")],
      ["vss"] + ([] if TWIN else ["tail1"])),
-    ("channel", [None, "stage1_p", "ck", "stage1_n"]),
-    ("row", "pmos", [("centroid", "ctl_p", "ctl_n", ("mirror", "pre_p", "pre_n"))],
-     [None, "stage1_p", "vdd", "stage1_n", None]),
-    ("channel", ["stage1_n", None, "stage1_p"]),
-    ("row", "nmos", [("mirror", "kick_p", None), ("centroid", "rst_p", "rst_n"),
-                     ("mirror", None, "kick_n")],
-     ["latch_p", "vss", "latch_n"]),
-    ("channel", []),
-    ("row", "nmos", [("centroid", "lat_np", "lat_nn")],
-     ["latch_n", "vss", "latch_p"]),
-    ("channel", ["latch_n", None, "latch_p"]),
-    ("row", "pmos", [("single", "tail2"), ("centroid", "lat_pp", "lat_pn")],
-     [("vdd", "latch_p"), "tail2", "latch_n"]),
+    ("channel", ["ck", "stage1_p", None, "stage1_n"]),
+    ("row", "pmos", [("centroid", "ctl_p", "ctl_n"), ("half", "pre_p")],
+     [("stage1_p", "stage1_n"), "vdd"] if TWIN else ["stage1_p", None, "stage1_n", None, "vdd"]),
+    ("channel", ["stage1_p", None, "stage1_n"]),
+    ("row", "nmos", [("half", "kick_p"), ("alternate", "rst_p", "rst_n"),
+                     ("alternate", "lat_np", "lat_nn")],
+     ["vss", None, "latch_p", None, "latch_n"]),
+    ("channel", ["latch_p", None, "latch_n"]),
+    ("row", "pmos", [("half", "tail2"), ("alternate", "lat_pp", "lat_pn")],
+     ["latch_p", None, "latch_n", None, "vdd", "tail2"]),
     ("channel", ["ckb"]),
-    ("row", "pmos", [("single", "srp_p1", "srp_p2"), ("mirror", None, "srn_p2", "srn_p1")],
-     ["vdd", ("srp_mid", "srn_mid"), "outp", "outn"]),
-    ("channel", [("latch_n", "outn", "outp", "latch_p")]),
-    ("row", "nmos", [("single", "srp_n1", "srp_n2"), ("mirror", None, "srn_n2", "srn_n1")],
-     ["vss", "outn", "outp"]),
+    ("row", "pmos", [("half", "srp_p1", "srp_p2")],
+     ["vdd", ("srp_mid", "srn_mid"), ("outp", "outn")]),
+    ("channel", [("latch_n", "latch_p"), "outp", "outn", "outn", "outp"]),
+    ("row", "nmos", [("half", "srp_n1", "srp_n2")], [("outp", "outn"), "vss"]),
     ("channel", []),
-    ("row", "nmos", [("single", "clk_bn", "clk_an")], ["vss", "ck", "ckb"]),
+    ("row", "nmos", [("half", "clk_an", "clk_bn")], ["vss", "ckb", "ck"]),
     ("channel", ["ckb", "clk"]),
-    ("row", "pmos", [("single", "clk_bp", "clk_ap")], ["ck", "ckb", "vdd"]),
+    ("row", "pmos", [("half", "clk_ap", "clk_bp")], ["ck", "ckb", "vdd"]),
     ("channel", []),
 ]
 
-# Vertical Metal3 for nets on more than one track: an offset from the cell's
-# centre line in um, the gate of a device's first finger, or ("edge", x) from
-# the cell's left edge. The clock ck runs down the centre line, so that it
-# couples alike into both sides; ckb rises beside the rows.
+# Vertical Metal3 for nets on more than one track: offsets from the centre
+# line in um, the gate of a device's first finger, or ("edge", x) from the
+# nearer edge of the cell. ckb rises at both edges.
 VERTICALS = {
-    "stage1_p": -1.6, "stage1_n": 1.6,
-    "latch_n": "srp_p1", "latch_p": "srn_p1",
-    "outn": "srp_p2", "outp": "srn_p2",
-    "ckb": ("edge", 1.5), "ck": 0.0,
+    "stage1_p": [-1.6], "stage1_n": [1.6],
+    "latch_n": ["srp_p1"], "latch_p": ["srn_p1"], "outp": [-1.1], "outn": [1.1],
+    "ckb": [("edge", 1.5), ("edge", -1.5)], "ck": [0.0],
 }
 
-# Nets drawn as mirror images, whose wires in one row or channel are equally long
-PAIRS = [("stage1_p", "stage1_n"), ("latch_p", "latch_n"), ("src_p", "src_n"),
-         ("inp", "inn"), ("outp", "outn"), ("srp_mid", "srn_mid")]
+# The clock ck leaves its buffer on the centre line and forks, above the
+# SR latch, into two branches this far either side of it. On the centre
+# line it would pass over every twist, and the two nets of a pair differ
+# there. 0.03 fF more ck on one first-stage node was 0.7 mV of offset in
+# the twin.
+FORK = 2.4
 
-# Single fingers drawn as mirror images of each other
-MIRRORED = [("pre_p", "pre_n"), ("kick_p", "kick_n")]
+# Nets and devices drawn as mirror images of each other
+PAIRS = [("stage1_p", "stage1_n"), ("latch_p", "latch_n"), ("src_p", "src_n"),
+         ("inp", "inn"), ("outp", "outn"), ("srp_mid", "srn_mid"), ("kd_p", "kd_n")]
+TWINS = [("in_p", "in_n"), ("sw_p", "sw_n"), ("pre_p", "pre_n"), ("ctl_p", "ctl_n"),
+         ("rst_p", "rst_n"), ("kick_p", "kick_n"), ("lat_pp", "lat_pn"),
+         ("lat_np", "lat_nn"), ("srp_p1", "srn_p1"), ("srp_p2", "srn_p2"),
+         ("srp_n1", "srn_n1"), ("srp_n2", "srn_n2")]
+MIRROR = {}
+for a, b in PAIRS + TWINS:
+    MIRROR[a], MIRROR[b] = b, a
+
+
+def mirror(name):
+    return MIRROR.get(name, name)
+
 
 # Weight of a boundary between fingers of different nets, by net: the source
 # nodes are the most sensitive to it, then the latch nodes
@@ -168,6 +185,9 @@ SUPPLY_WIRE  = 0.38
 VIA          = 0.19
 CONT         = 0.16
 POLY_PAD     = 0.30
+PAD          = 0.29     # metal around a via
+ISLAND       = 0.38     # square Metal3 pad of the least area
+TWIST        = 0.55     # centre line to the bridge's vias at a twist
 
 # ------------------------------------------------------------------ layers
 
@@ -179,6 +199,7 @@ top = ly.create_cell(CELL)
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
     "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0),
     "NWell": (31, 0), "pSD": (14, 0), "nBuLay": (32, 0),
     "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
     "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
@@ -283,61 +304,67 @@ class Unit:
 
 
 def expand(group):
+    # tokens of the left half, left to right
     kind, names = group[0], group[1:]
-    if kind == "single":
-        return [n for n in names if n in DEVICES for k in range(DEVICES[n][3])]
-    if kind == "mirror":
+    if kind == "dummy":
+        return ["dummy:" + names[0]] if names[0] in DEVICES else []
+    if kind == "half":
         order = []
         for n in names:
-            order += [n] * DEVICES[n][3] if n in DEVICES else []
+            if n not in DEVICES:
+                continue
+            count = DEVICES[n][3]
+            if mirror(n) == n and count % 2:
+                fail("%s stands on the centre line and needs an even finger count" % n)
+            order += [n] * (count // 2 if mirror(n) == n else count)
         return order
-    if kind == "dummies":
-        inner = expand(names[0])
-        return ["dummy:" + inner[0]] + inner + ["dummy:" + inner[-1]]
-    if kind == "centroid":
-        a, b, middle = names[0], names[1], names[2:]
-        inner = [t for g in middle for t in expand(g)]
+    if kind == "alternate":
+        a, b = names
         if a not in DEVICES:
-            return inner
+            return []
         count = DEVICES[a][3]
-        if DEVICES[b][3] != count or count % 2:
+        if mirror(a) != b or DEVICES[b][3] != count or count % 2:
             fail("%s and %s need one even finger count" % (a, b))
-        order = []
-        for k in range(count // 2):
-            order += [a, b, b, a] if k % 2 == 0 else [b, a, a, b]
-        half = len(order) // 2
-        return order[:half] + inner + order[half:]
+        return [a, b] * (count // 2)
+    if kind == "centroid":
+        a, b = names
+        if a not in DEVICES:
+            return []
+        count = DEVICES[a][3]
+        if mirror(a) != b or DEVICES[b][3] != count or count % 4:
+            fail("%s and %s need one finger count, a multiple of four" % (a, b))
+        return [a, b, b, a] * (count // 4)
     fail("unknown group %s" % kind)
 
 
 def orient(units):
-    # Turn fingers over so that as many neighbours as possible face each
-    # other with one net, weighting the quiet nets, while every device keeps
-    # as many fingers one way as the other.
-    fingers = [u for u in units if not u.dummy]
-    count = len(fingers)
-    if count > 18:
-        for k, u in enumerate(fingers):
-            u.flipped = bool(k % 2)
-        return
+    # Turn the left half's fingers over so that as many neighbours as
+    # possible face each other with one net, weighting the quiet nets, while
+    # every device keeps as many fingers one way as the other. The right half
+    # follows as the mirror image.
+    half = len(units) // 2
+    fingers = [k for k in range(half) if not units[k].dummy]
+    if len(fingers) > 16:
+        fail("%d fingers in a half row are too many to orient" % len(fingers))
     best = None
-    for choice in itertools.product((False, True), repeat=count):
-        cost = 0.0
+    for choice in itertools.product((False, True), repeat=len(fingers)):
+        for k, flip in zip(fingers, choice):
+            units[k].flipped = flip
+            units[len(units) - 1 - k].flipped = not flip
+        every = [u for u in units if not u.dummy]
         turned = {}
-        for u, flip in zip(fingers, choice):
-            turned[u.name] = turned.get(u.name, 0) + (1 if flip else -1)
-        if any(a in turned and b in turned and turned[a] == turned[b] for a, b in MIRRORED):
-            continue
-        cost += 0.6 * sum(abs(v) for v in turned.values())
-        for (u, fu), (v, fv) in zip(zip(fingers, choice), zip(fingers[1:], choice[1:])):
-            right = u.nets[0] if fu else u.nets[1]
-            left = v.nets[1] if fv else v.nets[0]
+        for u in every:
+            turned[u.name] = turned.get(u.name, 0) + (1 if u.flipped else -1)
+        cost = 0.6 * sum(abs(v) for v in turned.values())
+        for u, v in zip(every, every[1:]):
+            right, left = u.sides()[1], v.sides()[0]
             if right != left:
                 cost += 0.2 + QUIET.get(right, 0.2) + QUIET.get(left, 0.2)
         if best is None or cost < best[0] - 1e-9:
             best = (cost, choice)
-    for u, flip in zip(fingers, best[1]):
-        u.flipped = flip
+    for k, flip in zip(fingers, best[1]):
+        units[k].flipped = flip
+        units[len(units) - 1 - k].flipped = not flip
 
 
 # ------------------------------------------------------------------ rows
@@ -349,12 +376,14 @@ for entry in PLAN:
                          for t in entry[1]])
         continue
     kind, groups, over = entry[1:]
-    tokens = [t for g in groups for t in expand(g)]
+    left = [t for g in groups for t in expand(g)]
+    tokens = left + [t.split(":")[0] + ":" + mirror(t.split(":")[1]) if ":" in t else mirror(t)
+                     for t in left[::-1]]
     units = [Unit(t[6:], dummy=True) if t.startswith("dummy:") else Unit(t) for t in tokens]
     if {u.kind for u in units} != {kind}:
         fail("a %s row holds %s" % (kind, sorted({u.kind for u in units})))
     orient(units)
-    rows.append({"kind": kind, "units": units,
+    rows.append({"kind": kind, "units": units, "spread": 0.0,
                  "over": [() if t is None else t if isinstance(t, tuple) else (t,) for t in over]})
 
 # tracks of nets that no neighbouring row holds, as in the twin, are left out
@@ -406,15 +435,21 @@ def gap(left, right):
 def row_width(row):
     units = row["units"]
     inner = sum(u.width() for u in units) + sum(gap(a, b) for a, b in zip(units, units[1:]))
-    return inner + 2 * (TIE_WIDTH + TIE_GAP)
+    return inner + 2 * row["spread"] + 2 * (TIE_WIDTH + TIE_GAP)
 
 
-cell_width = max(row_width(r) for r in rows)
-centre = grid(cell_width / 2) * ly.dbu
+def even_width(width):
+    # a width in whole 10 nm, so that the centre line lies on the grid
+    return math.ceil(round(width * 100, 6)) / 100
+
+
+cell_width = even_width(max(row_width(r) for r in rows))
+centre = cell_width / 2
 
 # ------------------------------------------------------------------ heights
 # A row's zone spans its tallest finger, or more where its straps need the
-# room. Channels take their tracks at a fixed pitch, or the least gap
+# room. Straps lie at their least pitch from the edge where most fingers
+# stand. Channels take their tracks at a fixed pitch, or the least gap
 # between rows.
 
 for row in rows:
@@ -422,7 +457,10 @@ for row in rows:
     count = len(row["over"])
     need = 2 * EDGE + (count - 1) * STRAP_PITCH if count > 1 else tallest
     row["zone"] = max(tallest, need)
-    row["strap_pitch"] = (row["zone"] - 2 * EDGE) / (count - 1) if count > 1 else 0
+    down = sum(1 if u.down else -1 for u in row["units"] if not u.dummy) >= 0
+    row["straps"] = [EDGE + k * STRAP_PITCH if down
+                     else row["zone"] - EDGE - (count - 1 - k) * STRAP_PITCH
+                     for k in range(count)] if count > 1 else [row["zone"] / 2]
 
 y = 0.0
 tracks = []           # [layer, y, net, xs, channel or row]
@@ -433,13 +471,14 @@ for number, row in enumerate(rows):
         for k, names in enumerate(below):
             for net in names:
                 tracks.append({"y": first + k * TRACK_PITCH, "net": net, "xs": [],
-                               "where": ("channel", number), "layer": "Metal1", "slot": names})
+                               "where": ("channel", number), "slot": names,
+                               "layer": "Metal1" if mirror(net) == net else "Metal2"})
         y = first + (len(below) - 1) * TRACK_PITCH + TRACK_MARGIN
     elif number > 0:
         y += SAME_GAP if rows[number - 1]["kind"] == row["kind"] else WELL_GAP
     row["base"] = y
     for k, names in enumerate(row["over"]):
-        sy = y + (EDGE + k * row["strap_pitch"] if len(row["over"]) > 1 else row["zone"] / 2)
+        sy = y + row["straps"][k]
         for net in names:
             tracks.append({"y": sy, "net": net, "xs": [], "where": ("row", number),
                            "layer": "Metal2", "slot": names})
@@ -452,11 +491,41 @@ for k, names in enumerate(last):
 cell_top = y + (TRACK_MARGIN + (len(last) - 1) * TRACK_PITCH + 0.2 if last else 0.0)
 
 
-def find(net, where):
-    for t in tracks:
-        if t["net"] == net and t["where"] == where:
-            return t
-    return None
+# The two nets of a pair on neighbouring tracks are twisted: each track
+# holds one net left of the centre line and the other right of it. At the
+# centre one net steps across in Metal2 and the other bridges over the step
+# in Metal4. Paired gate lines are drawn in Metal2 as well, so that every
+# twist is alike. With Metal1 gate lines bridged in Metal2 among them, the
+# extracted twin had 3.4 mV of systematic offset at 0.75 V common mode.
+
+twists = []
+for where in sorted({t["where"] for t in tracks}):
+    for a, b in PAIRS:
+        ta = sorted((t for t in tracks if t["where"] == where and t["net"] == a
+                     and len(t["slot"]) == 1), key=lambda t: t["y"])
+        tb = sorted((t for t in tracks if t["where"] == where and t["net"] == b
+                     and len(t["slot"]) == 1), key=lambda t: t["y"])
+        if len(ta) != len(tb):
+            fail("%s and %s take unequal tracks in %s %d" % ((a, b) + where))
+        for one, two in zip(ta, tb):
+            between = [t for t in tracks if t["where"] == where
+                       and min(one["y"], two["y"]) < t["y"] < max(one["y"], two["y"])]
+            if between:
+                fail("%s and %s are not on neighbouring tracks in %s %d" % ((a, b) + where))
+            low, high = sorted((one, two), key=lambda t: t["y"])
+            for t in (low, high):
+                t["side"] = "left"
+                tracks.append(dict(t, net=mirror(t["net"]), side="right", xs=[]))
+            twists.append({"where": where, "low": low["y"], "high": high["y"], "pair": a})
+
+
+def find(net, where, x=None, upward=True):
+    # the track of a net, on the side of x, nearest the row that reaches it
+    found = [t for t in tracks if t["net"] == net and t["where"] == where
+             and (x is None or t.get("side") is None or (t["side"] == "left") == (x < centre))]
+    if not found:
+        return None
+    return min(found, key=lambda t: t["y"] if upward else -t["y"])
 
 
 # ------------------------------------------------------------------ placement
@@ -471,10 +540,11 @@ for spec in DEVICES.values():
         solo[net] = solo.get(net, 0) + 1
 solo = {net for net, count in solo.items() if count == 1}
 
-def place(number, shift):
+def place(number, spread):
     row = rows[number]
     units = row["units"]
-    x = (cell_width - row_width(row)) / 2 + TIE_WIDTH + TIE_GAP + shift
+    row["spread"] = spread
+    x = (cell_width - row_width(row)) / 2 + TIE_WIDTH + TIE_GAP
     row["first"] = x
     for k, u in enumerate(units):
         u.x0 = x
@@ -482,6 +552,7 @@ def place(number, shift):
         u.px = u.local_x((u.poly[0] + u.poly[2]) / 2)
         u.reach = max(u.poly[2] - u.poly[0], POLY_PAD) / 2
         x += u.width() + (gap(u, units[k + 1]) if k + 1 < len(units) else 0)
+        x += 2 * spread if k + 1 == len(units) // 2 else 0
     row["last"] = x
 
 
@@ -494,7 +565,7 @@ def risers(number, channel):
             continue
         upward = channel == number + 1
         if u.down != upward:
-            track = find(u.gate, ("channel", channel))
+            track = find(u.gate, ("channel", channel), u.px, upward)
             if track:
                 edge = u.y0 - 0.18 if u.down else u.y0 + u.height() + 0.18
                 ends = sorted((edge, track["y"] + (POLY_PAD / 2 if upward else -POLY_PAD / 2)))
@@ -502,10 +573,10 @@ def risers(number, channel):
         for k, net in enumerate(u.sides()):
             if find(net, ("row", number)):
                 continue
-            track = find(net, ("channel", channel))
+            strip = u.strips[k] if not u.flipped else u.strips[1 - k]
+            sx = u.local_x((strip[0] + strip[2]) / 2)
+            track = find(net, ("channel", channel), sx, upward)
             if track:
-                strip = u.strips[k] if not u.flipped else u.strips[1 - k]
-                sx = u.local_x((strip[0] + strip[2]) / 2)
                 edge = u.y0 + u.height() if upward else u.y0
                 ends = sorted((edge, track["y"] + (0.105 if upward else -0.105)))
                 found.append(("metal", sx, 0.145, ends[0], ends[1], net))
@@ -524,24 +595,27 @@ def crossings(number):
     return found
 
 
-# A row that shares a channel with the row below is moved sideways in 50 nm
-# steps until none of its poly or strips crosses one of the other row.
+# The halves of a row that shares a channel with the row below are moved
+# apart in 50 nm steps until none of its poly or strips crosses one of the
+# other row. Moving the row sideways instead would break the mirror.
 for number in range(len(rows)):
-    for step in [0] + [s * k for k in range(1, 13) for s in (1, -1)]:
+    units = rows[number]["units"]
+    middle = units[len(units) // 2 - 1: len(units) // 2 + 1]
+    # unlike nets at the centre line leave room for a twist's step between them
+    for step in range(1 if gap(*middle) == UNLIKE_GAP else 0, 25):
         place(number, 0.05 * step)
         if number == 0 or crossings(number) == 0:
             break
     else:
         fail("row %d: gates cross the row below in every position" % number)
-    rows[number]["shift"] = 0.05 * step
 
-# a row moved sideways widens the cell
-wider = max(row_width(r) + 2 * abs(r["shift"]) for r in rows)
+# rows moved apart widen the cell
+wider = even_width(max(row_width(r) for r in rows))
 if wider > cell_width:
     cell_width = wider
-    centre = grid(cell_width / 2) * ly.dbu
+    centre = cell_width / 2
     for number, row in enumerate(rows):
-        place(number, row["shift"])
+        place(number, row["spread"])
 
 gate_x = {}
 for number, row in enumerate(rows):
@@ -571,8 +645,8 @@ for number, row in enumerate(rows):
         # sources and drains
         for strip, net in zip(u.strips if not u.flipped else u.strips[::-1], u.sides()):
             sx = u.local_x((strip[0] + strip[2]) / 2)
-            track = find(net, ("row", number)) or find(net, ("channel", number)) \
-                or find(net, ("channel", number + 1))
+            track = find(net, ("row", number), sx) or find(net, ("channel", number), sx, False) \
+                or find(net, ("channel", number + 1), sx)
             if track is None:
                 if net in solo:
                     continue
@@ -597,7 +671,7 @@ for number, row in enumerate(rows):
             track["xs"].append(sx)
 
         # gate
-        track = find(u.gate, ("channel", number + (0 if u.down else 1)))
+        track = find(u.gate, ("channel", number + (0 if u.down else 1)), px, not u.down)
         gy = track["y"]
         end = u.poly[1] + dy if u.down else u.poly[3] + dy
         box("GatPoly", px - half, gy, px + half, end + (0.01 if u.down else -0.01))
@@ -632,35 +706,54 @@ for lower, upper in zip(rows, rows[1:]):
 
 # ------------------------------------------------------------------ verticals
 
-for t in tracks:
-    if not t["xs"]:
-        fail("track of %s at %.2f um reaches no pin" % (t["net"], t["y"]))
-
 by_net = {}
 for t in tracks:
     by_net.setdefault(t["net"], []).append(t)
 
 verticals = {}
 for net, found in by_net.items():
-    if net in SUPPLIES or len(found) < 2:
+    if net in SUPPLIES or len({t["where"] for t in found}) < 2:
         continue
-    where = VERTICALS.get(net)
-    if where is None:
+    places = VERTICALS.get(net)
+    if places is None:
         fail("%s runs on %d tracks and has no vertical" % (net, len(found)))
-    if isinstance(where, str):
-        x = gate_x[where]
-    elif isinstance(where, tuple):
-        x = where[1]
-    else:
-        x = centre + where
-    verticals[net] = (grid(x) * ly.dbu, min(t["y"] for t in found), max(t["y"] for t in found))
-for (a, xa), (b, xb) in itertools.combinations(verticals.items(), 2):
+    verticals[net] = []
+    for where in places:
+        if isinstance(where, str):
+            x = gate_x[where]
+        elif isinstance(where, tuple):
+            x = where[1] if where[1] > 0 else cell_width + where[1]
+        else:
+            x = centre + where
+        verticals[net].append((grid(x) * ly.dbu, min(t["y"] for t in found),
+                               max(t["y"] for t in found)))
+
+# the fork of ck, between the SR latch's nMOS and the clock buffer's
+holder = {u.name: row for row in rows for u in row["units"]}
+fork_y = (holder["srp_n1"]["base"] + holder["srp_n1"]["zone"] + holder["clk_an"]["base"]) / 2
+low, high = verticals["ck"][0][1:]
+verticals["ck"] = [(centre, fork_y, high)] + [(grid(centre + side * FORK) * ly.dbu, low, fork_y)
+                                              for side in (-1, 1)]
+every = [(net, v) for net, found in verticals.items() for v in found]
+for (a, xa), (b, xb) in itertools.combinations(every, 2):
     if abs(xa[0] - xb[0]) < WIRE + 0.3 and xa[1] < xb[2] + 0.5 and xb[1] < xa[2] + 0.5:
         fail("verticals of %s and %s collide" % (a, b))
 
+
+def reached(t):
+    # the verticals of a track's net on the track's own side and level
+    return [v[0] for v in verticals.get(t["net"], []) if v[1] <= t["y"] <= v[2]
+            and (t.get("side") is None or (t["side"] == "left") == (v[0] < centre))]
+
+
+for t in tracks:
+    if not t["xs"] + reached(t):
+        fail("track of %s at %.2f um reaches no pin" % (t["net"], t["y"]))
+
+
 # ------------------------------------------------------------------ supplies
 # A tie at each end of every row. Supplies rise on Metal3 over the tie
-# columns, and a supply strap runs from its pins to the nearer one.
+# columns, and every supply strap runs from one trunk to the other.
 
 trunk_x = {"vss": (0.19, cell_width - 0.19), "vdd": (0.81, cell_width - 0.81)}
 for number, row in enumerate(rows):
@@ -686,8 +779,7 @@ for number, row in enumerate(rows):
             square("Via2", tx, strap["y"], VIA)
             box("Metal2", tx - 0.145, min(ty, strap["y"]) - 0.1, tx + 0.145, max(ty, strap["y"]) + 0.1)
 
-# The trunks of each supply are joined by a Metal2 bar at the foot (vss)
-# or the head (vdd) of the cell, since the straps reach one side only.
+# trunks of each supply joined at the foot (vss) or the head (vdd)
 bars = {"vss": -0.85, "vdd": cell_top + 0.65}
 for net, xs in trunk_x.items():
     for tx in xs:
@@ -697,26 +789,86 @@ for net, xs in trunk_x.items():
     box("Metal2", xs[0] - 0.2, bars[net] - SUPPLY_WIRE / 2, xs[1] + 0.2, bars[net] + SUPPLY_WIRE / 2)
 
 # ------------------------------------------------------------------ wires
-# Each track spans its pins and its net's vertical. The wires of a pair in
-# one row or channel share one extent.
+# Every wire is its own mirror image, or its twin's, about the centre line.
+# A track spans its pins and verticals, and reaches as far to the other
+# side. Nets that share a track side by side take mirrored extents, and the
+# four halves of a twist reach equally far out.
 
 for t in tracks:
-    xs = t["xs"] + ([verticals[t["net"]][0]] if t["net"] in verticals else [])
+    xs = t["xs"] + reached(t)
     if t["net"] in SUPPLIES:
-        # to the trunk on the side of the pins only
-        pins = [x for x in t["xs"] if x not in trunk_x[t["net"]]]
-        side = 0 if sum(pins) / len(pins) < centre else 1
-        xs = pins + [trunk_x[t["net"]][side]]
+        t["span"] = [trunk_x[t["net"]][0] - 0.2, trunk_x[t["net"]][1] + 0.2]
+        continue
     t["span"] = [min(xs) - 0.2, max(xs) + 0.2]
     if t["span"][1] - t["span"][0] < 0.8:
         middle = sum(t["span"]) / 2
         t["span"] = [middle - 0.4, middle + 0.4]
+
+for t in tracks:
+    if t.get("side") or t["net"] in SUPPLIES:
+        continue
+    other = find(mirror(t["net"]), t["where"])
+    if other is None or other["y"] != t["y"]:
+        fail("%s has no mirror image in %s %d" % ((t["net"],) + t["where"]))
+    low = min(t["span"][0], 2 * centre - other["span"][1])
+    high = max(t["span"][1], 2 * centre - other["span"][0])
+    t["mirrored"] = [low, high]
+for t in tracks:
+    if "mirrored" in t:
+        t["span"] = t.pop("mirrored")
+
+for twist in twists:
+    twist["halves"] = [t for t in tracks if t["where"] == twist["where"] and t.get("side")
+                       and t["y"] in (twist["low"], twist["high"])]
+    twist["layer"] = "Metal2" if any(t["layer"] == "Metal2" for t in twist["halves"]) \
+        else "Metal1"
+
+# The nets of a pair take turns to step, from the bottom of the cell up.
 for a, b in PAIRS:
-    for ta in by_net.get(a, []):
-        tb = find(b, ta["where"])
-        if tb and len(ta["slot"]) == 1 and len(tb["slot"]) == 1:
-            span = [min(ta["span"][0], tb["span"][0]), max(ta["span"][1], tb["span"][1])]
-            ta["span"], tb["span"] = span, list(span)
+    mine = sorted((t for t in twists if t["pair"] == a), key=lambda t: t["low"])
+    for k, twist in enumerate(mine):
+        twist["step"], twist["bridge"] = (a, b) if k % 2 == 0 else (b, a)
+
+for twist in twists:
+    halves, layer = twist["halves"], twist["layer"]
+    width = WIRE if layer == "Metal2" else LINE
+    reach = max([abs(x - centre) for t in halves for x in t["xs"] + reached(t)]
+                + [TWIST + PAD / 2]) + 0.2
+    for t in halves:
+        t["layer"] = layer
+        if t["net"] == twist["step"]:
+            inner = width / 2
+        else:
+            nearest = min([abs(x - centre) for x in t["xs"]] + [TWIST])
+            inner = -(nearest - PAD / 2)
+            if nearest - PAD / 2 < width / 2 + (0.21 if layer == "Metal2" else 0.18):
+                fail("a pin of %s lies in the twist of %s %d, %.3f um from the centre" % ((t["net"],) + t["where"] + (nearest,)))
+        if t["side"] == "left":
+            t["span"] = [centre - reach, centre + inner]
+        else:
+            t["span"] = [centre - inner, centre + reach]
+            if t["net"] == twist["bridge"]:
+                twist["right_y"] = t["y"]
+
+    # the stepping net in the tracks' layer, the other net a layer up
+    box(layer, centre - width / 2, twist["low"] - width / 2,
+        centre + width / 2, twist["high"] + width / 2)
+    up = ["Via1", "Metal2"] if layer == "Metal1" else ["Via2", "Metal3", "Via3", "Metal4"]
+    right_y = twist["right_y"]
+    left_y = twist["high"] if right_y == twist["low"] else twist["low"]
+    # The stepping net gets the same vias at the mirrored places, short of
+    # the bridge's own layer, so that the two nets differ by little more
+    # than the bridge's wire and the step.
+    for x, y, layers in ((centre - TWIST, left_y, up), (centre + TWIST, right_y, up),
+                         (centre + TWIST, left_y, up[:-2]), (centre - TWIST, right_y, up[:-2])):
+        box(layer, x - PAD / 2, y - width / 2, x + PAD / 2, y + width / 2)
+        for name in layers:
+            # a Metal3 pad alone between two vias needs the least area
+            square(name, x, y, VIA if name.startswith("Via") else
+                   ISLAND if name == "Metal3" else PAD)
+    box(up[-1], centre - TWIST - WIRE / 2, left_y - WIRE / 2, centre + WIRE / 2, left_y + WIRE / 2)
+    box(up[-1], centre - WIRE / 2, twist["low"] - WIRE / 2, centre + WIRE / 2, twist["high"] + WIRE / 2)
+    box(up[-1], centre - WIRE / 2, right_y - WIRE / 2, centre + TWIST + WIRE / 2, right_y + WIRE / 2)
 
 for t in tracks:
     for u in tracks:
@@ -729,27 +881,31 @@ for t in tracks:
     box(t["layer"], t["span"][0], t["y"] - width / 2, t["span"][1], t["y"] + width / 2)
     if t["layer"] == "Metal2":
         for gx in t.get("gates", []):
-            box("Metal1", gx - 0.145, t["y"] - LINE / 2, gx + 0.145, t["y"] + LINE / 2)
+            box("Metal1", gx - 0.175, t["y"] - LINE / 2, gx + 0.175, t["y"] + LINE / 2)
             square("Via1", gx, t["y"], VIA)
-    if t["net"] in verticals:
-        vx = verticals[t["net"]][0]
+    for vx in reached(t):
         if t["layer"] == "Metal1":
             square("Via1", vx, t["y"], VIA)
             box("Metal2", vx - 0.145, t["y"] - 0.25, vx + 0.145, t["y"] + 0.25)
         square("Via2", vx, t["y"], VIA)
 
-for net, (vx, low, high) in verticals.items():
-    box("Metal3", vx - WIRE / 2, low - 0.15, vx + WIRE / 2, high + 0.15)
+for net, found in verticals.items():
+    for vx, low, high in found:
+        box("Metal3", vx - WIRE / 2, low - 0.15, vx + WIRE / 2, high + 0.15)
+for vx, low, high in verticals["ck"]:
+    square("Via3", vx, fork_y, VIA)
+    square("Metal4", vx, fork_y, PAD)
+box("Metal4", centre - FORK, fork_y - WIRE / 2, centre + FORK, fork_y + WIRE / 2)
 
 # ------------------------------------------------------------------ labels
 # Every port and the probed inner nets, on their vertical or else on their
-# only track
+# first track
 
 for net in LABELLED:
     if net in SUPPLIES:
         label("Metal3", net, trunk_x[net][0], cell_top / 2)
     elif net in verticals:
-        vx, low, high = verticals[net]
+        vx, low, high = verticals[net][0]
         label("Metal3", net, vx, low)
     elif net in by_net:
         t = by_net[net][0]
