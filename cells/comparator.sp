@@ -21,9 +21,9 @@ xclk_bn  ck   ckb  vss  vss  sg13_lv_nmos  w=0.8u  l=0.13u
 xclk_bp  ck   ckb  vdd  vdd  sg13_lv_pmos  w=1.8u  l=0.13u
 
 * ------------------------------------------------------------------ first stage
-* tail: minimum length for speed; 2.5 um feeds the enlarged input pair and
+* tail: minimum length for speed; 2.2 um feeds the enlarged input pair and
 * switching devices, and its current flows only until the decision
-xtail1   tail1     ck        vss  vss  sg13_lv_nmos  w=2.5u  l=0.13u
+xtail1   tail1     ck        vss  vss  sg13_lv_nmos  w=2.2u  l=0.13u
 
 * switching transistors, each gated by the opposite first-stage node: they
 * open the loser's path once the winner falls. In series with the input pair
@@ -43,8 +43,8 @@ xin_p    stage1_p  inp       src_p  vss  sg13_lv_nmos  w=17u  l=0.25u
 xin_n    stage1_n  inn       src_n  vss  sg13_lv_nmos  w=17u  l=0.25u
 
 * precharge: only has to lift two nodes of a few fF to vdd in half a period
-xpre_p   stage1_p  ck        vdd  vdd  sg13_lv_pmos  w=5u    l=0.13u
-xpre_n   stage1_n  ck        vdd  vdd  sg13_lv_pmos  w=5u    l=0.13u
+xpre_p   stage1_p  ck        vdd  vdd  sg13_lv_pmos  w=7u    l=0.13u
+xpre_n   stage1_n  ck        vdd  vdd  sg13_lv_pmos  w=7u    l=0.13u
 
 * control pair: pulls the loser back to vdd. At 6u/0.4u (low threshold) both
 * pMOS turned on with both nodes near 0.45 V and held them there for about

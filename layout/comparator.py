@@ -32,13 +32,13 @@ DEVICES = {
     "clk_bp":  ("pmos", 1.8,  0.13, 2, "ck",       "ckb",      "vdd"),
 
     # first stage
-    "tail1":   ("nmos", 2.5,  0.13, 2, "tail1",    "ck",       "vss"),
+    "tail1":   ("nmos", 2.2,  0.13, 2, "tail1",    "ck",       "vss"),
     "sw_p":    ("nmos", 16.0, 0.2,  4, "src_p",    "stage1_n", "tail1"),
     "sw_n":    ("nmos", 16.0, 0.2,  4, "src_n",    "stage1_p", "tail1"),
     "in_p":    ("nmos", 17.0, 0.25, 4, "stage1_p", "inp",      "src_p"),
     "in_n":    ("nmos", 17.0, 0.25, 4, "stage1_n", "inn",      "src_n"),
-    "pre_p":   ("pmos", 5.0,  0.13, 1, "stage1_p", "ck",       "vdd"),
-    "pre_n":   ("pmos", 5.0,  0.13, 1, "stage1_n", "ck",       "vdd"),
+    "pre_p":   ("pmos", 7.0,  0.13, 1, "stage1_p", "ck",       "vdd"),
+    "pre_n":   ("pmos", 7.0,  0.13, 1, "stage1_n", "ck",       "vdd"),
     "ctl_p":   ("pmos", 6.0,  0.3,  4, "stage1_p", "stage1_n", "vdd"),
     "ctl_n":   ("pmos", 6.0,  0.3,  4, "stage1_n", "stage1_p", "vdd"),
 
@@ -110,7 +110,7 @@ PLAN = [
                      ("alternate", "lat_np", "lat_nn")],
      ["vss", None, "latch_p", None, "latch_n"]),
     ("channel", ["latch_p", None, "latch_n"]),
-    ("row", "pmos", [("half", "tail2"), ("alternate", "lat_pp", "lat_pn")],
+    ("row", "pmos", [("alternate", "lat_pp", "lat_pn"), ("half", "tail2")],
      ["latch_p", None, "latch_n", None, "vdd", "tail2"]),
     ("channel", ["ckb"]),
     ("row", "pmos", [("half", "srp_p1", "srp_p2")],
@@ -125,20 +125,20 @@ PLAN = [
 ]
 
 # Vertical Metal3 for nets on more than one track: offsets from the centre
-# line in um, the gate of a device's first finger, or ("edge", x) from the
-# nearer edge of the cell. ckb rises at both edges.
+# line in um, or the gate of a device's first finger. ckb drops on both
+# sides of the SR latch to the second tail at the centre of its row.
 VERTICALS = {
     "stage1_p": [-1.6], "stage1_n": [1.6],
     "latch_n": ["srp_p1"], "latch_p": ["srn_p1"], "outp": [-1.1], "outn": [1.1],
-    "ckb": [("edge", 1.5), ("edge", -1.5)], "ck": [0.0],
+    "ckb": [-2.4, 2.4], "ck": [0.0],
 }
 
 # The clock ck leaves its buffer on the centre line and forks, above the
-# SR latch, into two branches this far either side of it. On the centre
-# line it would pass over every twist, and the two nets of a pair differ
-# there. 0.03 fF more ck on one first-stage node was 0.7 mV of offset in
-# the twin.
-FORK = 2.4
+# SR latch, into two branches this far either side of it, beyond the ends
+# of most paired tracks. On the centre line it would pass over every twist,
+# where the two nets of a pair differ. 0.03 fF more ck on one first-stage
+# node was 0.7 mV of offset in the twin.
+FORK = 6.0
 
 # Nets and devices drawn as mirror images of each other
 PAIRS = [("stage1_p", "stage1_n"), ("latch_p", "latch_n"), ("src_p", "src_n"),
@@ -496,7 +496,7 @@ cell_top = y + (TRACK_MARGIN + (len(last) - 1) * TRACK_PITCH + 0.2 if last else 
 # centre one net steps across in Metal2 and the other bridges over the step
 # in Metal4. Paired gate lines are drawn in Metal2 as well, so that every
 # twist is alike. With Metal1 gate lines bridged in Metal2 among them, the
-# extracted twin had 3.4 mV of systematic offset at 0.75 V common mode.
+# extracted twin had 2.1 mV of systematic offset at 0.75 V common mode.
 
 twists = []
 for where in sorted({t["where"] for t in tracks}):
@@ -719,12 +719,7 @@ for net, found in by_net.items():
         fail("%s runs on %d tracks and has no vertical" % (net, len(found)))
     verticals[net] = []
     for where in places:
-        if isinstance(where, str):
-            x = gate_x[where]
-        elif isinstance(where, tuple):
-            x = where[1] if where[1] > 0 else cell_width + where[1]
-        else:
-            x = centre + where
+        x = gate_x[where] if isinstance(where, str) else centre + where
         verticals[net].append((grid(x) * ly.dbu, min(t["y"] for t in found),
                                max(t["y"] for t in found)))
 
