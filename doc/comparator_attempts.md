@@ -128,4 +128,22 @@ The input capacitance of one input is given in the following table (ss_hot unles
 
 The plates deck of the model bench (`signoff sim signoff/mikrosar.toml model --corner ss_hot,ff_cold --samples 0 --schematic`, no wiring estimate) read 2.3739 pF a plate at ss_hot against 2.3649 pF with the sizes before this section, and the model's gain error rose from 4.16 % to 4.56 % there. The converter bench was not run. At the 6.05 % of the sign-off run at ff_cold, 9 fF more a side is expected to give about 6.5 %, within the 7 % row.
 
-The committed schematic without the wiring estimate gave the following figures. `signoff sim signoff/mikrosar.toml comparator_offset --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --samples 20 --at vcm=0.5,0.75 -j 4 --schematic` read 3.17 to 3.76 mV (ss_cold at 0.75 V the widest, 3.54 mV at ff_hot_low and 0.75 V). The comparator_delay bench read 1.12 ns at tt, 1.57 ns at ss_hot and 1.56 ns at ss_cold. The comparator_twin bench read margins of 0.30, 0.72 and 0.61 ns at tt, ss_hot and ss_cold, with 496, 379 and 342 fJ a decision against 452, 336 and 270 fJ with the sizes before this section. The model bench gave 207 / 244 uV and 59.3 dB SNDR at ss_hot, nominal devices. The twin in its bench keeps the former input pair, tail and precharge sizes.
+The committed schematic without the wiring estimate gave the following figures. `signoff sim signoff/mikrosar.toml comparator_offset --corner tt,ss_hot,ss_cold,ff_cold,ff_hot_low --samples 20 --at vcm=0.5,0.75 -j 4 --schematic` read 3.17 to 3.76 mV (ss_cold at 0.75 V the widest, 3.54 mV at ff_hot_low and 0.75 V). The comparator_delay bench read 1.12 ns at tt, 1.57 ns at ss_hot and 1.56 ns at ss_cold. The comparator_twin bench read margins of 0.30, 0.72 and 0.61 ns at tt, ss_hot and ss_cold, with 496, 379 and 342 fJ a decision against 452, 336 and 270 fJ with the sizes before this section. The model bench gave 207 / 244 uV and 59.3 dB SNDR at ss_hot, nominal devices. The twin of that bench still had the former input pair, tail and precharge sizes, before it was drawn.
+
+### 5.5 Sizing on the extracted layout
+
+The compact layout carries more wiring than the estimate of section 5.1 (about 18 fF on each first-stage node against 6 fF), and with the kept sizes its extraction read 208.9 uV at ss_hot and 0.5 V, nominal devices, above the 200 uV aim. The first tail and the input pair were then changed on the drawn cell. Each attempt is a copy of the project at commit 9fdcb8f with the sizes edited in the schematic, the twin and the layout script's device table, drawn and extracted by `signoff sim`, and run with `signoff sim signoff/mikrosar.toml model --corner ss_hot --samples 0` and `signoff sim signoff/mikrosar.toml comparator_delay --corner ss_cold,ss_hot --samples 0` on 2026-12-26. The figures are given in the following table (extracted comparator, nominal devices, noise estimate and gain error from the model's characterisation at ss_hot).
+
+| Input pair (um) | First tail (um) | Noise at 0.5 / 0.75 V (uV) | Delay at ss_hot / ss_cold (ns) | Model SNDR at ss_hot (dB) | Model gain error at ss_hot (%) |
+|---|---|---|---|---|---|
+| 17 / 0.25 | 2.2 | 208.9 / 251.0 | 1.951 / 2.053 | 59.11 | 4.65 |
+| 17 / 0.25 | 2.0 | 200.0 / 241.6 | 1.989 / 2.087 | 59.23 | 4.65 |
+| 19 / 0.25 | 2.2 | 203.2 / 238.4 | 1.929 / 2.014 | 59.09 | 4.74 |
+| 19 / 0.25 | 2.0 | 194.5 / 242.8 | 1.968 / 2.049 | 59.23 | 4.74 |
+| 20 / 0.25 | 2.2 | 200.6 / 239.2 | 1.922 / 1.999 | 59.05 | 4.79 |
+| 20 / 0.25 | 2.0 | 192.1 / 243.6 | 1.960 / 2.033 | 59.20 | 4.79 |
+| 21 / 0.25 | 2.0 | 189.9 / 244.5 | 1.953 / 2.019 | 59.15 | 4.84 |
+| 22 / 0.25 | 2.0 | 187.8 / 245.6 | 1.948 / 2.007 | 59.14 | 4.88 |
+
+A narrower first tail lengthens the integration and lowers the noise at the cost of delay, and a wider input pair wins the delay back through its current while its gate loads the top plates (about 0.05 % of gain error a micrometre of width). The input pair of 21 um with the 2.0 um tail was kept. It leaves 5 % of the noise aim and 0.08 ns of the 2.1 ns own delay row at ss_cold. On the converter bench at ff_cold with 5 mismatch samples (`signoff sim signoff/mikrosar.toml converter --corner ff_cold --samples 5`, same copy) it gave 6.67 to 6.81 % of gain error against the 7 % row, and 6.68 % on nominal devices.
+
