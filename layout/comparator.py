@@ -21,8 +21,8 @@ def fail(message):
 # One line a schematic device: kind, total width and length in um, fingers,
 # then drain, gate and source. Bodies are vss for nMOS and vdd for pMOS.
 # Every finger is a separate single-gate PCell of width W / fingers. Pairs
-# drawn in common centroid need a multiple of four fingers, interleaved
-# pairs an even number.
+# drawn in common centroid in one row need a multiple of four fingers,
+# pairs drawn as quads over two rows an even number.
 
 DEVICES = {
     # clock buffers
@@ -81,7 +81,9 @@ OUTPUT = os.environ.get("COMPARATOR_GDS", "build/gds/%s.gds" % CELL)
 # the centre line, and its right half is the mirror image with every device
 # and net exchanged for its twin:
 #   ("centroid", a, b)  a and b as ABBA, so that the row reads ABBA BAAB
-#   ("alternate", a, b) a and b as AB, so that the row reads ABAB
+#   ("quad", a)         half the fingers of a, whose twin b takes the same
+#                       places in another row of the plan listed as
+#                       ("quad", b), so that the two rows read AB over BA
 #   ("half", a ...)     every finger of a device whose twin is another
 #                       device, half the fingers of one that is its own twin
 #   ("dummy", a)        a poly stripe at the pitch of a's fingers
@@ -98,27 +100,31 @@ OUTPUT = os.environ.get("COMPARATOR_GDS", "build/gds/%s.gds" % CELL)
 PLAN = [
     ("channel", ["inp", "inn"]),
     ("row", "nmos", [("dummy", "in_p"), ("centroid", "in_p", "in_n")],
-     ["stage1_p", None, "stage1_n"]),
-    ("channel", ["tail1"] if TWIN else ["src_p", "src_n"]),
+     ["stage1_p", None, None, None, "stage1_n"]),
+    ("channel", ["tail1"] if TWIN else ["src_p", None, "src_n"]),
     ("row", "nmos", [("centroid", "sw_p", "sw_n"), ("half", "tail1")],
      ["vss"] + ([] if TWIN else ["tail1"])),
     ("channel", ["ck", "stage1_p", None, "stage1_n"]),
     ("row", "pmos", [("centroid", "ctl_p", "ctl_n"), ("half", "pre_p")],
-     [("stage1_p", "stage1_n"), "vdd"] if TWIN else ["stage1_p", None, "stage1_n", None, "vdd"]),
-    ("channel", ["stage1_p", None, "stage1_n"]),
-    ("row", "nmos", [("half", "kick_p"), ("alternate", "rst_p", "rst_n"),
-                     ("alternate", "lat_np", "lat_nn")],
-     ["vss", None, "latch_p", None, "latch_n"]),
-    ("channel", ["latch_p", None, "latch_n"]),
-    ("row", "pmos", [("alternate", "lat_pp", "lat_pn"), ("half", "tail2")],
-     ["latch_p", None, "latch_n", None, "vdd", "tail2"]),
+     [("stage1_p", "stage1_n"), "vdd"] if TWIN
+     else ["stage1_n", None, None, None, "stage1_p", None, None, None, "vdd"]),
+    ("channel", []),
+    ("row", "nmos", [("half", "kick_p"), ("quad", "rst_p"), ("quad", "lat_np")],
+     ["vss", None, ("latch_p", "latch_n")]),
+    ("channel", ["stage1_p", None, "stage1_n", None, None, "latch_n", None, "latch_p"]),
+    ("row", "nmos", [("quad", "rst_n"), ("quad", "lat_nn")], [("latch_n", "latch_p"), None, "vss"]),
+    ("channel", []),
+    ("row", "pmos", [("quad", "lat_pp")], ["tail2", None, ("latch_p", "latch_n")]),
+    ("channel", ["latch_n", None, "latch_p"]),
+    ("row", "pmos", [("half", "tail2"), ("quad", "lat_pn")],
+     [("latch_n", "latch_p"), None, "vdd", "tail2"]),
     ("channel", ["ckb"]),
     ("row", "pmos", [("half", "srp_p1", "srp_p2")],
      ["vdd", ("srp_mid", "srn_mid"), ("outp", "outn")]),
     ("channel", [("latch_n", "latch_p"), "outp", "outn", "outn", "outp"]),
     ("row", "nmos", [("half", "srp_n1", "srp_n2")], [("outp", "outn"), "vss"]),
-    ("channel", []),
-    ("row", "nmos", [("half", "clk_an", "clk_bn")], ["vss", "ckb", "ck"]),
+    ("channel", [None, "ck"]),
+    ("row", "nmos", [("half", "clk_an", "clk_bn")], ["vss", "ckb", None]),
     ("channel", ["ckb", "clk"]),
     ("row", "pmos", [("half", "clk_ap", "clk_bp")], ["ck", "ckb", "vdd"]),
     ("channel", []),
@@ -126,22 +132,30 @@ PLAN = [
 
 # Vertical Metal3 for nets on more than one track: offsets from the centre
 # line in um, or the gate of a device's first finger. ckb drops on both
-# sides of the SR latch to the second tail at the centre of its row.
+# sides of the SR latch to the second tail. A second vertical of a paired
+# net is drawn in pieces, each from a strap that holds the net in one half
+# alone to the nearest twisted track of the net there, and the twists join
+# the halves.
 VERTICALS = {
-    "stage1_p": [-1.6], "stage1_n": [1.6],
-    "latch_n": ["srp_p1"], "latch_p": ["srn_p1"], "outp": [-1.1], "outn": [1.1],
+    "stage1_p": [-2.4], "stage1_n": [2.4], "tail2": [0.0],
+    "latch_n": ["srp_p1", 1.1], "latch_p": ["srn_p1", -1.1], "outp": [-1.1], "outn": [1.1],
     "ckb": [-2.4, 2.4], "ck": [0.0],
 }
 
-# The clock ck leaves its buffer on the centre line and forks, above the
-# SR latch, into two branches this far either side of it, beyond the ends
-# of most paired tracks. On the centre line it would pass over every twist,
-# where the two nets of a pair differ. 0.03 fF more ck on one first-stage
-# node was 0.7 mV of offset in the twin.
+# The clock ck leaves its buffer on the centre line and forks, on its track
+# above the SR latch, into two branches this far either side of it, beyond
+# the ends of most paired tracks. On the centre line it would pass over
+# every twist, where the two nets of a pair differ. 0.03 fF more ck on one
+# first-stage node was 0.7 mV of offset in the twin. The fork is kept out
+# of Metal4, where it coupled to one SR output's bridge 0.04 fF more than
+# to the other's and tipped the SR latch before the first decision, and a
+# free track keeps it off the SR latch's vss strap.
 FORK = 6.0
 
-# Nets and devices drawn as mirror images of each other
-PAIRS = [("stage1_p", "stage1_n"), ("latch_p", "latch_n"), ("src_p", "src_n"),
+# Nets and devices drawn as mirror images of each other. latch_n comes
+# first, so that it steps at the twist beside the first-stage lines. The
+# other way round, the twin had -0.28 mV of offset at 0.75 V common mode.
+PAIRS = [("stage1_p", "stage1_n"), ("latch_n", "latch_p"), ("src_p", "src_n"),
          ("inp", "inn"), ("outp", "outn"), ("srp_mid", "srn_mid"), ("kd_p", "kd_n")]
 TWINS = [("in_p", "in_n"), ("sw_p", "sw_n"), ("pre_p", "pre_n"), ("ctl_p", "ctl_n"),
          ("rst_p", "rst_n"), ("kick_p", "kick_n"), ("lat_pp", "lat_pn"),
@@ -286,6 +300,7 @@ class Unit:
         self.nets = (source, drain)
         self.gate = "vss" if dummy else gate
         self.flipped = False
+        self.pad = 0.0
 
     def width(self):
         return self.active[2] - self.active[0]
@@ -318,14 +333,14 @@ def expand(group):
                 fail("%s stands on the centre line and needs an even finger count" % n)
             order += [n] * (count // 2 if mirror(n) == n else count)
         return order
-    if kind == "alternate":
-        a, b = names
+    if kind == "quad":
+        a = names[0]
         if a not in DEVICES:
             return []
         count = DEVICES[a][3]
-        if mirror(a) != b or DEVICES[b][3] != count or count % 2:
-            fail("%s and %s need one even finger count" % (a, b))
-        return [a, b] * (count // 2)
+        if mirror(a) == a or DEVICES[mirror(a)][3] != count or count % 2:
+            fail("%s and its twin need one even finger count" % a)
+        return [a] * (count // 2)
     if kind == "centroid":
         a, b = names
         if a not in DEVICES:
@@ -434,7 +449,7 @@ def gap(left, right):
 
 def row_width(row):
     units = row["units"]
-    inner = sum(u.width() for u in units) + sum(gap(a, b) for a, b in zip(units, units[1:]))
+    inner = sum(u.width() + u.pad for u in units) + sum(gap(a, b) for a, b in zip(units, units[1:]))
     return inner + 2 * row["spread"] + 2 * (TIE_WIDTH + TIE_GAP)
 
 
@@ -551,8 +566,12 @@ def place(number, spread):
         u.y0 = row["base"] if u.down else row["base"] + row["zone"] - u.height()
         u.px = u.local_x((u.poly[0] + u.poly[2]) / 2)
         u.reach = max(u.poly[2] - u.poly[0], POLY_PAD) / 2
-        x += u.width() + (gap(u, units[k + 1]) if k + 1 < len(units) else 0)
-        x += 2 * spread if k + 1 == len(units) // 2 else 0
+        x += u.width()
+        if k + 1 < len(units):
+            x += gap(u, units[k + 1])
+            x += u.pad if k < len(units) // 2 else 0
+            x += units[k + 1].pad if k + 1 >= len(units) // 2 else 0
+            x += 2 * spread if k + 1 == len(units) // 2 else 0
     row["last"] = x
 
 
@@ -608,6 +627,53 @@ for number in range(len(rows)):
             break
     else:
         fail("row %d: gates cross the row below in every position" % number)
+
+# The fingers of a quad take the same distance from the centre line in both
+# of its rows, so the nearer one of each is padded on its inner side.
+QUADS = {g[1] for entry in PLAN if entry[0] == "row" for g in entry[2] if g[0] == "quad"}
+quad_row = {u.name: number for number, row in enumerate(rows)
+            for u in row["units"][:len(row["units"]) // 2] if u.name in QUADS}
+
+
+def left_fingers(name):
+    units = rows[quad_row[name]]["units"]
+    return sorted((u for u in units[:len(units) // 2] if u.name == name and not u.dummy),
+                  key=lambda u: -u.px)
+
+
+for attempt in range(50):
+    moved = False
+    for name in sorted(QUADS, key=lambda n: -left_fingers(n)[0].px):
+        for a, b in zip(left_fingers(name), left_fingers(mirror(name))):
+            near = a if a.px > b.px else b
+            shift = abs(a.px - b.px)
+            if shift > 0.0005:
+                units = rows[quad_row[near.name]]["units"]
+                near.pad += shift
+                units[len(units) - 1 - units.index(near)].pad += shift
+                place(quad_row[near.name], rows[quad_row[near.name]]["spread"])
+                moved = True
+                break
+        if moved:
+            break
+    if not moved:
+        break
+else:
+    fail("the quads cannot be aligned")
+for number in range(1, len(rows)):
+    if crossings(number):
+        fail("row %d: gates cross the row below once its quads are aligned" % number)
+
+# every matched pair shares one centroid
+MATCHED = {name for entry in PLAN if entry[0] == "row" for g in entry[2]
+           if g[0] in ("centroid", "quad") for name in g[1:]}
+for name in sorted(MATCHED & set(DEVICES)):
+    fingers = [u for row in rows for u in row["units"] if u.name == name and not u.dummy]
+    twins = [u for row in rows for u in row["units"] if u.name == mirror(name) and not u.dummy]
+    x = sum(u.px for u in fingers) / len(fingers) - centre
+    y = sum(u.y0 for u in fingers) / len(fingers) - sum(u.y0 for u in twins) / len(twins)
+    if abs(x) > 0.001 or abs(y) > 0.001:
+        fail("%s is %.3f um across and %.3f um up from its twin's centroid" % (name, 2 * x, y))
 
 # rows moved apart widen the cell
 wider = even_width(max(row_width(r) for r in rows))
@@ -710,6 +776,17 @@ by_net = {}
 for t in tracks:
     by_net.setdefault(t["net"], []).append(t)
 
+
+def side_of(t):
+    # the half that a track lies in: a twisted one's own, or the half with
+    # the pins of a net that shares its track side by side
+    if t.get("side") or len(t["slot"]) < 2 or not t["xs"]:
+        return t.get("side")
+    return "left" if sum(t["xs"]) / len(t["xs"]) < centre else "right"
+
+
+# A vertical spans the tracks of its net in its own half and those that
+# span both halves.
 verticals = {}
 for net, found in by_net.items():
     if net in SUPPLIES or len({t["where"] for t in found}) < 2:
@@ -718,27 +795,39 @@ for net, found in by_net.items():
     if places is None:
         fail("%s runs on %d tracks and has no vertical" % (net, len(found)))
     verticals[net] = []
-    for where in places:
-        x = gate_x[where] if isinstance(where, str) else centre + where
-        verticals[net].append((grid(x) * ly.dbu, min(t["y"] for t in found),
-                               max(t["y"] for t in found)))
+    for number, where in enumerate(places):
+        x = grid(gate_x[where] if isinstance(where, str) else centre + where) * ly.dbu
+        served = [t for t in found if side_of(t) is None
+                  or (side_of(t) == "left") == (x < centre)]
+        if not served:
+            fail("the vertical of %s at %.2f um meets none of its tracks" % (net, x))
+        if number == 0 or mirror(net) == net:
+            verticals[net].append((x, min(t["y"] for t in served), max(t["y"] for t in served)))
+            continue
+        twisted = [t["y"] for t in served if t.get("side")]
+        if not twisted:
+            fail("%s has no twisted track in the half of its vertical at %.2f um" % (net, x))
+        for t in served:
+            if len(t["slot"]) > 1:
+                near = min(twisted, key=lambda y: abs(y - t["y"]))
+                verticals[net].append((x, min(near, t["y"]), max(near, t["y"])))
 
-# the fork of ck, between the SR latch's nMOS and the clock buffer's
-holder = {u.name: row for row in rows for u in row["units"]}
-fork_y = (holder["srp_n1"]["base"] + holder["srp_n1"]["zone"] + holder["clk_an"]["base"]) / 2
+# the fork of ck, on its track between the SR latch's nMOS and the clock buffer's
+holder = {u.name: number for number, row in enumerate(rows) for u in row["units"]}
+fork_y = find("ck", ("channel", holder["clk_an"]))["y"]
 low, high = verticals["ck"][0][1:]
 verticals["ck"] = [(centre, fork_y, high)] + [(grid(centre + side * FORK) * ly.dbu, low, fork_y)
                                               for side in (-1, 1)]
 every = [(net, v) for net, found in verticals.items() for v in found]
 for (a, xa), (b, xb) in itertools.combinations(every, 2):
-    if abs(xa[0] - xb[0]) < WIRE + 0.3 and xa[1] < xb[2] + 0.5 and xb[1] < xa[2] + 0.5:
+    if a != b and abs(xa[0] - xb[0]) < WIRE + 0.3 and xa[1] < xb[2] + 0.5 and xb[1] < xa[2] + 0.5:
         fail("verticals of %s and %s collide" % (a, b))
 
 
 def reached(t):
     # the verticals of a track's net on the track's own side and level
     return [v[0] for v in verticals.get(t["net"], []) if v[1] <= t["y"] <= v[2]
-            and (t.get("side") is None or (t["side"] == "left") == (v[0] < centre))]
+            and (side_of(t) is None or (side_of(t) == "left") == (v[0] < centre))]
 
 
 for t in tracks:
@@ -818,11 +907,17 @@ for twist in twists:
     twist["layer"] = "Metal2" if any(t["layer"] == "Metal2" for t in twist["halves"]) \
         else "Metal1"
 
-# The nets of a pair take turns to step, from the bottom of the cell up.
+# The first net of a pair steps at its lowest twists until it has stepped
+# half the pair's whole length, and the other net steps at the rest, so
+# that both step equally far. Alternate steps left the first-stage nodes
+# 0.06 fF apart.
 for a, b in PAIRS:
     mine = sorted((t for t in twists if t["pair"] == a), key=lambda t: t["low"])
-    for k, twist in enumerate(mine):
-        twist["step"], twist["bridge"] = (a, b) if k % 2 == 0 else (b, a)
+    half, stepped = sum(t["high"] - t["low"] for t in mine) / 2, 0.0
+    for twist in mine:
+        net = a if stepped < half - 1e-6 else b
+        twist["step"], twist["bridge"] = net, mirror(net)
+        stepped += twist["high"] - twist["low"] if net == a else 0.0
 
 for twist in twists:
     halves, layer = twist["halves"], twist["layer"]
@@ -887,10 +982,6 @@ for t in tracks:
 for net, found in verticals.items():
     for vx, low, high in found:
         box("Metal3", vx - WIRE / 2, low - 0.15, vx + WIRE / 2, high + 0.15)
-for vx, low, high in verticals["ck"]:
-    square("Via3", vx, fork_y, VIA)
-    square("Metal4", vx, fork_y, PAD)
-box("Metal4", centre - FORK, fork_y - WIRE / 2, centre + FORK, fork_y + WIRE / 2)
 
 # ------------------------------------------------------------------ labels
 # Every port and the probed inner nets, on their vertical or else on their
