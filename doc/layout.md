@@ -4,50 +4,59 @@ The comparator is drawn by layout/comparator.py from the kit's PCells (library S
 
 Each row is drawn as its left half, and the right half is the mirror image about the cell's vertical centre line with every device and net exchanged for its twin (in_p for in_n, stage1_p for stage1_n and so on). The two nets of a pair are therefore loaded alike by construction, and the only places where they differ are the twists at the centre line described in section 2.
 
-The comparator measures 18.56 um by 44.70 um over its wells, and the twin 18.56 um by 40.00 um. The picture below (doc/comparator_layout.png, written by `make layout-plot` from the drawn GDS) shows the comparator with the input pair at the bottom.
+The comparator measures 18.40 um by 53.14 um over its wells, and the twin 17.00 um by 47.84 um. The picture below (doc/comparator_layout.png, written by `make layout-plot` from the drawn GDS) shows the comparator with the input pair at the bottom.
 
 ![Comparator layout](comparator_layout.png)
 
 ## 1 Floorplan
 
-The devices stand in nine rows, each of one kind of transistor and centred on the centre line. The first stage takes rows 1 to 3, the second stage rows 4 and 5, the SR latch rows 6 and 7 and the clock buffers rows 8 and 9. The rows are listed in the following table from the bottom up, with the Metal2 straps that run over each row from bottom to top. A and B stand for the p and n device of a pair, and a dash for a free strap position.
+The devices stand in eleven rows, each of one kind of transistor and centred on the centre line. The first stage takes rows 1 to 3, the second stage rows 4 to 7, the SR latch rows 8 and 9 and the clock buffers rows 10 and 11. The rows are listed in the following table from the bottom up, with the Metal2 straps that run over each row from bottom to top. A and B stand for the p and n device of a pair, a dash for a free strap position, and two nets joined by "and" share one strap, the first in the left half and the second in the right half.
 
 | Row | Kind | Devices | Order of fingers | Straps over the row |
 |---|---|---|---|---|
-| 1 | nMOS | input pair | poly stripe, ABBA BAAB, poly stripe | stage1_p, -, stage1_n |
+| 1 | nMOS | input pair | poly stripe, ABBA BAAB, poly stripe | stage1_p, -, -, -, stage1_n |
 | 2 | nMOS | switching pair, first tail | ABBA, tail1 x2, BAAB | vss, tail1 |
-| 3 | pMOS | control pair, precharge | ABBA, pre_p, pre_n, BAAB | stage1_p, -, stage1_n, -, vdd |
-| 4 | nMOS | neutralisers, reset pair, latch nMOS | kick_p, AB (reset), AB (latch), AB (latch), AB (reset), kick_n | vss, -, latch_p, -, latch_n |
-| 5 | pMOS | latch pMOS, second tail | AB, tail2 x2, AB | latch_p, -, latch_n, -, vdd, tail2 |
-| 6 | pMOS | SR latch pMOS | srp_p1, srp_p2, srn_p2, srn_p1 | vdd, srp_mid and srn_mid, outp and outn |
-| 7 | nMOS | SR latch nMOS | srp_n1, srp_n2, srn_n2, srn_n1 | outp and outn, vss |
-| 8 | nMOS | clock buffer nMOS | clk_an, clk_bn, clk_bn, clk_an | vss, ckb, ck |
-| 9 | pMOS | clock buffer pMOS | clk_ap, clk_bp, clk_bp, clk_ap | ck, ckb, vdd |
+| 3 | pMOS | control pair, precharge | ABBA, pre_p, pre_n, BAAB | stage1_n, -, -, -, stage1_p, -, -, -, vdd |
+| 4 | nMOS | neutralisers, lower row of the reset and latch nMOS quads | kick_p, A (reset), A (latch), B (latch), B (reset), kick_n | vss, -, latch_p and latch_n |
+| 5 | nMOS | upper row of the reset and latch nMOS quads | B (reset), B (latch), A (latch), A (reset) | latch_n and latch_p, -, vss |
+| 6 | pMOS | lower row of the latch pMOS quad | A, B | tail2, -, latch_p and latch_n |
+| 7 | pMOS | upper row of the latch pMOS quad, second tail | tail2, B, A, tail2 | latch_n and latch_p, -, vdd, tail2 |
+| 8 | pMOS | SR latch pMOS | srp_p1, srp_p2, srn_p2, srn_p1 | vdd, srp_mid and srn_mid, outp and outn |
+| 9 | nMOS | SR latch nMOS | srp_n1, srp_n2, srn_n2, srn_n1 | outp and outn, vss |
+| 10 | nMOS | clock buffer nMOS | clk_an, clk_bn, clk_bn, clk_an | vss, ckb, - |
+| 11 | pMOS | clock buffer pMOS | clk_ap, clk_bp, clk_bp, clk_ap | ck, ckb, vdd |
 
-Gates run out in poly to lines in the channel between two rows, and two rows that face one channel share its lines. The channels are listed in the following table. Lines of paired nets are Metal2 over their gate contacts, the others Metal1.
+Gates run out in poly to lines in the channel between two rows, and two rows that face one channel share its lines. The channels are listed in the following table. Lines of paired nets are Metal2 over their gate contacts, the others Metal1 unless a source or drain lands on them.
 
 | Channel | Tracks, bottom to top | Serves |
 |---|---|---|
 | below row 1 | inp, inn | input pair gates |
-| rows 1 and 2 | src_p, src_n | input pair sources, switching pair drains |
+| rows 1 and 2 | src_p, -, src_n | input pair sources, switching pair drains |
 | rows 2 and 3 | ck, stage1_p, -, stage1_n | first-tail, precharge, switching and control gates |
-| rows 3 and 4 | stage1_p, -, stage1_n | reset and neutraliser gates |
-| rows 4 and 5 | latch_p, -, latch_n | latch gates of both kinds |
-| rows 5 and 6 | ckb | second-tail gates |
-| rows 6 and 7 | latch_n and latch_p, outp, outn, outn, outp | SR latch gates of both rows |
-| rows 8 and 9 | ckb, clk | clock buffer gates |
+| rows 4 and 5 | stage1_p, -, stage1_n, -, -, latch_n, -, latch_p | reset, neutraliser and latch nMOS gates of both rows |
+| rows 6 and 7 | latch_n, -, latch_p | latch pMOS gates of both rows |
+| rows 7 and 8 | ckb | second-tail gates |
+| rows 8 and 9 | latch_n and latch_p, outp, outn, outn, outp | SR latch gates of both rows |
+| rows 9 and 10 | -, ck | clock buffer nMOS drains, fork of ck |
+| rows 10 and 11 | ckb, clk | clock buffer gates |
 
-A net on more than one track rises on vertical Metal3. The first-stage nodes rise 1.6 um either side of the centre line, the latch nodes over the outer SR latch columns and the SR outputs 1.1 um either side of it. Each vertical lies in one half of the cell and meets its net's half of every track there. The clock ck leaves its buffer on the centre line and forks above the SR latch into two branches 6.0 um either side of it, which reach the ck line between rows 2 and 3 beyond the ends of most paired tracks. ckb drops 2.4 um either side of the centre line from the clock buffer to the second tail. Signal wires are 0.20 um (Metal2 to Metal4) or 0.26 um (Metal1) wide and supply wires 0.38 um, below the widths at which the wide-metal spacing rules apply.
+A net on more than one track rises on vertical Metal3. The first-stage nodes rise 2.4 um either side of the centre line from row 1 to the channel of rows 4 and 5. Each latch node rises over the outer SR latch column of its own net from that channel to the SR latch gates, and a second vertical 1.1 um from the centre line in the other half is drawn in pieces, each joining a latch strap of row 4 or 6 to the nearest gate line of that node. tail2 rises on the centre line from row 6 to row 7, and the SR outputs 1.1 um either side of it. Each vertical lies in one half of the cell and meets its net's half of every track there.
+
+The clock ck leaves its buffer on the centre line and forks on its own Metal2 track between rows 9 and 10 into two branches 6.0 um either side of it, which reach the ck line between rows 2 and 3 beyond the ends of most paired tracks. ckb drops 2.4 um either side of the centre line from the clock buffer to the second tail. Signal wires are 0.20 um (Metal2 to Metal4) or 0.26 um (Metal1) wide and supply wires 0.38 um, below the widths at which the wide-metal spacing rules apply.
 
 ## 2 Matching and twists
 
-The input, switching and control pairs are drawn in common centroid with four fingers a side, ordered ABBA BAAB, which is also its own mirror image with A and B exchanged. The reset and latch pairs have two fingers a side, interleaved ABAB, because a common centroid that is also a mirror image needs four fingers a side, and in a trial drawing that raised each latch node by about 5 fF. Their offset is divided by the first stage's gain. The precharge devices and the kickback neutralisers are single fingers, mirror images of each other. The first and second tails and the clock buffer devices have one finger on each side of the centre line.
+The input, switching and control pairs are drawn in common centroid with four fingers a side, ordered ABBA BAAB, which is also its own mirror image with A and B exchanged. The reset pair and both latch pairs have two fingers a side and are drawn as cross-coupled quads over two rows, with one finger of each device in each row. The left half of the lower row holds A and that of the upper row holds B, so the mirror image with A and B exchanged reads A B in the lower row and B A in the upper one. The fingers of a quad stand at the same distance from the centre line in both of its rows. Where the gaps of the two rows differ (rows 6 and 7), the nearer finger is padded on its inner side. The script computes the centroid of every pair drawn in common centroid or as a quad, and stops if the two devices' centroids differ by more than 1 nm in either direction. The precharge devices and the kickback neutralisers are single fingers, mirror images of each other. The first and second tails and the clock buffer devices have one finger on each side of the centre line.
+
+Both rows of a quad turn their gates to the channel between them. The lines there are ordered so that of two aligned fingers the lower row's reaches the lower line and the upper row's the upper line, and their poly never meets. Each quad row holds a latch node in one half only, so the latch straps over rows 4 to 7 carry latch_p in one half and latch_n in the other on one track, without a twist.
 
 The fingers of the left half are turned so that as many neighbours as possible face each other with one net, with the source nodes weighted most, then the latch nodes, while every device keeps as many fingers one way as the other. The right half follows as the mirror image. Neighbours with one net stand 0.25 um apart and others 0.60 um, and a row whose two middle fingers face with different nets is widened by 0.1 um at the centre to leave room for a twist. A row whose poly or strips would meet those of the row below in a shared channel has its two halves moved apart in 50 nm steps until none does. The ends of the input pair carry a poly stripe each at the finger pitch, over field and tied to vss. No device has its drain and source on one net (doc/failures/comparator_neutraliser_junction.md).
 
-The two nets of a pair on neighbouring tracks are twisted at the centre line. Left of it one track holds the p net and the next the n net, and right of it the two are exchanged, so each net spends half its length on each track. At the centre one net steps from one track to the other in Metal2, and the other bridges over the step in Metal4, through Metal3 pads 0.55 um either side of the centre line. The stepping net carries the same Metal3 pads at the mirrored places. The two nets take turns to step, from the bottom of the cell up. The SR outputs are twisted twice on four tracks, once each way round, and each row's gates take the nearer pair, so that each output steps once and bridges once. A free track separates the first-stage and latch nets of a pair, which keeps their coupling to each other down, and the supply straps of rows 3 to 5 stand one track away from them.
+The two nets of a pair on neighbouring tracks are twisted at the centre line. Left of it one track holds the p net and the next the n net, and right of it the two are exchanged, so each net spends half its length on each track. At the centre one net steps from one track to the other in Metal2, and the other bridges over the step in Metal4, through Metal3 pads 0.55 um either side of the centre line. The stepping net carries the same Metal3 pads at the mirrored places. The first net of a pair steps at its lowest twists until it has stepped half the pair's whole length, and the other net steps at the rest. With alternate steps, stage1_p stepped 4.0 um and stage1_n 2.4 um, and the two nodes' totals were 0.06 fF apart. The SR outputs are twisted twice on four tracks, once each way round, and each row's gates take the nearer pair, so that each output steps once and bridges once.
 
-The twists are the only parts that are not mirror images. ck was first drawn on the centre line, where it passed over every twist. Its couplings to the two first-stage nodes then differed by 0.03 fF, and the ck couplings alone gave the twin 0.7 mV of systematic offset. With Metal1 gate lines bridged in Metal2 among the twists, the twin still had 2.1 mV at 0.75 V common mode, and 0.2 mV once every paired line was drawn in Metal2.
+The tracks of a pair stand at least one free track apart, and three apart over rows 1 and 3. A strap next to a channel carries, where the floorplan allows, the net of the line beside it (stage1_n over row 3 faces the stage1_n half of the line below), so that the two nets of a pair seldom face each other across a channel's edge. Over row 3 this took 1.2 fF off the coupling between the first-stage nodes. In the channel of rows 4 and 5 the first-stage and latch lines stand two free tracks apart, and latch_n is the latch net that steps there. Their twists face each other at the centre line, and the bridge of one couples to the bridge of the other in Metal4 more than the steps do in Metal2. With one free track between them the twin had 0.32 mV of systematic offset at 0.75 V common mode, and with two free tracks and latch_p stepping -0.28 mV.
+
+The twists are the only parts that are not mirror images, apart from tail2's vertical, which passes between the step and the bridge of the latch pMOS gate lines and takes 0.013 fF more of latch_p than of latch_n. ck was first drawn on the centre line, where it passed over every twist. Its couplings to the two first-stage nodes then differed by 0.03 fF, and the ck couplings alone gave the twin 0.7 mV of systematic offset. With Metal1 gate lines bridged in Metal2 among the twists, the twin still had 2.1 mV at 0.75 V common mode, and 0.2 mV once every paired line was drawn in Metal2. The fork of ck was a Metal4 bar above the SR latch, 0.04 fF nearer one SR output's bridge than the other's. The offset testbench starts the SR latch from its balanced operating point, and the first clock edge tips it towards one side, which then loads one latch node more than the other. Averaging those two couplings alone moved the twin's offset at 0.75 V by 1.0 mV, and the fork was moved to its own Metal2 track. A free track keeps it off the SR latch's vss strap.
 
 ## 3 Ties and supplies
 
@@ -66,86 +75,94 @@ Every port is labelled on metal in the top cell, and so are the inner nets stage
 
 ## 5 Results
 
-Every figure in this section is from the extracted layout (Magic, capacitance only) at the first-stage sizes of cells/comparator.sp (input pair 17u/0.25u, switching pair 16u/0.2u, precharge 7u/0.13u, first tail 2.2u/0.13u), run on 2026-12-26 on the layout script and schematics committed with this description. Mismatch was off in every run.
+Every figure in this section is from the extracted layout (Magic, capacitance only) at the sizes of cells/comparator.sp, run on 2026-12-26 on the layout script and schematics committed with this description, unless it is marked as from the previous drawing (commit 9fdcb8f), whose figures were taken on the same day. Mismatch was off in every run.
 
 ### 5.1 Checks
 
-`signoff run signoff/comparator.toml` ended in SIGNOFF PASS. DRC found no error in either cell, LVS matched both, the planted layout fault (tests/faults/comparator_layout_source.patch) was caught by LVS, and the delay rows were met. The layout's area figure is 829.63 um2 for the comparator and 742.40 um2 for the twin. `make rules` found no LU.b or wide-metal spacing violation in either cell. Every device line of build/extracted/comparator.spice and build/extracted/comparator_twin.spice (60 and 44 devices) has as, ad, ps and pd no larger than one diffusion of its drawn finger.
+`signoff run signoff/comparator.toml` ended in SIGNOFF PASS. DRC found no error in either cell, LVS matched both, the planted layout fault (tests/faults/comparator_layout_source.patch) was caught by LVS, and the delay rows were met. The layout's area figure is 977.78 um2 for the comparator and 813.28 um2 for the twin, against 829.63 um2 and 742.40 um2 for the previous drawing. `make rules` found no LU.b or wide-metal spacing violation in either cell. Every device line of build/extracted/comparator.spice and build/extracted/comparator_twin.spice (60 and 44 devices) has as, ad, ps and pd no larger than one diffusion of its drawn finger, and none has its drain and source on one net. Both layout patches in tests/faults pass `git apply --check`.
 
 ### 5.2 Wiring capacitance
 
-The wiring capacitance of a node is the sum of every capacitor that touches it in the netlist of `signoff extract signoff/comparator.toml comparator comparator_twin`. It is given in the following table for the previous drawing (commit 8f797e4, earlier first-stage sizes), for that drawing redrawn by hand with the sizes above (not kept), and for this drawing, as p / n in fF.
+The wiring capacitance of a node is the sum of every capacitor that touches it in the netlist of `signoff extract signoff/comparator.toml comparator comparator_twin`. It is given in the following table for the previous drawing and for this drawing, as p / n in fF.
 
-| Node | Previous drawing | Previous drawing, these sizes | This drawing |
-|---|---|---|---|
-| stage1 | 11.04 / 11.18 | 13.13 / 13.25 | 17.79 / 17.81 |
-| latch | 7.65 / 7.38 | 7.67 / 7.37 | 9.50 / 9.49 |
-| src | 5.72 / 5.71 | 7.64 / 7.61 | 7.23 / 7.23 |
-| in | 3.94 / 3.61 | 3.43 / 3.22 | 4.21 / 4.23 |
-| out | 2.87 / 3.09 | 2.86 / 3.09 | 3.53 / 3.52 |
-| twin stage1 | 5.50 / 6.06 | 7.24 / 7.68 | 9.48 / 9.54 |
+| Node | Previous drawing | This drawing |
+|---|---|---|
+| stage1 | 17.79 / 17.81 | 15.91 / 15.92 |
+| latch | 9.50 / 9.49 | 8.92 / 8.92 |
+| src | 7.23 / 7.23 | 6.68 / 6.66 |
+| in | 4.21 / 4.23 | 4.23 / 4.24 |
+| out | 3.53 / 3.52 | 3.49 / 3.50 |
+| ck | 9.03 | 11.32 |
+| ckb | 8.22 | 8.10 |
+| twin stage1 | 9.48 / 9.54 | 9.29 / 9.30 |
 
-The totals of every pair now agree within 0.7 %, but they are higher than before and miss the goals of 6, 5 and 3 fF. Of the first-stage node, 6.43 fF is its coupling to its twin, which the twisted tracks run beside for the whole width of a row even with a free track between them.
+The totals of every pair agree within 0.5 %, and every pair of mirrored couplings within 5 % or 0.05 fF. The first-stage and latch nodes are lower than before, but the goals of 6, 5 and 3 fF are missed. Much of what remains is the coupling of each node to its twin and to the supplies. The source nodes couple 1.49 fF to their own first-stage node and 1.44 fF to tail1, the nets on the other side of the input and switching fingers, and neither figure moved by more than 0.03 fF with any routing change tried. ck carries 2.3 fF more than before. About 1.5 fF of it is the Metal2 fork, and a trial drawing with the former Metal4 bar was 3 ps faster at ss_cold.
 
-The couplings of the first-stage nodes are given in the following table, each p figure beside the n figure of the mirrored node (stage1_p to inp beside stage1_n to inn). Every pair of figures in the extraction agrees within 5 % or 0.05 fF. The previous drawing had 2.37 / 3.27 fF to vdd, 3.26 / 2.94 fF to vss and 0.26 / 0.04 fF to the other input.
+The couplings of the first-stage nodes are given in the following table, each p figure beside the n figure of the mirrored node (stage1_p to inp beside stage1_n to inn). The previous drawing had 6.43 fF to the twin and 0.06 fF to the own latch node.
 
 | Other node | stage1_p (fF) | stage1_n (fF) |
 |---|---|---|
-| vdd | 3.617 | 3.555 |
-| vss | 3.802 | 3.879 |
-| ck | 0.653 | 0.661 |
-| tail1 | 0.407 | 0.429 |
-| own source | 1.483 | 1.483 |
-| other source | 0.431 | 0.411 |
-| own input | 0.273 | 0.303 |
-| other input | 0.535 | 0.534 |
-| own latch node | 0.059 | 0.060 |
-| other latch node | 0.085 | 0.049 |
-| its twin | 6.426 | 6.426 |
+| vdd | 3.344 | 3.431 |
+| vss | 3.654 | 3.623 |
+| ck | 0.663 | 0.653 |
+| tail1 | 0.447 | 0.425 |
+| own source | 1.486 | 1.488 |
+| other source | 0.475 | 0.457 |
+| own input | 0.279 | 0.301 |
+| other input | 0.555 | 0.551 |
+| own latch node | 0.640 | 0.624 |
+| other latch node | 0.178 | 0.173 |
+| its twin | 4.161 | 4.161 |
 
-The couplings of the latch nodes are given in the following table in the same way.
+The couplings of the latch nodes are given in the following table in the same way. The previous drawing had 3.97 fF to the twin.
 
 | Other node | latch_p (fF) | latch_n (fF) |
 |---|---|---|
-| vdd | 1.206 | 1.165 |
-| vss | 2.821 | 2.802 |
-| ck | 0.154 | 0.154 |
-| ckb | 0.339 | 0.342 |
-| tail2 | 0.363 | 0.358 |
-| own neutraliser drain | 0.314 | 0.315 |
-| own SR output | 0.061 | 0.074 |
-| other SR output | 0.103 | 0.104 |
-| its twin | 3.970 | 3.970 |
+| vdd | 1.155 | 1.120 |
+| vss | 2.411 | 2.460 |
+| ck | 0.127 | 0.127 |
+| ckb | 0.339 | 0.339 |
+| tail2 | 0.600 | 0.587 |
+| own first-stage node | 0.640 | 0.624 |
+| other first-stage node | 0.173 | 0.178 |
+| own neutraliser drain | 0.325 | 0.325 |
+| own SR output | 0.066 | 0.079 |
+| other SR output | 0.101 | 0.101 |
+| its twin | 2.926 | 2.926 |
 
-The source nodes have 1.452 / 1.430 fF to vss and 1.437 / 1.437 fF to tail1. In the twin the first-stage nodes have 1.608 / 1.595 fF to tail1, 2.003 / 2.012 fF to vdd and 0.268 / 0.265 fF to ck.
+The source nodes have 1.652 / 1.621 fF to vss, 1.436 / 1.437 fF to tail1 and 1.295 fF to each other (2.10 fF in the previous drawing). In the twin the first-stage nodes have 1.652 / 1.631 fF to tail1, 1.924 / 1.921 fF to vdd, 0.264 / 0.265 fF to ck and 1.641 fF to each other.
 
 ### 5.3 Systematic offset
 
-The systematic offset of the comparator is from `signoff sim signoff/mikrosar.toml comparator_offset --corner ss_hot --samples 0 --at vcm=0.5,0.75`. That of the twin is from the same deck on a copy of each run folder with the device under test changed to comparator_twin and the twin's extracted netlist added, run by hand with ngspice. Both are given in the following table. The schematics give -0.01 mV for both cells at both common modes.
+The systematic offset of the comparator is from `signoff sim signoff/mikrosar.toml comparator_offset --corner ss_hot --samples 0 --at vcm=0.5,0.75`. That of the twin is from the same deck on a copy of each run folder with the device under test changed to comparator_twin and the twin's extracted netlist added, run by hand with ngspice. Both are given in the following table.
 
 | Cell | At 0.5 V (mV) | At 0.75 V (mV) |
 |---|---|---|
-| comparator | -0.03 | -0.05 |
-| twin | 0.28 | 0.11 |
+| comparator | -0.03 | -0.13 |
+| twin | -0.03 | 0.07 |
+| comparator, previous drawing | -0.03 | -0.05 |
+| twin, previous drawing | 0.28 | 0.11 |
 
 ### 5.4 Delay and twin
 
-The delay of the comparator is from `signoff sim signoff/mikrosar.toml comparator_delay --corner CORNER --samples 0` and is given in the following table.
+The delay of the comparator is from `signoff sim signoff/mikrosar.toml comparator_delay --corner CORNER --samples 0` and is given in the following table. The sign-off run's own delay rows, with the simulator options of signoff/comparator.toml, gave 2.03 ns at ss_cold and 1.37 ns at tt.
 
-| Corner | Delay (ns) | Limit (ns) |
-|---|---|---|
-| tt | 1.39 | 1.2 (stretch) |
-| ss_hot | 1.95 | 2.1 |
-| ss_cold | 2.05 | 2.1 |
+| Corner | Delay (ns) | Previous drawing (ns) | Limit (ns) |
+|---|---|---|---|
+| tt | 1.38 | 1.39 | 1.2 (stretch) |
+| ss_hot | 1.93 | 1.95 | 2.1 |
+| ss_cold | 2.03 | 2.05 | 2.1 |
 
-The figures of `signoff sim signoff/mikrosar.toml comparator_twin --corner ss_hot --samples 0` are given in the following table.
+The figures of `signoff sim signoff/mikrosar.toml comparator_twin --corner ss_hot,ss_cold --samples 0` are given in the following table.
 
-| Figure | Value |
-|---|---|
-| comparator delay | 1.951 ns |
-| twin delay | 1.984 ns |
-| twin margin | 0.033 ns |
-| comparator energy | 414.9 fJ |
-| twin energy | 289.2 fJ |
+| Figure | ss_hot | ss_cold | ss_hot, previous drawing | ss_cold, previous drawing |
+|---|---|---|---|---|
+| comparator delay | 1.927 ns | 2.029 ns | 1.951 ns | 2.053 ns |
+| twin delay | 1.905 ns | 1.865 ns | 1.984 ns | 1.907 ns |
+| twin margin | -0.023 ns | -0.164 ns | 0.033 ns | -0.146 ns |
+| comparator energy | 413.5 fJ | 387.3 fJ | 414.9 fJ | 386.4 fJ |
+| twin energy | 294.7 fJ | 292.1 fJ | 289.2 fJ | 285.6 fJ |
+
+The twin gained more than the comparator, and its margin at ss_hot is now negative. Its systematic offset fell from 0.28 mV to -0.03 mV at 0.5 V common mode, which leaves more of the bench's 1 mV in its slower polarity. That effect was not separated from the lower wiring.
 
 No mismatch sample of this drawing was run, nor the offset at other corners, nor the converter benches.
