@@ -25,7 +25,7 @@ xclk_bp  ck   ckb  vdd  vdd  sg13_lv_pmos  w=1.8u  l=0.13u
 * and with the input pair's gm/I (recorded comparator attempts, section 5).
 
 * tail: narrow, so the pair runs at low current density and integrates longer
-xtail1   tail1     ck        vss  vss  sg13_lv_nmos  w=2.2u  l=0.13u
+xtail1   tail1     ck        vss  vss  sg13_lv_nmos  w=2u    l=0.13u
 
 * switching transistors: wide and short for little series noise. At 0.13 um
 * their mismatch in saturation gave 10 mV of offset sigma at 0.75 V, and at
@@ -33,11 +33,11 @@ xtail1   tail1     ck        vss  vss  sg13_lv_nmos  w=2.2u  l=0.13u
 xsw_p    src_p     stage1_n  tail1  vss  sg13_lv_nmos  w=16u   l=0.2u
 xsw_n    src_n     stage1_p  tail1  vss  sg13_lv_nmos  w=16u   l=0.2u
 
-* input pair: wide for gm. The short channel keeps the gate area near the
-* former 4 um2 (channel charge drawn from the floating top plates) and the
-* load on each top plate in reset 9 fF above the former 8u/0.5u.
-xin_p    stage1_p  inp       src_p  vss  sg13_lv_nmos  w=17u   l=0.25u
-xin_n    stage1_n  inn       src_n  vss  sg13_lv_nmos  w=17u   l=0.25u
+* input pair: wide for gm, which also wins back the delay of the narrow
+* tail. The short channel keeps the gate area (5.25 um2) near the former
+* 4 um2, since its channel charge is drawn from the floating top plates.
+xin_p    stage1_p  inp       src_p  vss  sg13_lv_nmos  w=21u   l=0.25u
+xin_n    stage1_n  inn       src_n  vss  sg13_lv_nmos  w=21u   l=0.25u
 
 * precharge: wide for the clock's overlap charge, which starts the
 * integration above vdd, and for drain capacitance on the first-stage nodes

@@ -15,9 +15,9 @@ xclk_bn  ck   ckb  vss  vss  sg13_lv_nmos  w=0.8u  l=0.13u
 xclk_bp  ck   ckb  vdd  vdd  sg13_lv_pmos  w=1.8u  l=0.13u
 
 * ------------------------------------------------------------------ first stage
-xtail1   tail1     ck   vss    vss  sg13_lv_nmos  w=2.2u  l=0.13u
-xin_p    stage1_p  inp  tail1  vss  sg13_lv_nmos  w=17u   l=0.25u
-xin_n    stage1_n  inn  tail1  vss  sg13_lv_nmos  w=17u   l=0.25u
+xtail1   tail1     ck   vss    vss  sg13_lv_nmos  w=2u    l=0.13u
+xin_p    stage1_p  inp  tail1  vss  sg13_lv_nmos  w=21u   l=0.25u
+xin_n    stage1_n  inn  tail1  vss  sg13_lv_nmos  w=21u   l=0.25u
 xpre_p   stage1_p  ck   vdd    vdd  sg13_lv_pmos  w=7u    l=0.13u
 xpre_n   stage1_n  ck   vdd    vdd  sg13_lv_pmos  w=7u    l=0.13u
 

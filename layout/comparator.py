@@ -32,11 +32,11 @@ DEVICES = {
     "clk_bp":  ("pmos", 1.8,  0.13, 2, "ck",       "ckb",      "vdd"),
 
     # first stage
-    "tail1":   ("nmos", 2.2,  0.13, 2, "tail1",    "ck",       "vss"),
+    "tail1":   ("nmos", 2.0,  0.13, 2, "tail1",    "ck",       "vss"),
     "sw_p":    ("nmos", 16.0, 0.2,  4, "src_p",    "stage1_n", "tail1"),
     "sw_n":    ("nmos", 16.0, 0.2,  4, "src_n",    "stage1_p", "tail1"),
-    "in_p":    ("nmos", 17.0, 0.25, 4, "stage1_p", "inp",      "src_p"),
-    "in_n":    ("nmos", 17.0, 0.25, 4, "stage1_n", "inn",      "src_n"),
+    "in_p":    ("nmos", 21.0, 0.25, 4, "stage1_p", "inp",      "src_p"),
+    "in_n":    ("nmos", 21.0, 0.25, 4, "stage1_n", "inn",      "src_n"),
     "pre_p":   ("pmos", 7.0,  0.13, 1, "stage1_p", "ck",       "vdd"),
     "pre_n":   ("pmos", 7.0,  0.13, 1, "stage1_n", "ck",       "vdd"),
     "ctl_p":   ("pmos", 6.0,  0.3,  4, "stage1_p", "stage1_n", "vdd"),
