@@ -43,8 +43,8 @@ rsample     sample_src  sample_in  50
 xsample_buf smp         sample_in  vddd  0  sg13g2_buf_1
 xsampler    inp  top  inn  smp  vdd  0  sampler
 
-* comparator input (22.2 fF at 0.75 V in reset) and top-plate wiring (32 fF)
-ctop  top  0  54f
+* comparator input (26.2 fF at 0.75 V in reset) and top-plate wiring (32 fF)
+ctop  top  0  58f
 
 * ------------------------------------------------------------------ array
 xarray  top  b9  b8  b7  b6  b5  b4  b3  b2  b1  b0  vref  dac_array
