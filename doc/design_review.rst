@@ -296,10 +296,13 @@ none, the run or test that covers it, and where it stands now.
        (doc/comparator_attempts.md). Those faster than the twin miss the
        5 mV offset row at 0.75 V or stand within a few tenths of a
        millivolt of it, so the control pair was only shortened to
-       0.3 um. The comparator_twin bench keeps the twin in the deck, with
-       the drawn comparator's wiring on its nets.
+       0.3 um. The twin is now drawn by the comparator's own layout
+       script without those pairs (cells/comparator_twin.sp), and the
+       comparator_twin bench simulates both from their own extractions.
      - Row comparator_twin_margin at ss_hot and ss_cold
-     - missed, listed
+     - missed, listed: -0.016 ns at ss_hot and -0.128 ns at ss_cold,
+       422.6 against 310.5 fJ a decision at ss_hot (drawn twin,
+       `signoff sim` at 38538dd)
    * - 22
      - analog_power left out vddd, which feeds the kit cells that charge
        the gates of the 18 DAC drivers, the comparator clock and the
@@ -369,11 +372,19 @@ none, the run or test that covers it, and where it stands now.
        3.68 um, which costs about 0.12 ns at ss_hot and most of the margin
        against the conventional twin.
      - serious
-     - The neutralisers are to be redrawn so that the extraction matches
-       the drawing, or a 'tool:' row with the smallest own check.
-     - comparator_delay, comparator_twin
-     - not yet built, listed (comparator_twin_margin,
-       comparator_extracted_junction)
+     - Magic merges both diffusions of a device whose drain and source
+       are one net into one terminal and writes the node's Metal1 area
+       as its junction, because the kit's extraction technology gives
+       diffusion no resistance class
+       (doc/failures/comparator_neutraliser_junction.md). Each
+       neutraliser is now one 3 um finger with its source on the latch
+       node and its drain on a node of its own, and the input pair's end
+       dummies are poly stripes. No extracted device has a junction larger than its drawn
+       diffusion.
+     - comparator_delay, comparator_delay_drawn, comparator_twin
+     - fixed: extracted delay 1.930 ns at ss_hot and 1.995 ns at
+       ss_cold (own row at most 2.1 ns); the comparator still trails its
+       drawn twin (finding 21)
    * - 27
      - The error budget did not sum. With a 0.43 V tone the allowance at
        56 dB is 482 uV, kT/C is 2kT/C (99 uV), and the first cut totals
@@ -444,7 +455,11 @@ none, the run or test that covers it, and where it stands now.
      - moderate
      - Common-centroid ABBA for every matched pair.
      - comparator_offset
-     - not yet built, listed (comparator_pairs_centroid)
+     - fixed: the input, switching and control pairs are ABBA BAAB and
+       the reset and both latch pairs cross-coupled quads over two rows,
+       every centroid exact, with the right half the mirror image of the
+       left (doc/layout.md); systematic offset -0.03 and -0.13 mV at
+       0.5 and 0.75 V, ss_hot, extracted
    * - 33
      - The transistor run across decision 0's threshold could not see a
        missing code. Its inputs were 1/1024 V apart while the converter's

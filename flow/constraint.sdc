@@ -11,8 +11,9 @@ set clock_period      14.2857
 set settling_time     6.0
 
 # Comparator delay from its clk port to the SR latch output, 1 mV input at
-# 0.5 V common mode, worst of ss_hot and ss_cold: 2.42 ns at ss_hot
-# (comparator_delay bench, whole sign-off run of 2026-12-25, extracted layout).
+# 0.5 V common mode, worst of ss_hot and ss_cold. 2.42 ns is the extracted
+# delay of the first drawing at ss_hot (whole sign-off run of 2026-12-25);
+# the redrawn cell reads 2.00 ns at ss_cold, so the figure is kept as margin.
 # It includes the comparator's own clock buffers and its SR latch. The
 # boundary buffer after it is the driving cell of cmp below.
 set comparator_delay  2.42

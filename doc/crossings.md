@@ -15,20 +15,20 @@ The specification's corners hold slow devices at 1.08 V at both ends of the temp
 
 ## 2 Results
 
-Every figure below comes from one `signoff sim benches/crossings.toml BENCH --corner CORNER` run, on 2026-12-25 for the comparator and on 2026-12-26 for the settling and sampler benches, with the comparator extracted from its drawn layout (capacitance only) and every other block from its schematic. The delay and offset benches are those of the comparator rows, the settling bench drives one side's array through the real drivers, and the sampler bench reads held samples of a full-scale 2.42 MHz sine.
+Every figure below comes from one `signoff sim benches/crossings.toml BENCH --corner CORNER` run, on 2026-12-26, with the comparator extracted from its drawn layout (capacitance only) and every other block from its schematic. The delay and offset benches are those of the comparator rows, the settling bench drives one side's array through the real drivers, and the sampler bench reads held samples of a full-scale 2.42 MHz sine.
 
-The comparator's delay (1 mV at 0.5 V common mode) and offset sigma are given in the following table. The offsets come from five mismatch samples (seeds 1 to 5), so they show that the bench works at each corner, not the sigma that a row would read.
+The comparator's delay (1 mV at 0.5 V common mode) and offset sigma are given in the following table, for the comparator as redrawn and resized for noise (commit 38538dd, `signoff sim benches/crossings.toml BENCH --corner CORNER` with 0 samples for the delay and 5 for the offset). The offsets come from five mismatch samples (seeds 1 to 5), so they show that the bench works at each corner, not the sigma that a row would read.
 
 | Corner | Delay (ns) | Offset sigma at 0.5 V (mV) | Offset sigma at 0.75 V (mV) |
 |---|---|---|---|
-| ss_cold | 2.34 | 5.46 | 6.54 |
-| ff_hot_low | 1.74 | 5.95 | 7.63 |
-| sf_cold_low | 1.87 | 5.51 | 6.57 |
-| fs_cold_low | 1.65 | 5.61 | 6.63 |
-| ss_hot_bcs | 2.42 | 5.78 | 7.03 |
-| ff_cold_wcs | 1.37 | 5.69 | 6.27 |
+| ss_cold | 1.995 | 0.96 | 1.87 |
+| ff_hot_low | 1.356 | 1.49 | 3.05 |
+| sf_cold_low | 1.599 | 1.00 | 2.03 |
+| fs_cold_low | 1.443 | 1.07 | 2.03 |
+| ss_hot_bcs | 1.930 | 1.28 | 2.66 |
+| ff_cold_wcs | 1.139 | 1.04 | 1.63 |
 
-Every delay is within the 2.5 ns row. The five-sample sigmas are above 5 mV at every corner, the locked ss_cold included, because seeds 1 to 5 hold two samples near -8 mV. Over 20 samples the same bench reads 3.52 mV at 0.5 V and 4.47 mV at 0.75 V at ff_hot_low (`signoff sim signoff/mikrosar.toml comparator_offset --corner ff_hot_low --samples 20`, same date, extracted comparator), within the row that the project keeps at that corner.
+Every delay is within the 2.5 ns row and the drawn cell's own 2.1 ns, and every sigma within 5 mV. The first drawing read 2.34, 1.74, 1.87, 1.65, 2.42 and 1.37 ns at these corners in this order, and five-sample sigmas of 5.5 to 7.6 mV, because seeds 1 to 5 then held two samples near -8 mV.
 
 The DAC settling and sampler figures come from a rerun of both benches at each crossing after the range work, on 2026-12-26 (`signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0` on a clean clone of commit 9bc77a6), with the 1.6 um array unit, the widened drivers, the short-channel sampler gate, three tracking cycles and all ten groups stepped through the converter's boundary cells. They are given in the following table.
 
