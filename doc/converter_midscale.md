@@ -19,7 +19,7 @@ measure/midscale.py prints every input's code in order of input and the figures 
 
 The post exits non-zero after printing when missing_codes is above 0. It also fails when the two full-scale conversions do not read 0 and 1023, when the search file or the conversion table is missing or garbled, when the search did not close to 0.2 LSB, or when the inputs are not 0.4 +/- 0.02 LSB apart or are centred more than 0.1 LSB off the threshold. `make midscale` prints every sample's codes and figures from its post log and fails when a post fails or a sample has no post log.
 
-The figures below come from `make midscale` on 2026-12-26 on a clean clone of commit e1a8f8a, with the 1.6 um array unit and the short-channel sampler gate, which ran `signoff sim signoff/mikrosar.toml converter_midscale --corner CORNER --samples 5 -j 4 --out build/midscale/CORNER` at ss_hot and ss_cold. The comparator was simulated from its extracted layout (capacitance only) and every other block from its schematic.
+The figures below come from `make midscale` on 2026-12-26 on a clean clone of commit ccf7532, with the 1.6 um array unit, the short-channel sampler gate and the redrawn comparator with its first stage resized for noise, which ran `signoff sim signoff/mikrosar.toml converter_midscale --corner CORNER --samples 5 -j 4 --out build/midscale/CORNER` at ss_hot and ss_cold. The comparator was simulated from its extracted layout (capacitance only) and every other block from its schematic.
 
 ## 2 Results
 
@@ -27,18 +27,18 @@ The codes of every sample are given in the following table. The threshold is in 
 
 | Corner | Sample | Threshold (LSB) | Codes | Missing codes | Largest step | Reversed steps |
 |---|---|---|---|---|---|---|
-| ss_hot | 1 | -1.45 | 505 506 506 506 507 507 508 508 508 509 509 510 510 510 511 511 512 512 513 513 513 | 0 | 1 | 0 |
-| ss_hot | 2 | +6.05 | 509 509 510 510 510 511 511 512 512 513 513 513 514 514 515 515 516 516 516 517 517 | 0 | 1 | 0 |
-| ss_hot | 3 | +0.35 | 506 507 507 507 508 508 509 509 510 510 510 511 511 512 512 512 513 513 514 514 514 | 0 | 1 | 0 |
-| ss_hot | 4 | -0.35 | 508 509 509 509 510 510 511 511 512 512 512 513 513 514 514 514 515 515 516 516 517 | 0 | 1 | 0 |
-| ss_hot | 5 | -3.65 | 506 506 507 507 508 508 508 509 509 510 510 510 511 511 512 512 513 513 513 514 514 | 0 | 1 | 0 |
-| ss_cold | 1 | +0.05 | 506 506 506 507 507 508 508 508 509 509 510 510 510 511 511 512 512 513 513 513 514 | 0 | 1 | 0 |
-| ss_cold | 2 | +7.35 | 510 510 510 511 511 512 512 513 513 513 514 514 515 515 515 516 516 517 517 518 518 | 0 | 1 | 0 |
-| ss_cold | 3 | +0.15 | 506 507 507 507 508 508 509 509 510 510 510 511 511 512 512 512 513 513 513 514 514 | 0 | 1 | 0 |
-| ss_cold | 4 | -0.25 | 508 509 509 510 510 511 511 511 512 512 513 513 513 514 514 515 515 516 516 516 517 | 0 | 1 | 0 |
-| ss_cold | 5 | -3.05 | 506 507 507 508 508 508 509 509 510 510 510 511 511 512 512 513 513 513 514 514 515 | 0 | 1 | 0 |
+| ss_hot | 1 | +3.25 | 508 508 509 509 510 510 511 511 511 512 512 513 513 513 514 514 515 515 516 516 516 | 0 | 1 | 0 |
+| ss_hot | 2 | +0.45 | 506 506 507 507 508 508 508 509 509 510 510 511 511 511 512 512 513 513 513 514 514 | 0 | 1 | 0 |
+| ss_hot | 3 | +0.05 | 506 507 507 508 508 508 509 509 510 510 510 511 511 512 512 512 513 513 514 514 515 | 0 | 1 | 0 |
+| ss_hot | 4 | +5.95 | 508 509 509 509 510 510 511 511 512 512 512 513 513 514 514 514 515 515 516 516 517 | 0 | 1 | 0 |
+| ss_hot | 5 | +0.85 | 510 511 511 512 512 513 513 513 514 514 515 515 515 516 516 517 517 518 518 518 519 | 0 | 1 | 0 |
+| ss_cold | 1 | +3.05 | 508 508 509 509 509 510 510 511 511 512 512 512 513 513 514 514 514 515 515 516 516 | 0 | 1 | 0 |
+| ss_cold | 2 | +1.35 | 507 507 507 508 508 509 509 509 510 510 511 511 512 512 512 513 513 514 514 515 515 | 0 | 1 | 0 |
+| ss_cold | 3 | +0.65 | 507 507 507 508 508 509 509 510 510 510 511 511 512 512 512 513 513 514 514 514 515 | 0 | 1 | 0 |
+| ss_cold | 4 | +5.65 | 508 509 509 509 510 510 511 511 512 512 512 513 513 514 514 514 515 515 516 516 517 | 0 | 1 | 0 |
+| ss_cold | 5 | -0.65 | 509 510 510 511 511 511 512 512 513 513 514 514 514 515 515 516 516 516 517 517 518 | 0 | 1 | 0 |
 
-No code is missing in any of the ten samples, every step is 0 or 1 code, and no code falls as the input rises. Every code between the lowest and the highest is hit by two or three inputs, as a gain of about 1.04 gives at this spacing. The code at decision 0's threshold does not follow the threshold, which spreads from -3.65 to +7.35 LSB, because the converter's offset is set by the later decisions. The first run of this deck at 9bc77a6, without the two full-scale conversions, read a wrong code in the first one or two conversions of sample 5 at both corners, while the decisions and the plates of those conversions gave the right codes (doc/failures/midscale_stale_codes.md).
+No code is missing in any of the ten samples, every step is 0 or 1 code, and no code falls as the input rises. Every code between the lowest and the highest is hit by two or three inputs, as a gain of about 1.04 gives at this spacing. The code at decision 0's threshold does not follow the threshold, which spreads from -0.65 to +5.95 LSB, because the converter's offset is set by the later decisions. With the comparator before it was redrawn and resized (clean clone of commit e1a8f8a, same date) the ten samples were complete as well, with thresholds from -3.65 to +7.35 LSB. In sample 5, where the model's DNL peaks at 0.80 LSB at its own threshold of decision 0 at ss_hot (doc/failures/model_dnl_kickback.md), no code near the transistors' threshold takes more than three inputs, so none is wider than 1.6 LSB, and a code 1.8 LSB wide would have taken four or five. The two thresholds differ (-3.26 LSB in the model and +0.85 LSB here), and the difference was not traced. The first run of this deck at 9bc77a6, without the two full-scale conversions, read a wrong code in the first one or two conversions of sample 5 at both corners, while the decisions and the plates of those conversions gave the right codes (doc/failures/midscale_stale_codes.md).
 
 In the earlier run at commit 112e953, on the 1.15 um array and the earlier sampler gate, every code was present too, with thresholds from -3.35 to +7.35 LSB. Its driver inputs, read by a short script that is not kept in the project, showed decision 0 changing exactly once along each ladder, between the input at the threshold and its neighbour, so the search and the conversions see the same threshold.
 
@@ -46,6 +46,6 @@ The codes 508 509 510 511 512 514 515 516 517 that the earlier ladder of nine in
 
 ## 3 Run time
 
-Each sample ran single-threaded on its own core, four at a time. The whole target took 56.5 CPU minutes (56.4 user and 0.2 system, from `time`, posts and netlisting included) and 22 min 27 s of wall time on four cores. The earlier run at 112e953, with 21 conversions and the 1.15 um array, took 52.2 CPU minutes.
+Each sample ran single-threaded on its own core, four at a time. The whole target took 96.8 CPU minutes (96.5 user and 0.3 system, from `time`, posts and netlisting included) and 36 min 59 s of wall time on four cores. The run at e1a8f8a took 56.5 CPU minutes and 22 min 27 s on the machine of the earlier sign-off runs, which ran the same converter deck about 1.8 times as fast as the machine of this run (datasheet, section 12).
 
-CI's budget is 200 CPU minutes, and the whole sign-off run at 9bc77a6 (clean clone, 2026-12-26) took 186.9 of them, which leaves 13.1. The run is therefore kept as this make target rather than a row, and its bench in signoff/mikrosar.toml is read by no row.
+CI's budget is 200 CPU minutes. The whole sign-off run at 9bc77a6 took 186.9 of them on the earlier machine, which left 13.1, and that at ccf7532 took 280.4 on this one, over the budget. The run is therefore kept as this make target rather than a row, and its bench in signoff/mikrosar.toml is read by no row.

@@ -30,21 +30,21 @@ The comparator's delay (1 mV at 0.5 V common mode) and offset sigma are given in
 
 Every delay is within the 2.5 ns row and the drawn cell's own 2.1 ns, and every sigma within 5 mV. The first drawing read 2.34, 1.74, 1.87, 1.65, 2.42 and 1.37 ns at these corners in this order, and five-sample sigmas of 5.5 to 7.6 mV, because seeds 1 to 5 then held two samples near -8 mV.
 
-The DAC settling and sampler figures come from a rerun of both benches at each crossing after the range work, on 2026-12-26 (`signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0` on a clean clone of commit 9bc77a6), with the 1.6 um array unit, the widened drivers, the short-channel sampler gate, three tracking cycles and all ten groups stepped through the converter's boundary cells. They are given in the following table.
+The DAC settling and sampler figures come from a rerun of both benches at each crossing with the redrawn and resized comparator, on 2026-12-26 (`signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0` on a clean clone of commit ccf7532), with the 1.6 um array unit, the widened drivers, the short-channel sampler gate, three tracking cycles, all ten groups stepped through the converter's boundary cells and 58 fF on the settling bench's plate for the comparator's input and the wiring. They are given in the following table.
 
 | Corner | Settling error 6 ns after a step (LSB) | Plate return error (LSB) | Sampler THD (dBc) | Pedestal gain (%) |
 |---|---|---|---|---|
-| ss_cold | 0.007 | 0.001 | -71.3 | 0.91 |
-| ff_hot_low | 0.003 | 0.003 | -71.1 | 1.59 |
-| sf_cold_low | 0.002 | 0.002 | -76.6 | 1.09 |
-| fs_cold_low | 0.003 | 0.003 | -63.4 | 1.10 |
-| ss_hot_bcs | 0.004 | 0.001 | -71.5 | 1.21 |
-| ff_cold_wcs | 0.002 | 0.024 | -75.8 | 1.64 |
+| ss_cold | 0.007 | 0.001 | -71.1 | 0.90 |
+| ff_hot_low | 0.003 | 0.003 | -70.0 | 1.57 |
+| sf_cold_low | 0.002 | 0.002 | -77.0 | 1.08 |
+| fs_cold_low | 0.003 | 0.003 | -63.5 | 1.09 |
+| ss_hot_bcs | 0.004 | 0.000 | -71.6 | 1.20 |
+| ff_cold_wcs | 0.001 | 0.023 | -75.8 | 1.63 |
 
-The settling rows hold with a margin of at least ten at every crossing. Before the range work the same benches read a sampler THD of -74.7, -68.2, -75.9, -65.0, -67.0 and -72.0 dBc at these six corners in this order, with the earlier gate on the 1.11 pF array.
+The settling rows hold with a margin of at least ten at every crossing. With the comparator of commit 9bc77a6 the sampler read -71.3, -71.1, -76.6, -63.4, -71.5 and -75.8 dBc at these corners in this order, and the settling figures differed by at most 0.001 LSB. Before the range work the same benches read a sampler THD of -74.7, -68.2, -75.9, -65.0, -67.0 and -72.0 dBc at these six corners in this order, with the earlier gate on the 1.11 pF array.
 
 ## 3 Misses
 
-The sampler misses its -66 dBc line at fs, 1.08 V, -40 C by 2.6 dB (1.0 dB with the earlier gate). The fast nMOS outweighs the slow pMOS near mid-range there, and every gate of the range work's sweep that restored the balance there stood within a dB of the row at ss_hot or missed it (doc/range_attempts.md, section 5). It is listed in signoff/pending rather than kept as a row, because the one size that met both (-66.5 dBc there and -66.7 dBc at ss_hot) stood 0.7 dB from the row at ss_hot, where five mismatch samples spread the kept gate's THD over 0.9 dB.
+The sampler misses its -66 dBc line at fs, 1.08 V, -40 C by 2.5 dB (1.0 dB with the earlier gate). The fast nMOS outweighs the slow pMOS near mid-range there, and every gate of the range work's sweep that restored the balance there stood within a dB of the row at ss_hot or missed it (doc/range_attempts.md, section 5). It is listed in signoff/pending rather than kept as a row, because the one size that met both (-66.5 dBc there and -66.7 dBc at ss_hot) stood 0.7 dB from the row at ss_hot, where five mismatch samples spread the kept gate's THD over 0.9 dB.
 
-The sampler's hold droop at ff, 1.08 V, 125 C read 1.7 LSB at 1.0 V and 4.4 LSB at 1.05 V over 140 ns in a hand run of the sampler deck with DC inputs, with the plate held still and the earlier gate on the 1.11 pF array (doc/sampler_attempts.md, section 4). In a conversion the higher plate steps below its input one period after sampling, and the plates deck, which steps the groups that way with the comparator deciding, gives -0.03 to -0.05 LSB with 1.0 V a side and -0.00 to +0.01 LSB with 0.965 V by decision 10 for the kept design (whole sign-off run at 9bc77a6, ff_hot_low, samples 1 to 5). That is within the 0.25 LSB that the budget allows each error when the comparator fires, and the model carries it. The model's SNDR at that crossing reads 56.63 to 57.05 dB in the same run, within its 56 dB row.
+The sampler's hold droop at ff, 1.08 V, 125 C read 1.7 LSB at 1.0 V and 4.4 LSB at 1.05 V over 140 ns in a hand run of the sampler deck with DC inputs, with the plate held still and the earlier gate on the 1.11 pF array (doc/sampler_attempts.md, section 4). In a conversion the higher plate steps below its input one period after sampling, and the plates deck, which steps the groups that way with the comparator deciding, gives -0.011 to -0.015 LSB with 1.0 V a side and +0.067 to +0.072 LSB with 0.965 V by decision 10 for the kept design (whole sign-off run at ccf7532, ff_hot_low, samples 1 to 5). That is within the 0.25 LSB that the budget allows each error when the comparator fires, and the model carries it. The model's SNDR at that crossing reads 58.43 to 58.66 dB in the same run, within its 56 dB row.
