@@ -302,7 +302,7 @@ none, the run or test that covers it, and where it stands now.
      - Row comparator_twin_margin at ss_hot and ss_cold
      - missed, listed: -0.016 ns at ss_hot and -0.128 ns at ss_cold,
        422.6 against 310.5 fJ a decision at ss_hot (drawn twin,
-       `signoff sim` at 38538dd)
+       whole sign-off run at ccf7532)
    * - 22
      - analog_power left out vddd, which feeds the kit cells that charge
        the gates of the 18 DAC drivers, the comparator clock and the
@@ -362,10 +362,11 @@ none, the run or test that covers it, and where it stands now.
        with the plate on the shared drain.
      - converter_inl_corners; row converter_gain_error_max at every
        corner with 5 samples
-     - fixed: gain error 4.28 to 6.05 %, parasitic 3.2 to 3.9 %, pedestal
-       gain 0.9 to 2.0 %, outer codes 21 to 27 and 993 to 1000 at
-       ff_cold (whole sign-off run at 9bc77a6, with 32 fF of estimated
-       wiring, finding 40)
+     - fixed: gain error 4.94 to 6.81 %, parasitic 3.6 to 4.5 %, pedestal
+       gain 0.9 to 2.0 %, outer codes 17 to 25 and 996 to 1004 at
+       ff_cold (whole sign-off run at ccf7532, with 32 fF of estimated
+       wiring, finding 40, and the comparator's input widened for noise,
+       which takes the parasitic past its 4 % share at tt and ff_cold)
    * - 26
      - The extracted comparator gives both kickback neutralisers a source
        junction of 7.93 um2 and 75.8 um against the drawn 0.51 um2 and
@@ -383,8 +384,8 @@ none, the run or test that covers it, and where it stands now.
        diffusion.
      - comparator_delay, comparator_delay_drawn, comparator_twin
      - fixed: extracted delay 1.930 ns at ss_hot and 1.995 ns at
-       ss_cold (own row at most 2.1 ns); the comparator still trails its
-       drawn twin (finding 21)
+       ss_cold (own row at most 2.1 ns, whole sign-off run at ccf7532);
+       the comparator still trails its drawn twin (finding 21)
    * - 27
      - The error budget did not sum. With a 0.43 V tone the allowance at
        56 dB is 482 uV, kT/C is 2kT/C (99 uV), and the first cut totals
@@ -394,8 +395,11 @@ none, the run or test that covers it, and where it stands now.
      - The budget table is corrected, and the comparator's noise is the
        term that holds the stretch.
      - Rows sndr and sndr_stretch
-     - sndr met (56.99 dB worst, ss_hot), stretch missed at tt and
-       ss_hot, listed
+     - met: the comparator was resized on its extracted layout to a
+       noise estimate of 190 to 191 uV at ss_hot and 0.5 V (285 to
+       290 uV before), and sndr and sndr_stretch read 58.79 dB at
+       worst, at ss_hot, although the estimate stays above the budget's
+       140 uV (whole sign-off run at ccf7532, model)
    * - 28
      - No row saw a corrected decision. With every error off the patterns
        that the redundancy corrects never occur, so an adder that keeps d0
@@ -459,7 +463,9 @@ none, the run or test that covers it, and where it stands now.
        the reset and both latch pairs cross-coupled quads over two rows,
        every centroid exact, with the right half the mirror image of the
        left (doc/layout.md); systematic offset -0.03 and -0.13 mV at
-       0.5 and 0.75 V, ss_hot, extracted
+       0.5 and 0.75 V, ss_hot, extracted (`signoff sim` at 38538dd);
+       offset sigma at most 2.95 mV over 20 samples at every corner
+       (whole sign-off run at ccf7532)
    * - 33
      - The transistor run across decision 0's threshold could not see a
        missing code. Its inputs were 1/1024 V apart while the converter's

@@ -53,49 +53,50 @@ The code is offset binary. Code 512 is a zero differential input and code 1023 t
 
 ## 3 Results
 
-The figures below come from one whole run of `bash .ci/run` on a clean clone of main on 2026-12-26 (commit 9bc77a6, with the machine's usual Python 3.11 and an empty HOME), which ran `signoff run` on both configurations and ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the converter. The comparator was simulated from its extracted layout (capacitance only) and every other block from its schematic, and model figures come from the real-number model fed by block runs at the same corner and mismatch sample. The datasheet, doc/datasheet.md, gives every figure at each corner with its source, the comparator, sampler and model parameters, the sequencer's timing, the layout and the verification.
+The figures below come from one whole run of `bash .ci/run` on a clean clone of main on 2026-12-26 (commit ccf7532, with the machine's usual Python 3.11 and an empty HOME), which ran `signoff run` on both configurations and ended SIGNOFF PASS for the comparator and SIGNOFF OPEN for the converter. The comparator was simulated from its extracted layout (capacitance only) and every other block from its schematic, and model figures come from the real-number model fed by block runs at the same corner and mismatch sample. The datasheet, doc/datasheet.md, gives every figure at each corner with its source, the comparator, sampler and model parameters, the sequencer's timing, the layout and the verification.
 
 The rows of the specification are summarised in the following table.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Comparator delay, 1 mV at 0.5 V common mode | at most 2.5 ns | 2.42 ns | ss_hot | extracted |
-| Comparator delay at typical (stretch) | at most 1.2 ns | 1.72 ns, missed | tt | extracted |
-| Comparator offset sigma, 0.5 to 0.75 V common mode, 20 samples | at most 5 mV | 4.12 mV | ss_hot, 0.75 V | extracted |
-| INL of eight DC codes, typical | at most 1 LSB | 0.40 LSB | tt | schematic, extracted comparator |
-| INL of eight DC codes, every corner, 5 samples | at most 3 LSB | 0.58 LSB | ff_cold, sample 4 | schematic, extracted comparator |
-| Offset, untrimmed (reported) | none | -5.3 to +2.4 LSB | all corners | schematic, extracted comparator |
-| Gain error, untrimmed (reported) | none | 4.28 to 6.05 % | all corners | schematic, extracted comparator |
-| Analog power at 5 MS/s | at most 120 uW | 51.2 uW | tt | schematic, extracted comparator |
-| SNDR, 5 samples | at least 56 dB | 57.61 dB | ss_hot, sample 2 | model |
-| SNDR (stretch) | at least 58 dB | 57.61 dB, missed | ss_hot, sample 2 | model |
+| Comparator delay, 1 mV at 0.5 V common mode | at most 2.5 ns | 1.995 ns | ss_cold | extracted |
+| Comparator delay at typical (stretch) | at most 1.2 ns | 1.357 ns, missed | tt | extracted |
+| Comparator offset sigma, 0.5 to 0.75 V common mode, 20 samples | at most 5 mV | 2.85 mV | ss_hot, 0.75 V | extracted |
+| INL of eight DC codes, typical | at most 1 LSB | 0.43 LSB | tt | schematic, extracted comparator |
+| INL of eight DC codes, every corner, 5 samples | at most 3 LSB | 0.69 LSB | ff_cold, sample 2 | schematic, extracted comparator |
+| Offset, untrimmed (reported) | none | -5.3 to +3.3 LSB | all corners | schematic, extracted comparator |
+| Gain error, untrimmed (reported) | none | 4.94 to 6.81 % | all corners | schematic, extracted comparator |
+| Analog power at 5 MS/s | at most 120 uW | 51.1 uW | tt | schematic, extracted comparator |
+| SNDR, 5 samples | at least 56 dB | 58.79 dB | ss_hot, sample 1 | model |
+| SNDR (stretch) | at least 58 dB | 58.79 dB | ss_hot, sample 1 | model |
 | Model against transistors, eight DC codes | at most 1 LSB | 1 LSB | every corner | model and schematic |
 | Sequencer bench around the model, with forced wrong decisions | no failure, at least 1024 conversions | 0 failures in 1315 conversions | | model, logic |
 | Sequencer reset test, Icarus | no unknown output | 0 of 142725 output bits | | logic |
 | Sequencer flow, slow and fast, 5 % derate | 14.29 ns, no negative slack, no violation | 0.60 ns setup, 0.17 ns hold, 0 violations | | routed netlist |
 
-The gain error is the top plate's parasitic (3.2 to 3.9 %) and the sampler's charge-injection pedestal (0.9 to 2.0 %). A 1.6 um array unit (2.10 pF a side) and a sampler gate with short channels in two fingers keep it within the 7 % of the project's own row (doc/range_attempts.md), so the converter's own range reaches at least +/-466 mV at every corner and sample, and at ff_cold the outer inputs convert to codes 21 to 27 and 993 to 1000.
+The gain error is the top plate's parasitic (3.6 to 4.5 %, with the comparator's input) and the sampler's charge-injection pedestal (0.9 to 2.0 %). A 1.6 um array unit (2.10 pF a side) and a sampler gate with short channels in two fingers keep it within the 7 % of the project's own row (doc/range_attempts.md), so the converter's own range reaches at least +/-463 mV at every corner and sample, and at ff_cold the outer inputs convert to codes 17 to 25 and 996 to 1004.
 
 The project's own rows are summarised in the following table (same run).
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | Top-plate error 6 ns after each group's step | at most 0.25 LSB | 0.0074 LSB | ss_cold | schematic |
-| Top-plate error after three tracking cycles, from 511 units grounded | at most 0.25 LSB | 0.0247 LSB | ff_cold | schematic |
-| Code jump at decision 5's thresholds | at most 1 LSB | 0.255 LSB | ff_cold | schematic, extracted comparator |
-| Gain error, untrimmed, 5 samples | at most 7 % | 6.05 % | ff_cold, sample 5 | schematic, extracted comparator |
-| Sampler THD of held samples, full-scale 2.42 MHz sine | at most -66 dBc | -70.6 dBc | tt | schematic, extracted comparator as load |
-| Sampler THD of held samples, 5 samples | at most -66 dBc | -70.7 dBc | ss_hot, sample 1 | schematic, extracted comparator as load |
-| Comparator no slower than its twin | at least 0 ns | -0.17 ns, missed | ss_cold | extracted, twin with its wiring |
-| Sigma of the offset shift, 20 samples | at most 1 mV | 1.94 mV, missed | ss_cold | extracted |
-| Offset sigma at ff_hot_low, 20 samples | at most 5 mV | 4.47 mV | 0.75 V | extracted |
-| Model DNL by code density, 5 samples | at most 1 LSB | 0.60 LSB | ss_hot, sample 1 | model |
+| Top-plate error after three tracking cycles, from 511 units grounded | at most 0.25 LSB | 0.0231 LSB | ff_cold | schematic |
+| Code jump at decision 5's thresholds | at most 1 LSB | 0.363 LSB | tt | schematic, extracted comparator |
+| Gain error, untrimmed, 5 samples | at most 7 % | 6.81 % | ff_cold, sample 3 | schematic, extracted comparator |
+| Sampler THD of held samples, full-scale 2.42 MHz sine | at most -66 dBc | -71.0 dBc | tt | schematic, extracted comparator as load |
+| Sampler THD of held samples, 5 samples | at most -66 dBc | -70.8 dBc | ss_hot, sample 1 | schematic, extracted comparator as load |
+| Drawn comparator's delay, the cell alone | at most 2.1 ns | 1.993 ns | ss_cold | extracted |
+| Comparator no slower than its twin | at least 0 ns | -0.128 ns, missed | ss_cold | extracted, twin drawn by the same script |
+| Sigma of the offset shift, 20 samples | at most 1 mV | 1.72 mV, missed | ss_hot | extracted |
+| Offset sigma at ff_hot_low, 20 samples | at most 5 mV | 2.95 mV | 0.75 V | extracted |
+| Model DNL by code density, 5 samples | at most 1 LSB | 0.80 LSB | ss_hot, sample 5 | model |
 | Model codes never hit, 5 samples | none | 0 | every corner | model |
-| Model INL by code density, 5 samples (reported) | none | 0.73 LSB | tt, sample 2 | model |
-| Model SNDR at ff_hot_low, 5 samples | at least 56 dB | 56.63 dB | sample 4 | model |
-| Model SNDR on nominal devices | at least 56 dB | 58.78 dB | tt | model |
+| Model INL by code density, 5 samples (reported) | none | 0.86 LSB | ss_hot, sample 2 | model |
+| Model SNDR at ff_hot_low, 5 samples | at least 56 dB | 58.43 dB | sample 2 | model |
+| Model SNDR on nominal devices | at least 56 dB | 59.60 dB | tt | model |
 
-The conversion takes one redundant decision (section 2), so the comparator's offset at 0.75 V common mode, where decision 0 is taken, no longer opens or closes codes at mid-scale, although the offset-shift row is still missed. The model takes the droop of a plate after its first step and the kickback from frames stepped as in a conversion. With twice the array capacitance the kickback and kT/C weigh half as much, and the SNDR at ff, 1.08 V, 125 C reads 56.63 dB or more in every sample, within the project's 56 dB row there (doc/failures/model_sndr_ff_hot_low.md). The model's DNL, which reached 3.75 LSB at codes 511 and 512 before the change, is within 0.60 LSB at every locked corner with no missing code. `make midscale` converts 21 DC inputs 0.4 LSB apart, at most half the converter's own LSB, across each mismatch sample's own threshold of decision 0 on transistors, at ss_hot and ss_cold with 5 samples, and fails on any missing code. Its run of 2026-12-26 on a clean clone of commit e1a8f8a, with the range work in, found every code present in all ten samples, with no step above 1 code (doc/converter_midscale.md). A first run at 9bc77a6 read stale codes in the first conversions after the deck's threshold search, so the ladder now starts with two full-scale conversions that set every code bit both ways (doc/failures/midscale_stale_codes.md). It is a make target and not a CI row because CI has too little time left for it (section 4). The comparator is slower than its conventional twin with the same wiring, so the technique that sets the design apart does not yet pay for itself at this size (doc/comparator_attempts.md).
+The conversion takes one redundant decision (section 2), so the comparator's offset at 0.75 V common mode, where decision 0 is taken, no longer opens or closes codes at mid-scale, although the offset-shift row is still missed at the slow corners. The model takes the droop of a plate after its first step and the kickback from frames stepped as in a conversion, and its DNL is within 0.80 LSB at every locked corner with no missing code. That worst DNL lies at decision 0's threshold, near mid-scale, in some samples, because the resized comparator's kickback takes more charge from the plate that did not step than from the one that did (doc/failures/model_dnl_kickback.md). `make midscale` converts 21 DC inputs 0.4 LSB apart, at most half the converter's own LSB, across each mismatch sample's own threshold of decision 0 on transistors, at ss_hot and ss_cold with 5 samples, and fails on any missing code (doc/converter_midscale.md). Its run of 2026-12-26 on a clean clone of commit ccf7532 found every code present in all ten samples, with no step above 1 code. It is a make target and not a CI row because CI has no time left for it (section 4). The comparator was redrawn with its stages around their own nodes, a true extraction of its kickback neutralisers and common-centroid pairs throughout, and its first stage resized on the extracted layout for noise (doc/layout.md, doc/comparator_attempts.md). Its extracted delay fell from 2.42 to 1.93 ns at ss_hot and its noise estimate at 0.5 V from 285 to 290 uV to 190 to 191 uV there, so the SNDR stretch is now met at every corner. It is still slower than its conventional twin drawn by the same script, so the technique that sets the design apart does not yet pay for itself at this size, and its node wiring misses the floorplan's aims (section 5).
 
 ![Comparator layout](doc/comparator_layout.png)
 
@@ -103,7 +104,7 @@ The conversion takes one redundant decision (section 2), so the comparator's off
 
 The project needs the `signoff` command that is installed on the build machine. It judges every row of the specification from the project's benches, at the corners that the specification locks, and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints after the run.
 
-signoff/mikrosar.toml, of kind models, includes signoff/mikrosar.limits.toml, the specification's corners and rows, unedited. It adds the corner ff_hot_low (ff, 1.08 V, 125 C), the project's own rows above and four planted faults: tests/faults/comparator_tail_length.patch lengthens the first tail in the schematic and the layout and must fail the delay row, tests/faults/sequencer_late_decision.patch stores each decision a cycle late and tests/faults/sequencer_adder_slip.patch keeps decision 0 as the top code bit, and each must fail the sequencer bench, and tests/faults/sampler_switch_width.patch draws the sampler's pMOS at a tenth of its width and must fail the model's SNDR on nominal devices at tt. signoff/comparator.toml, of kind analog, judges the drawn comparator with its own limits file (signoff/comparator.limits.toml) and the planted fault tests/faults/comparator_layout_source.patch, which must fail LVS.
+signoff/mikrosar.toml, of kind models, includes signoff/mikrosar.limits.toml, the specification's corners and rows, unedited. It adds the corner ff_hot_low (ff, 1.08 V, 125 C), the project's own rows above and four planted faults: tests/faults/comparator_tail_length.patch lengthens the first tail in the schematic and the layout and must fail the delay row, tests/faults/sequencer_late_decision.patch stores each decision a cycle late and tests/faults/sequencer_adder_slip.patch keeps decision 0 as the top code bit, and each must fail the sequencer bench, and tests/faults/sampler_switch_width.patch draws the sampler's pMOS at a tenth of its width and must fail the model's SNDR on nominal devices at tt. signoff/comparator.toml, of kind analog, judges the drawn comparator and its conventional twin, drawn by the same script, with its own limits file (signoff/comparator.limits.toml), its own delay row for the drawn cell (at most 2.1 ns at ss_hot and ss_cold, with 1.2 ns at tt as a stretch) and the planted fault tests/faults/comparator_layout_source.patch, which must fail LVS.
 
 The benches are listed in the following table.
 
@@ -127,8 +128,8 @@ The benches are listed in the following table.
 
 The model's benches characterise the blocks at the corner and mismatch sample of the run, through the same header and netlist as every other bench, and write the parameter file that the model reads (doc/model.md). The comparator noise is an estimate from .noise of the first stage over its integration time, because ngspice gives no device noise in a transient. The sequencer flow runs the kit's stock OpenROAD flow on rtl/sar_sequencer.sv and times the routed netlist at the slow and the fast corner with a 5 % derate. `make flow` also writes its routed slow-corner output delays into cells/sequencer_timing.sp, which the converter includes.
 
-CI (.ci/run) installs what it uses, with apt-get where a package is missing, builds the cosim library and the comparator's GDS, runs `make test` and `make rules`, then `signoff run` on each configuration in signoff/, checks that the converter's run used the extracted comparator, and prints signoff/pending. `make test` runs the tests on the python3 first on PATH, which also runs every post. Where pip refuses to install pytest into that interpreter, as on a distribution's own Python (PEP 668), pytest goes into a virtual environment of it under build/venv that keeps its numpy and klayout. `make convert` keeps its run in build/convert and prints the eight inputs with their codes beside the INL, offset, gain error and analog power. It needs ngspice 45, Verilator, Icarus Verilog, KLayout, OpenROAD-flow-scripts with its tools under FLOW_HOME, the signoff command and the IHP SG13G2 kit under PDK_ROOT, which come with the machine. The sign-off run above took 28 min 28 s of wall time and 186.9 CPU minutes (user plus system, from `time`) on 8 cores, and a second whole run on a clean clone of commit e2d893c with the distribution's own Python 3.13 took 25 min 14 s and 174.7 CPU minutes, with the same verdicts and figures. The crossings run outside CI with `make crossings`, the transistor run across decision 0's threshold with `make midscale` (56.5 CPU minutes when it was recorded, more than the 13 CPU minutes that CI has left under its 200; doc/converter_midscale.md, section 3), and `make plots` draws the datasheet's plots from a sign-off run's outputs (it installs matplotlib, which CI does not need).
+CI (.ci/run) installs what it uses, with apt-get where a package is missing, builds the cosim library and the GDS of the comparator and its twin, runs `make test` and `make rules`, then `signoff run` on each configuration in signoff/, checks that the converter's run used the extracted comparator, and prints signoff/pending. `make test` runs the tests on the python3 first on PATH, which also runs every post. Where pip refuses to install pytest into that interpreter, as on a distribution's own Python (PEP 668), pytest goes into a virtual environment of it under build/venv that keeps its numpy and klayout. `make convert` keeps its run in build/convert and prints the eight inputs with their codes beside the INL, offset, gain error and analog power. It needs ngspice 45, Verilator, Icarus Verilog, KLayout, OpenROAD-flow-scripts with its tools under FLOW_HOME, the signoff command and the IHP SG13G2 kit under PDK_ROOT, which come with the machine. The sign-off run above took 40 min 25 s of wall time and 280.4 CPU minutes (user plus system, from `time`) on 8 cores, over the 35 minutes and 200 CPU minutes that the project allows itself. The design's simulations did not grow: the converter deck of commit 9bc77a6, whose whole run took 28 min 28 s and 186.9 CPU minutes on an earlier machine, took 199 CPU seconds on this one against 109 there, and that of commit ccf7532 201 (datasheet, section 12). The crossings run outside CI with `make crossings`, the transistor run across decision 0's threshold with `make midscale` (doc/converter_midscale.md, section 3), for which CI has no CPU time left under its 200 minutes, and `make plots` draws the datasheet's plots from a sign-off run's outputs (it installs matplotlib, which CI does not need).
 
 ## 5 Open items
 
-signoff/pending lists every row that is not met, with its best figure and its reason. Every binding row of the specification is met. The stretch rows of the comparator delay and the SNDR, and the project's own rows on the twin comparison and the offset shift, are missed. The sampler misses its line at one crossing. The transistor run across decision 0's threshold is a make target, not a CI row. Design failures met so far are described under doc/failures/, and doc/design_review.rst keeps the review table.
+signoff/pending lists every row that is not met, with its best figure and its reason. Every binding row of the specification and the SNDR stretch are met. The stretch row of the comparator delay at tt, and the project's own rows on the twin comparison and the offset shift at the slow corners, are missed, and the drawn comparator's node wiring misses the aims of its floorplan. The sampler misses its line at one crossing. The transistor run across decision 0's threshold is a make target, not a CI row. The whole CI run exceeds its own budget of 35 minutes and 200 CPU minutes on this machine (section 4). Design failures met so far are described under doc/failures/, and doc/design_review.rst keeps the review table.

@@ -46,7 +46,7 @@ Changing the second stage moves both comparators. With reset devices of 2 um / 0
 
 ## 4 Status
 
-The comparator_twin_margin row is missed. With the kept sizes it reads -0.18 ns at ss_hot and -0.11 ns at ss_cold. The best figures at sizes that keep the offset row at every corner with some margin are those of attempt 6, -0.11 ns and -0.06 ns. The row stays pending with these attempts.
+The comparator_twin_margin row is missed. With the kept sizes it reads -0.18 ns at ss_hot and -0.11 ns at ss_cold. The best figures at sizes that keep the offset row at every corner with some margin are those of attempt 6, -0.11 ns and -0.06 ns. The row stays pending with these attempts. After the first stage was resized for noise (section 5) and both cells were drawn by the same script and simulated from their extractions, the whole sign-off run at commit ccf7532 read -0.016 ns at ss_hot and -0.128 ns at ss_cold (1.930 against 1.914 ns and 1.995 against 1.867 ns).
 
 ## 5 First-stage sizing for noise
 
