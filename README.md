@@ -128,7 +128,7 @@ The benches are listed in the following table.
 
 The model's benches characterise the blocks at the corner and mismatch sample of the run, through the same header and netlist as every other bench, and write the parameter file that the model reads (doc/model.md). The comparator noise is an estimate from .noise of the first stage over its integration time, because ngspice gives no device noise in a transient. The sequencer flow runs the kit's stock OpenROAD flow on rtl/sar_sequencer.sv and times the routed netlist at the slow and the fast corner with a 5 % derate. `make flow` also writes its routed slow-corner output delays into cells/sequencer_timing.sp, which the converter includes.
 
-CI (.ci/run) installs what it uses, with apt-get where a package is missing, builds the cosim library and the GDS of the comparator and its twin, runs `make test` and `make rules`, then `signoff run` on each configuration in signoff/, checks that the converter's run used the extracted comparator, and prints signoff/pending. `make test` runs the tests on the python3 first on PATH, which also runs every post. Where pip refuses to install pytest into that interpreter, as on a distribution's own Python (PEP 668), pytest goes into a virtual environment of it under build/venv that keeps its numpy and klayout. `make convert` keeps its run in build/convert and prints the eight inputs with their codes beside the INL, offset, gain error and analog power. It needs ngspice 45, Verilator, Icarus Verilog, KLayout, OpenROAD-flow-scripts with its tools under FLOW_HOME, the signoff command and the IHP SG13G2 kit under PDK_ROOT, which come with the machine. The sign-off run above took 40 min 25 s of wall time and 280.4 CPU minutes (user plus system, from `time`) on 8 cores, over the 35 minutes and 200 CPU minutes that the project allows itself. The design's simulations did not grow: the converter deck of commit 9bc77a6, whose whole run took 28 min 28 s and 186.9 CPU minutes on an earlier machine, took 199 CPU seconds on this one against 109 there, and that of commit ccf7532 201 (datasheet, section 12). The crossings run outside CI with `make crossings`, the transistor run across decision 0's threshold with `make midscale` (doc/converter_midscale.md, section 3), for which CI has no CPU time left under its 200 minutes, and `make plots` draws the datasheet's plots from a sign-off run's outputs (it installs matplotlib, which CI does not need).
+CI (.ci/run) installs what it uses, with apt-get where a package is missing, builds the cosim library and the GDS of the comparator and its twin, runs `make test` and `make rules`, then `signoff run` on each configuration in signoff/, checks that the converter's run used the extracted comparator, and prints signoff/pending. `make test` runs the tests on the python3 first on PATH, which also runs every post. Where pip refuses to install pytest into that interpreter, as on a distribution's own Python (PEP 668), pytest goes into a virtual environment of it under build/venv that keeps its numpy and klayout. `make convert` keeps its run in build/convert and prints the eight inputs with their codes beside the INL, offset, gain error and analog power. It needs ngspice 45, Verilator, Icarus Verilog, KLayout, OpenROAD-flow-scripts with its tools under FLOW_HOME, the signoff command and the IHP SG13G2 kit under PDK_ROOT, which come with the machine. The sign-off run above took 40 min 25 s of wall time and 280.4 CPU minutes (user plus system, from `time`) on 8 cores, over the 35 minutes and 200 CPU minutes that the project allows itself, and a second whole run on a clean clone of commit dc10af6, which adds documents only, took 43 min 17 s and 299.7 CPU minutes with the same verdicts and figures. The design's simulations did not grow: the converter deck of commit 9bc77a6, whose whole run took 28 min 28 s and 186.9 CPU minutes on an earlier machine, took 199 CPU seconds on this one against 109 there, and that of commit ccf7532 201 (datasheet, section 12). The crossings run outside CI with `make crossings`, the transistor run across decision 0's threshold with `make midscale` (doc/converter_midscale.md, section 3), for which CI has no CPU time left under its 200 minutes, and `make plots` draws the datasheet's plots from a sign-off run's outputs (it installs matplotlib, which CI does not need).
 
 ## 5 Open items
 

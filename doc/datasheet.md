@@ -286,7 +286,7 @@ The adder slip gives the ideal code for every conversion without a forced error,
 
 Each block's shortest bench was also run outside CI at the crossings that the operating range allows (slow and cold, fast and hot at 1.08 V, sf and fs at 1.08 V and -40 C, and passives against transistors), with the results in doc/crossings.md. Every delay and settling figure held there, and the sampler missed its line at fs, 1.08 V, -40 C. The comparator's and the settling bench's crossings were rerun with the redrawn comparator. The review of the plan, of the first cut, of the redundant conversion and of the redrawn comparator is kept in doc/design_review.rst, and every design failure met is described under doc/failures/.
 
-The sign-off run took 40 min 25 s of wall time and 280.4 CPU minutes (278.9 user and 1.5 system, from `time`) on 8 cores, over the 35 minutes and 200 CPU minutes that the project allows itself. The design's simulations did not grow: on this machine the converter deck of commit 9bc77a6 at ss_cold on nominal devices took 199 CPU seconds and that of commit ccf7532 201 (`signoff sim` side by side, 2026-12-26), where the same deck of 9bc77a6 had taken 109 CPU seconds on the machine of the earlier sign-off runs, which took 28 min 28 s and 186.9 CPU minutes. One offset bisection run at ss_hot took 18.8 CPU seconds with the extracted comparator of 9bc77a6 and 18.1 with the redrawn one, each on one thread (by hand, 2026-12-26). The rise therefore comes from the machine and not from the design.
+The sign-off run took 40 min 25 s of wall time and 280.4 CPU minutes (278.9 user and 1.5 system, from `time`) on 8 cores, over the 35 minutes and 200 CPU minutes that the project allows itself. A second whole run on a clean clone of commit dc10af6, which adds documents only, ended with the same verdicts and a values.csv identical to the sign-off run's in 43 min 17 s and 299.7 CPU minutes (298.0 user and 1.6 system). The design's simulations did not grow: on this machine the converter deck of commit 9bc77a6 at ss_cold on nominal devices took 199 CPU seconds and that of commit ccf7532 201 (`signoff sim` side by side, 2026-12-26), where the same deck of 9bc77a6 had taken 109 CPU seconds on the machine of the earlier sign-off runs, which took 28 min 28 s and 186.9 CPU minutes. One offset bisection run at ss_hot took 18.8 CPU seconds with the extracted comparator of 9bc77a6 and 18.1 with the redrawn one, each on one thread (by hand, 2026-12-26). The rise therefore comes from the machine and not from the design.
 
 ## 13 Open items
 
@@ -301,7 +301,7 @@ signoff/pending lists every row that is not met, with its best figure and reason
 | Sampler at fs, 1.08 V, -40 C | -63.5 dBc against -66 dBc | the balance of the gate's devices trades it against ss_hot |
 | Model DNL peak at decision 0's threshold | 0.80 LSB at code 510 (within the 1 LSB row) | the comparator's kickback differs between the plate that stepped and the other |
 | Transistor run across decision 0's threshold | every code present, largest step 1 code | a make target, not a CI row, for CI's time |
-| CI's own budget | 40 min 25 s and 280.4 CPU minutes against 35 minutes and 200 | this machine runs the same decks about 1.8 times as slowly as the machine of the earlier runs |
+| CI's own budget | 40 min 25 s and 280.4 CPU minutes against 35 minutes and 200 (43 min 17 s and 299.7 in a second run) | this machine runs the same decks about 1.8 times as slowly as the machine of the earlier runs |
 | signoff's labels | | tool: every row of the converter's configuration is labelled schematic, although the comparator and its twin are extracted |
 
 The SNDR stretch of 58 dB is met at every corner and sample (58.79 dB worst, at ss_hot), where it read 57.61 dB before the comparator was redrawn and resized.
