@@ -35,7 +35,8 @@ xsw_n    src_n     stage1_p  tail1  vss  sg13_lv_nmos  w=16u   l=0.2u
 
 * input pair: wide for gm, which also wins back the delay of the narrow
 * tail. The short channel keeps the gate area (5.25 um2) near the former
-* 4 um2, since its channel charge is drawn from the floating top plates.
+* 4 um2, since its channel charge is drawn from the floating top plates;
+* the kickback on the plates still grew (doc/failures/model_dnl_kickback.md).
 xin_p    stage1_p  inp       src_p  vss  sg13_lv_nmos  w=21u   l=0.25u
 xin_n    stage1_n  inn       src_n  vss  sg13_lv_nmos  w=21u   l=0.25u
 
