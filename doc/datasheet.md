@@ -126,7 +126,7 @@ The rows of the specification are given in the following table. Where a row has 
 
 The analog power at 1.2 V and 27 C splits into 31.9 uW from vdd and vref and 19.2 uW from vddd, which feeds only the kit cells at the sequencer's boundary that charge the gates of the 20 DAC drivers, the comparator clock and the samplers. The other corners were not held to a power row (41.2 to 41.5 uW at ss_hot, 38.2 to 38.5 uW at ss_cold and 66.0 to 67.1 uW at ff_cold, samples 1 to 5).
 
-The INL row at every corner is met in all 20 runs. The own range is the input at which the best-fit line reaches code 0 and code 1023, and it stays above +/-463 mV at every corner and sample. At ff_cold the outer inputs of +/-0.448 V convert to codes 17 to 25 and 996 to 1004, at least 17 codes inside the ends, which leaves room for the comparator's offset. The gain error is the top-plate parasitic (3.6 to 4.5 % from the MSB step on the plate, in the model's characterisation of mismatch sample 1) and the sampler's charge-injection pedestal (0.9 to 2.0 % of gain, sampler row). The parasitic exceeds the 4 % share that the error budget gives it at tt (4.0 %) and at ff_cold (4.5 %), since the comparator's input, widened for noise, adds about 11 fF to each plate (section 6), and the sum stays within the 7 % of the project's own row. The array's unit, its drivers and the sampler's gate were chosen for the gain error in three recorded attempts (doc/range_attempts.md), and the comparator's input pair against it in the sizing of doc/comparator_attempts.md, section 5.5. The converter's offset is that of the later decisions, taken near 0.5 V common mode, because decision 0's error is corrected (section 4).
+The INL row at every corner is met in all 20 runs. The own range is the input at which the best-fit line reaches code 0 and code 1023, and it stays above +/-463 mV at every corner and sample. At ff_cold the outer inputs of +/-0.448 V convert to codes 17 to 25 and 996 to 1004, at least 17 codes inside the ends, which leaves room for the comparator's offset. The gain error is the top-plate parasitic (3.6 to 4.5 % from the MSB step on the plate, in the model's characterisation of mismatch sample 1) and the sampler's charge-injection pedestal (0.9 to 2.0 % of gain, sampler row). The parasitic exceeds the 4 % share that the error budget gives it at tt (4.0 %) and at ff_cold (4.5 %), since the comparator's input, widened for noise, adds about 10 fF to each plate (section 6), and the sum stays within the 7 % of the project's own row. The array's unit, its drivers and the sampler's gate were chosen for the gain error in three recorded attempts (doc/range_attempts.md), and the comparator's input pair against it in the sizing of doc/comparator_attempts.md, section 5.5. The converter's offset is that of the later decisions, taken near 0.5 V common mode, because decision 0's error is corrected (section 4).
 
 The project's own rows are given in the following table (same run).
 
@@ -165,7 +165,7 @@ The comparator's figures at each corner are given in the following table (sign-o
 
 The noise is an estimate from .noise of the first stage over its integration time, because ngspice gives no device noise in a transient. The first stage is held at the operating point it passes halfway through the integration of a 1 mV decision, and its input-referred density is integrated from 1 kHz to 1/(2 T_int), with T_int taken from the delay run at that common mode. The estimate at 0.75 V is the larger because the first stage integrates for a shorter time there, and the model takes both and interpolates between them like the offset. At 0.5 V, where decisions 5 to 10 are taken, it is within the 200 uV that the sizing aimed at for the stretch SNDR at every locked corner, and at 0.75 V it exceeds 200 uV at ss_hot and ff_hot_low. Before the redrawing and the resizing it read 285 to 290 uV at ss_hot and 0.5 V. The delay at 1 mV past each sample's own offset reaches 2.18 ns at ss_cold, within 2.5 ns in every sample. The delay row is held with nominal devices, as the specification sets it.
 
-The input capacitance of one input in reset is 26.2 to 27.4 fF, against 15.5 fF before the resizing (AC at 10 MHz on the extracted cell, doc/comparator_attempts.md, section 5.5). The wider input pair also takes more charge from the top plates at each decision. The model's kickback term reads 0.45 to 0.66 % of the leading plate's fall at the locked corners and 0.62 to 0.79 % for the other plate, against 0.07 to 0.12 % and 0.11 to 0.15 % with the input pair of 8/0.5 um (section 9). The model carries it and its SNDR rows judge it.
+The input capacitance of one input in reset is 25.1 to 27.3 fF at tt, ss_hot and ss_cold and 0.5 and 0.75 V common mode, against 15.4 to 16.2 fF for the extracted cell of commit 9bc77a6 (AC at 10 MHz with the other input held, on the extracted cells of the sign-off run's comparator configuration and of 9bc77a6, by hand, 2026-12-26). The wider input pair also takes more charge from the top plates at each decision. The model's kickback term reads 0.45 to 0.66 % of the leading plate's fall at the locked corners and 0.62 to 0.79 % for the other plate, against 0.07 to 0.12 % and 0.11 to 0.15 % with the input pair of 8/0.5 um (section 9). The model carries it and its SNDR rows judge it.
 
 The comparator is slower than its conventional twin, the same cell drawn by the same script without the control pair and the switching transistors and extracted in the same way (1.930 against 1.914 ns at ss_hot, 1.995 against 1.867 ns at ss_cold), and takes 422.6 against 310.5 fJ a decision at ss_hot. Before the redrawing it trailed by 0.13 and 0.17 ns. Sizes of the control and switching pairs that make it faster than the twin move its offset at 0.75 V to the 5 mV row or past it (doc/comparator_attempts.md). Its delay against input at three corners is plotted below (doc/comparator_delay.png).
 
