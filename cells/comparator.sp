@@ -47,9 +47,9 @@ xpre_n   stage1_n  ck        vdd  vdd  sg13_lv_pmos  w=7u    l=0.13u
 
 * control pair: pulls the loser back to vdd. At 6u/0.4u (low threshold) both
 * pMOS turned on with both nodes near 0.45 V and held them there for about
-* 0.8 ns with 130 uA through both sides (doc/failures/comparator_control_stall.md).
-* 0.3 um raises the threshold and shortens the stall. 0.2 um was faster still
-* but gave 4.8 mV of offset sigma at ff_hot_low and 0.75 V, against 4.2 mV here.
+* 0.8 ns with 130 uA through both sides. 0.3 um raises the threshold and
+* shortens the stall; 0.2 um was faster still but raised the offset at 0.75 V
+* (doc/failures/comparator_control_stall.md).
 xctl_p   stage1_p  stage1_n  vdd  vdd  sg13_lv_pmos  w=6u    l=0.3u
 xctl_n   stage1_n  stage1_p  vdd  vdd  sg13_lv_pmos  w=6u    l=0.3u
 

@@ -612,3 +612,11 @@ none, the run or test that covers it, and where it stands now.
        be its stretch.
      - sndr in the mode's configuration, not yet written
      - open, the mode is not built
+   * - 43
+     - The documents gave 1.0 V peak-to-peak as the range the codes reach,
+       SNDR rows without their level, and the offset sigma of 20 extracted
+       draws without its basis.
+     - serious
+     - Each is now stated.
+     - no run, documents only
+     - fixed

@@ -1,6 +1,6 @@
 # mikrosar
 
-mikrosar is a 10-bit, 5 MS/s fully differential SAR ADC for the I/Q baseband of a low-power radio receiver, in IHP SG13G2 on sg13_lv devices. It samples the input on the top plates of two binary-weighted cap_cmim arrays through transmission gates, decides each bit with a double-tail dynamic comparator, and switches one bottom plate per decision from the 0.5 V reference to ground. Full scale is 1.0 V peak-to-peak differential at a 0.75 V common mode, and a conversion takes 14 cycles of a 70 MHz clock.
+mikrosar is a 10-bit, 5 MS/s fully differential SAR ADC for the I/Q baseband of a low-power radio receiver, in IHP SG13G2 on sg13_lv devices. It samples the input on the top plates of two binary-weighted cap_cmim arrays through transmission gates, decides each bit with a double-tail dynamic comparator, and switches one bottom plate per decision from the 0.5 V reference to ground. Its nominal full scale is 1.0 V peak-to-peak differential at a 0.75 V common mode, and a conversion takes 14 cycles of a 70 MHz clock. The untrimmed gain error puts codes 0 and 1023 inside the nominal full scale, at the converter's own range (section 3), so an input beyond that range converts to code 0 or 1023.
 
 The comparator is the part that sets the design apart. Its first stage has cross-coupled pMOS control transistors and nMOS switching transistors under the input pair, so the node that discharges faster pulls its twin back to the supply and the first stage stops drawing current once it has decided. A second-stage latch, reset to ground, an SR output latch and inverter clock buffers follow it.
 
@@ -61,20 +61,20 @@ The rows of the specification are summarised in the following table.
 |---|---|---|---|---|
 | Comparator delay, 1 mV at 0.5 V common mode | at most 2.5 ns | 1.995 ns | ss_cold | extracted |
 | Comparator delay at typical (stretch) | at most 1.2 ns | 1.357 ns, missed | tt | extracted |
-| Comparator offset sigma, 0.5 to 0.75 V common mode, 20 samples | at most 5 mV | 2.85 mV | ss_hot, 0.75 V | extracted |
+| Comparator offset sigma, 0.5 to 0.75 V common mode, the extracted cell over 20 fixed samples (the specification names schematic mismatch; larger sample sets read higher, close to 5 mV at ff_hot_low and 0.75 V) | at most 5 mV | 2.85 mV | ss_hot, 0.75 V | extracted |
 | INL of eight DC codes, typical | at most 1 LSB | 0.43 LSB | tt | schematic, extracted comparator |
 | INL of eight DC codes, every corner, 5 samples | at most 3 LSB | 0.69 LSB | ff_cold, sample 2 | schematic, extracted comparator |
 | Offset, untrimmed (reported) | none | -5.3 to +3.3 LSB | all corners | schematic, extracted comparator |
 | Gain error, untrimmed (reported) | none | 4.94 to 6.81 % | all corners | schematic, extracted comparator |
 | Analog power at 5 MS/s | at most 120 uW | 51.1 uW | tt | schematic, extracted comparator |
-| SNDR, 5 samples | at least 56 dB | 58.79 dB | ss_hot, sample 1 | model |
-| SNDR (stretch) | at least 58 dB | 58.79 dB | ss_hot, sample 1 | model |
+| SNDR at -0.5 dBFS of the own range, 5 samples | at least 56 dB | 58.79 dB | ss_hot, sample 1 | model |
+| SNDR at -0.5 dBFS of the own range (stretch) | at least 58 dB | 58.79 dB | ss_hot, sample 1 | model |
 | Model against transistors, eight DC codes | at most 1 LSB | 1 LSB | every corner | model and schematic |
 | Sequencer bench around the model, with forced wrong decisions | no failure, at least 1024 conversions | 0 failures in 1315 conversions | | model, logic |
 | Sequencer reset test, Icarus | no unknown output | 0 of 142725 output bits | | logic |
 | Sequencer flow, slow and fast, 5 % derate | 14.29 ns, no negative slack, no violation | 0.60 ns setup, 0.17 ns hold, 0 violations | | routed netlist |
 
-The gain error is the top plate's parasitic (3.6 to 4.5 %, with the comparator's input) and the sampler's charge-injection pedestal (0.9 to 2.0 %). A 1.6 um array unit (2.10 pF a side) and a sampler gate with short channels in two fingers keep it within the 7 % of the project's own row (doc/range_attempts.md), so the converter's own range reaches at least +/-463 mV at every corner and sample, and at ff_cold the outer inputs convert to codes 17 to 25 and 996 to 1004.
+The gain error is the top plate's parasitic (3.6 to 4.5 %, with the comparator's input) and the sampler's charge-injection pedestal (0.9 to 2.0 %). A 1.6 um array unit (2.10 pF a side) and a sampler gate with short channels in two fingers keep it within the 7 % of the project's own row (doc/range_attempts.md). The converter's own range, the input at which the best-fit line reaches code 0 and code 1023, lies between +/-463 and +/-480 mV at the four locked corners in every sample, inside the nominal +/-500 mV, and at ff_cold the outer inputs convert to codes 17 to 25 and 996 to 1004.
 
 The project's own rows are summarised in the following table (same run).
 
@@ -89,12 +89,12 @@ The project's own rows are summarised in the following table (same run).
 | Drawn comparator's delay, the cell alone | at most 2.1 ns | 1.993 ns | ss_cold | extracted |
 | Comparator no slower than its twin | at least 0 ns | -0.128 ns, missed | ss_cold | extracted, twin drawn by the same script |
 | Sigma of the offset shift, 20 samples | at most 1 mV | 1.72 mV, missed | ss_hot | extracted |
-| Offset sigma at ff_hot_low, 20 samples | at most 5 mV | 2.95 mV | 0.75 V | extracted |
+| Offset sigma at ff_hot_low, the extracted cell over 20 fixed samples (larger sample sets read higher, close to 5 mV) | at most 5 mV | 2.95 mV | 0.75 V | extracted |
 | Model DNL by code density, 5 samples | at most 1 LSB | 0.80 LSB | ss_hot, sample 5 | model |
 | Model codes never hit, 5 samples | none | 0 | every corner | model |
 | Model INL by code density, 5 samples (reported) | none | 0.86 LSB | ss_hot, sample 2 | model |
-| Model SNDR at ff_hot_low, 5 samples | at least 56 dB | 58.43 dB | sample 2 | model |
-| Model SNDR on nominal devices | at least 56 dB | 59.60 dB | tt | model |
+| Model SNDR at ff_hot_low, -0.5 dBFS of the own range, 5 samples | at least 56 dB | 58.43 dB | sample 2 | model |
+| Model SNDR on nominal devices, -0.5 dBFS of the own range | at least 56 dB | 59.60 dB | tt | model |
 
 The conversion takes one redundant decision (section 2), so the comparator's offset at 0.75 V common mode, where decision 0 is taken, no longer opens or closes codes at mid-scale, although the offset-shift row is still missed at the slow corners. The model takes the droop of a plate after its first step and the kickback from frames stepped as in a conversion, and its DNL is within 0.80 LSB at every locked corner with no missing code. That worst DNL lies at decision 0's threshold, near mid-scale, in some samples, because the resized comparator's kickback takes more charge from the plate that did not step than from the one that did (doc/failures/model_dnl_kickback.md). `make midscale` converts 21 DC inputs 0.4 LSB apart, at most half the converter's own LSB, across each mismatch sample's own threshold of decision 0 on transistors, at ss_hot and ss_cold with 5 samples, and fails on any missing code (doc/converter_midscale.md). Its run of 2026-12-26 on a clean clone of commit ccf7532 found every code present in all ten samples, with no step above 1 code. It is a make target and not a CI row because CI has no time left for it (section 4). The comparator was redrawn with its stages around their own nodes, a true extraction of its kickback neutralisers and common-centroid pairs throughout, and its first stage resized on the extracted layout for noise (doc/layout.md, doc/comparator_attempts.md). Its extracted delay fell from 2.42 to 1.93 ns at ss_hot and its noise estimate at 0.5 V from 285 to 290 uV to 190 to 191 uV there, so the SNDR stretch is now met at every corner. It is still slower than its conventional twin drawn by the same script, so the technique that sets the design apart does not yet pay for itself at this size, and its node wiring misses the floorplan's aims (section 5).
 

@@ -1,6 +1,6 @@
 # mikrosar datasheet
 
-mikrosar is a 10-bit, 5 MS/s fully differential successive-approximation ADC for the I/Q baseband of a low-power radio receiver, in IHP SG13G2 on sg13_lv devices. The input is sampled on the top plates of two cap_cmim arrays through transmission gates. A double-tail dynamic comparator takes 11 decisions a conversion, and a SystemVerilog sequencer switches one group of bottom plates per decision from the 0.5 V reference to ground. One decision is redundant, so a wrong early decision is corrected by the later ones. Full scale is 1.0 V peak-to-peak differential at a 0.75 V common mode, so one LSB is 0.98 mV, and a conversion takes 14 cycles of a 70 MHz clock.
+mikrosar is a 10-bit, 5 MS/s fully differential successive-approximation ADC for the I/Q baseband of a low-power radio receiver, in IHP SG13G2 on sg13_lv devices. The input is sampled on the top plates of two cap_cmim arrays through transmission gates. A double-tail dynamic comparator takes 11 decisions a conversion, and a SystemVerilog sequencer switches one group of bottom plates per decision from the 0.5 V reference to ground. One decision is redundant, so a wrong early decision is corrected by the later ones. The nominal full scale is 1.0 V peak-to-peak differential at a 0.75 V common mode, so one nominal LSB is 0.98 mV, and a conversion takes 14 cycles of a 70 MHz clock. The untrimmed gain error puts codes 0 and 1023 a little inside the nominal full scale (section 5).
 
 The comparator's first stage carries cross-coupled pMOS control transistors and nMOS switching transistors under its input pair. The node that discharges faster pulls its twin back to the supply, and the first stage then stops drawing current. A second-stage latch reset to ground, an NOR SR output latch and inverter clock buffers follow it. The comparator with its latch and buffers is the drawn core of the converter.
 
@@ -42,7 +42,7 @@ The converter's pins are listed in the following table.
 
 | Pin | Direction | Description |
 |---|---|---|
-| inp, inn | analog input | differential input, 1.0 V peak-to-peak differential at 0.75 V common mode, through the sampler |
+| inp, inn | analog input | differential input at 0.75 V common mode, through the sampler. Nominal full scale 1.0 V peak-to-peak differential. The codes end at the own range of section 5, inside the nominal full scale at every corner (+/-463 to +/-480 mV at the four locked corners), so an input between the own range and +/-500 mV converts to code 0 or 1023 |
 | clk | input | conversion clock, 70 MHz, 14 cycles a conversion |
 | rst_n | input | reset, active low, forces tracking with every driver low and parks the cycle counter in cycle 0 |
 | code[9:0] | output | offset-binary code, 512 at zero input, 1023 the most positive |
@@ -102,7 +102,7 @@ The binary MSB of 256 units is wired as the groups of 240 and 16 units, and the 
 
 Decision 0 is taken on the sampled input at 0.75 V common mode and decisions 5 to 10 between 0.516 and 0.5 V, so the comparator's offset at 0.75 V moves only the threshold of decision 0, which the redundancy absorbs, and the converter's offset is that of the later decisions. Errors that the first decisions alone see, such as a step still settling or kickback, are absorbed in the same way.
 
-The first decision is made on the sampled input without switching, so the top plates' common mode starts at 0.75 V and falls to 0.5 V by the last decision whatever the code. An input beyond full scale gives code 0 or 1023, and the next conversion is unaffected. The comparator clock is comp_clk = ~clk & enable, and enable moves only while clk is high, so the gate cannot pass a glitch. The routed netlist keeps it a plain gate, and the flow holds its enable input to the high phase of clk with a setup and a hold check on the gate (section 10). Reset parks the cycle counter in cycle 0, so release never starts with the capture of a decision.
+The first decision is made on the sampled input without switching, so the top plates' common mode starts at 0.75 V and falls to 0.5 V by the last decision whatever the code. An input beyond the own range (section 5) gives code 0 or 1023, and the next conversion is unaffected. The comparator clock is comp_clk = ~clk & enable, and enable moves only while clk is high, so the gate cannot pass a glitch. The routed netlist keeps it a plain gate, and the flow holds its enable input to the high phase of clk with a setup and a hold check on the gate (section 10). Reset parks the cycle counter in cycle 0, so release never starts with the capture of a decision.
 
 ## 5 Electrical characteristics
 
@@ -113,7 +113,7 @@ The rows of the specification are given in the following table. Where a row has 
 | Parameter | Condition | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|---|
 | Comparator delay | 1 mV at 0.5 V common mode | at most 2.5 ns (1.2 ns stretch at tt) | 1.357 ns | 1.930 ns | 1.995 ns | no row | extracted |
-| Comparator offset sigma | 20 samples, 0.5 V / 0.75 V | at most 5 mV | 1.75 / 2.14 mV | 1.81 / 2.85 mV | 1.69 / 2.36 mV | 1.77 / 1.94 mV | extracted |
+| Comparator offset sigma | extracted cell, 20 fixed samples, 0.5 V / 0.75 V; the specification names schematic mismatch, and larger sample sets read higher, close to 5 mV at ff_hot_low and 0.75 V | at most 5 mV | 1.75 / 2.14 mV | 1.81 / 2.85 mV | 1.69 / 2.36 mV | 1.77 / 1.94 mV | extracted |
 | INL of eight DC codes | best-fit line, nominal devices | at most 1 LSB | 0.43 LSB | no row | no row | no row | schematic, extracted comparator |
 | INL of eight DC codes | best-fit line, 5 samples | at most 3 LSB | 0.55 LSB | 0.45 LSB | 0.57 LSB | 0.69 LSB | schematic, extracted comparator |
 | Offset, untrimmed | 5 samples | reported | -5.3 to +3.0 LSB | -5.3 to +2.3 LSB | -5.1 to +2.9 LSB | -4.8 to +3.3 LSB | schematic, extracted comparator |
@@ -126,7 +126,9 @@ The rows of the specification are given in the following table. Where a row has 
 
 The analog power at 1.2 V and 27 C splits into 31.9 uW from vdd and vref and 19.2 uW from vddd, which feeds only the kit cells at the sequencer's boundary that charge the gates of the 20 DAC drivers, the comparator clock and the samplers. The other corners were not held to a power row (41.2 to 41.5 uW at ss_hot, 38.2 to 38.5 uW at ss_cold and 66.0 to 67.1 uW at ff_cold, samples 1 to 5).
 
-The INL row at every corner is met in all 20 runs. The own range is the input at which the best-fit line reaches code 0 and code 1023, and it stays above +/-463 mV at every corner and sample. At ff_cold the outer inputs of +/-0.448 V convert to codes 17 to 25 and 996 to 1004, at least 17 codes inside the ends, which leaves room for the comparator's offset. The gain error is the top-plate parasitic (3.6 to 4.5 % from the MSB step on the plate, in the model's characterisation of mismatch sample 1) and the sampler's charge-injection pedestal (0.9 to 2.0 % of gain, sampler row). The parasitic exceeds the 4 % share that the error budget gives it at tt (4.0 %) and at ff_cold (4.5 %), since the comparator's input, widened for noise, adds about 10 fF to each plate (section 6), and the sum stays within the 7 % of the project's own row. The array's unit, its drivers and the sampler's gate were chosen for the gain error in three recorded attempts (doc/range_attempts.md), and the comparator's input pair against it in the sizing of doc/comparator_attempts.md, section 5.5. The converter's offset is that of the later decisions, taken near 0.5 V common mode, because decision 0's error is corrected (section 4).
+The INL row at every corner is met in all 20 runs. The own range is the input at which the best-fit line reaches code 0 and code 1023. It lies between +/-463 and +/-480 mV at the four locked corners in every sample, and the model's end transitions at ff_hot_low lie within +/-472 mV (section 9), so the codes end inside the nominal +/-500 mV at every corner. At ff_cold the outer inputs of +/-0.448 V convert to codes 17 to 25 and 996 to 1004, at least 17 codes inside the ends, which leaves room for the comparator's offset. The gain error is the top-plate parasitic (3.6 to 4.5 % from the MSB step on the plate, in the model's characterisation of mismatch sample 1) and the sampler's charge-injection pedestal (0.9 to 2.0 % of gain, sampler row). The parasitic exceeds the 4 % share that the error budget gives it at tt (4.0 %) and at ff_cold (4.5 %), since the comparator's input, widened for noise, adds about 10 fF to each plate (section 6), and the sum stays within the 7 % of the project's own row. The array's unit, its drivers and the sampler's gate were chosen for the gain error in three recorded attempts (doc/range_attempts.md), and the comparator's input pair against it in the sizing of doc/comparator_attempts.md, section 5.5. The converter's offset is that of the later decisions, taken near 0.5 V common mode, because decision 0's error is corrected (section 4).
+
+The SNDR rows take a coherent 2.433 MHz tone at -0.5 dBFS of each run's own range, which the model bench finds first (doc/model.md). A sine at -0.5 dBFS of the nominal 1.0 V peak-to-peak, 472 mV peak, reaches beyond the own range at ff_cold in every sample (code 1023 at +464.7 to +471.9 mV) and beyond the model's highest code transition at ff_hot_low (+467.8 to +471.1 mV, section 9), so it clips at ff_cold and at ff_hot_low, and at ff_cold it fails the 56 dB row. The SNDR rows hold for a tone at -0.5 dBFS of the own range, not of the nominal full scale.
 
 The project's own rows are given in the following table (same run).
 
@@ -145,7 +147,7 @@ The project's own rows are given in the following table (same run).
 | Model codes never hit, slow ramp, 5 samples | none | 0 | 0 | 0 | 0 | model |
 | Model INL, slow ramp, 5 samples (reported) | none | 0.46 to 0.80 LSB | 0.57 to 0.86 LSB | 0.34 to 0.59 LSB | 0.35 to 0.76 LSB | model |
 
-The drawn cell's delay row is judged by signoff/comparator.toml on the comparator alone, and the comparator's other rows by signoff/mikrosar.toml in the converter's configuration. Three own rows are not in the table above. The offset sigma at ff_hot_low (ff, 1.08 V, 125 C) reads 1.87 mV at 0.5 V and 2.95 mV at 0.75 V over 20 samples, within 5 mV. The model's SNDR there is 58.43 to 58.66 dB over 5 samples, within its 56 dB row. The model's SNDR on nominal devices at tt, the row that the planted sampler fault aims at, is 59.60 dB.
+The drawn cell's delay row is judged by signoff/comparator.toml on the comparator alone, and the comparator's other rows by signoff/mikrosar.toml in the converter's configuration. Three own rows are not in the table above. The offset sigma at ff_hot_low (ff, 1.08 V, 125 C) reads 1.87 mV at 0.5 V and 2.95 mV at 0.75 V, within 5 mV, for the extracted cell over the 20 fixed samples, while the specification names schematic mismatch. One set of 20 draws serves every corner and both common modes, so all ten offset figures read low or high together, and larger sample sets read higher, close to the 5 mV row at ff_hot_low and 0.75 V. The row is met there with well under the 2 mV of margin that the 20 samples show. The model's SNDR there is 58.43 to 58.66 dB over 5 samples, within its 56 dB row. The model's SNDR on nominal devices at tt, the row that the planted sampler fault aims at, is 59.60 dB.
 
 The code jump is the step in the codes where decision 5 goes high, beyond one straight line fitted through four DC codes on each side of its thresholds at +/-32 codes. Decision 5 is the first decision with no redundancy behind it, so a plate error there opens or closes codes. A copy of the design with one of b4's 16 units tied to vref read 2.01 LSB at tt (with the comparator of commit 9bc77a6). The offset shift still misses its row at the slow corners, but it no longer opens or closes codes: decision 0 sees the offset at 0.75 V and the redundancy corrects it, so the model's DNL stays within 0.80 LSB at the four locked corners with no missing code, where it reached 3.75 LSB at codes 511 and 512 before the redundant conversion (doc/design_review.rst, findings 17 and 24). The transistor run across decision 0's threshold (section 8) shows the same.
 

@@ -30,7 +30,7 @@ The model's ports are listed in the following table.
 
 | Port | Direction | Type | Meaning |
 |---|---|---|---|
-| inp, inn | input | real | input levels (V), full scale 1.0 V peak-to-peak differential at 0.75 V common mode |
+| inp, inn | input | real | input levels (V), nominal full scale 1.0 V peak-to-peak differential at 0.75 V common mode |
 | clk | input | logic | 70 MHz conversion clock |
 | rst_n | input | logic | reset, low active |
 | code[9:0] | output | logic | offset-binary code, 512 at zero input |
