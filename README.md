@@ -1,6 +1,6 @@
 # mikrosar
 
-mikrosar is a 10-bit, 5 MS/s fully differential SAR ADC for the I/Q baseband of a low-power radio receiver, in IHP SG13G2 on sg13_lv devices. It samples the input on the top plates of two binary-weighted cap_cmim arrays through transmission gates, decides each bit with a double-tail dynamic comparator, and switches one bottom plate per decision from the 0.5 V reference to ground. Its nominal full scale is 1.0 V peak-to-peak differential at a 0.75 V common mode, and a conversion takes 14 cycles of a 70 MHz clock. The untrimmed gain error puts codes 0 and 1023 inside the nominal full scale, at the converter's own range (section 3), so an input beyond that range converts to code 0 or 1023.
+mikrosar is a 10-bit, 5 MS/s fully differential SAR ADC for the I/Q baseband of a low-power radio receiver, in IHP SG13G2 on sg13_lv devices. It samples the input on the top plates of two binary-weighted cap_cmim arrays through transmission gates, decides each bit with a double-tail dynamic comparator, and switches one bottom plate per decision from the 0.5 V reference to ground. Its nominal full scale is 1.0 V peak-to-peak differential at a 0.75 V common mode, and a conversion takes 14 cycles of a 70 MHz clock. The untrimmed gain error ends the codes a little inside it, at the converter's own range (section 3).
 
 The comparator is the part that sets the design apart. Its first stage has cross-coupled pMOS control transistors and nMOS switching transistors under the input pair, so the node that discharges faster pulls its twin back to the supply and the first stage stops drawing current once it has decided. A second-stage latch, reset to ground, an SR output latch and inverter clock buffers follow it.
 
@@ -74,7 +74,7 @@ The rows of the specification are summarised in the following table.
 | Sequencer reset test, Icarus | no unknown output | 0 of 142725 output bits | | logic |
 | Sequencer flow, slow and fast, 5 % derate | 14.29 ns, no negative slack, no violation | 0.60 ns setup, 0.17 ns hold, 0 violations | | routed netlist |
 
-The gain error is the top plate's parasitic (3.6 to 4.5 %, with the comparator's input) and the sampler's charge-injection pedestal (0.9 to 2.0 %). A 1.6 um array unit (2.10 pF a side) and a sampler gate with short channels in two fingers keep it within the 7 % of the project's own row (doc/range_attempts.md). The converter's own range, the input at which the best-fit line reaches code 0 and code 1023, lies between +/-463 and +/-480 mV at the four locked corners in every sample, inside the nominal +/-500 mV, and at ff_cold the outer inputs convert to codes 17 to 25 and 996 to 1004.
+The gain error is the top plate's parasitic (3.6 to 4.5 %, with the comparator's input) and the sampler's charge-injection pedestal (0.9 to 2.0 %). A 1.6 um array unit (2.10 pF a side) and a sampler gate with short channels in two fingers keep it within the 7 % of the project's own row (doc/range_attempts.md). The converter's own range, the input at which the best-fit line reaches code 0 and code 1023, lies between +/-463 and +/-480 mV at the four locked corners in every sample (schematic, extracted comparator), inside the nominal +/-500 mV, and at ff_cold the outer inputs convert to codes 17 to 25 and 996 to 1004.
 
 The project's own rows are summarised in the following table (same run).
 

@@ -1,6 +1,6 @@
 # mikrosar datasheet
 
-mikrosar is a 10-bit, 5 MS/s fully differential successive-approximation ADC for the I/Q baseband of a low-power radio receiver, in IHP SG13G2 on sg13_lv devices. The input is sampled on the top plates of two cap_cmim arrays through transmission gates. A double-tail dynamic comparator takes 11 decisions a conversion, and a SystemVerilog sequencer switches one group of bottom plates per decision from the 0.5 V reference to ground. One decision is redundant, so a wrong early decision is corrected by the later ones. The nominal full scale is 1.0 V peak-to-peak differential at a 0.75 V common mode, so one nominal LSB is 0.98 mV, and a conversion takes 14 cycles of a 70 MHz clock. The untrimmed gain error puts codes 0 and 1023 a little inside the nominal full scale (section 5).
+mikrosar is a 10-bit, 5 MS/s fully differential successive-approximation ADC for the I/Q baseband of a low-power radio receiver, in IHP SG13G2 on sg13_lv devices. The input is sampled on the top plates of two cap_cmim arrays through transmission gates. A double-tail dynamic comparator takes 11 decisions a conversion, and a SystemVerilog sequencer switches one group of bottom plates per decision from the 0.5 V reference to ground. One decision is redundant, so a wrong early decision is corrected by the later ones. The nominal full scale is 1.0 V peak-to-peak differential at a 0.75 V common mode, so one nominal LSB is 0.98 mV, and a conversion takes 14 cycles of a 70 MHz clock.
 
 The comparator's first stage carries cross-coupled pMOS control transistors and nMOS switching transistors under its input pair. The node that discharges faster pulls its twin back to the supply, and the first stage then stops drawing current. A second-stage latch reset to ground, an NOR SR output latch and inverter clock buffers follow it. The comparator with its latch and buffers is the drawn core of the converter.
 
@@ -42,7 +42,7 @@ The converter's pins are listed in the following table.
 
 | Pin | Direction | Description |
 |---|---|---|
-| inp, inn | analog input | differential input at 0.75 V common mode, through the sampler. Nominal full scale 1.0 V peak-to-peak differential. The codes end at the own range of section 5, inside the nominal full scale at every corner (+/-463 to +/-480 mV at the four locked corners), so an input between the own range and +/-500 mV converts to code 0 or 1023 |
+| inp, inn | analog input | differential input at 0.75 V common mode, through the sampler. Nominal full scale 1.0 V peak-to-peak differential. The codes end inside it at every corner, at the own range of section 5 (+/-463 to +/-480 mV at the four locked corners, sign-off run, schematic with the extracted comparator), so an input between the own range and +/-500 mV converts to code 0 or 1023 |
 | clk | input | conversion clock, 70 MHz, 14 cycles a conversion |
 | rst_n | input | reset, active low, forces tracking with every driver low and parks the cycle counter in cycle 0 |
 | code[9:0] | output | offset-binary code, 512 at zero input, 1023 the most positive |
@@ -128,7 +128,7 @@ The analog power at 1.2 V and 27 C splits into 31.9 uW from vdd and vref and 19.
 
 The INL row at every corner is met in all 20 runs. The own range is the input at which the best-fit line reaches code 0 and code 1023. It lies between +/-463 and +/-480 mV at the four locked corners in every sample, and the model's end transitions at ff_hot_low lie within +/-472 mV (section 9), so the codes end inside the nominal +/-500 mV at every corner. At ff_cold the outer inputs of +/-0.448 V convert to codes 17 to 25 and 996 to 1004, at least 17 codes inside the ends, which leaves room for the comparator's offset. The gain error is the top-plate parasitic (3.6 to 4.5 % from the MSB step on the plate, in the model's characterisation of mismatch sample 1) and the sampler's charge-injection pedestal (0.9 to 2.0 % of gain, sampler row). The parasitic exceeds the 4 % share that the error budget gives it at tt (4.0 %) and at ff_cold (4.5 %), since the comparator's input, widened for noise, adds about 10 fF to each plate (section 6), and the sum stays within the 7 % of the project's own row. The array's unit, its drivers and the sampler's gate were chosen for the gain error in three recorded attempts (doc/range_attempts.md), and the comparator's input pair against it in the sizing of doc/comparator_attempts.md, section 5.5. The converter's offset is that of the later decisions, taken near 0.5 V common mode, because decision 0's error is corrected (section 4).
 
-The SNDR rows take a coherent 2.433 MHz tone at -0.5 dBFS of each run's own range, which the model bench finds first (doc/model.md). A sine at -0.5 dBFS of the nominal 1.0 V peak-to-peak, 472 mV peak, reaches beyond the own range at ff_cold in every sample (code 1023 at +464.7 to +471.9 mV) and beyond the model's highest code transition at ff_hot_low (+467.8 to +471.1 mV, section 9), so it clips at ff_cold and at ff_hot_low, and at ff_cold it fails the 56 dB row. The SNDR rows hold for a tone at -0.5 dBFS of the own range, not of the nominal full scale.
+The SNDR rows take a coherent 2.433 MHz tone at -0.5 dBFS of each run's own range, which the model bench finds first (doc/model.md). A sine at -0.5 dBFS of the nominal 1.0 V peak-to-peak, 472 mV peak, reaches beyond the own range at ff_cold in every sample (code 1023 at +464.7 to +471.9 mV, schematic with the extracted comparator) and beyond the model's highest code transition at ff_hot_low (+467.8 to +471.1 mV, model, section 9), so it clips at ff_cold and at ff_hot_low, and at ff_cold it fails the 56 dB row. The SNDR rows hold for a tone at -0.5 dBFS of the own range, not of the nominal full scale.
 
 The project's own rows are given in the following table (same run).
 
